@@ -1,0 +1,26 @@
+misbal noise: noise figure with the source at 290 K
+* ----------------------------------------------------------------------------
+* noise.sp : noise figure from .noise
+* ----------------------------------------------------------------------------
+.param code=16
+.include $ROOT/netlist/misbal.spice
+.include $ROOT/bench/fixture.sp
+vs src 0 dc 0 ac 1
+
+* The source resistor is held at 290 K at every corner, while the circuit
+* runs at the corner's temperature.
+.control
+set num_threads=1
+alter rsrc temp=16.85
+noise v(outp, outn) vs lin 141 300meg 1g 1
+setplot noise1
+display
+let nf = db(onoise_spectrum/onoise_rsrc)
+let nf_max = vecmax(nf)
+let nf_300 = nf[0]
+let nf_915 = nf[123]
+echo "nf_max_db = $&nf_max"
+echo "nf_300_db = $&nf_300"
+echo "nf_915_db = $&nf_915"
+.endc
+.end

@@ -1,0 +1,139 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst : review findings against the plan and their cover
+.. ---------------------------------------------------------------------------
+
+=========================
+misbal design review
+=========================
+
+1. Findings
+===========
+
+The plan was read by reviewers who had no part in it. They worked each case
+by hand from the plan and the PDK's model cards, and nothing was simulated
+at that stage. The table below gives every finding with its severity, the
+fix now in the design (or the reason for none) and the run or test that
+covers it. Runs named ``signoff run`` are the whole sign-off of
+``signoff/misbal.toml``, schematic netlists at the four locked corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - The unequal CG and CS signal currents flow through the 1 nH bond
+       wire, which an undamped 10 to 20 pF decoupling leaves inductive at
+       1 GHz. The ripple reaches both outputs as common mode, and the phase
+       error after trim reaches 11 to 53 degrees.
+     - high
+     - 100 pF of MOS decoupling behind 3 ohm on the supply of R1 and R2
+       (``misbal.spice``), about 4 ohm and resistive at 1 GHz.
+     - ``ac`` prints ``cm_ratio_db`` at 1 GHz. Row ``phase_error`` at every
+       corner and sample (``trim``).
+   * - R2
+     - A plain M2 = 4 M1 with R2 = R1/4 ignores gmb1 and the Cc divider, so
+       the CS path is 2 to 3.9 dB low at code 16 and code 31 cannot reach
+       balance.
+     - high
+     - R2 (21 units of the R1 unit) and the base current (13 units) were set
+       by simulation so that code 16 balances at tt, body effect and
+       divider included. Cc is 12 pF, about 15 times M2's input.
+     - ``trim`` prints ``code`` and ``imbalance_pre_db`` at every corner.
+       pytest covers the search at codes 0 and 31 and with a
+       non-monotonic step (``tests/test_trim.py``).
+   * - R3
+     - The sink's gate driven from a 1:N mirror carries the reference
+       leg's noise N times over to RFIN, which would give an NF of 6 to
+       8 dB.
+     - high
+     - 20 kohm and 2 pF at the sink gate (4 MHz).
+     - ``noise`` at every corner. The device breakdown of ``make
+       noise-breakdown`` lists the bias network's share.
+   * - R4
+     - The first noise budget took gamma = 1 and no flicker noise.
+     - high
+     - The budget is now checked against the PDK's own noise. M2 runs at
+       L = 0.18 um (not 0.3 um, see R7), where its flicker noise stays
+       under 1 % of F at 300 MHz. Device noise is simulated at the
+       corner's temperature with the source at 290 K.
+     - ``noise`` prints ``nf_300_db`` and ``nf_max_db`` at every corner.
+       ``make noise-breakdown`` at tt.
+   * - R5
+     - M2's own second-order distortion reaches node B alone, and noise
+       cancelling does not remove it.
+     - high
+     - Open. It is judged by the error model's IIP2 row, which is not
+       built yet (``signoff/pending``).
+     - ``iip3`` prints ``iip2_code16_dbm``, a transistor figure at code 16
+       without trim, as a guide until the model exists.
+   * - R6
+     - A 200 ohm sink degeneration leaves the sink about 0.1 V at ss_hot,
+       in triode.
+     - medium
+     - 173 ohm at 1.3 mA (0.23 V). RFIN is set to 0.54 V by the M1
+       replica standing on 7.6 kohm.
+     - ``tran`` prints ``sink_margin_v``, ``g1_headroom_v`` and
+       ``rfin_dc_v`` at every corner.
+   * - R7
+     - M2's Miller capacitance through Cc puts about 1 pF on RFIN, and
+       S11 reaches -12 to -13 dB at ss_hot.
+     - medium
+     - M2 is cascoded and shortened to L = 0.18 um. The first cut without
+       the cascode gave -8.9 dB at tt (``doc/failures.rst``).
+     - Row ``s11`` at every corner.
+   * - R8
+     - A gm/Id of 10 to 14 S/A for M1 contradicts gm1 + gmb1 = 20 mS at
+       1.7 mA.
+     - medium
+     - M1 is sized by its input conductance. 18 fingers of 5 um at 1.3 mA
+       give gm1 + gmb1 of 19.2 mS at tt.
+     - Row ``s11`` at every corner.
+
+2. Second review
+================
+
+A second reading of the plan found three more cases. Each held for the
+plan and is entered below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - M2 drives a fixed load, so the slope of its gain against bias,
+       through which the trim works, is its second-order coefficient. A
+       trim range of 1.8 dB implies an IIP2 near +8 dBm.
+     - high
+     - Open. M2 is now cascoded, so the trim moves M2 along Vgs at fixed
+       Vds and the case stands in its plain form. The complementary CS
+       stage is the reviewed fallback. The IIP2 row waits for the model.
+     - ``iip3`` prints ``iip2_code16_dbm`` (transistors, untrimmed).
+       ``signoff/pending`` holds the IIP2 row.
+   * - S2
+     - The trim bench searched a new code at every corner, while a die is
+       trimmed once and then used hot and cold.
+     - high
+     - The ``trim`` bench searches at 1.8 V and 27 C on the corner's
+       process and mismatch draw, then holds that code at the corner's
+       supply and temperature. This exposed two ratio faults at ss_cold,
+       both fixed (``doc/failures.rst``).
+     - Rows ``amplitude_imbalance`` and ``phase_error``, 20 samples at
+       each corner. ``tests/test_trim_bench.py``.
+   * - S3
+     - Node B at ss_cold and code 31 leaves a DC-coupled follower's sink
+       in triode, which turns the trim backwards.
+     - high
+     - The followers are AC coupled (2 pF MIM) with their own gate bias, so
+       both outputs sit at the sink replica's voltage whatever B does.
+     - ``tran`` prints ``cascode_vds_v`` at code 16 and 31 at every
+       corner.

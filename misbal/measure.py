@@ -1,0 +1,232 @@
+# ---------------------------------------------------------------------------
+# measure.py : ngspice wrdata reading and tone measurements
+# ---------------------------------------------------------------------------
+"""Measurements on ngspice results."""
+
+import math
+import os
+
+import numpy as np
+
+__all__ = [
+    "MeasureError",
+    "POINTS_PER_PERIOD",
+    "read_wrdata",
+    "phasor",
+    "db20",
+    "dbm_peak",
+    "balance",
+    "iip3_dbm",
+    "iip3_worst",
+]
+
+POINTS_PER_PERIOD = 128     # resampling density of phasor(), at least 64
+
+
+class MeasureError(ValueError):
+    """A measurement input is missing, malformed or out of range."""
+
+
+# ---------------------------------------------------------------------------
+# wrdata records
+# ---------------------------------------------------------------------------
+
+def _parse_float(text, path, lineno):
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(
+            f"{path}:{lineno}: field {text!r} is not a number") from None
+
+
+def _is_numeric_line(fields):
+    try:
+        for field in fields:
+            float(field)
+    except ValueError:
+        return False
+    return True
+
+
+def read_wrdata(path, columns):
+    """Return (t, [y1, ..., y_columns]) from an ngspice wrdata file.
+
+    Each row holds the scale before every vector (t y1 t y2 ...).
+    """
+    if isinstance(columns, bool) or not isinstance(columns, int) or columns < 1:
+        raise MeasureError(f"columns must be an integer >= 1, got {columns!r}")
+    path = os.fspath(path)
+    try:
+        with open(path, "r", encoding="ascii", errors="replace") as stream:
+            lines = stream.read().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read: {error}") from None
+
+    # Rows
+    rows = []
+    width = None
+    first = True
+    for lineno, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if first:
+            first = False
+            # Skip a non-numeric first line. It holds the vector names that
+            # ngspice writes when wr_vecnames is set.
+            if not _is_numeric_line(fields):
+                continue
+        if width is None:
+            width = len(fields)
+            if width % 2:
+                raise MeasureError(
+                    f"{path}:{lineno}: {width} fields, but wrdata rows hold "
+                    "scale and value pairs")
+        elif len(fields) != width:
+            raise MeasureError(
+                f"{path}:{lineno}: {len(fields)} fields, expected {width}")
+        rows.append([_parse_float(field, path, lineno) for field in fields])
+
+    if not rows:
+        raise MeasureError(f"{path}: no data rows")
+    data = np.array(rows, dtype=float)
+    if not np.all(np.isfinite(data)):
+        bad = int(np.argwhere(~np.isfinite(data))[0][0])
+        raise MeasureError(f"{path}: non-finite value in data row {bad + 1}")
+
+    available = width // 2
+    if available < columns:
+        raise MeasureError(
+            f"{path}: {available} vector(s) in the file, {columns} asked")
+
+    # Scale checks
+    t = data[:, 0].copy()
+    tolerance = 1e-9 * max(float(np.max(np.abs(t))), np.finfo(float).tiny)
+    for k in range(1, available):
+        if np.max(np.abs(data[:, 2 * k] - t)) > tolerance:
+            raise MeasureError(
+                f"{path}: scale column {2 * k + 1} differs from column 1")
+    if t.size > 1 and not np.all(np.diff(t) > 0):
+        bad = int(np.argmax(~(np.diff(t) > 0)))
+        raise MeasureError(
+            f"{path}: scale not strictly increasing at data row {bad + 2}")
+
+    values = [data[:, 2 * k + 1].copy() for k in range(columns)]
+    return t, values
+
+
+# ---------------------------------------------------------------------------
+# Tones and figures
+# ---------------------------------------------------------------------------
+
+def phasor(t, v, freq, cycles):
+    """Complex peak amplitude of the tone at freq in the last cycles periods.
+
+    The record is resampled onto a uniform grid first, because ngspice time
+    steps are uneven. The phase is referred to t = 0 (a sine gives -90 deg).
+    """
+    try:
+        whole = not isinstance(cycles, bool) and int(cycles) == cycles
+    except (TypeError, ValueError, OverflowError):
+        whole = False
+    if not whole or cycles < 1:
+        raise MeasureError(f"cycles must be a whole number >= 1, got {cycles!r}")
+    cycles = int(cycles)
+    freq = float(freq)
+    if not math.isfinite(freq) or freq <= 0:
+        raise MeasureError(f"freq must be finite and positive, got {freq!r}")
+    if POINTS_PER_PERIOD < 64:
+        raise MeasureError("POINTS_PER_PERIOD must be at least 64")
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("t and v must be 1-D arrays of one length >= 2")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("t and v must be finite")
+    if not np.all(np.diff(t) > 0):
+        raise MeasureError("t must be strictly increasing")
+
+    window = cycles / freq
+    span = t[-1] - t[0]
+    if span < window * (1.0 - 1e-9):
+        raise MeasureError(
+            f"record of {span:.6g} s is shorter than {cycles} period(s) "
+            f"of {freq:.6g} Hz ({window:.6g} s)")
+
+    # Leave the end point out of the grid, so that every other whole-cycle
+    # tone of the window (DC included) is rejected.
+    n = cycles * POINTS_PER_PERIOD
+    start = max(t[-1] - window, t[0])
+    grid = start + window * (np.arange(n) / n)
+    samples = np.interp(grid, t, v)
+    rotation = np.exp(-2j * np.pi * freq * grid)
+    return complex(2.0 / n * np.sum(samples * rotation))
+
+
+def db20(x):
+    """20 log10 |x|."""
+    magnitude = np.abs(np.asarray(x))
+    if not np.all(np.isfinite(magnitude)):
+        raise MeasureError(f"db20 of a non-finite value: {x!r}")
+    if np.any(magnitude == 0):
+        raise MeasureError("db20 of zero")
+    out = 20.0 * np.log10(magnitude)
+    return float(out) if out.ndim == 0 else out
+
+
+def dbm_peak(vpeak, r=50.0):
+    """Power in dBm of a sine of peak |vpeak| into r ohms."""
+    r = float(r)
+    if not math.isfinite(r) or r <= 0:
+        raise MeasureError(f"resistance must be finite and positive, got {r!r}")
+    return db20(vpeak) - 10.0 * math.log10(2.0 * r * 1e-3)
+
+
+def balance(vp, vn):
+    """Signed (imbalance_db, phase_error_deg) of the output phasors.
+
+    The phase error is the departure from antiphase, in (-180, 180].
+    """
+    vp = complex(vp)
+    vn = complex(vn)
+    if vp == 0 or vn == 0:
+        raise MeasureError("balance of a zero phasor")
+    imbalance = db20(abs(vp) / abs(vn))
+    error = math.degrees(np.angle(vp / -vn))
+    if error <= -180.0:
+        error += 360.0
+    return imbalance, error
+
+
+def intercept_dbm(pin_dbm, p_fund_dbm, p_product_dbm, order):
+    """Input intercept of an order-n product in dBm."""
+    powers = (float(pin_dbm), float(p_fund_dbm), float(p_product_dbm))
+    if not all(math.isfinite(p) for p in powers):
+        raise MeasureError(f"intercept of non-finite powers: {powers!r}")
+    if order not in (2, 3):
+        raise MeasureError(f"intercept of order {order!r}")
+    pin, fundamental, product = powers
+    return pin + (fundamental - product) / (order - 1)
+
+
+def intercept_worst(pin_dbm, pairs, order):
+    """Lowest intercept over (p_fund_dbm, p_product_dbm) pairs."""
+    pairs = list(pairs)
+    if not pairs:
+        raise MeasureError("intercept_worst needs at least one pair")
+    return min(intercept_dbm(pin_dbm, fundamental, product, order)
+               for fundamental, product in pairs)
+
+
+def iip3_dbm(pin_dbm, p_fund_dbm, p_im3_dbm):
+    return intercept_dbm(pin_dbm, p_fund_dbm, p_im3_dbm, 3)
+
+
+def iip3_worst(pin_dbm, pairs):
+    return intercept_worst(pin_dbm, pairs, 3)
+
+
+def iip2_worst(pin_dbm, pairs):
+    return intercept_worst(pin_dbm, pairs, 2)

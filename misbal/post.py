@@ -1,0 +1,90 @@
+# ---------------------------------------------------------------------------
+# post.py : figures from the transient benches' records
+# ---------------------------------------------------------------------------
+"""Bench figures, printed by ``python3 -m misbal.post BENCH``."""
+
+import os
+import sys
+
+import numpy as np
+
+from misbal.measure import (MeasureError, db20, dbm_peak, iip2_worst,
+                            iip3_worst, phasor, read_wrdata)
+
+# Tran bench
+TRAN_FREQ        = 915e6
+TRAN_CYCLES      = 32
+TRAN_SOURCE_PEAK = 6.325e-3
+
+# Two-tone bench
+TONE_LOW         = 900e6
+TONE_HIGH        = 1000e6
+TONE_WINDOW      = 30e-9
+TONE_SOURCE_PEAK = 20e-3
+
+
+def record(name, columns):
+    """Read a record from $SIGNOFF_DIR, or from the working folder."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    return read_wrdata(os.path.join(folder, name), columns)
+
+
+def tran(path="tran.data"):
+    """Gain and supply power at 915 MHz."""
+    t, (outp, outn, isup, vsup) = record(path, 4)
+    vout = phasor(t, outp - outn, TRAN_FREQ, TRAN_CYCLES)
+
+    # Refer the gain to vs/2, the voltage at a matched input.
+    gain = db20(abs(vout) / (TRAN_SOURCE_PEAK / 2))
+
+    # Mean supply power over the same window. The product is negated
+    # because ngspice counts i(vsup) into the positive node.
+    window = TRAN_CYCLES / TRAN_FREQ
+    keep = t >= t[-1] - window
+    span = t[keep][-1] - t[keep][0]
+    power = -np.trapezoid(vsup[keep] * isup[keep], t[keep]) / span
+    return {"gain_db": gain, "power_mw": 1e3 * power}
+
+
+def iip3(path="iip3.data"):
+    """Lower IIP3 and IIP2 of the two products of each order."""
+    t, (outp, outn) = record(path, 2)
+    vout = outp - outn
+
+    def level(freq):
+        return dbm_peak(phasor(t, vout, freq, round(freq * TONE_WINDOW)))
+
+    low = 2 * TONE_LOW - TONE_HIGH
+    high = 2 * TONE_HIGH - TONE_LOW
+    pin = dbm_peak(TONE_SOURCE_PEAK / 2, 50.0)
+    third = [(level(TONE_LOW), level(low)), (level(TONE_HIGH), level(high))]
+
+    # IIP2 untrimmed and at code 16, so only a guide to the model's row
+    difference = TONE_HIGH - TONE_LOW
+    total = TONE_HIGH + TONE_LOW
+    second = [(level(TONE_LOW), level(difference)),
+              (level(TONE_HIGH), level(total))]
+    return {"iip3_dbm": iip3_worst(pin, third),
+            "iip2_code16_dbm": iip2_worst(pin, second)}
+
+
+BENCHES = {"tran": tran, "iip3": iip3}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        names = ",".join(BENCHES)
+        print(f"usage: python3 -m misbal.post {{{names}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]]()
+    except MeasureError as error:
+        print(f"post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,50 @@
+* ----------------------------------------------------------------------------
+* misbal_input.spice : CG sink, CS coupling and gate networks
+* ----------------------------------------------------------------------------
+
+.subckt misbal_input VSS RFIN G1 G2 D2 VBS
+
+* ----------------------------------------------------------------------------
+* Common-gate sink
+* ----------------------------------------------------------------------------
+* 18 units of the reference in misbal_bias, so that I1 = 18 x 72 uA.
+* L = 0.5 um and Vdsat near 0.15 V keep the sink out of triode with RFIN
+* near 0.6 V, and the degeneration makes I1 follow IREF rather than Vth.
+xsink RFIN VBF NS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 m=18 mult=18
++ ad=1.74 as=1.837 pd=12.58 ps=13.28
+* degeneration, 3 strings of 2 units of 260 ohm (173 ohm)
+xrsa NS  NSA VSS sky130_fd_pr__res_high_po w=5.73 l=3.3
+xrsb NSA VSS VSS sky130_fd_pr__res_high_po w=5.73 l=3.3
+xrsc NS  NSC VSS sky130_fd_pr__res_high_po w=5.73 l=3.3
+xrsd NSC VSS VSS sky130_fd_pr__res_high_po w=5.73 l=3.3
+xrse NS  NSE VSS sky130_fd_pr__res_high_po w=5.73 l=3.3
+xrsf NSE VSS VSS sky130_fd_pr__res_high_po w=5.73 l=3.3
+
+* sink gate filter, 20 kohm and 2 pF (4 MHz)
+* The reference leg's noise would otherwise reach RFIN 18 times over.
+xrbf VBS VBF VSS sky130_fd_pr__res_high_po w=0.69 l=42
+xcbf VBF VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* ----------------------------------------------------------------------------
+* Common-gate bypass
+* ----------------------------------------------------------------------------
+* 6 pF, 30 x Cgs1, so that G1 stays an AC ground across the band
+xcg1a G1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcg1b G1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcg1c G1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* ----------------------------------------------------------------------------
+* Common-source coupling
+* ----------------------------------------------------------------------------
+* Cc = 12 pF, about 10 x M2's input capacitance with Miller. Top plate on
+* RFIN, so that the bottom plate's substrate capacitance loads G2 instead.
+xcca RFIN G2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xccb RFIN G2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xccc RFIN G2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xccd RFIN G2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcce RFIN G2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xccf RFIN G2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* Rb, 10 kohm from the M2 replica diode
+xrb D2 G2 VSS sky130_fd_pr__res_high_po w=0.69 l=21
+
+.ends misbal_input

@@ -1,0 +1,158 @@
+# ---------------------------------------------------------------------------
+# test_measure.py : tests of misbal.measure
+# ---------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from misbal.measure import (MeasureError, balance, db20, dbm_peak, iip2_worst,
+                            iip3_dbm, iip3_worst, phasor, read_wrdata)
+
+CASES = Path(__file__).parent / "cases"
+F0 = 1.0e9
+
+
+def uneven_grid(periods, freq=F0, per_period=100, seed=1):
+    """Time points with steps between 0.3 and 1.7 times the mean."""
+    generator = np.random.default_rng(seed)
+    mean = 1.0 / (freq * per_period)
+    steps = mean * generator.uniform(0.3, 1.7, size=periods * per_period)
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def assert_tone(tone, amplitude, phase_deg):
+    assert abs(abs(tone) - amplitude) <= 0.005 * amplitude
+    error = (math.degrees(np.angle(tone)) - phase_deg + 180.0) % 360.0 - 180.0
+    assert abs(error) <= 0.5
+
+
+# --- phasor ----------------------------------------------------------------
+
+def test_phasor_cosine_amplitude_and_phase_on_uneven_grid():
+    t = uneven_grid(12)
+    v = 0.37 * np.cos(2 * np.pi * F0 * t + math.radians(40.0))
+    assert_tone(phasor(t, v, F0, 8), 0.37, 40.0)
+
+
+def test_phasor_unit_cosine_and_sine():
+    t = uneven_grid(6, seed=2)
+    assert_tone(phasor(t, np.cos(2 * np.pi * F0 * t), F0, 4), 1.0, 0.0)
+    assert_tone(phasor(t, np.sin(2 * np.pi * F0 * t), F0, 4), 1.0, -90.0)
+
+
+def test_phasor_rejects_other_whole_cycle_tone_and_dc():
+    t = uneven_grid(12, seed=3)
+    v = (0.2 * np.cos(2 * np.pi * F0 * t - math.radians(120.0))
+         + 0.8 * np.cos(2 * np.pi * 1.5 * F0 * t + 0.3)   # 12 cycles in 8 ns
+         + 0.1)
+    assert_tone(phasor(t, v, F0, 8), 0.2, -120.0)
+
+
+def test_phasor_short_record_and_bad_cycles_raise():
+    t = uneven_grid(3, seed=4)
+    v = np.cos(2 * np.pi * F0 * t)
+    with pytest.raises(MeasureError):
+        phasor(t, v, F0, 4)
+    with pytest.raises(MeasureError):
+        phasor(t, v, F0, 0)
+
+
+# --- db20, dbm_peak --------------------------------------------------------
+
+def test_db20_and_dbm_peak():
+    assert db20(10.0) == pytest.approx(20.0)
+    assert db20(-0.1j) == pytest.approx(-20.0)
+    assert dbm_peak(1.0) == pytest.approx(10.0)          # 1 V peak, 50 ohm
+    assert dbm_peak(0.1, r=100.0) == pytest.approx(-13.0103, abs=1e-4)
+    for bad in (0.0, float("nan")):
+        with pytest.raises(MeasureError):
+            db20(bad)
+
+
+# --- balance ---------------------------------------------------------------
+
+def test_balance_sign_and_magnitude():
+    imbalance, phase = balance(2.0, -1.0)
+    assert imbalance == pytest.approx(20 * math.log10(2.0))
+    assert phase == 0.0
+    imbalance, phase = balance(-1.0, 2.0)
+    assert imbalance == pytest.approx(-20 * math.log10(2.0))
+    assert phase == 0.0
+
+
+def rot(deg):
+    return complex(np.exp(1j * math.radians(deg)))
+
+
+def test_balance_phase_wraps_around_180():
+    assert balance(rot(179.0), rot(-2.0))[1] == pytest.approx(1.0)
+    assert balance(rot(-179.0), rot(0.0))[1] == pytest.approx(1.0)
+    assert balance(rot(179.0), rot(0.0))[1] == pytest.approx(-1.0)
+    assert balance(rot(-170.0), rot(20.0))[1] == pytest.approx(-10.0)
+    assert balance(1j, -1j) == (0.0, 0.0)
+    assert balance(1.0, 1.0)[1] == 180.0                 # in phase, +180
+    with pytest.raises(MeasureError):
+        balance(0.0, 1.0)
+
+
+# --- IIP3 ------------------------------------------------------------------
+
+def test_iip3_and_worst_of_two_products():
+    assert iip3_dbm(-30.0, -20.0, -60.0) == pytest.approx(-10.0)
+    pairs = [(-20.0, -60.0), (-20.0, -56.0)]             # -10 and -12 dBm
+    assert iip3_worst(-30.0, pairs) == pytest.approx(-12.0)
+    assert iip3_worst(-30.0, pairs[::-1]) == pytest.approx(-12.0)
+    with pytest.raises(MeasureError):
+        iip3_worst(-30.0, [])
+
+
+# --- read_wrdata -----------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["wrdata_plain.data", "wrdata_names.data"])
+def test_read_wrdata_good(name):
+    t, (vp, vn) = read_wrdata(CASES / name, 2)
+    assert t.shape == vp.shape == vn.shape == (7,)
+    assert t[0] == 0.0 and t[-1] == pytest.approx(1e-9)
+    assert vp[0] == 0.5 and vn[0] == -0.25
+    np.testing.assert_allclose(vn, -0.5 * vp, atol=1e-12)
+    _, (only,) = read_wrdata(CASES / name, 1)
+    np.testing.assert_array_equal(only, vp)
+
+
+@pytest.mark.parametrize("name", ["garbled_text.data", "garbled_short.data",
+                                  "no_such_file.data"])
+def test_read_wrdata_bad_case_files_raise(name):
+    with pytest.raises(MeasureError):
+        read_wrdata(CASES / name, 2)
+
+
+def test_read_wrdata_too_many_columns_raises():
+    with pytest.raises(MeasureError, match="asked"):
+        read_wrdata(CASES / "wrdata_plain.data", 3)
+
+
+@pytest.mark.parametrize("text", [
+    "",                                        # empty
+    " time v(a)\n",                            # names only
+    "0 1\n1 nan\n",                            # non-finite
+    "0 1\n1 inf\n",
+    "0 1\n1 2\n1 3\n",                         # time repeats
+    "0 1\n2 2\n1 3\n",                         # time goes back
+    "0 1 0 2\n1 1 1.5 2\n",                    # scale columns differ
+    "0 1 2\n1 1 2\n",                          # odd field count
+])
+def test_read_wrdata_malformed_text_raises(tmp_path, text):
+    path = tmp_path / "bad.data"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_wrdata(path, 1)
+
+
+def test_iip2_is_first_order_in_the_difference():
+    pairs = [(-20.0, -70.0), (-20.0, -66.0)]
+    assert iip2_worst(-30.0, pairs) == pytest.approx(16.0)
+    assert iip2_worst(-30.0, pairs[::-1]) == pytest.approx(16.0)
+    with pytest.raises(MeasureError):
+        iip2_worst(-30.0, [(-20.0, float("nan"))])
