@@ -8,13 +8,16 @@ misbal noise: noise figure with the source at 290 K
 vs src 0 dc 0 ac 1
 
 * The source resistor is held at 290 K at every corner, while the circuit
-* runs at the corner's temperature.
+* runs at the corner's temperature. It is set through dtemp, because
+* ngspice 45 takes an instance temp of T as T + 300 K in the noise of a
+* resistor, which put the source at 317 K.
 .control
 set num_threads=1
-alter rsrc temp=16.85
+op
+let source_dtemp = 16.85 - @rsrc[temp]
+alter rsrc dtemp = $&source_dtemp
 noise v(outp, outn) vs lin 141 300meg 1g 1
 setplot noise1
-display
 let nf = db(onoise_spectrum/onoise_rsrc)
 let nf_max = vecmax(nf)
 let nf_300 = nf[0]

@@ -22,6 +22,7 @@ echo "sink_margin_v = $&sink_margin"
 echo "g1_headroom_v = $&g1_headroom"
 echo "rfin_dc_v = $&v(rfin)"
 echo "cascode_vds_v = $&b_headroom"
+echo "out_dc_v = $&v(outp)"
 
 * cascode headroom at the top code
 alterparam code=31

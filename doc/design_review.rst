@@ -13,8 +13,9 @@ The plan was read by reviewers who had no part in it. They worked each case
 by hand from the plan and the PDK's model cards, and nothing was simulated
 at that stage. The table below gives every finding with its severity, the
 fix now in the design (or the reason for none) and the run or test that
-covers it. Runs named ``signoff run`` are the whole sign-off of
-``signoff/misbal.toml``, schematic netlists at the four locked corners.
+covers it. Figures come from ``signoff run signoff/misbal.toml`` on the
+schematic netlists at the four locked corners, or from an operating-point
+run of the same schematic at tt where a device figure is quoted.
 
 .. list-table::
    :header-rows: 1
@@ -33,16 +34,17 @@ covers it. Runs named ``signoff run`` are the whole sign-off of
      - high
      - 100 pF of MOS decoupling behind 3 ohm on the supply of R1 and R2
        (``misbal.spice``), about 4 ohm and resistive at 1 GHz.
-     - ``ac`` prints ``cm_ratio_db`` at 1 GHz. Row ``phase_error`` at every
-       corner and sample (``trim``).
+     - Row ``output_common_mode`` (``ac``, at most -25 dB at 1 GHz) and
+       row ``phase_error`` at every corner and sample (``trim``).
    * - R2
      - A plain M2 = 4 M1 with R2 = R1/4 ignores gmb1 and the Cc divider, so
        the CS path is 2 to 3.9 dB low at code 16 and code 31 cannot reach
        balance.
      - high
-     - R2 (21 units of the R1 unit) and the base current (13 units) were set
-       by simulation so that code 16 balances at tt, body effect and
-       divider included. Cc is 12 pF, about 15 times M2's input.
+     - R2 (23 units of the R1 unit) and the base current (17 units of the
+       DAC's 4 uA) were set by simulation so that code 16 balances at tt,
+       body effect and divider included, with M1 and M2 at one current
+       density. Cc is 12 pF, about 15 times M2's input.
      - ``trim`` prints ``code`` and ``imbalance_pre_db`` at every corner.
        pytest covers the search at codes 0 and 31 and with a
        non-monotonic step (``tests/test_trim.py``).
@@ -77,21 +79,22 @@ covers it. Runs named ``signoff run`` are the whole sign-off of
      - medium
      - 173 ohm at 1.3 mA (0.23 V). RFIN is set to 0.54 V by the M1
        replica standing on 7.6 kohm.
-     - ``tran`` prints ``sink_margin_v``, ``g1_headroom_v`` and
-       ``rfin_dc_v`` at every corner.
+     - Rows ``sink_headroom`` and ``g1_headroom`` of
+       ``signoff/misbal.toml`` at every corner. ``tran`` also prints
+       ``rfin_dc_v``.
    * - R7
      - M2's Miller capacitance through Cc puts about 1 pF on RFIN, and
        S11 reaches -12 to -13 dB at ss_hot.
      - medium
      - M2 is cascoded and shortened to L = 0.18 um. The first cut without
-       the cascode gave -8.9 dB at tt (``doc/failures.rst``).
+       the cascode gave -8.9 dB at tt (Design failures, section 1.1).
      - Row ``s11`` at every corner.
    * - R8
      - A gm/Id of 10 to 14 S/A for M1 contradicts gm1 + gmb1 = 20 mS at
        1.7 mA.
      - medium
-     - M1 is sized by its input conductance. 18 fingers of 5 um at 1.3 mA
-       give gm1 + gmb1 of 19.2 mS at tt.
+     - M1 is sized by its input conductance. 18 fingers of 5 um at
+       1.25 mA give gm1 + gmb1 of 19.2 mS at tt.
      - Row ``s11`` at every corner.
 
 2. Second review
@@ -126,7 +129,7 @@ plan and is entered below.
      - The ``trim`` bench searches at 1.8 V and 27 C on the corner's
        process and mismatch draw, then holds that code at the corner's
        supply and temperature. This exposed two ratio faults at ss_cold,
-       both fixed (``doc/failures.rst``).
+       both fixed (Design failures, section 1.4).
      - Rows ``amplitude_imbalance`` and ``phase_error``, 20 samples at
        each corner. ``tests/test_trim_bench.py``.
    * - S3
@@ -135,5 +138,5 @@ plan and is entered below.
      - high
      - The followers are AC coupled (2 pF MIM) with their own gate bias, so
        both outputs sit at the sink replica's voltage whatever B does.
-     - ``tran`` prints ``cascode_vds_v`` at code 16 and 31 at every
-       corner.
+     - Rows ``cascode_headroom_code31`` and ``output_level`` of
+       ``signoff/misbal.toml`` at every corner.

@@ -7,9 +7,11 @@ misbal design failures
 ======================
 
 Each entry is a failure seen in simulation while the first cut was built,
-with its cause and the fix now in the netlists. Figures are from the
-schematic at the corner named, with ngspice 45 and the PDK's combined
-models.
+with its cause and the fix now in the netlists. Every figure comes from an
+ngspice 45 run of the schematic at the corner named, made with the PDK's
+combined models while the failure stood. Those runs are not kept, because
+the netlists they ran have since changed. Figures after a fix come from
+``signoff run signoff/misbal.toml`` on the current netlists.
 
 1. Circuit
 ==========
@@ -65,8 +67,9 @@ units of one finger (with ``mult`` set for the mismatch scaling).
 ------------------------------
 
 With R2 at 52 ohm against R1 at 275 ohm, node A's pole lies lower than
-B's, and OUTP lagged by 3.5 degrees at 1 GHz at tt. A 0.19 pF MIM pads B
-so that R2 C(B) equals R1 C(A), which leaves 0.4 degrees.
+B's, and OUTP lagged by 3.5 degrees at 1 GHz at tt. A MIM at B (0.24 pF
+with R2 now at 48 ohm) makes R2 C(B) equal R1 C(A), which leaves
+0.02 degrees at tt.
 
 2. Benches
 ==========
@@ -84,3 +87,15 @@ devices of 600 um.
 ``meas`` is refused on a noise analysis, so the first noise bench printed
 nothing. The noise bench now reduces the noise vectors with vector
 functions and prints them with ``echo``.
+
+2.3 Noise source at 317 K
+-------------------------
+
+The noise bench first held the source at 290 K with ``alter rsrc
+temp=16.85``. A check on a lone 50 ohm resistor showed that ngspice 45
+takes an instance ``temp`` of T as T + 300 K in the resistor's noise
+(``temp=100`` gave 400 K), so the source sat at 317 K at every corner and
+the noise figure read about 0.2 dB low (3.63 dB against 3.85 dB at tt).
+The bench now reads the circuit temperature and sets ``dtemp`` so that the
+source is at 290 K, which the same check confirms to 0.1 K at 85, 27 and
+-40 C.

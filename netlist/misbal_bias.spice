@@ -17,9 +17,9 @@ xpb PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.2 m=5 mult=5
 * ----------------------------------------------------------------------------
 * CS bias
 * ----------------------------------------------------------------------------
-* 13 units (52 uA) at code 0, and the DAC adds 4 uA a code. The count puts
-* balance at code 16 at tt.
-xpbase D2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.2 m=13 mult=13
+* 17 units (68 uA) at code 0, and the DAC adds 4 uA a code, so that M2 runs
+* at M1's current density (66 uA a finger) at code 16
+xpbase D2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.2 m=17 mult=17
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * M2 replica, 2 of M2's 100 fingers under 2 of its cascode's, diode-connected

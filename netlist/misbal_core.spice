@@ -8,22 +8,24 @@
 * Gain devices
 * ----------------------------------------------------------------------------
 * Low threshold so that G1 stays 0.2 V below VDD at ss_cold. M1 and M2 share
-* one finger (5 um / 0.18 um) at one current density (72 uA a finger at code
-* 16), so that gm2 / (gm1 + gmb1) holds over process. L = 0.18 um rather than
-* 0.3 um halves M2's input capacitance, which S11 cannot afford, while M2's
-* flicker noise stays under 1 % of F at 300 MHz. Every ratioed device is
+* one finger (5 um / 0.18 um) at one current density (about 66 uA a finger at
+* code 16), so that gm2 / (gm1 + gmb1) holds over process. L = 0.18 um rather
+* than 0.3 um halves M2's input capacitance, which S11 cannot afford, while
+* M2's flicker noise stays under 1 % of F at 300 MHz. Every ratioed device is
 * written as m units of one finger, because the PDK scales its corner Vth
 * shift with the instance width, not the finger width.
-* common gate, gm1 + gmb1 = 20 mS at 1.3 mA
+* common gate, gm1 + gmb1 = 19 mS at 1.25 mA
 xm1  A   G1 RFIN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.18 m=18 mult=18
 + ad=0.725 as=0.806 pd=5.29 ps=5.878
-* common source, gm2 about 85 mS at 7.2 mA
+* common source, gm2 = 92 mS at 6.7 mA
 xm2  D2C G2 VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.18 m=100 mult=100
 + ad=0.725 as=0.74 pd=5.29 ps=5.396
 * M2's cascode takes its Miller capacitance off RFIN and holds M2's Vds near
 * 0.5 V whatever the supply and code.
 xm2c B   VC D2C  VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=100 mult=100
 + ad=0.725 as=0.74 pd=5.29 ps=5.396
+* wire load between M2 and its cascode, an estimate until the core is drawn
+cwd2c D2C VSS 15f
 
 * ----------------------------------------------------------------------------
 * Loads
@@ -34,7 +36,7 @@ xr1a VDD A VSS sky130_fd_pr__res_high_po w=2.85 l=8.39
 xr1b VDD A VSS sky130_fd_pr__res_high_po w=2.85 l=8.39
 xr1c VDD A VSS sky130_fd_pr__res_high_po w=2.85 l=8.39
 xr1d VDD A VSS sky130_fd_pr__res_high_po w=2.85 l=8.39
-* R2 = 21 units (52 ohm), set by gm2 k R2 = (gm1 + gmb1) R1
+* R2 = 23 units (48 ohm), set by gm2 k R2 = (gm1 + gmb1) R1
 xr2a VDD B VSS sky130_fd_pr__res_high_po w=2.85 l=8.39
 xr2b VDD B VSS sky130_fd_pr__res_high_po w=2.85 l=8.39
 xr2c VDD B VSS sky130_fd_pr__res_high_po w=2.85 l=8.39
@@ -56,10 +58,12 @@ xr2r VDD B VSS sky130_fd_pr__res_high_po w=2.85 l=8.39
 xr2s VDD B VSS sky130_fd_pr__res_high_po w=2.85 l=8.39
 xr2t VDD B VSS sky130_fd_pr__res_high_po w=2.85 l=8.39
 xr2u VDD B VSS sky130_fd_pr__res_high_po w=2.85 l=8.39
+xr2v VDD B VSS sky130_fd_pr__res_high_po w=2.85 l=8.39
+xr2w VDD B VSS sky130_fd_pr__res_high_po w=2.85 l=8.39
 
 * padding at B, so that R2 C(B) = R1 C(A) and the outputs stay 180 degrees
 * apart (3.5 degrees without it at 1 GHz)
-xcpb B VSS sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
+xcpb B VSS sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
 
 * ----------------------------------------------------------------------------
 * Trim DAC

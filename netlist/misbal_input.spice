@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------------
 * 18 units of the reference in misbal_bias, so that I1 = 18 x 72 uA.
 * L = 0.5 um and Vdsat near 0.15 V keep the sink out of triode with RFIN
-* near 0.6 V, and the degeneration makes I1 follow IREF rather than Vth.
+* near 0.55 V, and the degeneration makes I1 follow IREF rather than Vth.
 xsink RFIN VBF NS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 m=18 mult=18
 + ad=1.74 as=1.837 pd=12.58 ps=13.28
 * degeneration, 3 strings of 2 units of 260 ohm (173 ohm)
@@ -36,8 +36,8 @@ xcg1c G1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * ----------------------------------------------------------------------------
 * Common-source coupling
 * ----------------------------------------------------------------------------
-* Cc = 12 pF, about 10 x M2's input capacitance with Miller. Top plate on
-* RFIN, so that the bottom plate's substrate capacitance loads G2 instead.
+* Cc = 12 pF, about 15 x M2's input capacitance. Top plate on RFIN, so that
+* the bottom plate's substrate capacitance loads G2 instead.
 xcca RFIN G2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xccb RFIN G2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xccc RFIN G2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
