@@ -47,13 +47,15 @@ dropped.
 
 With the code searched at 1.8 V and 27 C and held, every ss_cold sample
 drifted by 0.4 to 0.8 dB, against 0.06 dB at ss_hot. The operating point at
-ss_cold showed two causes. The NMOS DAC switches, with 1.62 V on the gate
-and D2 at 0.75 V, ran nearly off, so the unit PMOS cells sat at 84 mV and
-gave 30 % too little current. The M2 replica ran as a plain diode at
-Vds = Vgs while M2 ran at 0.5 V under its cascode, and the DIBL between the
-two moved with temperature. The DAC now uses PMOS switches driven by
-inverters from the pins, and the replica is diode-connected above two
-fingers of the cascode, so that it runs at M2's own Vds.
+ss_cold showed the cause. The NMOS DAC switches, with 1.62 V on the gate and
+D2 at 0.75 V, ran nearly off, so the unit PMOS cells sat at 84 mV and gave
+30 % too little current. The DAC now uses PMOS switches driven by inverters
+from the pins. The M2 replica also ran as a plain diode at Vds = Vgs while
+M2 ran at 0.5 V under its cascode, which leaves the ratio to the DIBL of two
+Vds. It now sits under two fingers of the cascode and runs at M2's own Vds.
+Both changes were made together, so their shares of the drift were not
+separated. After them the worst ss_cold sample reads 0.21 dB in the last
+``signoff run signoff/misbal.toml``.
 
 1.5 Width-dependent corner shift in the PDK
 -------------------------------------------

@@ -24,15 +24,15 @@ xpbase D2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.2 m=17 mult=17
 
 * M2 replica, 2 of M2's 100 fingers under 2 of its cascode's, diode-connected
 * above the cascode so that it runs at M2's own Vds. A plain diode at
-* Vds = Vgs gave 10 % less I2 at ss_cold than at tt through DIBL, which a
-* code trimmed at 27 C cannot follow.
+* Vds = Vgs leaves the ratio I2 / I(D2) to the DIBL of two Vds, which moves
+* with temperature after the code is set at 27 C.
 xmcr2 D2  VC D2X VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=2 mult=2
 + ad=0.725 as=0.74 pd=5.29 ps=5.396
 xm2r  D2X D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.18 m=2 mult=2
 + ad=0.725 as=0.74 pd=5.29 ps=5.396
 
-* cascode gate, one of the cascode's 100 fingers at 72 uA over 6.9 kohm, so
-* that M2's Vds is 0.5 V
+* cascode gate, one cascode finger at about M2's current density over
+* 6.9 kohm, so that M2's Vds is 0.5 V
 xpvc VC PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.2 m=18 mult=18
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcr VC VC NVC VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15

@@ -73,7 +73,7 @@ xcpb B VSS sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
 * the bit's current into the M2 replica (D2). NMOS switches were tried first
 * and starve at ss_cold, where D2 sits at 0.75 V under a 1.62 V gate.
 
-* pin inverters
+* pin inverters, minimum size because the pins are static
 xip0 TRIMB0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin0 TRIMB0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xip1 TRIMB1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -84,6 +84,9 @@ xip3 TRIMB3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xin3 TRIMB3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xip4 TRIMB4 TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin4 TRIMB4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+
+* A switch's source rises until it carries its bit's current (0.4 V above
+* D2 at tt), which still leaves the units 0.36 V of Vds at ss_cold.
 
 * bit 0
 xu0a  S0 PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
