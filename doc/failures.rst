@@ -65,7 +65,15 @@ the finger width. A 2-finger replica of a 100-finger device therefore
 differs by about 2 % in current at ss_cold. Every ratioed device is now m
 units of one finger (with ``mult`` set for the mismatch scaling).
 
-1.6 Phase error of 3.5 degrees
+1.6 G1 source in triode at ss_cold
+----------------------------------
+
+With RFR at 0.6 V, G1 stood at 1.43 V at ss_cold, which left the PMOS that
+feeds the M1 replica 0.19 V against a Vdsat of 0.15 V and 65 uA of its
+72 uA. RFR is now 0.55 V (7.6 kohm), which gives 0.24 V of headroom
+(row ``g1_headroom``).
+
+1.7 Phase error of 3.5 degrees
 ------------------------------
 
 With R2 at 52 ohm against R1 at 275 ohm, node A's pole lies lower than

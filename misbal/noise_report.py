@@ -4,7 +4,6 @@
 """Recorded run ``make noise-breakdown``: ``python3 -m misbal.noise_report``."""
 
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -14,7 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
+from misbal import spice
 from misbal.measure import MeasureError
+from misbal.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "noise_report"
@@ -58,10 +59,6 @@ DAC_DEVICES = ("xu*", "xs[0-9]", "xip[0-9]", "xin[0-9]")
 
 SOURCE = "onoise_rsrc"
 TOTAL = "onoise_spectrum"
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 # ---------------------------------------------------------------------------
@@ -342,27 +339,10 @@ def signoff_deck(bench, folder):
 
 
 def run_ngspice(folder, deck, data):
-    """Run deck in folder with ngspice and return the path of its data file."""
+    """Write deck as folder/run.sp, run it and return the path of its data file."""
     folder = Path(folder)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
     (folder / "run.sp").write_text(deck)
-    data = folder / data
-    if data.exists():
-        data.unlink()
-
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                         capture_output=True, text=True)
-    log = folder / "run.log"
-    log.write_text(run.stdout + run.stderr)
-    failed = [line for line in (run.stdout + run.stderr).splitlines()
-              if line.lower().startswith("error")
-              or "simulation interrupted" in line.lower()]
-    if run.returncode != 0 or failed:
-        raise SimulationError(f"ngspice failed in {folder}, see {log}")
-    if not data.exists():
-        raise SimulationError(f"ngspice wrote no {data}, see {log}")
-    return data
+    return spice.run_ngspice(folder, "run.sp", data)
 
 
 def insert_after(deck, anchor, lines):

@@ -9,11 +9,11 @@ trimmed part is used.
 """
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 from misbal.measure import MeasureError, balance, phasor, read_wrdata
+from misbal.spice import SimulationError, run_ngspice
 from misbal.trim import TrimError, search
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -53,10 +53,6 @@ wrdata {data} v(outp) v(outn)
 """
 
 
-class SimulationError(RuntimeError):
-    pass
-
-
 class Die:
     """One mismatch sample of one process corner, measured at any condition."""
 
@@ -74,23 +70,13 @@ class Die:
 
     def simulate(self, code, vdd, temp):
         label = f"code{code}_{vdd:g}V_{temp:g}C"
-        deck = self.folder / f"trim_{label}.sp"
-        data = self.folder / f"trim_{label}.data"
-        log = self.folder / f"trim_{label}.log"
-        deck.write_text(DECK.format(
+        deck = f"trim_{label}.sp"
+        data = f"trim_{label}.data"
+        (self.folder / deck).write_text(DECK.format(
             label=label, header=self.header, netlist=self.netlist, root=ROOT,
             temp=temp, vdd=vdd, code=code, peak=SOURCE_PEAK, freq=FREQ,
-            stop=SETTLE + CYCLES / FREQ, data=data.name))
-        if data.exists():
-            data.unlink()
-
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                             capture_output=True, text=True)
-        log.write_text(run.stdout + run.stderr)
-        failed = [line for line in (run.stdout + run.stderr).splitlines()
-                  if line.lower().startswith("error") or "simulation interrupted" in line.lower()]
-        if run.returncode != 0 or failed:
-            raise SimulationError(f"{deck.name}: ngspice failed, see {log.name}")
+            stop=SETTLE + CYCLES / FREQ, data=data))
+        data = run_ngspice(self.folder, deck, data)
 
         t, (outp, outn) = read_wrdata(data, 2)
         return phasor(t, outp, FREQ, CYCLES), phasor(t, outn, FREQ, CYCLES)
@@ -104,13 +90,7 @@ def repeat_check(folder):
     deck = (folder / f"{first}.sp").read_text()
     (folder / f"{again}.sp").write_text(deck.replace(f"{first}.data", f"{again}.data"))
 
-    # The PDK's geometry needs ngspice's hsa mode, which signoff sets for its own runs.
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    run = subprocess.run(["ngspice", "-b", f"{again}.sp"], cwd=folder,
-                         capture_output=True, text=True, env=env)
-    if run.returncode != 0:
-        raise SimulationError(f"{again}.sp: ngspice failed")
+    run_ngspice(folder, f"{again}.sp", f"{again}.data")
 
     measured = []
     for record in (first, again):

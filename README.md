@@ -48,8 +48,8 @@ The top cell `misbal` has these ports, in this order.
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, ground |
-| RFIN | input | 50 ohm RF input at about 0.54 V DC, AC coupled on the board |
-| OUTP, OUTN | output | buffered CG and CS outputs, each into 300 fF, DC about 0.75 V |
+| RFIN | input | 50 ohm RF input, 0.54 V DC at tt (`tran` bench, schematic), AC coupled on the board |
+| OUTP, OUTN | output | buffered CG and CS outputs, each into 300 fF, 0.78 V DC at tt (`tran` bench, schematic) |
 | IREF | input | 20 uA sunk from the pin into an NMOS diode |
 | TRIM0 .. TRIM4 | input | CMOS levels, TRIM4 the MSB, code 16 nominal |
 
@@ -92,7 +92,8 @@ The trim searches the code at 1.8 V and 27 C on each corner's process and
 mismatch draw, then holds it at the corner's own supply and temperature, as a
 trimmed part is used. The balance rows are taken at the held code. About
 0.3 dB of the worst case at ff_cold is drift of the held code from 27 C to
--40 C, which shows without mismatch too. The imbalance at code 16 before
+-40 C. That share was found with .ac runs of the schematic without mismatch
+at the ff corner, made outside the project's commands and not kept. The imbalance at code 16 before
 trim spans -0.70 to +0.52 dB over the 80 samples, and the codes found span
 13 to 19.
 
@@ -103,7 +104,7 @@ own second-order term is not cancelled. The IIP2 row stays pending until the
 model and a design answer to it exist.
 
 Two ngspice starts of one code in one mismatch sample give the same
-balance to 7e-9 dB and 1.2e-7 degrees (`make repeat-check`, tt sample 1),
+balance to 5e-9 dB and 3e-8 degrees (`make repeat-check`, tt sample 1),
 so every code of a search sees one mismatch draw.
 
 The response at tt is shown in `doc/plots/response_tt.png`, made by
