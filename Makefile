@@ -38,12 +38,23 @@ test: pytest signoff
 pytest: setup
 	python3 -m pytest -q
 
-signoff: setup
+signoff: setup layout
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \
 	echo "open items (signoff/pending):"; sed 's/^/  /' signoff/pending; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+.PHONY: layout layout-plot
+
+layout:
+	$${PYTHON_EXE:-python3} layout/misbal_core.py
+
+layout-plot: layout
+	klayout -zz -r layout/plot.py -rd gds=build/gds/misbal_core.gds -rd png=doc/plots/misbal_core_layout.png
 
 # ----------------------------------------------------------------------------
 # Recorded runs outside CI
@@ -52,7 +63,7 @@ noise-breakdown: setup
 	python3 -m misbal.noise_report
 
 repeat-check: setup
-	$(SIM) trim --corner tt
+	$(SIM) trim --corner tt --samples 2
 	python3 -m misbal.trim_bench --repeat build/signoff/misbal.sim.trim/spec/trim/tt_sample_1
 
 plots: setup
@@ -60,3 +71,42 @@ plots: setup
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Crossed corners and mismatch, outside CI
+# ----------------------------------------------------------------------------
+.PHONY: crossed mismatch
+
+CROSSED          := signoff/crossed/misbal_crossed.toml
+CROSSED_CORNERS  := sf_room,sf_cold,fs_room,fs_cold,ff_hot_low,ss_rc_low,ff_rc_high
+CROSSED_BENCHES  := tran ac noise iip3 trim
+CROSSED_SAMPLES  := 5
+CORNER           ?= ss_hot
+MISMATCH_SAMPLES := 100
+SHARED_CORES     := 4
+
+# signoff sim exits 1 on a missed row as well as on a failed run, so every
+# bench is run and the report, which needs each figure, decides. Both runs
+# take the schematic even where misbal.toml names a layout, because the
+# drawn core is still changing.
+crossed: setup
+	@rm -rf build/crossed; mkdir -p build/crossed
+	@for bench in $(CROSSED_BENCHES); do \
+	    samples=""; [ $$bench = trim ] && samples="--samples $(CROSSED_SAMPLES)"; \
+	    start=$$(date +%s); \
+	    signoff sim $(CROSSED) $$bench --corner $(CROSSED_CORNERS) $$samples --schematic \
+	        -j $(SHARED_CORES) --out build/crossed/$$bench > build/crossed/$$bench.txt 2>&1; \
+	    status=$$?; cat build/crossed/$$bench.txt; \
+	    echo "$$bench: exit $$status, $$(( $$(date +%s) - start )) s" >> build/crossed/times.txt; \
+	done; cat build/crossed/times.txt
+	python3 -m misbal.crossed_report --samples $(CROSSED_SAMPLES)
+
+mismatch: setup
+	@mkdir -p build/mismatch
+	@start=$$(date +%s); \
+	$(SIM) trim --corner $(CORNER) --samples $(MISMATCH_SAMPLES) --schematic -j $(SHARED_CORES) \
+	    --out build/mismatch/$(CORNER) > build/mismatch/$(CORNER).txt 2>&1; \
+	status=$$?; cat build/mismatch/$(CORNER).txt; \
+	echo "signoff sim: exit $$status, $$(( $$(date +%s) - start )) s"
+	python3 -m misbal.mismatch_report build/mismatch/$(CORNER) \
+	    --summary build/mismatch/$(CORNER).txt --samples $(MISMATCH_SAMPLES)

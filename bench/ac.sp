@@ -4,6 +4,10 @@ misbal ac: gain, S11 and output common mode
 * ----------------------------------------------------------------------------
 .param code=16
 .include $ROOT/netlist/misbal.spice
+.include $ROOT/netlist/misbal_input.spice
+.include $ROOT/netlist/misbal_bias.spice
+.include $ROOT/netlist/misbal_hold.spice
+.include $ROOT/netlist/misbal_buf.spice
 .include $ROOT/bench/fixture.sp
 vs src 0 dc 0 ac 1
 

@@ -16,20 +16,45 @@ op
 let sink_vds = v(rfin) - v(xdut.xinput.ns)
 let sink_margin = sink_vds - @m.xdut.xinput.xsink.msky130_fd_pr__nfet_01v8[vdsat]
 let g1_headroom = v(vdd) - v(xdut.g1)
-let b_headroom = v(xdut.b) - v(xdut.xcore.d2c)
 echo "sink_vds_v = $&sink_vds"
 echo "sink_margin_v = $&sink_margin"
 echo "g1_headroom_v = $&g1_headroom"
 echo "rfin_dc_v = $&v(rfin)"
-echo "cascode_vds_v = $&b_headroom"
 echo "out_dc_v = $&v(outp)"
 
-* cascode headroom at the top code
+* CS stack at both ends of the trim
+* Vdsat is read from each device's replica in misbal_bias, which runs at the
+* device's own current density, because the drawn core's devices are
+* renumbered by extraction.
+alterparam code=0
+reset
+op
+let m2n_margin_code0 = v(xdut.xcore.dn) - @m.xdut.xbias.xm2r.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m2nc_margin_code0 = v(xdut.b) - v(xdut.xcore.dn) - @m.xdut.xbias.xmcr2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m2p_margin_code0 = v(xdut.vddp) - v(xdut.xcore.dp) - abs(@m.xdut.xbias.xm2pr.msky130_fd_pr__pfet_01v8[vdsat])
+let m2pc_margin_code0 = v(xdut.xcore.dp) - v(xdut.b) - abs(@m.xdut.xbias.xmpcr2.msky130_fd_pr__pfet_01v8[vdsat])
+let m_offset_code0 = abs(v(xdut.m) - v(xdut.vnm))
+echo "m2n_margin_code0_v = $&m2n_margin_code0"
+echo "m2nc_margin_code0_v = $&m2nc_margin_code0"
+echo "m2p_margin_code0_v = $&m2p_margin_code0"
+echo "m2pc_margin_code0_v = $&m2pc_margin_code0"
+echo "m_offset_code0_v = $&m_offset_code0"
+
 alterparam code=31
 reset
 op
-let b_headroom_top = v(xdut.b) - v(xdut.xcore.d2c)
-echo "cascode_vds_code31_v = $&b_headroom_top"
+let m2n_margin_code31 = v(xdut.xcore.dn) - @m.xdut.xbias.xm2r.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m2nc_margin_code31 = v(xdut.b) - v(xdut.xcore.dn) - @m.xdut.xbias.xmcr2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m2p_margin_code31 = v(xdut.vddp) - v(xdut.xcore.dp) - abs(@m.xdut.xbias.xm2pr.msky130_fd_pr__pfet_01v8[vdsat])
+let m2pc_margin_code31 = v(xdut.xcore.dp) - v(xdut.b) - abs(@m.xdut.xbias.xmpcr2.msky130_fd_pr__pfet_01v8[vdsat])
+let m_offset_code31 = abs(v(xdut.m) - v(xdut.vnm))
+let power_code31 = -v(vsup)*i(vsup)*1000
+echo "m2n_margin_code31_v = $&m2n_margin_code31"
+echo "m2nc_margin_code31_v = $&m2nc_margin_code31"
+echo "m2p_margin_code31_v = $&m2p_margin_code31"
+echo "m2pc_margin_code31_v = $&m2pc_margin_code31"
+echo "m_offset_code31_v = $&m_offset_code31"
+echo "power_code31_mw = $&power_code31"
 alterparam code=16
 reset
 

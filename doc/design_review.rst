@@ -69,10 +69,10 @@ run of the same schematic at tt where a device figure is quoted.
      - M2's own second-order distortion reaches node B alone, and noise
        cancelling does not remove it.
      - high
-     - Open. It is judged by the error model's IIP2 row, which is not
-       built yet (``signoff/pending``).
-     - ``iip3`` prints ``iip2_code16_dbm``, a transistor figure at code 16
-       without trim, as a guide until the model exists.
+     - M2 is now the complementary pair of R9, whose square-law terms
+       subtract at B. The model's IIP2 row is not built yet
+       (``signoff/pending``).
+     - Row ``iip2_code16`` (``iip3``) at every corner.
    * - R6
      - A 200 ohm sink degeneration leaves the sink about 0.1 V at ss_hot,
        in triode.
@@ -100,8 +100,9 @@ run of the same schematic at tt where a device figure is quoted.
 2. Second review
 ================
 
-A second reading of the plan found three more cases. Each held for the
-plan and is entered below.
+A second reading of the first plan found three more cases. Each held for
+the plan and is entered below. S1 led to the complementary CS stage of
+section 3.
 
 .. list-table::
    :header-rows: 1
@@ -117,11 +118,8 @@ plan and is entered below.
        through which the trim works, is its second-order coefficient. A
        trim range of 1.8 dB implies an IIP2 near +8 dBm.
      - high
-     - Open. M2 is now cascoded, so the trim moves M2 along Vgs at fixed
-       Vds and the case stands in its plain form. The complementary CS
-       stage is the reviewed fallback. The IIP2 row waits for the model.
-     - ``iip3`` prints ``iip2_code16_dbm`` (transistors, untrimmed).
-       ``signoff/pending`` holds the IIP2 row.
+     - Closed by the complementary CS stage (R9 below).
+     - See R9.
    * - S2
      - The trim bench searched a new code at every corner, while a die is
        trimmed once and then used hot and cold.
@@ -140,3 +138,69 @@ plan and is entered below.
        both outputs sit at the sink replica's voltage whatever B does.
      - Rows ``cascode_headroom_code31`` and ``output_level`` of
        ``signoff/misbal.toml`` at every corner.
+
+3. Review of the complementary CS stage
+=======================================
+
+The first chain measured a transistor IIP2 of +5.3 to +7.4 dBm at code 16
+with one cascoded NMOS as M2. The plan was revised to a complementary CS
+pair and read again by a reviewer with no part in it. The findings are
+below. Figures come from ``signoff run signoff/misbal.toml`` with the
+drawn core extracted, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R9
+     - One NMOS M2 trimmed through its own bias fixes IIP2 near +8 dBm,
+       because the slope of gm2 against Vgs, through which the trim works,
+       is twice its second-order coefficient.
+     - high
+     - M2N (26 fingers) and M2P (104 fingers) share 5.0 mA at code 16,
+       both cascoded and both driven from RFIN through their own MIM
+       capacitors. M2P was sized on the chain bench for the least product
+       at f2 - f1 (80 to 240 fingers tried). The transistor IIP2 at code
+       16 rose from +5.3 dBm to the figures of ``iip2_code16``, which miss
+       +26 dBm because the product at f1 + f2 is M1's own, left
+       uncancelled by the input capacitance (Design failures, 1.9).
+     - Row ``iip2_code16`` at every corner (pending with its figure).
+       The model's ``iip2`` row is not built yet.
+   * - R10
+     - M2P's source on the bond-wire supply swings with the signal
+       currents, so the square-law terms of M2N and M2P no longer cancel.
+     - high
+     - M2P and its replica sit on VDDP, fed from VDD through 3 ohm and
+       held by 0.5 nF of MOS capacitance in ``misbal_hold``. M2P was
+       sized on the chain bench with the bond wire in place.
+     - Row ``iip2_code16``. The model's block benches are not built yet.
+   * - R11
+     - M1's product at f2 - f1 cancels only where the paths balance at
+       100 MHz, which 100 pF at M does not allow.
+     - high
+     - M is held by 0.6 nF of low-threshold gate and a follower, which
+       gives abs(Z_M) = 0.035 R2 at 100 MHz (``.ac`` of the schematic at
+       tt, made outside the project's commands and not kept).
+     - Row ``iip2_code16``, whose f2 - f1 product stays above +26 dBm at
+       tt once the paths are balanced (Design failures, 1.9).
+   * - R12
+     - B lags A through the cascode nodes, so padding at B makes the
+       phase error worse.
+     - high
+     - The padding moved to A (45 fF), sized on the phase at 1 GHz at tt
+       with the drawn core extracted, whose B carries 210 fF of wiring.
+     - Row ``phase_error`` at every corner and sample.
+   * - R13
+     - The DAC is linear in current while the gain rises more slowly, so
+       the step and range change along the code, and the 9 mA sizing
+       exceeds 35 mW at code 31.
+     - medium
+     - 5.0 mA at code 16. The CS gain rises more slowly than the square
+       root of current, so the DAC unit is 8 uA, twice the bias unit,
+       which still leaves code 31 only about 1.1 dB above code 16.
+     - Rows ``amplitude_imbalance`` and ``power_code31``.

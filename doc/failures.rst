@@ -6,12 +6,13 @@
 misbal design failures
 ======================
 
-Each entry is a failure seen in simulation while the first cut was built,
-with its cause and the fix now in the netlists. Every figure comes from an
-ngspice 45 run of the schematic at the corner named, made with the PDK's
-combined models while the failure stood. Those runs are not kept, because
-the netlists they ran have since changed. Figures after a fix come from
-``signoff run signoff/misbal.toml`` on the current netlists.
+Each entry is a failure seen in simulation or layout, with its cause and
+the fix now in the design. Every figure before a fix comes from an ngspice
+45 run of the schematic at the corner named, made with ``signoff sim`` on
+working copies of the netlists while the failure stood. Those runs are not
+kept, because the netlists they ran have since changed. Figures after a
+fix come from ``signoff run signoff/misbal.toml`` on the current netlists
+with the drawn core extracted, unless the entry names another run.
 
 1. Circuit
 ==========
@@ -81,6 +82,87 @@ B's, and OUTP lagged by 3.5 degrees at 1 GHz at tt. A MIM at B (0.24 pF
 with R2 now at 48 ohm) makes R2 C(B) equal R1 C(A), which leaves
 0.02 degrees at tt.
 
+1.8 IIP2 of +5.3 to +7.4 dBm with one NMOS M2
+----------------------------------------------
+
+The first cut used one cascoded NMOS as M2, and its transistor IIP2 at
+code 16 read +5.3 to +7.4 dBm over the corners (``iip3`` bench). M2's
+square-law term reached B alone, and the cascode that fixed S11 (1.1) also
+removed the gm-gds cross term that was meant to offset it. M2 is now a
+complementary pair (M2N and M2P) sharing one current, whose square-law
+terms subtract at B. On the first cut of the pair (30 and 120 fingers at
+4.4 mA) the product at f2 - f1 fell by 25 dB, to -75 dBm at the outputs.
+
+1.9 IIP2 at f1 + f2 held near +16 dBm by M1
+-------------------------------------------
+
+With the pair in place the lower product is the one at f1 + f2 (1.9 GHz),
+at about +15 to +20 dBm against the +26 dBm of row ``iip2_code16``. Both
+outputs carry it in phase, 2 to 3 dB apart, and it comes from M1. For a
+distortion current of M1 the differential residue is the common-source
+share times j omega Cin RS. At 1.9 GHz with 1.3 to 1.5 pF at RFIN that
+factor is 0.8 to 0.9, so M1's product is hardly cancelled there, while at
+f2 - f1 it is cancelled by about 25 dB. Three attempts were recorded, each
+at tt with the code held at 16:
+
+- M2P at 80, 120, 160, 200 and 240 fingers with M2N at a quarter of that.
+  The product at f2 - f1 is least near 160 fingers, while the one at
+  f1 + f2 moves only with the input capacitance. Best +19.4 dBm.
+- M1 at higher current density (12 and 8 fingers at 1.8 mA) to lower its
+  second-order coefficient. The product at f1 + f2 fell by 2 dB while
+  S11 rose above -10.3 dB. Not kept.
+- M1 under a cascode, which removes its output conductance. M1's product
+  at A rose by 2 dB, because its drain terms had partly offset its gate
+  term. Not kept (see also 1.12).
+
+Lower input capacitance is the remaining lever, and S11 already holds it
+near its floor. The row stays in ``signoff/pending`` with its figure.
+
+1.10 S11 of -10.3 dB at ss_hot
+------------------------------
+
+The first pair (30 and 120 fingers) put 1.55 pF on RFIN, and M1's input
+conductance fell to 14.7 mS at ss_hot, which gave S11 of -10.33 dB on the
+schematic. The pair was cut to 26 and 104 fingers at 5.0 mA, and the CG
+current raised from 1.3 to 1.5 mA (21 units of the 4 uA bias unit in both
+the M1 replica and the sink reference). S11 at ss_hot is now -10.8 dB
+with the core extracted, short of the -11 dB budget but inside the limit.
+
+1.11 Trim that stops at code 16
+-------------------------------
+
+With M2N's Vds near 0.3 V, codes above 16 gave almost no more gain,
+because M2N entered triode as its cascode's Vgs rose with the current
+while VC stayed fixed. M2P ran out of Vsd in the same way (0.12 V at
+first). VC now puts M2N near 0.45 V and VCP gives M2P about 0.45 V, and
+the rows ``m2n_margin_code31`` and ``m2p_margin_code31`` keep both. The
+gain still rises more slowly than the square root of the current, so the
+DAC unit is 8 uA.
+
+1.12 Held-code drift at ff_cold
+-------------------------------
+
+After a search at 1.8 V and 27 C, ff_cold samples drifted by 0.2 to
+0.4 dB at -40 C and 1.98 V. The shortest run found the cause. At a fixed
+code on the ff process, M1's and the pair's gm both rise by 15 % from
+27 C to -40 C, yet the gain from RFIN to A rose by 8 % and to B by 11 %.
+A is loaded by M1's own output resistance (about 2 kohm against R1's
+275 ohm), which moves with temperature and with VDD, while B sees only
+cascoded drains. With a cascode on M1 (gate at VDD) the ff_cold drift fell
+from 0.27 dB to 0.03 dB. That cascode leaves M1 0.05 V above its Vdsat at
+ss_hot, where the drift became 0.5 dB (18 fingers) or 0.27 dB
+(36 fingers), so it was not kept. No cascode bias above VDD - 0.2 V fits
+at ss_cold, where G1 already stands at 1.40 V. The ff_cold drift stays,
+within the 0.5 dB limit but above the 0.25 dB budget.
+
+1.13 Output common mode of -24 dB at ss_hot
+-------------------------------------------
+
+With R2 at 13 units, code 16 left B 0.8 dB above A at ss_hot, and with
+the padding at A the output common mode at code 16 rose to -24.1 dB
+against -25 dB. R2 is now 14 units, which moves the codes found at tt to
+13 to 16 and gives -29 dB at ss_hot.
+
 2. Benches
 ==========
 
@@ -109,3 +191,55 @@ the noise figure read about 0.2 dB low (3.63 dB against 3.85 dB at tt).
 The bench now reads the circuit temperature and sets ``dtemp`` so that the
 source is at 290 K, which the same check confirms to 0.1 K at 85, 27 and
 -40 C.
+
+3. Layout
+=========
+
+Each entry below was met while the core's script was first brought to a
+clean DRC and LVS in ``signoff run signoff/misbal_core.toml``.
+
+3.1 VDD shorted to VSS at first extraction
+------------------------------------------
+
+The MIM's VSS met2 and A met4 were drawn from the left edge of the trunk
+column, so they crossed other nets' wires. Every block exit is now drawn
+through the trunk routine only.
+
+3.2 DAC n-well floating
+-----------------------
+
+The met2 stub from the VDD strap did not reach the ring's via1. The stub
+now starts at the ring.
+
+3.3 Dummy gates floating
+------------------------
+
+The finger poly stopped 20 nm short of the tie pad. The finger poly now
+runs into the pad.
+
+3.4 Contact rule ct.4 at 580 places
+-----------------------------------
+
+The mcon column (0.36 um pitch) ran past the li stripe sized for the licon
+column (0.34 um pitch). The li stripe now covers both columns.
+
+3.5 Via rule via2.4_a at 4 places
+---------------------------------
+
+via2 cuts on the MIM's met3 tab lay outside the met2 beneath. They are now
+placed only where the met2 lies.
+
+3.6 Operating point lost on the extracted core
+----------------------------------------------
+
+With R2 at 13 units the resistor array had a spare dummy whose ends were
+shorted together but tied to nothing, which made ngspice's matrix
+singular, and every operating point fell back to a transient. The spare
+dummy is tied to VSS.
+
+3.7 DAC bits clustered
+----------------------
+
+The first point-symmetric assignment put bit 4 in two diagonal quadrants.
+Slots are now taken in point-symmetric pairs, each farthest from the bit's
+own units, with bit 0 and the dummy at the centre.

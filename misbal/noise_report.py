@@ -40,17 +40,18 @@ END = "<!-- noise-breakdown end -->"
 BUDGETS = {
     "M2 channel":               0.45,
     "M2 flicker":               0.15,
-    "M2 cascode":               None,
+    "M2 cascodes":              None,
     "R1":                       0.20,
     "R2":                       0.05,
     "CG sink and degeneration": 0.33,
     "followers and sinks":      0.28,
     "bias network":             0.02,
+    "hold and VDDP":            None,
     "M1 residue":               0.07,
     "other on-chip":            None,
 }
 
-# BSIM4 parts of M2 other than channel and flicker noise
+# BSIM4 parts of M2N and M2P other than channel and flicker noise
 M2_PARASITICS = {"rd", "rs", "rg", "igs", "igd", "igb",
                  "rbpb", "rbpd", "rbps", "rbdb", "rbsb"}
 
@@ -158,7 +159,7 @@ def group_of(fields):
     block, device, part = fields[1], fields[2], fields[-1]
 
     if block == "xcore":
-        if device == "xm2":
+        if device in ("xm2n", "xm2p"):
             if part == "id":
                 return "M2 channel"
             if part == "1overf":
@@ -166,8 +167,10 @@ def group_of(fields):
             if part in M2_PARASITICS:
                 return "other on-chip"
             return None
-        if device == "xm2c":
-            return "M2 cascode"
+        if device in ("xm2nc", "xm2pc"):
+            return "M2 cascodes"
+        if device == "xcpa":
+            return "other on-chip"
         if device == "xm1":
             return "M1 residue"
         if fnmatchcase(device, "xr1*"):
@@ -186,6 +189,8 @@ def group_of(fields):
         return "bias network"
     if block == "xbuf":
         return "followers and sinks"
+    if block == "xhold":
+        return "hold and VDDP"
 
     # decoupling and its damping resistor, placed in the top cell itself
     if "sky130_fd_pr__" in device:

@@ -13,7 +13,8 @@ import sys
 from pathlib import Path
 
 from misbal.measure import MeasureError, balance, phasor, read_wrdata
-from misbal.spice import SimulationError, run_ngspice
+from misbal import spice
+from misbal.spice import SimulationError
 from misbal.trim import TrimError, search
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,9 +30,13 @@ REPEAT_TOLERANCE_DEG = 1e-5
 
 # Tone
 FREQ        = 1e9
-CYCLES      = 12
+CYCLES      = 8
 SETTLE      = 4e-9
+STEP        = 10e-12
 SOURCE_PEAK = 6.325e-3
+
+# Trim pins, TRIM0 first, driven through the fixture's sources
+PINS = [f"vtrim{bit}" for bit in range(5)]
 
 DECK = """misbal trim: {label}
 .include {header}
@@ -45,12 +50,62 @@ vs src 0 dc 0 sin(0 {peak} {freq})
 
 .control
 set num_threads=1
-tran 5p {stop} 0 5p
-linearize v(outp) v(outn)
-wrdata {data} v(outp) v(outn)
 .endc
 .end
 """
+
+STEP_COMMANDS = """{pins}
+tran {step} {stop} 0 {step}
+linearize v(outp) v(outn)
+wrdata {data} v(outp) v(outn)
+destroy all
+shell touch {marker}
+"""
+
+
+class Session:
+    """One ngspice start in pipe mode at one supply and temperature.
+
+    Every code is set by altering the trim pin sources, so the circuit is
+    expanded once and every code sees the one mismatch draw of the start.
+    Loading the drawn core's flat netlist costs several seconds, which a
+    start for every code would repeat.
+    """
+
+    def __init__(self, folder, header, netlist, vdd, temp):
+        self.folder = Path(folder)
+        self.vdd = vdd
+        self.label = f"{vdd:g}V_{temp:g}C"
+        self.steps = 0
+        deck = self.folder / f"trim_{self.label}.sp"
+        deck.write_text(DECK.format(
+            label=self.label, header=header, netlist=netlist, root=ROOT,
+            temp=temp, vdd=vdd, code=NOMINAL_CODE, peak=SOURCE_PEAK,
+            freq=FREQ))
+        self.log = self.folder / f"trim_{self.label}.log"
+        self.process = spice.start_pipe(self.folder, deck.name, self.log)
+
+    def run(self, code):
+        """Transient at code, returning the path of its record."""
+        self.steps += 1
+        name = f"trim_{self.label}_code{code}_{self.steps}"
+        data = self.folder / f"{name}.data"
+        marker = self.folder / f"{name}.done"
+        for path in (data, marker):
+            if path.exists():
+                path.unlink()
+        pins = "\n".join(f"alter {pin} dc = {self.vdd * ((code >> bit) & 1):g}"
+                          for bit, pin in enumerate(PINS))
+        spice.send(self.process, STEP_COMMANDS.format(
+            pins=pins, step=f"{STEP:g}", stop=f"{SETTLE + CYCLES / FREQ:g}",
+            data=data.name, marker=marker.name))
+        spice.wait_for(self.process, marker, self.log)
+        if not data.exists():
+            raise SimulationError(f"ngspice wrote no {data.name}, see {self.log.name}")
+        return data
+
+    def close(self):
+        spice.finish(self.process, self.log)
 
 
 class Die:
@@ -61,6 +116,7 @@ class Die:
         self.header = header
         self.netlist = netlist
         self.phasors = {}
+        self.sessions = {}
 
     def measure(self, code, vdd, temp):
         key = (code, vdd, temp)
@@ -69,33 +125,39 @@ class Die:
         return self.phasors[key]
 
     def simulate(self, code, vdd, temp):
-        label = f"code{code}_{vdd:g}V_{temp:g}C"
-        deck = f"trim_{label}.sp"
-        data = f"trim_{label}.data"
-        (self.folder / deck).write_text(DECK.format(
-            label=label, header=self.header, netlist=self.netlist, root=ROOT,
-            temp=temp, vdd=vdd, code=code, peak=SOURCE_PEAK, freq=FREQ,
-            stop=SETTLE + CYCLES / FREQ, data=data))
-        data = run_ngspice(self.folder, deck, data)
-
-        t, (outp, outn) = read_wrdata(data, 2)
+        if (vdd, temp) not in self.sessions:
+            self.sessions[(vdd, temp)] = Session(
+                self.folder, self.header, self.netlist, vdd, temp)
+        t, (outp, outn) = read_wrdata(self.sessions[(vdd, temp)].run(code), 2)
         return phasor(t, outp, FREQ, CYCLES), phasor(t, outn, FREQ, CYCLES)
+
+    def close(self):
+        """End every session, failing if any logged an error."""
+        sessions, self.sessions = list(self.sessions.values()), {}
+        for session in sessions:
+            session.close()
 
 
 def repeat_check(folder):
-    """Run one sample's code-16 deck again and compare the two phasors."""
+    """Measure code 16 at the tester in two new sessions and compare them.
+
+    The sessions use the header and netlist of the sample in folder, so the
+    check shows that the seed, not the start, fixes the mismatch draw.
+    """
     folder = Path(folder)
-    first = f"trim_code{NOMINAL_CODE}_{TESTER_VDD:g}V_{TESTER_TEMP:g}C"
-    again = "trim_repeat"
-    deck = (folder / f"{first}.sp").read_text()
-    (folder / f"{again}.sp").write_text(deck.replace(f"{first}.data", f"{again}.data"))
-
-    run_ngspice(folder, f"{again}.sp", f"{again}.data")
-
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    for path in (header, netlist):
+        if not path.exists():
+            raise SimulationError(f"no {path}")
     measured = []
-    for record in (first, again):
-        t, (outp, outn) = read_wrdata(folder / f"{record}.data", 2)
-        measured.append(balance(phasor(t, outp, FREQ, CYCLES), phasor(t, outn, FREQ, CYCLES)))
+    for attempt in ("first", "second"):
+        work = folder / f"repeat_{attempt}"
+        work.mkdir(exist_ok=True)
+        die = Die(work, header, netlist)
+        try:
+            measured.append(balance(*die.measure(NOMINAL_CODE, TESTER_VDD, TESTER_TEMP)))
+        finally:
+            die.close()
     return [b - a for a, b in zip(*measured)]
 
 
@@ -124,9 +186,12 @@ def main():
 
     die = Die(folder, header, netlist)
     try:
-        trimmed = search(lambda code: balance(*die.measure(code, TESTER_VDD, TESTER_TEMP))[0])
-        imbalance, phase = balance(*die.measure(trimmed.code, corner_vdd, corner_temp))
-        before, _ = balance(*die.measure(NOMINAL_CODE, corner_vdd, corner_temp))
+        try:
+            trimmed = search(lambda code: balance(*die.measure(code, TESTER_VDD, TESTER_TEMP))[0])
+            imbalance, phase = balance(*die.measure(trimmed.code, corner_vdd, corner_temp))
+            before, _ = balance(*die.measure(NOMINAL_CODE, corner_vdd, corner_temp))
+        finally:
+            die.close()
     except (SimulationError, MeasureError, TrimError) as error:
         print(f"trim_bench: {error}", file=sys.stderr)
         return 1

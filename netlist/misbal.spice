@@ -4,9 +4,11 @@
 
 .subckt misbal VDD VSS RFIN OUTP OUTN IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
-xcore  VDD VSS RFIN G1 G2 VC A B PB D2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 misbal_core
-xinput VSS RFIN G1 G2 D2 VBS misbal_input
-xbias  VDD VSS IREF PB D2 G1 VC VBS VGF VNF misbal_bias
+xcore  VDD VDDP VSS RFIN G1 G2N G2P VC VCP A B M PB D2
++      TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 misbal_core
+xinput VSS RFIN G1 G2N G2P D2 D2P VBS misbal_input
+xbias  VDD VDDP VSS IREF PB D2 D2P G1 VC VCP VBS VGF VNF VGM VNM misbal_bias
+xhold  VDD VDDP VSS M VGM VNM misbal_hold
 xbuf   VDD VSS A B VGF VNF OUTP OUTN misbal_buf
 
 * ----------------------------------------------------------------------------
@@ -45,7 +47,8 @@ xcdec9 VSS VDC VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=2 nf=60
 cwrfin RFIN VSS 30f
 cwa    A    VSS 25f
 cwb    B    VSS 25f
-cwg2   G2   VSS 20f
+cwg2n  G2N  VSS 20f
+cwg2p  G2P  VSS 40f
 cwoutp OUTP VSS 30f
 cwoutn OUTN VSS 30f
 

@@ -2,7 +2,7 @@
 * misbal_bias.spice : reference mirrors and replica bias network
 * ----------------------------------------------------------------------------
 
-.subckt misbal_bias VDD VSS IREF PB D2 G1 VC VBS VGF VNF
+.subckt misbal_bias VDD VDDP VSS IREF PB D2 D2P G1 VC VCP VBS VGF VNF VGM VNM
 
 * ----------------------------------------------------------------------------
 * Reference
@@ -17,44 +17,64 @@ xpb PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.2 m=5 mult=5
 * ----------------------------------------------------------------------------
 * CS bias
 * ----------------------------------------------------------------------------
-* 17 units (68 uA) at code 0, and the DAC adds 4 uA a code, so that M2 runs
-* at M1's current density (66 uA a finger) at code 16
-xpbase D2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.2 m=17 mult=17
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 8 DAC units (64 uA) at code 0, and the DAC adds 8 uA a code, so that the
+* replicas carry 192 uA at code 16 (5.0 mA in M2N and M2P)
+xpbase D2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1.2 m=8 mult=8
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* M2 replica, 2 of M2's 100 fingers under 2 of its cascode's, diode-connected
-* above the cascode so that it runs at M2's own Vds. A plain diode at
-* Vds = Vgs leaves the ratio I2 / I(D2) to the DIBL of two Vds, which moves
-* with temperature after the code is set at 27 C.
-xmcr2 D2  VC D2X VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=2 mult=2
+* M2N replica, one of M2N's 26 fingers under one of its cascode's, diode
+* connected above the cascode so that it runs at M2N's own Vds
+xmcr2 D2  VC D2X VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1 mult=1
 + ad=0.725 as=0.74 pd=5.29 ps=5.396
-xm2r  D2X D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.18 m=2 mult=2
+xm2r  D2X D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.18 m=1 mult=1
 + ad=0.725 as=0.74 pd=5.29 ps=5.396
 
-* cascode gate, one cascode finger at about M2's current density over
-* 6.9 kohm, so that M2's Vds is 0.5 V
+* The M2P replica takes its current from a copy of the M2N replica, so both
+* halves of the pair are set from the one base-plus-DAC sum. Their difference
+* goes through R2 into the hold follower at M, never into a loop through B.
+xmcr2c D2P VC D2CX VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1 mult=1
++ ad=0.725 as=0.74 pd=5.29 ps=5.396
+xm2rc  D2CX D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.18 m=1 mult=1
++ ad=0.725 as=0.74 pd=5.29 ps=5.396
+
+* M2P replica, 4 of M2P's 104 fingers under 4 of its cascode's, on VDDP
+xmpcr2 D2P VCP D2PX VDDP sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=4 mult=4
++ ad=0.725 as=0.74 pd=5.29 ps=5.396
+xm2pr  D2PX D2P VDDP VDDP sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=4 mult=4
++ ad=0.725 as=0.74 pd=5.29 ps=5.396
+
+* NMOS cascode gate, one cascode finger at 72 uA over 6.7 kohm, which puts
+* M2N's Vds near 0.45 V at code 16 and keeps M2N out of triode at code 31
 xpvc VC PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.2 m=18 mult=18
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcr VC VC NVC VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
 + ad=0.725 as=0.74 pd=5.29 ps=5.396
-xrvc NVC VSS VSS sky130_fd_pr__res_high_po w=1.41 l=28.9
+xrvc NVC VSS VSS sky130_fd_pr__res_high_po w=1.41 l=29
 xcvc VC VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* PMOS cascode gate, one M2PC finger at 20 uA under 29 kohm from VDDP,
+* which gives M2P about 0.45 V of Vsd at code 16
+xnvcp VCP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpcr VCP VCP PVC VDDP sky130_fd_pr__pfet_01v8 w=5 l=0.15
++ ad=0.725 as=0.74 pd=5.29 ps=5.396
+xrvcp VDDP PVC VSS sky130_fd_pr__res_high_po w=1.41 l=125
+xcvcp VCP VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * ----------------------------------------------------------------------------
 * CG bias
 * ----------------------------------------------------------------------------
-* M1 replica, one of M1's 18 fingers at 72 uA, standing on RFR = 0.55 V,
+* M1 replica, one of M1's 18 fingers at 84 uA, standing on RFR = 0.55 V,
 * so that G1 - Vgs1 puts RFIN at RFR. A higher RFR leaves xpg1 in triode at
 * ss_cold.
-xpg1 G1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.2 m=18 mult=18
+xpg1 G1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.2 m=21 mult=21
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm1r G1 G1 RFR VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.18
 + ad=0.725 as=0.806 pd=5.29 ps=5.878
-* 7.6 kohm
-xrfr RFR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=31.8
+* 6.5 kohm
+xrfr RFR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=27.3
 
 * sink reference, one 18th of the sink with 18 x its degeneration
-xpbs VBS PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.2 m=18 mult=18
+xpbs VBS PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.2 m=21 mult=21
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsr VBS VBS NSR VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2
 + ad=1.74 as=1.837 pd=12.58 ps=13.28
@@ -87,5 +107,21 @@ xnfr VNF VNF VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5
 * bypass, 2 pF each
 xcgf VGF VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcnf VNF VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* ----------------------------------------------------------------------------
+* Reference for M
+* ----------------------------------------------------------------------------
+* One 25th of the hold follower over one 25th of its sink at 40 uA, as for
+* the output followers, so that M sits near 0.78 V with the follower and
+* sink at the replica's density. Kept apart from VGF and VNF so that the
+* low-frequency signal at M does not reach the output followers' gates.
+xpgm VGM PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.2 m=10 mult=10
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfmr VGM VGM VNM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
++ ad=0.725 as=0.754 pd=5.29 ps=5.5
+xnmr VNM VNM VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5
++ ad=0.87 as=0.905 pd=6.29 ps=6.54
+xcgm VGM VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcnm VNM VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 .ends misbal_bias

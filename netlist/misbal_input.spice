@@ -2,12 +2,12 @@
 * misbal_input.spice : CG sink, CS coupling and gate networks
 * ----------------------------------------------------------------------------
 
-.subckt misbal_input VSS RFIN G1 G2 D2 VBS
+.subckt misbal_input VSS RFIN G1 G2N G2P D2 D2P VBS
 
 * ----------------------------------------------------------------------------
 * Common-gate sink
 * ----------------------------------------------------------------------------
-* 18 units of the reference in misbal_bias, so that I1 = 18 x 72 uA.
+* 18 units of the reference in misbal_bias, so that I1 = 18 x 84 uA.
 * L = 0.5 um and Vdsat near 0.15 V keep the sink out of triode with RFIN
 * near 0.55 V, and the degeneration makes I1 follow IREF rather than Vth.
 xsink RFIN VBF NS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 m=18 mult=18
@@ -36,15 +36,14 @@ xcg1c G1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * ----------------------------------------------------------------------------
 * Common-source coupling
 * ----------------------------------------------------------------------------
-* Cc = 12 pF, about 15 x M2's input capacitance. Top plate on RFIN, so that
-* the bottom plate's substrate capacitance loads G2 instead.
-xcca RFIN G2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xccb RFIN G2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xccc RFIN G2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xccd RFIN G2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xcce RFIN G2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xccf RFIN G2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-* Rb, 10 kohm from the M2 replica diode
-xrb D2 G2 VSS sky130_fd_pr__res_high_po w=0.69 l=21
+* Top plate on RFIN, so that the bottom plate's substrate capacitance loads
+* the gates instead. Each is about 12 x its device's input capacitance with
+* Miller, so that both gates see the same fraction of RFIN.
+* CcN 4 pF, CcP 14 pF
+xccn RFIN G2N sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=2
+xccp RFIN G2P sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=7
+* gate bias from the replicas, 10 kohm each
+xrb  D2  G2N VSS sky130_fd_pr__res_high_po w=0.69 l=21
+xrbp D2P G2P VSS sky130_fd_pr__res_high_po w=0.69 l=21
 
 .ends misbal_input

@@ -16,13 +16,14 @@ from misbal.noise_report import (BEGIN, END, NOISE_LINES, SimulationError,
 FREQUENCY = (300e6, 600e6, 915e6)
 SOURCE = 3e-9       # source share at the output, V/sqrt(Hz)
 
-M2 = "onoise.m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt"
-M2C = "onoise.m.xdut.xcore.xm2c.msky130_fd_pr__nfet_01v8_lvt"
+M2 = "onoise.m.xdut.xcore.xm2n.msky130_fd_pr__nfet_01v8_lvt"
+M2C = "onoise.m.xdut.xcore.xm2nc.msky130_fd_pr__nfet_01v8_lvt"
 M1 = "onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt"
 SINK = "onoise.m.xdut.xinput.xsink.msky130_fd_pr__nfet_01v8"
 FOLLOWER = "onoise.m.xdut.xbuf.xfp.msky130_fd_pr__nfet_01v8_lvt"
 MIRROR = "onoise.m.xdut.xbias.xn0.msky130_fd_pr__nfet_01v8"
 DECOUPLING = "onoise.m.xdut.xcdec0.msky130_fd_pr__nfet_01v8"
+HOLD = "onoise.m.xdut.xhold.xfm.msky130_fd_pr__nfet_01v8_lvt"
 R1A = "onoise_r.xdut.xcore.xr1a.rbody"
 R1B = "onoise_r.xdut.xcore.xr1b.rhead"
 R2A = "onoise_r.xdut.xcore.xr2a.rbody"
@@ -47,6 +48,7 @@ PARTS = {
     MIRROR + ".id":      (0.01, 0.005, 0.002),
     RB + "_thermal":     (0.01, 0.01, 0.01),
     DECOUPLING + ".id":  (0.0004, 0.0004, 0.0004),
+    HOLD + ".id":        (0.003, 0.0025, 0.002),
     "onoise_rbond_thermal": (1e-8, 1e-8, 1e-8),
 }
 
@@ -54,12 +56,13 @@ PARTS = {
 EXPECTED = {
     "M2 channel":               (0.36, 0.49),
     "M2 flicker":               (0.04, 0.01),
-    "M2 cascode":               (0.01, 0.03),
+    "M2 cascodes":              (0.01, 0.03),
     "R1":                       (0.25, 0.25),
     "R2":                       (0.05, 0.05),
     "CG sink and degeneration": (0.29, 0.34),
     "followers and sinks":      (0.20, 0.26),
     "bias network":             (0.02, 0.012),
+    "hold and VDDP":            (0.003, 0.002),
     "M1 residue":               (0.05, 0.06),
     "other on-chip":            (0.0029, 0.0029),
 }
@@ -172,7 +175,11 @@ def test_noise_sources_leave_device_totals_out():
     (M2 + ".id", "M2 channel"),
     (M2 + ".1overf", "M2 flicker"),
     (M2 + ".rbpb", "other on-chip"),
-    (M2C + ".1overf", "M2 cascode"),
+    (M2C + ".1overf", "M2 cascodes"),
+    ("onoise.m.xdut.xcore.xm2p.msky130_fd_pr__pfet_01v8.id", "M2 channel"),
+    ("onoise.m.xdut.xcore.xm2pc.msky130_fd_pr__pfet_01v8.id", "M2 cascodes"),
+    ("onoise.m.xdut.xhold.xfm.msky130_fd_pr__nfet_01v8_lvt.id", "hold and VDDP"),
+    ("onoise_r.xdut.xhold.xrvp.rsky130_fd_pr__res_generic_po_thermal", "hold and VDDP"),
     (M1 + ".rs", "M1 residue"),
     ("onoise_r.xdut.xcore.xr1d.rhead_thermal", "R1"),
     ("onoise_r.xdut.xcore.xr2u.rbody_1overf", "R2"),
@@ -198,7 +205,7 @@ def test_group_of_netlist_names(name, group):
 
 @pytest.mark.parametrize("name", [
     "onoise.m.xdut.xcore.xm9.msky130_fd_pr__nfet_01v8.id",
-    "onoise.m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt.noise2",
+    "onoise.m.xdut.xcore.xm2n.msky130_fd_pr__nfet_01v8_lvt.noise2",
     "onoise.m.xdut.xnew.xm5.msky130_fd_pr__nfet_01v8.id",
 ])
 def test_group_of_unknown_devices(name):
@@ -224,7 +231,7 @@ def test_breakdown_known_answer():
     high = 1.0 + sum(value[1] for value in EXPECTED.values()) + 1e-8
     assert factor[0] == pytest.approx(low, rel=1e-6)
     assert factor[2] == pytest.approx(high, rel=1e-6)
-    assert factor[0] == pytest.approx(2.2729, rel=1e-6)
+    assert factor[0] == pytest.approx(2.2759, rel=1e-6)
 
 
 def test_breakdown_counts_no_device_total_twice():
@@ -296,7 +303,8 @@ def test_markdown_table_rows():
             rows[cells[0]] = cells[1:]
     assert rows["group"] == ["budget", "0.3 GHz", "0.915 GHz"]
     assert rows["M2 channel"] == ["0.45", "0.3600", "0.4900"]
-    assert rows["M2 cascode"] == ["-", "0.0100", "0.0300"]
+    assert rows["M2 cascodes"] == ["-", "0.0100", "0.0300"]
+    assert rows["hold and VDDP"] == ["-", "0.0030", "0.0020"]
     assert rows["bias network"] == ["0.02", "0.0200", "0.0120"]
     assert list(rows)[1:-1] == list(EXPECTED)
 
