@@ -81,14 +81,14 @@ CROSSED          := signoff/crossed/misbal_crossed.toml
 CROSSED_CORNERS  := sf_room,sf_cold,fs_room,fs_cold,ff_hot_low,ss_rc_low,ff_rc_high
 CROSSED_BENCHES  := tran ac noise iip3 trim
 CROSSED_SAMPLES  := 5
-CORNER           ?= ss_hot
+CORNER           ?= ff_cold
 MISMATCH_SAMPLES := 100
 SHARED_CORES     := 4
 
 # signoff sim exits 1 on a missed row as well as on a failed run, so every
-# bench is run and the report, which needs each figure, decides. Both runs
-# take the schematic even where misbal.toml names a layout, because the
-# drawn core is still changing.
+# bench is run and the report, which needs each figure, decides. The crossed
+# corners take the schematic, and the mismatch run the drawn core as the
+# balance rows do.
 crossed: setup
 	@rm -rf build/crossed; mkdir -p build/crossed
 	@for bench in $(CROSSED_BENCHES); do \
@@ -104,7 +104,7 @@ crossed: setup
 mismatch: setup
 	@mkdir -p build/mismatch
 	@start=$$(date +%s); \
-	$(SIM) trim --corner $(CORNER) --samples $(MISMATCH_SAMPLES) --schematic -j $(SHARED_CORES) \
+	$(SIM) trim --corner $(CORNER) --samples $(MISMATCH_SAMPLES) -j $(SHARED_CORES) \
 	    --out build/mismatch/$(CORNER) > build/mismatch/$(CORNER).txt 2>&1; \
 	status=$$?; cat build/mismatch/$(CORNER).txt; \
 	echo "signoff sim: exit $$status, $$(( $$(date +%s) - start )) s"

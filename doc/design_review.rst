@@ -166,7 +166,7 @@ drawn core extracted, unless a row names another run.
        both cascoded and both driven from RFIN through their own MIM
        capacitors. M2P was sized on the chain bench for the least product
        at f2 - f1 (80 to 240 fingers tried). The transistor IIP2 at code
-       16 rose from +5.3 dBm to the figures of ``iip2_code16``, which miss
+       16 rose from +5.3 to +7.4 dBm to +16.2 to +19.8 dBm, which misses
        +26 dBm because the product at f1 + f2 is M1's own, left
        uncancelled by the input capacitance (Design failures, 1.9).
      - Row ``iip2_code16`` at every corner (pending with its figure).

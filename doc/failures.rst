@@ -126,7 +126,12 @@ conductance fell to 14.7 mS at ss_hot, which gave S11 of -10.33 dB on the
 schematic. The pair was cut to 26 and 104 fingers at 5.0 mA, and the CG
 current raised from 1.3 to 1.5 mA (21 units of the 4 uA bias unit in both
 the M1 replica and the sink reference). S11 at ss_hot is now -10.8 dB
-with the core extracted, short of the -11 dB budget but inside the limit.
+with the core extracted, inside the limit. The worst-corner budget of
+-11 dB was missed after three recorded attempts: the pair at 30 and 120
+fingers (-10.33 dB, schematic), the pair at 24 and 96 fingers with the
+higher CG current (-11.45 dB on the schematic, about -10.8 dB once the
+core's wiring is extracted), and M1 under a cascode (-12.1 dB on the
+schematic, not kept, see 1.12). The best figure kept is -10.79 dB.
 
 1.11 Trim that stops at code 16
 -------------------------------
@@ -153,7 +158,12 @@ from 0.27 dB to 0.03 dB. That cascode leaves M1 0.05 V above its Vdsat at
 ss_hot, where the drift became 0.5 dB (18 fingers) or 0.27 dB
 (36 fingers), so it was not kept. No cascode bias above VDD - 0.2 V fits
 at ss_cold, where G1 already stands at 1.40 V. The ff_cold drift stays,
-within the 0.5 dB limit but above the 0.25 dB budget.
+within the 0.5 dB limit. The worst-corner budget of 0.25 dB was missed
+after three recorded attempts: the first pair (0.42 dB at ff_cold), the
+cascode on M1 (fixed at ff_cold, lost at ss_hot), and the code range
+recentred with R2 at 14 units and the pair at 26 and 104 fingers, which
+moves ff_cold's codes from 21 to 30 down to 19 to 27. The best figure is
+0.31 dB at ff_cold.
 
 1.13 Output common mode of -24 dB at ss_hot
 -------------------------------------------
@@ -162,6 +172,21 @@ With R2 at 13 units, code 16 left B 0.8 dB above A at ss_hot, and with
 the padding at A the output common mode at code 16 rose to -24.1 dB
 against -25 dB. R2 is now 14 units, which moves the codes found at tt to
 13 to 16 and gives -29 dB at ss_hot.
+
+1.14 Stack margin lost with low resistors at 85 C
+-------------------------------------------------
+
+``make crossed`` found that at ss and ff, 85 C and 1.62 V with resistors
+low, M2N's and M2P's margins at code 31 fall to 0.011 to 0.026 V. Both
+cascode biases are a fixed current through res_high_po, whose drop falls
+with the resistor corner, while the devices' Vdsat rises with temperature.
+The trim then turns back above code 28 and misses balance (1.05 dB and
+0.51 dB after trim), and the lower core gain lets the followers' noise
+raise NF to 5.16 and 5.04 dB. A triode MOS in place of each bias resistor
+(gate at VDD, or at VSS for the PMOS) was tried on the schematic. Its
+resistance swung so far over the locked corners that M2N's cascode lost
+its margin at ss_hot and M2N at ff_cold, so it was not kept. The case
+stands in ``signoff/pending``.
 
 2. Benches
 ==========
@@ -191,6 +216,19 @@ the noise figure read about 0.2 dB low (3.63 dB against 3.85 dB at tt).
 The bench now reads the circuit temperature and sets ``dtemp`` so that the
 source is at 290 K, which the same check confirms to 0.1 K at 85, 27 and
 -40 C.
+
+2.4 Trim bench at 30 minutes with the drawn core
+------------------------------------------------
+
+The extracted core is flat, with every finger a device (360 of them), and
+one ngspice start of the chain took 6 s to load and 22 s to run a code.
+With a start for every code, the trim rows alone would have taken about
+30 minutes of CI. The trim bench now runs each supply and temperature in
+one ngspice start in pipe mode, sets the code through the pin sources, and
+takes 4 ns of settling and 4 cycles at 20 ps with KLU. Against the earlier
+12 cycles at 5 ps, one sample's balance moved by 0.0005 dB and
+0.0001 degrees. The whole ``signoff run signoff/misbal.toml`` takes about
+6.5 minutes on 8 cores.
 
 3. Layout
 =========

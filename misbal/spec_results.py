@@ -40,15 +40,19 @@ class Value:
         self.sample = int(match["sample"]) if match else None
 
 
-def read_values(path):
-    """Every line of a values.csv, in file order."""
-    path = Path(path)
+def read_text(path):
     try:
-        text = path.read_text(encoding="utf-8")
+        return Path(path).read_text(encoding="utf-8")
     except FileNotFoundError:
         raise MeasureError(f"{path}: no such file") from None
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path}: cannot read: {error}") from None
+
+
+def read_values(path):
+    """Every line of a values.csv, in file order."""
+    path = Path(path)
+    text = read_text(path)
 
     lines = list(csv.reader(text.splitlines()))
     if not lines or lines[0] != VALUE_FIELDS:
@@ -93,12 +97,7 @@ def split_cells(line):
 def read_table(path):
     """Data lines of a table.md, each a dict keyed by the heading."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read: {error}") from None
+    text = read_text(path)
 
     lines = [line for line in text.splitlines() if line.strip()]
     if len(lines) < 3 or split_cells(lines[0]) != TABLE_FIELDS:
@@ -172,12 +171,7 @@ class Spread:
 def read_summaries(path, bench):
     """{corner: {figure: Spread}} from the mismatch lines that signoff printed."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read: {error}") from None
+    text = read_text(path)
 
     summaries = {}
     for lineno, line in enumerate(text.splitlines(), start=1):

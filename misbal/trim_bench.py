@@ -30,9 +30,9 @@ REPEAT_TOLERANCE_DEG = 1e-5
 
 # Tone
 FREQ        = 1e9
-CYCLES      = 8
+CYCLES      = 4
 SETTLE      = 4e-9
-STEP        = 10e-12
+STEP        = 20e-12
 SOURCE_PEAK = 6.325e-3
 
 # Trim pins, TRIM0 first, driven through the fixture's sources
@@ -48,6 +48,7 @@ DECK = """misbal trim: {label}
 .include {root}/bench/fixture.sp
 vs src 0 dc 0 sin(0 {peak} {freq})
 
+.option klu
 .control
 set num_threads=1
 .endc
@@ -144,7 +145,7 @@ def repeat_check(folder):
     The sessions use the header and netlist of the sample in folder, so the
     check shows that the seed, not the start, fixes the mismatch draw.
     """
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     header, netlist = folder / "header.spice", folder / "cells.spice"
     for path in (header, netlist):
         if not path.exists():

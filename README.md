@@ -6,40 +6,46 @@ radio of a wearable patient monitor (MedRadio at 403 MHz, ISM at 433 MHz and
 differential passive mixer from 1.62 to 1.98 V and -40 to 85 C.
 
 A common-gate device (M1) terminates the antenna with gm1 + gmb1 near 20 mS.
-A cascoded common-source device (M2) senses the same node through a 12 pF
-coupling capacitor and inverts it. Because gm2 k R2 equals (gm1 + gmb1) R1,
-M1's noise and distortion reach the two drains in phase and leave the
-differential output, and the two drains carry equal and opposite signal.
-M1 and M2 share one finger at one current density and R1 and R2 one
-resistor unit, so the ratio holds over process. A 5-bit current DAC on the
-TRIM pins sets M2's bias at production test and removes the rest.
-AC-coupled source followers drive the mixer.
+A complementary common-source pair (M2N and M2P, both cascoded) senses the
+same node through its own coupling capacitors and inverts it. The two
+devices share one 5.0 mA current, so their signal currents add at B while
+their square-law terms subtract. Because (gm2N + gm2P) k R2 equals
+(gm1 + gmb1) R1, M1's noise and distortion reach A and B in phase and leave
+the differential output, and A and B carry equal and opposite signal. R1
+and R2 are one resistor unit, and R2 returns to a node M that a follower
+holds at DC and 0.6 nF holds at RF. M2P runs from its own decoupled rail
+VDDP. A 5-bit current DAC on the TRIM pins sets the pair's current at
+production test and removes the residue of process, temperature and
+mismatch. AC-coupled source followers drive the mixer.
 
 ## 1. Block diagram
 
 ```
-            VDD (bond wire; 100 pF MOS decoupling behind 3 ohm on chip)
-             |             |                        |
-            R1            R2                   misbal_buf
- RFIN --+-- M1 (CG) -- A   |                  2 pF --> SF --> OUTP  300 fF
-   |    |   G1 bypassed    B -- M2c (VC)      2 pF --> SF --> OUTN  300 fF
- pad    |                  |                   (gates biased from VGF)
- 200 fF +-- Cc 12 pF -- G2 -- M2
-        |                  |
-        sink (I1)          Rb <-- D2: M2 replica over cascode replica
-                                  ^ 17 x 4 uA + DAC (TRIM[4:0]) x 4 uA
-                      misbal_bias <-- IREF 20 uA
+          VDD (bond wire; 100 pF MOS decoupling behind 3 ohm on chip)
+           |                  |__ 3 ohm __ VDDP (0.5 nF)
+          R1                                |
+           |                 M2P <- CcP 14 pF          misbal_buf
+           |                 M2PC (VCP)                2 pF --> SF --> OUTP  300 fF
+ RFIN --+-- M1 (CG) -- A     B -- R2 -- M (0.6 nF, follower to VNM)
+   |    |   G1 bypassed |    M2NC (VC)                 2 pF --> SF --> OUTN  300 fF
+ pad    |          45 fF     M2N <- CcN 4 pF
+ 200 fF +-- CcN, CcP         |
+        |                   VSS
+        sink (I1)      misbal_bias <-- IREF 20 uA: replicas D2 (M2N) and D2P (M2P),
+                                       both fed with 8 x 8 uA + DAC (TRIM[4:0]) x 8 uA
 ```
 
-The cells are hand-written SPICE, one a file under `netlist/`.
+The cells are hand-written SPICE, one a file under `netlist/`. The core is
+also drawn, by `layout/misbal_core.py`.
 
 | Cell | Contents |
 |---|---|
-| misbal_core | M1, M2 and its cascode, R1 (4 units) and R2 (23 units) of res_high_po, padding at B, trim DAC with pin inverters |
-| misbal_input | CG sink over 173 ohm with a filtered gate, G1 bypass, Cc, Rb |
-| misbal_bias | IREF mirror, M1 replica for G1, M2 replica for D2, cascode and follower bias |
+| misbal_core | M1 (18 fingers), M2N and M2NC (26 each), M2P and M2PC (104 each), R1 (4 units) and R2 (14 units) of res_high_po, 45 fF padding at A, trim DAC with pin inverters |
+| misbal_input | CG sink over 173 ohm with a filtered gate, G1 bypass, CcN and CcP, the two gate resistors |
+| misbal_bias | IREF mirror, M1 replica for G1, M2N replica D2 and M2P replica D2P from one base-plus-DAC sum, both cascode biases, the references for M and the followers |
+| misbal_hold | follower and sink that hold M, M's capacitance, VDDP's feed and decoupling |
 | misbal_buf | coupling capacitors, source followers and their sinks |
-| misbal | the four cells, supply decoupling and wire-load estimates |
+| misbal | the five cells, supply decoupling and wire-load estimates between cells |
 
 ## 2. Ports
 
@@ -48,92 +54,112 @@ The top cell `misbal` has these ports, in this order.
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, ground |
-| RFIN | input | 50 ohm RF input, 0.54 V DC at tt (`tran` bench, schematic), AC coupled on the board |
-| OUTP, OUTN | output | buffered CG and CS outputs, each into 300 fF, 0.78 V DC at tt (`tran` bench, schematic) |
+| RFIN | input | 50 ohm RF input, 0.54 V DC at tt (`tran` bench), AC coupled on the board |
+| OUTP, OUTN | output | buffered CG and CS outputs, each into 300 fF, 0.785 V DC at tt (`tran` bench) |
 | IREF | input | 20 uA sunk from the pin into an NMOS diode |
 | TRIM0 .. TRIM4 | input | CMOS levels, TRIM4 the MSB, code 16 nominal |
 
 ## 3. Results
 
 The table below holds every row of the specification. All figures come from
-one `signoff run signoff/misbal.toml` on the schematic netlists (no layout
-is drawn yet), at the four locked corners tt, ss_hot, ss_cold and ff_cold,
-with 20 mismatch samples a corner on the balance rows.
+one `signoff run signoff/misbal.toml` with the drawn core extracted (Magic,
+capacitance only) and the other cells from their schematics, at the four
+locked corners tt, ss_hot, ss_cold and ff_cold, with 20 mismatch samples a
+corner on the balance rows.
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| function_typical, tran gain at 915 MHz | >= 10 dB | 17.1 dB | (tt only) | schematic | met |
-| function, tran gain at 915 MHz | >= 10 dB | 17.1 dB | 16.3 dB (ff_cold) | schematic | met |
-| gain, 0.3 to 1.0 GHz | >= 10 dB | 17.0 dB | 16.2 dB (ff_cold) | schematic | met, extraction pending |
-| noise_figure, 0.3 to 1.0 GHz | <= 5 dB | 3.85 dB | 4.56 dB (ss_hot) | schematic | met, extraction pending |
-| s11, 0.3 to 1.0 GHz | <= -10 dB | -12.3 dB | -11.0 dB (ss_hot) | schematic | met, extraction pending |
-| amplitude_imbalance after trim | <= 0.5 dB | 0.07 dB | 0.33 dB (ff_cold) | schematic | met |
-| phase_error after trim | <= 5 deg | 0.65 deg | 1.20 deg (ss_hot) | schematic | met |
-| iip3, 900 and 1000 MHz | >= -12 dBm | +6.0 dBm | +1.6 dBm (ss_cold) | schematic | met |
+| function_typical, tran gain at 915 MHz | >= 10 dB | 17.5 dB | (tt only) | extracted core | met |
+| function, tran gain at 915 MHz | >= 10 dB | 17.5 dB | 16.5 dB (ff_cold) | extracted core | met |
+| gain, 0.3 to 1.0 GHz | >= 10 dB | 17.4 dB | 16.5 dB (ff_cold) | extracted core | met |
+| noise_figure, 0.3 to 1.0 GHz | <= 5 dB | 3.89 dB | 4.53 dB (ss_hot) | extracted core | met |
+| s11, 0.3 to 1.0 GHz | <= -10 dB | -11.9 dB | -10.8 dB (ss_hot) | extracted core | met |
+| amplitude_imbalance after trim | <= 0.5 dB | 0.07 dB | 0.31 dB (ff_cold) | extracted core | met |
+| phase_error after trim | <= 5 deg | 1.92 deg | 2.44 deg (ss_cold) | extracted core | met |
+| iip3, 900 and 1000 MHz | >= -12 dBm | +2.6 dBm | -0.6 dBm (ss_hot) | extracted core | met |
 | iip2 after trim, 190 of 200 draws | >= +20 dBm | | | model | pending, model not built |
-| power at code 16 | <= 35 mW | 21.9 mW | (tt only) | schematic | met |
+| power at code 16 | <= 35 mW | 20.1 mW | (tt only) | extracted core | met |
 | model_gain_400 | <= 0.5 dB | | | model | pending, model not built |
 | model_gain_915 | <= 0.5 dB | | | model | pending, model not built |
-| noise_figure_915 (stretch) | <= 3.0 dB | 3.80 dB | (tt only) | schematic | missed, gates nothing |
+| noise_figure_915 (stretch) | <= 3.0 dB | 3.82 dB | (tt only) | extracted core | missed, gates nothing |
 | iip2_stretch (stretch) | >= +30 dBm | | | model | not measured |
 
-The configuration adds rows of its own for headroom and common mode, listed
-below from the same run.
+The drawn core passes `signoff run signoff/misbal_core.toml` (DRC in
+KLayout's deck and Magic, LVS in netgen, the gain row on the chain with the
+core extracted) at 7230 um2 (`misbal_core.area_um2`). Its gain row reads
+17.4 dB at tt and 16.5 dB at ff_cold, the worst corner, in that run.
 
-| Row | Limit | tt | Worst corner | Source | Status |
-|---|---|---|---|---|---|
-| sink_headroom, CG sink Vds less Vdsat | >= 0.05 V | 0.18 V | 0.17 V (ss_hot) | schematic | met |
-| g1_headroom, VDD less G1 | >= 0.2 V | 0.50 V | 0.24 V (ss_hot) | schematic | met |
-| cascode_headroom_code31, M2 cascode Vds at code 31 | >= 0.2 V | 0.87 V | 0.58 V (ss_hot) | schematic | met |
-| output_level, OUTP and OUTN DC | 0.5 to 0.9 V | 0.78 V | 0.76 to 0.81 V (ss_hot, ff_cold) | schematic | met |
-| output_common_mode at 1 GHz | <= -25 dB | -43.1 dB | -37.0 dB (ss_hot) | schematic | met |
+The configuration adds rows of its own for headroom, the CS stack and
+common mode, listed below from the same run.
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| sink_headroom, CG sink Vds less Vdsat | >= 0.05 V | 0.140 V | 0.120 V (ss_hot) | met |
+| g1_headroom, VDD less G1 | >= 0.2 V | 0.488 V | 0.225 V (ss_hot) | met |
+| m2n_margin, code 0 and code 31 | >= 0.05 V | 0.352, 0.138 V | 0.135 V (ff_cold, code 31) | met |
+| m2nc_margin, code 0 and code 31 | >= 0.05 V | 0.209, 0.270 V | 0.086 V (ss_hot, code 0) | met |
+| m2p_margin, code 0 and code 31 | >= 0.05 V | 0.406, 0.157 V | 0.073 V (ss_cold, code 31) | met |
+| m2pc_margin, code 0 and code 31 | >= 0.05 V | 0.340, 0.356 V | 0.183 V (ss_hot, code 0) | met |
+| m_offset, M less VNM, code 0 and code 31 | <= 0.05 V | 0.020, 0.017 V | 0.040 V (ff_cold, code 0) | met |
+| power_code31 | <= 35 mW | 25.2 mW | (tt only) | met |
+| output_level, OUTP and OUTN DC | 0.5 to 0.9 V | 0.785 V | 0.757 to 0.810 V (ss_hot, ff_cold) | met |
+| output_common_mode at 1 GHz, code 16 | <= -25 dB | -35.2 dB | -28.9 dB (ss_cold) | met |
+| iip2_code16, transistor IIP2 at code 16 | >= +26 dBm | +18.0 dBm | +16.2 dBm (ss_hot) | missed, in `signoff/pending` |
+
+The stack margins are the Vds of each device, read at its drain in the
+extracted core, less the Vdsat of its replica in `misbal_bias`, which runs
+at the device's current density. The drawn core's devices are renumbered by
+extraction and cannot be probed by name.
 
 The trim searches the code at 1.8 V and 27 C on each corner's process and
-mismatch draw, then holds it at the corner's own supply and temperature, as a
-trimmed part is used. The balance rows are taken at the held code. About
-0.3 dB of the worst case at ff_cold is drift of the held code from 27 C to
--40 C. That share was found with .ac runs of the schematic without mismatch
-at the ff corner, made outside the project's commands and not kept. The imbalance at code 16 before
-trim spans -0.70 to +0.52 dB over the 80 samples, and the codes found span
-13 to 19.
+mismatch draw, then holds it at the corner's own supply and temperature, as
+a trimmed part is used. The balance rows are taken at the held code. In the
+same run the imbalance at code 16 before trim spans -0.91 to +0.84 dB over
+the 80 samples, and the codes found span 9 to 27 (tt 12 to 19, ss_hot and
+ss_cold 9 to 15, ff_cold 19 to 27). Most of the worst case at ff_cold is
+drift of the held code from 27 C and 1.8 V to -40 C and 1.98 V, caused by
+M1's own output conductance (Design failures, section 1.12).
 
-The `iip3` bench also prints `iip2_code16_dbm`, the transistor IIP2 at
-code 16 without trim or mismatch. It reads +5.3 to +7.4 dBm over the
-corners, well short of the +20 dBm that the model's row asks, because M2's
-own second-order term is not cancelled. The IIP2 row stays pending until the
-model and a design answer to it exist.
+The `iip3` bench also prints `iip2_code16_dbm`, the transistor IIP2 at code
+16 without trim or mismatch, held by the project's row `iip2_code16`. The
+product at f2 - f1 is cancelled by the pair and by the balance at 100 MHz.
+The lower product is the one at f1 + f2, which M1 makes and which the input
+capacitance leaves uncancelled at 1.9 GHz (Design failures, section 1.9).
 
-Two ngspice starts of one code in one mismatch sample give the same
-balance to 5e-9 dB and 3e-8 degrees (`make repeat-check`, tt sample 1),
-so every code of a search sees one mismatch draw.
+A trim search runs each supply and temperature in one ngspice start, setting
+the code through the pin sources, so every code of a sample sees one
+mismatch draw. Two starts of one sample give the same balance at code 16
+(`make repeat-check`, tt sample 1, figures in section 6).
 
 The response at tt is shown in `doc/plots/response_tt.png`, made by
-`make plots` from the schematic.
+`make plots` from the schematic, and the drawn core in
+`doc/plots/misbal_core_layout.png`, made by `make layout-plot`.
 
 ## 4. Noise breakdown
 
 The breakdown below was made on the schematic at tt and code 16, with each
-group's share of excess noise set against its budget. R1, the followers at
-915 MHz and M1's residue (the imbalance of the two paths at high frequency)
-run over their shares, while M2 runs under its own, so the total stays
-within budget.
+group's share of excess noise set against its budget. M2N and M2P together
+run at their share, R1, R2 and the bias network slightly over it, and the
+CG sink, the followers and M1's residue under, so the total stays within
+budget.
 
 <!-- noise-breakdown begin -->
 The table was generated by `make noise-breakdown` (misbal/noise_report.py) from .noise on the schematic at tt, code 16. Each entry is the group's excess noise factor, its output noise power divided by that of the 50 ohm source at 290 K, and F is one plus the sum of a column.
 
 | group                    | budget |         0.3 GHz |       0.915 GHz |
 | ------------------------ | -----: | --------------: | --------------: |
-| M2 channel               |   0.45 |          0.3651 |          0.3779 |
-| M2 flicker               |   0.15 |          0.0001 |          0.0000 |
-| M2 cascode               |      - |          0.0010 |          0.0031 |
-| R1                       |   0.20 |          0.2583 |          0.2625 |
-| R2                       |   0.05 |          0.0467 |          0.0489 |
-| CG sink and degeneration |   0.33 |          0.2824 |          0.3095 |
-| followers and sinks      |   0.28 |          0.2586 |          0.2912 |
-| bias network             |   0.02 |          0.0149 |          0.0064 |
-| M1 residue               |   0.07 |          0.0533 |          0.0979 |
-| other on-chip            |      - |          0.0005 |          0.0005 |
-| F (NF)                   |      - | 2.281 (3.58 dB) | 2.398 (3.80 dB) |
+| M2 channel               |   0.45 |          0.4298 |          0.4599 |
+| M2 flicker               |   0.15 |          0.0007 |          0.0002 |
+| M2 cascodes              |      - |          0.0030 |          0.0056 |
+| R1                       |   0.20 |          0.2200 |          0.2169 |
+| R2                       |   0.05 |          0.0596 |          0.0641 |
+| CG sink and degeneration |   0.33 |          0.2842 |          0.3097 |
+| followers and sinks      |   0.28 |          0.2162 |          0.2502 |
+| bias network             |   0.02 |          0.0254 |          0.0125 |
+| hold and VDDP            |      - |          0.0001 |          0.0008 |
+| M1 residue               |   0.07 |          0.0155 |          0.0415 |
+| other on-chip            |      - |          0.0017 |          0.0018 |
+| F (NF)                   |      - | 2.256 (3.53 dB) | 2.363 (3.73 dB) |
 <!-- noise-breakdown end -->
 
 ## 5. Use
@@ -143,8 +169,10 @@ The tools below must be on PATH. `.ci/run` installs the Python packages (in
 
 | Tool | Use |
 |---|---|
-| signoff | the project's sign-off: runs every bench at every corner and judges each row |
+| signoff | the project's sign-off: runs every bench at every corner and judges each row, and checks the drawn core |
 | ngspice 45 | every simulation, with the PDK's combined models under `$PDK_ROOT/sky130A` |
+| Magic, netgen, KLayout | DRC, extraction and LVS of the drawn core, through signoff |
+| `$PYTHON_EXE` with the klayout module | the layout script |
 | python3, make | benches' figures, trim search, tests |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
@@ -155,12 +183,36 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 |---|---|
 | `make run` | set-up, then the whole chain at tt: gain and power (tran), gain and S11 (ac), NF (noise) |
 | `make test` | set-up, pytest, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | `build/gds/misbal_core.gds`, which `make test` builds first |
+| `make layout-plot` | `doc/plots/misbal_core_layout.png` |
 | `make noise-breakdown` | the device table of section 4 |
 | `make plots` | `doc/plots/response_tt.png` |
+| `make crossed`, `make mismatch`, `make repeat-check` | the recorded runs of section 6 |
 
-## 6. Open items
+## 6. Recorded runs outside CI
+
+These runs are make targets whose results are kept here and in `doc/`.
+
+| Command | Result |
+|---|---|
+| `make crossed` | each bench at seven crossed corners, on the schematic, written to `doc/crossed.rst` |
+| `make mismatch` | the trim on 100 mismatch samples at ff_cold, the worst corner of the 20-sample run: MISMATCH_RESULT |
+| `make repeat-check` | two ngspice starts of tt sample 1 give the same balance at code 16, 0 dB and 0 degrees apart |
+
+The crossed corners cross process, supply and temperature, and the
+resistors and capacitors against the transistors, in ways that the locked
+corners do not. Every bench ran at every crossed corner. Two corners, ss
+and ff at 85 C and 1.62 V with resistors low, miss rows. There the cascode
+biases (a fixed current through res_high_po) drop with the resistors while
+M2N's and M2P's Vdsat rise with temperature, so the stack loses its margin
+at code 31, the trim cannot reach balance (1.05 dB and 0.51 dB after trim),
+and the lower core gain lets the followers' noise push NF to 5.2 and
+5.0 dB. These cases stand in `signoff/pending`. `iip2_code16` misses at
+every crossed corner, as at the locked ones.
+
+## 7. Open items
 
 `signoff/pending` lists every row and part not yet met or built, each with
 its reason. The error model (and with it the IIP2 and model-agreement rows),
-the drawn core, the layout and model faults and the datasheet are not built
-yet.
+the model fault and the datasheet are not built yet. `iip2_code16` misses
+with its figure, and the crossed-corner findings above are listed there.
