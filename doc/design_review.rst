@@ -13,9 +13,9 @@ The plan was read by reviewers who had no part in it. They worked each case
 by hand from the plan and the PDK's model cards, and nothing was simulated
 at that stage. The table below gives every finding with its severity, the
 fix now in the design (or the reason for none) and the run or test that
-covers it. Figures come from ``signoff run signoff/misbal.toml`` on the
-schematic netlists at the four locked corners, or from an operating-point
-run of the same schematic at tt where a device figure is quoted.
+covers it. Figures come from ``signoff run signoff/misbal.toml`` with the
+drawn core extracted at the four locked corners, or from an operating-point
+run of the schematic at tt where a device figure is quoted.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +32,10 @@ run of the same schematic at tt where a device figure is quoted.
        1 GHz. The ripple reaches both outputs as common mode, and the phase
        error after trim reaches 11 to 53 degrees.
      - high
-     - 100 pF of MOS decoupling behind 3 ohm on the supply of R1 and R2
-       (``misbal.spice``), about 4 ohm and resistive at 1 GHz.
+     - 100 pF of MOS decoupling behind 3 ohm on the supply of R1
+       (``misbal.spice``), about 4 ohm and resistive at 1 GHz. With the
+       complementary pair, R2 returns to M and M2P to VDDP, so only the CG
+       current reaches the bond wire.
      - Row ``output_common_mode`` (``ac``, at most -25 dB at 1 GHz) and
        row ``phase_error`` at every corner and sample (``trim``).
    * - R2
@@ -41,10 +43,10 @@ run of the same schematic at tt where a device figure is quoted.
        the CS path is 2 to 3.9 dB low at code 16 and code 31 cannot reach
        balance.
      - high
-     - R2 (23 units of the R1 unit) and the base current (17 units of the
-       DAC's 4 uA) were set by simulation so that code 16 balances at tt,
-       body effect and divider included, with M1 and M2 at one current
-       density. Cc is 12 pF, about 15 times M2's input.
+     - R2 (14 units of the R1 unit) and the base current (8 units of the
+       DAC's 8 uA) were set by simulation so that codes 12 to 19 are found
+       at tt, body effect and dividers included. CcN (4 pF) and CcP (14 pF)
+       are about 12 times their devices' input capacitance.
      - ``trim`` prints ``code`` and ``imbalance_pre_db`` at every corner.
        pytest covers the search at codes 0 and 31 and with a
        non-monotonic step (``tests/test_trim.py``).
@@ -59,9 +61,9 @@ run of the same schematic at tt where a device figure is quoted.
    * - R4
      - The first noise budget took gamma = 1 and no flicker noise.
      - high
-     - The budget is now checked against the PDK's own noise. M2 runs at
-       L = 0.18 um (not 0.3 um, see R7), where its flicker noise stays
-       under 1 % of F at 300 MHz. Device noise is simulated at the
+     - The budget is now checked against the PDK's own noise. M2N runs at
+       L = 0.18 um and M2P at 0.15 um (not 0.3 um, see R7), where their
+       flicker noise stays under 0.1 % of F at 300 MHz. Device noise is simulated at the
        corner's temperature with the source at 290 K.
      - ``noise`` prints ``nf_300_db`` and ``nf_max_db`` at every corner.
        ``make noise-breakdown`` at tt.
@@ -77,8 +79,8 @@ run of the same schematic at tt where a device figure is quoted.
      - A 200 ohm sink degeneration leaves the sink about 0.1 V at ss_hot,
        in triode.
      - medium
-     - 173 ohm at 1.3 mA (0.23 V). RFIN is set to 0.54 V by the M1
-       replica standing on 7.6 kohm.
+     - 173 ohm at 1.5 mA (0.26 V). RFIN is set to 0.54 V by the M1
+       replica standing on 6.5 kohm.
      - Rows ``sink_headroom`` and ``g1_headroom`` of
        ``signoff/misbal.toml`` at every corner. ``tran`` also prints
        ``rfin_dc_v``.
@@ -86,15 +88,16 @@ run of the same schematic at tt where a device figure is quoted.
      - M2's Miller capacitance through Cc puts about 1 pF on RFIN, and
        S11 reaches -12 to -13 dB at ss_hot.
      - medium
-     - M2 is cascoded and shortened to L = 0.18 um. The first cut without
-       the cascode gave -8.9 dB at tt (Design failures, section 1.1).
+     - Both CS devices are cascoded and short. The first cut without the
+       cascode gave -8.9 dB at tt (Design failures, section 1.1), and the
+       first complementary pair -10.3 dB at ss_hot (section 1.10).
      - Row ``s11`` at every corner.
    * - R8
      - A gm/Id of 10 to 14 S/A for M1 contradicts gm1 + gmb1 = 20 mS at
        1.7 mA.
      - medium
      - M1 is sized by its input conductance. 18 fingers of 5 um at
-       1.25 mA give gm1 + gmb1 of 19.2 mS at tt.
+       1.5 mA give gm1 + gmb1 of 21 mS at tt.
      - Row ``s11`` at every corner.
 
 2. Second review

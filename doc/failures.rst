@@ -188,6 +188,21 @@ resistance swung so far over the locked corners that M2N's cascode lost
 its margin at ss_hot and M2N at ff_cold, so it was not kept. The case
 stands in ``signoff/pending``.
 
+1.15 Trim that stopped on the wrong code near the top
+-----------------------------------------------------
+
+``make mismatch`` at ff_cold (100 samples, drawn core extracted) read
+0.5036 dB after trim on sample 31, against 0.5 dB. On the ff process at
+27 C and 1.8 V the gain stops rising above code 28, because M2N's Vds
+falls toward its Vdsat as the cascode's Vgs grows with the current under a
+fixed VC. The approximation kept every bit and ended on 31, and the
+neighbour check chose 30 (+0.044 dB), although 28 had read +0.024 dB on
+the way. At -40 C and 1.98 V the gain still rises with the code, so the
+held code 30 overshot to -0.50 dB. The search now keeps the least
+imbalance of every code it measured, at no extra measurement. The
+compression itself stays, because a cascode bias that follows the code
+does not fit the stack at 1.62 V (section 1.14).
+
 2. Benches
 ==========
 

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from misbal.measure import MeasureError
-from misbal.spec_results import (limit_bounds, netlist_digest, read_summaries,
+from misbal.spec_results import (limit_bounds, netlist_digest, netlist_sources, read_summaries,
                                  read_table, read_values, tabled_rows)
 
 # row of signoff/misbal.toml and the trim bench's figure behind it
@@ -139,9 +139,9 @@ def spreads(summary, corner, rows):
 # Report
 # ---------------------------------------------------------------------------
 
-def report(corner, netlist, digest, samples, rows, spread):
+def report(corner, sources, digest, samples, rows, spread):
     lines = [f"misbal trim bench at {corner}, {samples} mismatch samples, "
-             f"{netlist} netlists ({digest})",
+             f"{sources} ({digest})",
              "",
              f"{'figure':<18}{'limit':<14}{'worst':>10}{'95th pct':>10}  status"]
     for row in rows:
@@ -163,14 +163,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        corner, netlist, rows = balance_rows(args.folder, args.samples)
+        corner, _, rows = balance_rows(args.folder, args.samples)
         spread = spreads(args.summary, corner, rows)
+        sources = netlist_sources(args.folder)
         digest = netlist_digest(args.folder)
     except MeasureError as error:
         print(f"mismatch_report: {error}", file=sys.stderr)
         return 1
 
-    print(report(corner, netlist, digest, args.samples, rows, spread), end="")
+    print(report(corner, sources, digest, args.samples, rows, spread), end="")
     return 0
 
 

@@ -146,6 +146,28 @@ def tabled_rows(values, table, origin="table.md"):
 # Netlists as simulated
 # ---------------------------------------------------------------------------
 
+def netlist_sources(folder):
+    """Which cells an out folder simulated extracted and which from schematics."""
+    files = sorted(path for path in (Path(folder) / "netlists").glob("*.spice") if path.is_file())
+    if not files:
+        raise MeasureError(f"{folder}: no netlists")
+    drawn, schematic = [], []
+    for path in files:
+        if path.name.endswith(".schematic.spice"):
+            schematic.append(path.name[:-len(".schematic.spice")])
+            continue
+        head = read_text(path).lstrip().splitlines()[:1]
+        if not head or "extracted" not in head[0]:
+            raise MeasureError(f"{path}: neither a schematic copy nor an extracted netlist")
+        drawn.append(path.name[:-len(".spice")])
+    parts = []
+    if drawn:
+        parts.append(f"{', '.join(drawn)} extracted")
+    if schematic:
+        parts.append(f"{', '.join(schematic)} from schematics")
+    return ", ".join(parts)
+
+
 def netlist_digest(folder):
     """Short digest of the cell netlists that signoff copied into an out folder."""
     files = sorted(path for path in (Path(folder) / "netlists").glob("*") if path.is_file())

@@ -64,13 +64,15 @@ def search(measure):
         if meter(trial) > 0.0:
             code = trial
 
-    # Best of the result and its neighbours, ties to the lower code
-    candidates = [c for c in (code - 1, code, code + 1)
-                  if CODE_MIN <= c <= CODE_MAX]
-    best = None
-    for candidate in candidates:
-        if best is None or abs(meter(candidate)) < abs(meter(best)):
-            best = candidate
+    # The result and its neighbours
+    for candidate in (code - 1, code, code + 1):
+        if CODE_MIN <= candidate <= CODE_MAX:
+            meter(candidate)
+
+    # Best of every code measured, ties to the lower code. A response that
+    # turns back near the top of the range can leave the best code among the
+    # approximation's own steps rather than beside its result.
+    best = min(meter.values, key=lambda c: (abs(meter.values[c]), c))
 
     return TrimResult(code=best, imbalance_db=meter.values[best],
                       measured=tuple(meter.values.items()))

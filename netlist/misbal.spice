@@ -43,7 +43,7 @@ xcdec9 VSS VDC VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=2 nf=60
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
-* estimates until the core is extracted
+* estimates of the wiring between cells, which no cell draws
 cwrfin RFIN VSS 30f
 cwa    A    VSS 25f
 cwb    B    VSS 25f

@@ -9,7 +9,8 @@ import pytest
 from misbal import mismatch_report
 from misbal.measure import MeasureError
 from misbal.mismatch_report import worst_and_percentile
-from misbal.spec_results import (limit_bounds, netlist_digest, read_summaries, read_table,
+from misbal.spec_results import (limit_bounds, netlist_digest, netlist_sources, read_summaries,
+                                 read_table,
                                  read_values)
 
 CASES = Path(__file__).parent / "cases"
@@ -144,3 +145,24 @@ def test_summary_of_another_run_fails(capsys):
 def test_more_samples_than_ran_fail():
     assert run("mismatch_ascending", samples=100) == 1
 
+
+
+# --- netlist sources -------------------------------------------------------
+
+def test_netlist_sources_names_drawn_and_schematic_cells(tmp_path):
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "misbal_core.spice").write_text("* misbal_core, extracted by Magic\n")
+    (tmp_path / "netlists" / "misbal_buf.schematic.spice").write_text("* misbal_buf\n")
+    assert netlist_sources(tmp_path) == "misbal_core extracted, misbal_buf from schematics"
+
+
+def test_netlist_sources_refuses_an_unknown_netlist(tmp_path):
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "misbal_core.spice").write_text("* misbal_core\n")
+    with pytest.raises(MeasureError):
+        netlist_sources(tmp_path)
+
+
+def test_netlist_sources_without_netlists_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        netlist_sources(tmp_path)

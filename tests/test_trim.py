@@ -61,9 +61,32 @@ def test_non_monotonic_step_near_balance():
     values[19] = -0.1
     plant = Plant(values.__getitem__)
     result = search(plant)
-    # The SAR ends on 18, so code 20 is never a candidate.
+    # The SAR ends on 18, but code 20, measured on the way, balances exactly.
     assert plant.calls == [16, 24, 20, 18, 19, 17]
-    assert result.code == 19 and result.imbalance_db == -0.1
+    assert result.code == 20 and result.imbalance_db == 0.0
+    check_calls(plant, result)
+
+
+def test_response_turning_back_at_the_top():
+    # least imbalance at 28, rising again above it, as the gain compresses
+    values = {c: 0.06 * (28.2 - c) for c in range(29)}
+    values.update({29: 0.03, 30: 0.045, 31: 0.07})
+    plant = Plant(values.__getitem__)
+    result = search(plant)
+    assert plant.calls == [16, 24, 28, 30, 31]
+    assert result.code == 28
+    assert result.imbalance_db == pytest.approx(0.012)
+    check_calls(plant, result)
+
+
+@pytest.mark.parametrize("at16, at17, best", [(0.05, -0.02, 17), (0.02, -0.05, 16)])
+def test_least_of_two_straddling_codes(at16, at17, best):
+    values = {c: (1.0 if c < 16 else -1.0) for c in range(32)}
+    values.update({16: at16, 17: at17})
+    plant = Plant(values.__getitem__)
+    result = search(plant)
+    assert result.code == best
+    assert result.imbalance_db == values[best]
     check_calls(plant, result)
 
 

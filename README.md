@@ -112,8 +112,10 @@ at the device's current density. The drawn core's devices are renumbered by
 extraction and cannot be probed by name.
 
 The trim searches the code at 1.8 V and 27 C on each corner's process and
-mismatch draw, then holds it at the corner's own supply and temperature, as
-a trimmed part is used. The balance rows are taken at the held code. In the
+mismatch draw, by successive approximation on the sign of the imbalance and
+a look at the result's neighbours, and keeps the code of least imbalance
+among all that it measured. It then holds that code at the corner's own
+supply and temperature, as a trimmed part is used. The balance rows are taken at the held code. In the
 same run the imbalance at code 16 before trim spans -0.91 to +0.84 dB over
 the 80 samples, and the codes found span 9 to 27 (tt 12 to 19, ss_hot and
 ss_cold 9 to 15, ff_cold 19 to 27). Most of the worst case at ff_cold is
@@ -196,7 +198,7 @@ These runs are make targets whose results are kept here and in `doc/`.
 | Command | Result |
 |---|---|
 | `make crossed` | each bench at seven crossed corners, on the schematic, written to `doc/crossed.rst` |
-| `make mismatch` | the trim on 100 mismatch samples at ff_cold, the worst corner of the 20-sample run: MISMATCH_RESULT |
+| `make mismatch` | the trim on 100 mismatch samples at ff_cold, the worst corner of the 20-sample run, with the core extracted: imbalance after trim 0.427 dB worst and 0.316 dB at the 95th percentile, phase error 2.54 and 2.39 degrees, imbalance at code 16 before trim -0.03 to +0.94 dB, codes found 18 to 28 |
 | `make repeat-check` | two ngspice starts of tt sample 1 give the same balance at code 16, 0 dB and 0 degrees apart |
 
 The crossed corners cross process, supply and temperature, and the
