@@ -46,7 +46,8 @@ run of the schematic at tt where a device figure is quoted.
      - R2 (14 units of the R1 unit) and the base current (8 units of the
        DAC's 8 uA) were set by simulation so that codes 12 to 19 are found
        at tt, body effect and dividers included. CcN (4 pF) and CcP (14 pF)
-       are about 12 times their devices' input capacitance.
+       are about 30 times their devices' gate capacitance at tt (operating
+       point of the schematic, made outside the project's commands).
      - ``trim`` prints ``code`` and ``imbalance_pre_db`` at every corner.
        pytest covers the search at codes 0 and 31 and with a
        non-monotonic step (``tests/test_trim.py``).
@@ -179,15 +180,18 @@ drawn core extracted, unless a row names another run.
        currents, so the square-law terms of M2N and M2P no longer cancel.
      - high
      - M2P and its replica sit on VDDP, fed from VDD through 3 ohm and
-       held by 0.5 nF of MOS capacitance in ``misbal_hold``. M2P was
-       sized on the chain bench with the bond wire in place.
+       held by 0.5 nF of MOS capacitance in ``misbal_hold``, which gives
+       0.33 to 0.37 ohm from 0.9 to 1.0 GHz at tt, ss_hot and ff_cold
+       (``.ac`` of the schematic with a current probe, made outside the
+       project's commands and not kept). M2P was sized on the chain bench
+       with the bond wire in place.
      - Row ``iip2_code16``. The model's block benches are not built yet.
    * - R11
      - M1's product at f2 - f1 cancels only where the paths balance at
        100 MHz, which 100 pF at M does not allow.
      - high
      - M is held by 0.6 nF of low-threshold gate and a follower, which
-       gives abs(Z_M) = 0.035 R2 at 100 MHz (``.ac`` of the schematic at
+       gives abs(Z_M) = 0.038 R2 at 100 MHz (``.ac`` of the schematic at
        tt, made outside the project's commands and not kept).
      - Row ``iip2_code16``, whose f2 - f1 product stays above +26 dBm at
        tt once the paths are balanced (Design failures, 1.9).

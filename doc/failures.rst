@@ -180,7 +180,7 @@ against -25 dB. R2 is now 14 units, which moves the codes found at tt to
 low, M2N's and M2P's margins at code 31 fall to 0.011 to 0.026 V. Both
 cascode biases are a fixed current through res_high_po, whose drop falls
 with the resistor corner, while the devices' Vdsat rises with temperature.
-The trim then turns back above code 28 and misses balance (1.05 dB and
+The trim then turns back above code 28 and misses balance (0.84 dB and
 0.51 dB after trim), and the lower core gain lets the followers' noise
 raise NF to 5.16 and 5.04 dB. A triode MOS in place of each bias resistor
 (gate at VDD, or at VSS for the PMOS) was tried on the schematic. Its

@@ -37,8 +37,9 @@ xcg1c G1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * Common-source coupling
 * ----------------------------------------------------------------------------
 * Top plate on RFIN, so that the bottom plate's substrate capacitance loads
-* the gates instead. Each is about 12 x its device's input capacitance with
-* Miller, so that both gates see the same fraction of RFIN.
+* the gates instead. Each is about 30 x its device's gate capacitance at tt
+* (0.12 pF for M2N, 0.49 pF for M2P), so that both gates see nearly all of
+* RFIN and the divider moves little over corners.
 * CcN 4 pF, CcP 14 pF
 xccn RFIN G2N sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=2
 xccp RFIN G2P sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=7

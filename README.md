@@ -207,7 +207,7 @@ corners do not. Every bench ran at every crossed corner. Two corners, ss
 and ff at 85 C and 1.62 V with resistors low, miss rows. There the cascode
 biases (a fixed current through res_high_po) drop with the resistors while
 M2N's and M2P's Vdsat rise with temperature, so the stack loses its margin
-at code 31, the trim cannot reach balance (1.05 dB and 0.51 dB after trim),
+at code 31, the trim cannot reach balance (0.84 dB and 0.51 dB after trim),
 and the lower core gain lets the followers' noise push NF to 5.2 and
 5.0 dB. These cases stand in `signoff/pending`. `iip2_code16` misses at
 every crossed corner, as at the locked ones.
