@@ -25,7 +25,7 @@ $(VENV)/.done: requirements.txt
 # ----------------------------------------------------------------------------
 # Whole chain at tt
 # ----------------------------------------------------------------------------
-run: setup
+run: setup layout
 	$(SIM) tran  --corner tt
 	$(SIM) ac    --corner tt
 	$(SIM) noise --corner tt
@@ -62,7 +62,7 @@ layout-plot: layout
 noise-breakdown: setup
 	python3 -m misbal.noise_report
 
-repeat-check: setup
+repeat-check: setup layout
 	$(SIM) trim --corner tt --samples 2
 	python3 -m misbal.trim_bench --repeat build/signoff/misbal.sim.trim/spec/trim/tt_sample_1
 
@@ -101,7 +101,7 @@ crossed: setup
 	done; cat build/crossed/times.txt
 	python3 -m misbal.crossed_report --samples $(CROSSED_SAMPLES)
 
-mismatch: setup
+mismatch: setup layout
 	@mkdir -p build/mismatch
 	@start=$$(date +%s); \
 	$(SIM) trim --corner $(CORNER) --samples $(MISMATCH_SAMPLES) -j $(SHARED_CORES) \

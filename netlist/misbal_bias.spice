@@ -44,7 +44,7 @@ xm2pr  D2PX D2P VDDP VDDP sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=4 mult=4
 + ad=0.725 as=0.74 pd=5.29 ps=5.396
 
 * NMOS cascode gate, one cascode finger at 72 uA over 6.7 kohm, which puts
-* M2N's Vds near 0.45 V at code 16 and keeps M2N out of triode at code 31
+* M2N's Vds near 0.40 V at code 16 at tt
 xpvc VC PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.2 m=18 mult=18
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcr VC VC NVC VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
@@ -53,7 +53,7 @@ xrvc NVC VSS VSS sky130_fd_pr__res_high_po w=1.41 l=29
 xcvc VC VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * PMOS cascode gate, one M2PC finger at 20 uA under 29 kohm from VDDP,
-* which gives M2P about 0.45 V of Vsd at code 16
+* which gives M2P 0.45 V of Vsd at code 16 at tt
 xnvcp VCP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpcr VCP VCP PVC VDDP sky130_fd_pr__pfet_01v8 w=5 l=0.15
 + ad=0.725 as=0.74 pd=5.29 ps=5.396
