@@ -86,18 +86,21 @@ MISMATCH_SAMPLES := 100
 SHARED_CORES     := 4
 
 # signoff sim exits 1 on a missed row as well as on a failed run, so every
-# bench is run and the report, which needs each figure, decides. The crossed
-# corners take the schematic, and the mismatch run the drawn core as the
-# balance rows do.
+# bench is run and the report, which needs each figure, decides. Each crossed
+# corner runs alone, so that signoff's table gives its verdict at that corner.
+# The crossed corners take the schematic, and the mismatch run the drawn core
+# as the balance rows do.
+comma := ,
 crossed: setup
 	@rm -rf build/crossed; mkdir -p build/crossed
 	@for bench in $(CROSSED_BENCHES); do \
 	    samples=""; [ $$bench = trim ] && samples="--samples $(CROSSED_SAMPLES)"; \
 	    start=$$(date +%s); \
-	    signoff sim $(CROSSED) $$bench --corner $(CROSSED_CORNERS) $$samples --schematic \
-	        -j $(SHARED_CORES) --out build/crossed/$$bench > build/crossed/$$bench.txt 2>&1; \
-	    status=$$?; cat build/crossed/$$bench.txt; \
-	    echo "$$bench: exit $$status, $$(( $$(date +%s) - start )) s" >> build/crossed/times.txt; \
+	    for corner in $(subst $(comma), ,$(CROSSED_CORNERS)); do \
+	        signoff sim $(CROSSED) $$bench --corner $$corner $$samples --schematic \
+	            -j $(SHARED_CORES) --out build/crossed/$$bench/$$corner >> build/crossed/$$bench.txt 2>&1; \
+	    done; cat build/crossed/$$bench.txt; \
+	    echo "$$bench: $$(( $$(date +%s) - start )) s" >> build/crossed/times.txt; \
 	done; cat build/crossed/times.txt
 	python3 -m misbal.crossed_report --samples $(CROSSED_SAMPLES)
 

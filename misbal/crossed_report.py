@@ -10,7 +10,6 @@ import tomllib
 from pathlib import Path
 
 from misbal.measure import MeasureError
-from misbal.mismatch_report import worst_and_percentile
 from misbal.spec_results import (netlist_digest, read_summaries, read_table, read_values,
                                  tabled_rows)
 
@@ -48,11 +47,11 @@ def load(path, root):
 # ---------------------------------------------------------------------------
 
 class Row:
-    def __init__(self, spec, limit, status):
+    """One row's figure and signoff's own verdict at every crossed corner."""
+
+    def __init__(self, spec, limit):
         self.name = spec["name"]
         self.bench, self.figure = spec["figure"].split(".", 1)
-        self.least = spec.get("min")
-        self.greatest = spec.get("max")
         self.unit = spec.get("unit", "")
         self.sampled = "samples" in spec
         self.stretch = spec.get("stretch", False)
@@ -60,12 +59,11 @@ class Row:
         # rows list the locked corners without one, to run their samples there.
         self.only = spec.get("corners") if "reason" in spec else None
         self.limit = limit
-        self.status = status
         self.values = {}
+        self.statuses = {}
 
-    def met(self, value):
-        return ((self.least is None or value >= self.least)
-                and (self.greatest is None or value <= self.greatest))
+    def missed(self, corner):
+        return self.statuses[corner].startswith("missed")
 
     def kind(self):
         if self.stretch:
@@ -76,69 +74,61 @@ class Row:
 
 
 def gather(config, run, samples, root):
-    """Rows with one figure per corner, the corners, the netlist kind and digest."""
+    """Rows with signoff's figure and verdict per corner, the corners, the
+    netlist kind and digest.
+
+    Each bench ran once a corner, so the worst figure and the status that
+    signoff's table gives are those of that corner alone.
+    """
     own, specs = load(config, root)
     corners = [corner["name"] for corner in own]
     if not corners:
         raise MeasureError(f"{config}: no corners of its own")
 
-    rows, netlists, digests = [], set(), {}
+    rows, netlists, digests = {}, set(), {}
     for bench in BENCHES:
-        spec = Path(run) / bench / "spec"
-        digests[bench] = netlist_digest(Path(run) / bench)
-        values = read_values(spec / "values.csv")
-        lines = tabled_rows(values, read_table(spec / "table.md"), str(spec / "table.md"))
-        netlists |= {value.netlist for value in values}
+        for corner in corners:
+            folder = Path(run) / bench / corner
+            spec = folder / "spec"
+            digests[(bench, corner)] = netlist_digest(folder)
+            values = read_values(spec / "values.csv")
+            lines = tabled_rows(values, read_table(spec / "table.md"), str(spec / "table.md"))
+            netlists |= {value.netlist for value in values}
+            if {value.corner for value in values} != {corner}:
+                raise MeasureError(f"{spec}/values.csv: values from other corners than {corner}")
 
-        for entry in specs:
-            if not entry["figure"].startswith(bench + "."):
-                continue
-            if entry["name"] not in lines:
-                raise MeasureError(f"{spec}/values.csv: no row {entry['name']}")
-            line = lines[entry["name"]]
-            row = Row(entry, line["Limit"], line["Status"])
-            found = [value for value in values if value.row == row.name]
-            for value in found:
-                if value.corner not in corners:
+            for entry in specs:
+                if not entry["figure"].startswith(bench + "."):
+                    continue
+                if entry["name"] not in lines:
+                    raise MeasureError(f"{spec}/values.csv: no row {entry['name']}")
+                line = lines[entry["name"]]
+                row = rows.setdefault(entry["name"], Row(entry, line["Limit"]))
+
+                found = [value for value in values if value.row == row.name]
+                expected = list(range(1, samples + 1)) if row.sampled else [0]
+                if sorted(value.sample or 0 for value in found) != expected:
                     raise MeasureError(
-                        f"{spec}/values.csv: row {row.name} ran at {value.corner}, "
-                        "which is not a crossed corner")
-
-            for corner in corners:
-                here = [value for value in found if value.corner == corner]
-                if row.sampled:
-                    numbers = sorted(value.sample or 0 for value in here)
-                    if numbers != list(range(1, samples + 1)):
-                        raise MeasureError(
-                            f"{spec}/values.csv: row {row.name} at {corner} holds "
-                            f"{len(here)} of {samples} samples")
-                    if row.least is not None and row.greatest is not None:
-                        raise MeasureError(f"row {row.name}: sampled with two bounds")
-                    worst, _ = worst_and_percentile(
-                        [value.value for value in here], high_is_bad=row.greatest is not None)
-                    row.values[corner] = worst
-                elif len(here) == 1 and here[0].sample is None:
-                    row.values[corner] = here[0].value
-                else:
+                        f"{spec}/values.csv: row {row.name} holds {len(found)} values, "
+                        f"expected {len(expected)}")
+                try:
+                    row.values[corner] = float(line["Worst"])
+                except ValueError:
                     raise MeasureError(
-                        f"{spec}/values.csv: row {row.name} at {corner} has "
-                        f"{len(here)} values, expected 1")
-
-            # signoff's verdict over the corners against the one made here
-            missed = any(not row.met(value) for value in row.values.values())
-            if missed != row.status.startswith("missed"):
-                raise MeasureError(
-                    f"{spec}/table.md: row {row.name} is '{row.status}', "
-                    f"but its figures are {'missed' if missed else 'met'}")
-            rows.append(row)
+                        f"{spec}/table.md: row {row.name} has no worst figure") from None
+                if not line["Status"].startswith(("met", "missed")):
+                    raise MeasureError(
+                        f"{spec}/table.md: row {row.name} has status '{line['Status']}'")
+                row.statuses[corner] = line["Status"]
 
     if len(netlists) != 1:
         raise MeasureError(f"{run}: figures from netlists {sorted(netlists)}, expected one kind")
     # The circuit may be edited while the benches run one after another.
     if len(set(digests.values())) != 1:
-        listed = ", ".join(f"{bench} {digest}" for bench, digest in digests.items())
+        listed = ", ".join(f"{bench} at {corner} {digest}"
+                           for (bench, corner), digest in digests.items())
         raise MeasureError(f"{run}: the benches simulated different netlists ({listed})")
-    return rows, own, netlists.pop(), digests[BENCHES[0]]
+    return list(rows.values()), own, netlists.pop(), next(iter(digests.values()))
 
 
 # ---------------------------------------------------------------------------
@@ -200,16 +190,16 @@ def document(rows, corners, netlist, digest, trims, samples):
 
     out += title("2. Results", "=")
     out += paragraph(
-        f"Every figure below comes {source}. Each row is judged against its own "
-        f"limit at every crossed corner, and a figure outside it is marked "
-        f"missed. The balance rows give the worst of {samples} mismatch samples, "
-        "each trimmed at 1.8 V and 27 C and then measured at the corner.")
+        f"Every figure below comes {source}, which ran each bench once a "
+        "corner. A figure that signoff judged missed at that corner is marked "
+        f"so. The balance rows give signoff's worst of {samples} mismatch "
+        "samples, each trimmed at 1.8 V and 27 C and then measured at the corner.")
     lines = []
     for row in rows:
         cells = [row.name, row.bench, row.limit, row.unit]
         for name in names:
             value = row.values[name]
-            cells.append(figure(value) if row.met(value) else f"{figure(value)} missed")
+            cells.append(f"{figure(value)} missed" if row.missed(name) else figure(value))
         lines.append(cells)
     out += table(["Row", "Bench", "Limit", "Unit"] + names, lines)
     out.append("")
@@ -224,10 +214,10 @@ def document(rows, corners, netlist, digest, trims, samples):
     out += title("3. Rows missed", "=")
     misses = [[name, row.name, row.bench, figure(row.values[name]), row.unit, row.limit,
                row.kind()]
-              for name in names for row in rows if not row.met(row.values[name])]
+              for name in names for row in rows if row.missed(name)]
     if misses:
-        out += paragraph(f"Every figure outside its limit is listed below by corner, "
-                         f"{source}.")
+        out += paragraph(f"Every figure that signoff judged missed is listed below by "
+                         f"corner, {source}.")
         out += table(["Corner", "Row", "Bench", "Figure", "Unit", "Limit", "Kind"], misses)
     else:
         out += paragraph("Every row is met at every crossed corner.")
@@ -272,7 +262,7 @@ def main(argv=None):
     (root / args.doc).write_text(text)
     for row in rows:
         for name, value in row.values.items():
-            if not row.met(value):
+            if row.missed(name):
                 print(f"missed {name:<11} {row.name:<20} {value:.4g} {row.unit} "
                       f"({row.limit}, {row.kind()})")
     print(f"written to {args.doc}")

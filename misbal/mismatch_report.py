@@ -40,10 +40,6 @@ def worst_and_percentile(values, high_is_bad, share=SHARE):
     return ordered[-1], ordered[rank - 1]
 
 
-def decimals(text):
-    return len(text.split(".")[1]) if "." in text else 0
-
-
 # ---------------------------------------------------------------------------
 # Reading
 # ---------------------------------------------------------------------------
@@ -87,18 +83,13 @@ def balance_rows(folder, samples):
         least, greatest = limit_bounds(lines[row]["Limit"])
         if (least is None) == (greatest is None):
             raise MeasureError(f"{spec}/table.md: row {row} needs exactly one bound")
-        worst, percentile = worst_and_percentile(
+        # the worst is signoff's own, the 95th percentile is not in its table
+        _, percentile = worst_and_percentile(
             [value.value for value in found], high_is_bad=greatest is not None)
-
-        # signoff's own worst, to the digits it prints
-        tabled = lines[row]["Worst"]
         try:
-            agrees = abs(float(tabled) - worst) <= 0.51 * 10 ** -decimals(tabled)
+            worst = float(lines[row]["Worst"])
         except ValueError:
-            agrees = False
-        if not agrees:
-            raise MeasureError(
-                f"{spec}/table.md: row {row} gives worst {tabled}, values.csv {worst:g}")
+            raise MeasureError(f"{spec}/table.md: row {row} has no worst figure") from None
 
         rows.append(Balance(row, figure, lines[row]["Limit"], lines[row]["Status"],
                             worst, percentile, len(found)))

@@ -37,16 +37,9 @@ def test_rows_come_through_the_includes():
 
 def test_row_kinds():
     rows = rows_by_name()
-    assert Row(rows["amplitude_imbalance"], "at most 0.5", "met").kind() == "binding"
-    assert Row(rows["power"], "at most 35", "met").kind() == "tt only"
-    assert Row(rows["noise_figure_915"], "at most 3", "missed").kind() == "stretch"
-
-
-def test_row_judgement_with_two_bounds():
-    row = Row({"name": "output_level", "figure": "tran.out_dc_v", "min": 0.5, "max": 0.9},
-              "at least 0.5, at most 0.9", "met")
-    assert row.met(0.5) and row.met(0.78) and row.met(0.9)
-    assert not row.met(0.49) and not row.met(0.91)
+    assert Row(rows["amplitude_imbalance"], "at most 0.5").kind() == "binding"
+    assert Row(rows["power"], "at most 35").kind() == "tt only"
+    assert Row(rows["noise_figure_915"], "at most 3").kind() == "stretch"
 
 
 def test_table_columns_line_up():

@@ -54,8 +54,8 @@ The top cell `misbal` has these ports, in this order.
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, ground |
-| RFIN | input | 50 ohm RF input, 0.54 V DC at tt (`tran` bench), AC coupled on the board |
-| OUTP, OUTN | output | buffered CG and CS outputs, each into 300 fF, 0.785 V DC at tt (`tran` bench) |
+| RFIN | input | 50 ohm RF input, 0.54 V DC at tt (`tran` bench in `signoff run`, core extracted), AC coupled on the board |
+| OUTP, OUTN | output | buffered CG and CS outputs, each into 300 fF, 0.785 V DC at tt (`tran` bench in `signoff run`, core extracted) |
 | IREF | input | 20 uA sunk from the pin into an NMOS diode |
 | TRIM0 .. TRIM4 | input | CMOS levels, TRIM4 the MSB, code 16 nominal |
 
