@@ -12,6 +12,8 @@ __all__ = [
     "MeasureError",
     "POINTS_PER_PERIOD",
     "read_wrdata",
+    "parse_vectors",
+    "read_vectors",
     "phasor",
     "db20",
     "dbm_peak",
@@ -115,6 +117,76 @@ def read_wrdata(path, columns):
 
     values = [data[:, 2 * k + 1].copy() for k in range(columns)]
     return t, values
+
+
+def parse_vectors(text, origin="wrdata", increasing=True):
+    """Return (scale, {name: values}) from wrdata text with one scale column.
+
+    The text must come from wrdata with wr_vecnames and wr_singlescale set,
+    so that its first line names the scale and then every vector. A complex
+    vector fills two columns under one name (real, then imaginary) and is
+    returned complex. A DC sweep of two sources repeats its scale, so
+    increasing=False accepts any scale.
+    """
+    lines = [(lineno, line.split())
+             for lineno, line in enumerate(text.splitlines(), start=1) if line.strip()]
+    if not lines:
+        raise MeasureError(f"{origin}: empty")
+
+    names = lines[0][1]
+    if _is_numeric_line(names[:1]):
+        raise MeasureError(f"{origin}: no line of vector names")
+    if len(names) < 2:
+        raise MeasureError(f"{origin}: no vector besides the scale")
+
+    # Columns of each vector
+    columns = {}
+    column = 1
+    while column < len(names):
+        name = names[column]
+        if name in columns:
+            raise MeasureError(f"{origin}: vector {name} is repeated")
+        width = 2 if column + 1 < len(names) and names[column + 1] == name else 1
+        columns[name] = (column, width)
+        column += width
+
+    # Rows
+    rows = []
+    for lineno, fields in lines[1:]:
+        if len(fields) != len(names):
+            raise MeasureError(
+                f"{origin}:{lineno}: {len(fields)} fields, expected {len(names)}")
+        rows.append([_parse_float(field, origin, lineno) for field in fields])
+    if not rows:
+        raise MeasureError(f"{origin}: no data rows")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{origin}: non-finite value")
+    scale = data[:, 0]
+    if increasing and not np.all(np.diff(scale) > 0):
+        raise MeasureError(f"{origin}: scale is not strictly increasing")
+
+    vectors = {}
+    for name, (column, width) in columns.items():
+        if width == 2:
+            vectors[name] = data[:, column] + 1j * data[:, column + 1]
+        else:
+            vectors[name] = data[:, column].copy()
+    return scale, vectors
+
+
+def read_vectors(path, increasing=True):
+    """parse_vectors() of the file at path."""
+    path = os.fspath(path)
+    try:
+        with open(path, "r", encoding="ascii", errors="replace") as stream:
+            text = stream.read()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read: {error}") from None
+    return parse_vectors(text, path, increasing)
 
 
 # ---------------------------------------------------------------------------

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from misbal import spice
-from misbal.measure import MeasureError
+from misbal.measure import MeasureError, read_vectors
 from misbal.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -60,68 +60,6 @@ DAC_DEVICES = ("xu*", "xs[0-9]", "xip[0-9]", "xin[0-9]")
 
 SOURCE = "onoise_rsrc"
 TOTAL = "onoise_spectrum"
-
-
-# ---------------------------------------------------------------------------
-# wrdata records
-# ---------------------------------------------------------------------------
-
-def parse_wrdata(text, origin="wrdata"):
-    """Return (scale, {name: values}) from wrdata text with one scale column.
-
-    The text must come from wrdata with wr_vecnames and wr_singlescale set,
-    so that its first line names the scale and then every vector.
-    """
-    lines = [(lineno, line.split())
-             for lineno, line in enumerate(text.splitlines(), start=1) if line.strip()]
-    if not lines:
-        raise MeasureError(f"{origin}: empty")
-
-    names = lines[0][1]
-    try:
-        float(names[0])
-    except ValueError:
-        pass
-    else:
-        raise MeasureError(f"{origin}: no line of vector names")
-    if len(names) < 2:
-        raise MeasureError(f"{origin}: no vector besides the scale")
-    if len(set(names[1:])) != len(names) - 1:
-        raise MeasureError(f"{origin}: a vector name is repeated")
-
-    # Rows
-    rows = []
-    for lineno, fields in lines[1:]:
-        if len(fields) != len(names):
-            raise MeasureError(
-                f"{origin}:{lineno}: {len(fields)} fields, expected {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(
-                f"{origin}:{lineno}: a field is not a number") from None
-    if not rows:
-        raise MeasureError(f"{origin}: no data rows")
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{origin}: non-finite value")
-    scale = data[:, 0]
-    if not np.all(np.diff(scale) > 0):
-        raise MeasureError(f"{origin}: scale is not strictly increasing")
-    return scale, {name: data[:, column]
-                   for column, name in enumerate(names) if column > 0}
-
-
-def read_record(path):
-    path = Path(path)
-    try:
-        text = path.read_text(encoding="ascii", errors="replace")
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read: {error}") from None
-    return parse_wrdata(text, str(path))
 
 
 # ---------------------------------------------------------------------------
@@ -376,7 +314,7 @@ def main():
         code = trim_code(deck)
         data = run_ngspice(WORK, insert_after(deck, "setplot noise1", NOISE_LINES),
                            NOISE_DATA)
-        frequency, vectors = read_record(data)
+        frequency, vectors = read_vectors(data)
         excess, factor = breakdown(vectors)
         block = markdown_table(frequency, excess, factor, code)
     except (SimulationError, MeasureError) as error:

@@ -9,9 +9,9 @@ import tomllib
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from misbal.measure import MeasureError
+from misbal.measure import MeasureError, read_vectors
 from misbal.noise_report import (CORNER, ROOT, SimulationError,
-                                 read_record, run_ngspice, signoff_deck)
+                                 run_ngspice, signoff_deck)
 
 WORK = ROOT / "build" / "plots"
 LIMITS = ROOT / "signoff" / "misbal.limits.toml"
@@ -69,13 +69,13 @@ def limits():
 def simulate():
     folder = WORK / "ac"
     deck = before_endc(signoff_deck("ac", folder), AC_LINES)
-    frequency, vectors = read_record(run_ngspice(folder, deck, "ac.data"))
+    frequency, vectors = read_vectors(run_ngspice(folder, deck, "ac.data"))
     require(vectors, "plot_gain", "plot_s11")
     ac = (frequency, vectors["plot_gain"], vectors["plot_s11"])
 
     folder = WORK / "noise"
     deck = before_endc(signoff_deck("noise", folder), NOISE_LINES)
-    frequency, vectors = read_record(run_ngspice(folder, deck, "noise.data"))
+    frequency, vectors = read_vectors(run_ngspice(folder, deck, "noise.data"))
     require(vectors, "plot_nf")
     return ac, (frequency, vectors["plot_nf"])
 

@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from misbal.measure import (MeasureError, balance, db20, dbm_peak, iip2_worst,
-                            iip3_dbm, iip3_worst, phasor, read_wrdata)
+                            iip3_dbm, iip3_worst, parse_vectors, phasor,
+                            read_vectors, read_wrdata)
 
 CASES = Path(__file__).parent / "cases"
 F0 = 1.0e9
@@ -156,3 +157,69 @@ def test_iip2_is_first_order_in_the_difference():
     assert iip2_worst(-30.0, pairs[::-1]) == pytest.approx(16.0)
     with pytest.raises(MeasureError):
         iip2_worst(-30.0, [(-20.0, float("nan"))])
+
+
+# ---------------------------------------------------------------------------
+# Named vectors
+# ---------------------------------------------------------------------------
+
+def test_parse_vectors_reads_names_and_columns():
+    text = ("  frequency  onoise_spectrum  onoise_rsrc\n"
+            "  3.0e8  2.0e-9  1.0e-9\n"
+            "\n"
+            "  9.0e8  4.0e-9  2.0e-9\n")
+    scale, columns = parse_vectors(text)
+    assert scale.tolist() == [3.0e8, 9.0e8]
+    assert sorted(columns) == ["onoise_rsrc", "onoise_spectrum"]
+    assert columns["onoise_spectrum"].tolist() == [2.0e-9, 4.0e-9]
+    assert columns["onoise_rsrc"].tolist() == [1.0e-9, 2.0e-9]
+
+
+def test_parse_vectors_joins_complex_columns():
+    # as ngspice writes v(a) = 1 and v(b) = 0.6 - 0.8j after .ac
+    text = (" frequency v(a) v(a) v(b) v(b) i(v1)\n"
+            " 1e6 1 0 0.6 -0.8 2.5e-3\n"
+            " 1e7 1 0 0.8 0.6 -1e-3\n")
+    scale, columns = parse_vectors(text)
+    assert columns["v(b)"][0] == pytest.approx(0.6 - 0.8j)
+    assert columns["v(b)"][1] == pytest.approx(0.8 + 0.6j)
+    assert np.angle(columns["v(b)"][0]) < 0
+    assert columns["i(v1)"].tolist() == [2.5e-3, -1e-3]
+    assert not np.iscomplexobj(columns["i(v1)"])
+
+
+def test_parse_vectors_takes_a_repeated_scale_when_asked():
+    text = (" v-sweep vg vd id\n"
+            " 0.5 0.5 0.1 1e-4\n 0.6 0.6 0.1 2e-4\n"
+            " 0.5 0.5 0.2 1.1e-4\n 0.6 0.6 0.2 2.2e-4\n")
+    with pytest.raises(MeasureError, match="increasing"):
+        parse_vectors(text)
+    scale, columns = parse_vectors(text, increasing=False)
+    assert columns["vd"].tolist() == [0.1, 0.1, 0.2, 0.2]
+    assert columns["id"][3] == pytest.approx(2.2e-4)
+
+
+def test_read_vectors_missing_file_raises(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        read_vectors(tmp_path / "noise_all.data")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "\n\n",
+    "frequency onoise_spectrum onoise_rsrc\n",
+    "3e8 2e-9 1e-9\n9e8 4e-9 2e-9\n",
+    "frequency onoise_spectrum onoise_rsrc\n3e8 2e-9\n",
+    "frequency onoise_spectrum onoise_rsrc\n3e8 2e-9 1e-9\n9e8 4e-9 1e-9 5\n",
+    "frequency onoise_spectrum onoise_rsrc\n3e8 2e-9 one\n",
+    "frequency onoise_spectrum onoise_rsrc\n3e8 nan 1e-9\n",
+    "frequency onoise_spectrum onoise_rsrc\n9e8 2e-9 1e-9\n3e8 2e-9 1e-9\n",
+    "frequency onoise_rsrc onoise_spectrum onoise_rsrc\n3e8 2e-9 1e-9 1e-9\n",
+    "frequency\n3e8\n",
+], ids=["empty", "blank", "names only", "no names", "short row", "long row",
+        "word", "nan", "scale backwards", "repeated name", "scale only"])
+def test_garbled_vectors_raise(tmp_path, text):
+    path = tmp_path / "noise_all.data"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_vectors(path)

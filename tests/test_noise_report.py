@@ -6,11 +6,11 @@ import math
 import numpy as np
 import pytest
 
-from misbal.measure import MeasureError
+from misbal.measure import MeasureError, read_vectors
 from misbal.noise_report import (BEGIN, END, NOISE_LINES, SimulationError,
                                  breakdown, group_of, insert_after,
                                  instance_path, markdown_table, nearest,
-                                 noise_sources, parse_wrdata, read_record,
+                                 noise_sources,
                                  replace_between_markers)
 
 FREQUENCY = (300e6, 600e6, 915e6)
@@ -102,63 +102,6 @@ def record_text(vectors, frequency=FREQUENCY):
     return "\n".join(lines) + "\n"
 
 
-# --- records ---------------------------------------------------------------
-
-def test_parse_wrdata_reads_names_and_columns():
-    text = ("  frequency  frequency  onoise_spectrum  onoise_rsrc\n"
-            "  3.0e8  3.0e8  2.0e-9  1.0e-9\n"
-            "\n"
-            "  9.0e8  9.0e8  4.0e-9  2.0e-9\n")
-    scale, columns = parse_wrdata(text)
-    assert scale.tolist() == [3.0e8, 9.0e8]
-    assert sorted(columns) == ["frequency", "onoise_rsrc", "onoise_spectrum"]
-    assert columns["onoise_spectrum"].tolist() == [2.0e-9, 4.0e-9]
-    assert columns["onoise_rsrc"].tolist() == [1.0e-9, 2.0e-9]
-
-
-def test_record_round_trip_through_a_file(tmp_path):
-    path = tmp_path / "noise_all.data"
-    path.write_text(record_text(vectors()))
-    frequency, columns = read_record(path)
-    assert frequency.tolist() == list(FREQUENCY)
-    excess, factor = breakdown(columns)
-    assert excess["R1"][0] == pytest.approx(0.25, rel=1e-6)
-
-
-def test_missing_file_raises(tmp_path):
-    with pytest.raises(MeasureError, match="no such file"):
-        read_record(tmp_path / "noise_all.data")
-
-
-@pytest.mark.parametrize("text", [
-    "",
-    "\n\n",
-    "frequency onoise_spectrum onoise_rsrc\n",
-    "3e8 2e-9 1e-9\n9e8 4e-9 2e-9\n",
-    "frequency onoise_spectrum onoise_rsrc\n3e8 2e-9\n",
-    "frequency onoise_spectrum onoise_rsrc\n3e8 2e-9 1e-9\n9e8 4e-9 1e-9 5\n",
-    "frequency onoise_spectrum onoise_rsrc\n3e8 2e-9 one\n",
-    "frequency onoise_spectrum onoise_rsrc\n3e8 nan 1e-9\n",
-    "frequency onoise_spectrum onoise_rsrc\n9e8 2e-9 1e-9\n3e8 2e-9 1e-9\n",
-    "frequency onoise_rsrc onoise_rsrc\n3e8 2e-9 1e-9\n",
-    "frequency\n3e8\n",
-], ids=["empty", "blank", "names only", "no names", "short row", "long row",
-        "word", "nan", "scale backwards", "repeated name", "scale only"])
-def test_garbled_record_raises(tmp_path, text):
-    path = tmp_path / "noise_all.data"
-    path.write_text(text)
-    with pytest.raises(MeasureError):
-        read_record(path)
-
-
-def test_truncated_record_raises(tmp_path):
-    text = record_text(vectors())
-    path = tmp_path / "noise_all.data"
-    path.write_text(text[:len(text) * 2 // 3])
-    with pytest.raises(MeasureError):
-        read_record(path)
-
-
 # --- sources and groups ----------------------------------------------------
 
 def test_noise_sources_leave_device_totals_out():
@@ -216,6 +159,25 @@ def test_bench_elements_are_off_chip():
     assert instance_path("onoise_rtrim4_thermal") == ["rtrim4_thermal"]
     assert instance_path("onoise_rbond") == ["rbond"]
     assert group_of(instance_path("onoise_rsrc_thermal")) is None
+
+
+# --- records ---------------------------------------------------------------
+
+def test_record_round_trip_through_a_file(tmp_path):
+    path = tmp_path / "noise_all.data"
+    path.write_text(record_text(vectors()))
+    frequency, columns = read_vectors(path)
+    assert frequency.tolist() == list(FREQUENCY)
+    excess, factor = breakdown(columns)
+    assert excess["R1"][0] == pytest.approx(0.25, rel=1e-6)
+
+
+def test_truncated_record_raises(tmp_path):
+    text = record_text(vectors())
+    path = tmp_path / "noise_all.data"
+    path.write_text(text[:len(text) * 2 // 3])
+    with pytest.raises(MeasureError):
+        read_vectors(path)
 
 
 # --- breakdown -------------------------------------------------------------
