@@ -113,3 +113,78 @@ mismatch: setup layout
 	echo "signoff sim: exit $$status, $$(( $$(date +%s) - start )) s"
 	python3 -m misbal.mismatch_report build/mismatch/$(CORNER) \
 	    --summary build/mismatch/$(CORNER).txt --samples $(MISMATCH_SAMPLES)
+
+# ----------------------------------------------------------------------------
+# Model against transistors, outside CI
+# ----------------------------------------------------------------------------
+.PHONY: model-report
+
+model-report: setup layout
+	@rm -rf build/model_report
+	@$(SIM) model -j $(SHARED_CORES) --out build/model_report > build/model_report.txt 2>&1; \
+	status=$$?; cat build/model_report.txt; echo "signoff sim: exit $$status"
+	python3 -m misbal.model_report build/model_report
+
+# ----------------------------------------------------------------------------
+# Sweeps, outside CI
+# ----------------------------------------------------------------------------
+SWEEPS        := signoff/sweeps/misbal_sweeps.toml
+SWEEP_CORNERS := tt,ss_hot,ss_cold,ff_cold
+SWEEP_POWERS  := -45,-42.5,-40,-37.5,-35,-32.5,-30,-27.5,-25
+SWEEP_CORES   := 2
+
+.PHONY: sweeps sweep-frequency sweep-code sweep-iip3 sweeps-report
+
+# Each run keeps signoff's output in build/sweeps/NAME.txt and its exit and
+# time in NAME.time. No row reads these benches, so a non-zero exit is a
+# failed run and stops the target.
+define sweep_run
+	@mkdir -p build/sweeps; start=$$(date +%s); \
+	signoff sim $(SWEEPS) $(1) $(3) -j $(SWEEP_CORES) --out build/sweeps/$(2) \
+	    > build/sweeps/$(2).txt 2>&1; \
+	status=$$?; cat build/sweeps/$(2).txt; \
+	echo "$(1): exit $$status, $$(( $$(date +%s) - start )) s" | tee build/sweeps/$(2).time; \
+	exit $$status
+endef
+
+# The runs go one after another, so that no more than SWEEP_CORES
+# simulations share the machine even under make -j.
+sweeps: setup layout
+	$(MAKE) --no-print-directory sweep-frequency
+	$(MAKE) --no-print-directory sweep-code
+	$(MAKE) --no-print-directory sweep-iip3
+	$(MAKE) --no-print-directory sweeps-report
+
+sweep-frequency: setup layout
+	$(call sweep_run,sweep_frequency,frequency,--corner $(SWEEP_CORNERS))
+
+sweep-code: setup layout
+	$(call sweep_run,sweep_code,code,--corner $(SWEEP_CORNERS))
+
+sweep-iip3: setup layout
+	$(call sweep_run,sweep_iip3,iip3,--corner tt --at tone_dbm=$(SWEEP_POWERS))
+
+sweeps-report: setup
+	python3 -m misbal.sweeps --powers=$(SWEEP_POWERS)
+
+# ----------------------------------------------------------------------------
+# Transistor IM2 at the trimmed code, outside CI
+# ----------------------------------------------------------------------------
+.PHONY: iip2-check
+
+IIP2CHECK    := signoff/iip2check/misbal_iip2check.toml
+IIP2_CORNER  ?= ss_hot
+IIP2_SAMPLES := 5
+
+# No row reads the iip2check bench, so signoff sim exits 1 only when a run
+# fails. The report, which needs every sample's figures, decides either way.
+iip2-check: setup layout
+	@mkdir -p build/iip2check
+	@start=$$(date +%s); \
+	signoff sim $(IIP2CHECK) iip2check --corner $(IIP2_CORNER) --samples $(IIP2_SAMPLES) -j 2 \
+	    --out build/iip2check/$(IIP2_CORNER) > build/iip2check/$(IIP2_CORNER).txt 2>&1; \
+	status=$$?; cat build/iip2check/$(IIP2_CORNER).txt; \
+	echo "signoff sim: exit $$status, $$(( $$(date +%s) - start )) s"
+	python3 -m misbal.iip2_check_report build/iip2check/$(IIP2_CORNER) \
+	    --summary build/iip2check/$(IIP2_CORNER).txt --samples $(IIP2_SAMPLES) \
+	    --doc doc/iip2_check.rst

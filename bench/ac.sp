@@ -13,7 +13,7 @@ vs src 0 dc 0 ac 1
 
 .control
 set num_threads=1
-ac dec 50 100meg 3g
+ac lin 291 100meg 3g
 
 * differential gain over vs/2, S11 at the port
 let gain = db(2*(v(outp) - v(outn)))

@@ -203,6 +203,29 @@ imbalance of every code it measured, at no extra measurement. The
 compression itself stays, because a cascode bias that follows the code
 does not fit the stack at 1.62 V (section 1.14).
 
+1.16 Model IIP2 of +16 to +19 dBm after trim
+--------------------------------------------
+
+The error model reads the IIP2 after trim (190 of 200 draws) at +16.0 dBm
+at tt, +16.6 at ss_hot, +18.9 at ss_cold and +16.2 at ff_cold, against the
+specification's +20 dBm. The product at f1 + f2 is the lower at every
+corner, and M1 makes it, as on the transistors (section 1.9). The product
+at f2 - f1 reads +22.9 dBm at tt but +19.2 dBm at ss_hot, where the model's
+breakdown shows M2P's product about 3 dB above M2N's and M1's cancelled
+only to about +23 dBm. Attempts, besides the three of section 1.9:
+
+- The cascode gates VC and VCP move by 12 % and 24 % of RFIN, because each
+  has 2 pF against the cascodes' gate capacitance. Both bypasses at five
+  times that (model, tt and ss_hot): IIP2 +16.1 and +16.8 dBm, and at
+  f2 - f1 +23.0 and +19.2 dBm. No gain, not kept.
+- M2P's current a third above M2N's (its replica at 3 fingers instead of
+  4, model, tt): the product at f2 - f1 rose to +27.1 dBm, but the 1.4 mA
+  difference would have to pass R2 into the hold follower, whose sink
+  carries 1 mA. Not kept.
+
+The rows ``iip2`` and ``iip2_difference`` stay in ``signoff/pending`` with
+these figures.
+
 2. Benches
 ==========
 
@@ -244,6 +267,35 @@ takes 4 ns of settling and 4 cycles at 20 ps with KLU. Against the earlier
 12 cycles at 5 ps, one sample's balance moved by 0.0005 dB and
 0.0001 degrees. The whole ``signoff run signoff/misbal.toml`` takes about
 6.5 minutes on 8 cores.
+
+2.5 Model gain 2.8 dB above the transistors
+-------------------------------------------
+
+The first cut of the model took gm and gds from ngspice's operating-point
+values of each device and treated the cascode gates as AC grounds. Its CS
+path came out 15 % strong. The operating-point values are intrinsic, inside
+the devices' series resistance, so the terminal values now come from the
+DC sweeps. VC and VCP move by 12 % and 24 % of RFIN, and G1 by 3 %, so the
+cascodes pass only 0.80 to 0.88 of their main device's current. The
+model now takes the pair's whole transconductance at code 16 from B's
+swing in the chain's RFIN run and shares it between the halves by each
+cascode's equation with the measured gate swing. The gain error is now
+0.14 dB at worst.
+
+2.6 Model IIP2 above the transistors' at ss_hot
+-----------------------------------------------
+
+``make iip2-check`` reads the transistors' IIP2 at the trimmed code on five
+samples at ss_hot at +12.0 to +17.8 dBm (mean +14.9 dBm), against the
+model's +16.6 dBm for 190 of 200 draws and +16.3 dBm for its least draw.
+Three samples lie 2.6 to 4.3 dB below the model's least. Without mismatch
+at code 16 the model reads +17.8 dBm against the transistors' +16.2 dBm.
+The model draws mismatch of M2N, M2P, their replicas and the R1 and R2
+units only, while the transistor samples also draw M1 and its replica, the
+sink, the followers, the cascodes and the DAC units. Which of these moves
+the product at f1 + f2 by several dB was not isolated in the
+runs made so far. The model's IIP2 is therefore taken as optimistic by 2 to 4 dB, and
+the row is missed either way.
 
 3. Layout
 =========

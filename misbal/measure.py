@@ -15,6 +15,7 @@ __all__ = [
     "parse_vectors",
     "read_vectors",
     "phasor",
+    "windowed_phasor",
     "db20",
     "dbm_peak",
     "balance",
@@ -193,6 +194,19 @@ def read_vectors(path, increasing=True):
 # Tones and figures
 # ---------------------------------------------------------------------------
 
+def samples_of(t, v):
+    """t and v as float arrays of one length, finite, with t rising."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("t and v must be 1-D arrays of one length >= 2")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("t and v must be finite")
+    if not np.all(np.diff(t) > 0):
+        raise MeasureError("t must be strictly increasing")
+    return t, v
+
+
 def phasor(t, v, freq, cycles):
     """Complex peak amplitude of the tone at freq in the last cycles periods.
 
@@ -211,14 +225,7 @@ def phasor(t, v, freq, cycles):
         raise MeasureError(f"freq must be finite and positive, got {freq!r}")
     if POINTS_PER_PERIOD < 64:
         raise MeasureError("POINTS_PER_PERIOD must be at least 64")
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise MeasureError("t and v must be 1-D arrays of one length >= 2")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("t and v must be finite")
-    if not np.all(np.diff(t) > 0):
-        raise MeasureError("t must be strictly increasing")
+    t, v = samples_of(t, v)
 
     window = cycles / freq
     span = t[-1] - t[0]
@@ -235,6 +242,36 @@ def phasor(t, v, freq, cycles):
     samples = np.interp(grid, t, v)
     rotation = np.exp(-2j * np.pi * freq * grid)
     return complex(2.0 / n * np.sum(samples * rotation))
+
+
+def windowed_phasor(t, v, freq, window):
+    """Complex peak amplitude of the tone at freq over the last window.
+
+    A Hann window is used, because the input coupling (1 nF into 100 ohm)
+    still settles over the record and that slow tail leaks through a plain
+    window into products 80 dB below the tones. Every analysed frequency
+    must fill the window with whole cycles, so that the other tones fall on
+    the window's zeros. The phase is referred to t = 0.
+    """
+    t, v = samples_of(t, v)
+    freq, window = float(freq), float(window)
+    if not (math.isfinite(freq) and freq > 0 and math.isfinite(window) and window > 0):
+        raise MeasureError(f"freq {freq!r} and window {window!r} must be positive")
+    cycles = freq * window
+    if round(cycles) < 1 or abs(cycles - round(cycles)) > 1e-6:
+        raise MeasureError(f"{freq:.6g} Hz makes {cycles:.6g} cycles in the window, not a whole number")
+    if t[-1] - t[0] < window * (1.0 - 1e-9):
+        raise MeasureError(f"record of {t[-1] - t[0]:.6g} s is shorter than the window of {window:.6g} s")
+
+    # Resample at the record's own density, and never below 16 points a cycle
+    start = t[-1] - window
+    count = int(np.count_nonzero(t >= start))
+    n = max(count, 16 * int(round(cycles)))
+    grid = start + window * (np.arange(n) / n)
+    samples = np.interp(grid, t, v)
+    weights = np.sin(np.pi * np.arange(n) / n) ** 2
+    rotation = np.exp(-2j * np.pi * freq * grid)
+    return complex(2.0 * np.sum(weights * samples * rotation) / np.sum(weights))
 
 
 def db20(x):

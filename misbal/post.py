@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from misbal.measure import (MeasureError, db20, dbm_peak, iip2_worst,
-                            iip3_worst, phasor, read_wrdata)
+                            iip3_worst, phasor, read_wrdata, windowed_phasor)
 
 # Tran bench
 TRAN_FREQ        = 915e6
@@ -46,26 +46,35 @@ def tran(path="tran.data"):
     return {"gain_db": gain, "power_mw": 1e3 * power}
 
 
+def two_tone(t, vout):
+    """Source power and (fundamental, product) output levels, all in dBm.
+
+    Each product is paired with the tone nearer to it, the difference and
+    the lower IM3 with 900 MHz and the sum and the upper IM3 with 1000 MHz.
+    """
+    # A Hann window keeps the slow settling of the input coupling out of
+    # products 80 dB below the tones.
+    def level(freq):
+        return dbm_peak(windowed_phasor(t, vout, freq, TONE_WINDOW))
+
+    pin = dbm_peak(TONE_SOURCE_PEAK / 2, 50.0)
+    pairs = {
+        "im3_low":    (level(TONE_LOW), level(2 * TONE_LOW - TONE_HIGH)),
+        "im3_high":   (level(TONE_HIGH), level(2 * TONE_HIGH - TONE_LOW)),
+        "difference": (level(TONE_LOW), level(TONE_HIGH - TONE_LOW)),
+        "sum":        (level(TONE_HIGH), level(TONE_HIGH + TONE_LOW)),
+    }
+    return pin, pairs
+
+
 def iip3(path="iip3.data"):
     """Lower IIP3 and IIP2 of the two products of each order."""
     t, (outp, outn) = record(path, 2)
-    vout = outp - outn
-
-    def level(freq):
-        return dbm_peak(phasor(t, vout, freq, round(freq * TONE_WINDOW)))
-
-    low = 2 * TONE_LOW - TONE_HIGH
-    high = 2 * TONE_HIGH - TONE_LOW
-    pin = dbm_peak(TONE_SOURCE_PEAK / 2, 50.0)
-    third = [(level(TONE_LOW), level(low)), (level(TONE_HIGH), level(high))]
+    pin, pairs = two_tone(t, outp - outn)
 
     # IIP2 untrimmed and at code 16, so only a guide to the model's row
-    difference = TONE_HIGH - TONE_LOW
-    total = TONE_HIGH + TONE_LOW
-    second = [(level(TONE_LOW), level(difference)),
-              (level(TONE_HIGH), level(total))]
-    return {"iip3_dbm": iip3_worst(pin, third),
-            "iip2_code16_dbm": iip2_worst(pin, second)}
+    return {"iip3_dbm": iip3_worst(pin, [pairs["im3_low"], pairs["im3_high"]]),
+            "iip2_code16_dbm": iip2_worst(pin, [pairs["difference"], pairs["sum"]])}
 
 
 BENCHES = {"tran": tran, "iip3": iip3}

@@ -22,6 +22,16 @@ def environment(folder):
     return env
 
 
+def signoff_environment():
+    """(folder, header, netlist, vdd, temp) of a command bench's run."""
+    try:
+        return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]),
+                float(os.environ["SIGNOFF_TEMP"]))
+    except (KeyError, ValueError) as error:
+        raise SimulationError(f"signoff environment incomplete: {error}") from None
+
+
 def failures(text):
     return [line for line in text.splitlines()
             if line.lower().startswith("error")

@@ -8,7 +8,6 @@ the die is measured at the corner's own supply and temperature, as a
 trimmed part is used.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -176,13 +175,9 @@ def main():
         return 0 if same else 1
 
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        corner_vdd = float(os.environ["SIGNOFF_VDD"])
-        corner_temp = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        print(f"trim_bench: signoff environment incomplete: {error}", file=sys.stderr)
+        folder, header, netlist, corner_vdd, corner_temp = spice.signoff_environment()
+    except SimulationError as error:
+        print(f"trim_bench: {error}", file=sys.stderr)
         return 2
 
     die = Die(folder, header, netlist)

@@ -1,0 +1,279 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst : misbal balun LNA datasheet
+.. ---------------------------------------------------------------------------
+
+=============================================================
+misbal: noise-cancelling balun LNA for SKY130, 0.3 to 1.0 GHz
+=============================================================
+
+1. Description
+==============
+
+misbal is a single-ended to differential low-noise amplifier hard macro for
+SKY130. It takes a 50 ohm antenna and drives a differential passive mixer
+through source followers, for the MedRadio band at 403 MHz and the ISM bands
+at 433 MHz and 868 to 915 MHz, from 1.62 to 1.98 V and -40 to 85 C.
+
+A common-gate device M1 matches the antenna (gm1 + gmb1 near 20 mS) and
+drives load R1 at node A. A complementary common-source pair, M2N and M2P,
+both cascoded and sharing one current, senses RFIN through its own coupling
+capacitors and drives R2 at node B. With (gm2N + gm2P) k R2 equal to
+(gm1 + gmb1) R1, the noise and distortion of M1 reach A and B in phase and
+leave the differential output, while the signal reaches them in antiphase.
+The pair's square-law terms subtract at B. R2 returns to node M, held at DC
+by a follower and at RF by 0.6 nF. M2P runs from its own decoupled rail
+VDDP. A 5-bit binary current DAC on the TRIM pins sets the pair's current
+and is searched at production test to balance the outputs.
+
+The signal path and the bias are drawn below.
+
+::
+
+          VDD (bond wire; 100 pF MOS decoupling behind 3 ohm on chip)
+           |                  |__ 3 ohm __ VDDP (0.5 nF)
+          R1                                |
+           |                 M2P <- CcP 14 pF          misbal_buf
+           |                 M2PC (VCP)                2 pF --> SF --> OUTP  300 fF
+   RFIN --+-- M1 (CG) -- A   B -- R2 -- M (0.6 nF, follower to VNM)
+     |    |   G1 bypassed |  M2NC (VC)                 2 pF --> SF --> OUTN  300 fF
+    pad   |         45 fF    M2N <- CcN 4 pF
+   200 fF +-- CcN, CcP       |
+          |                 VSS
+          sink (I1)    misbal_bias <-- IREF 20 uA: replicas D2 (M2N) and D2P (M2P),
+                                       both fed with 8 x 8 uA + DAC (TRIM[4:0]) x 8 uA
+
+The macro is built from five leaf cells, each one hand-written SPICE file.
+
+============  ==========================================================================
+Cell          Contents
+============  ==========================================================================
+misbal_core   M1 (18 fingers), M2N and M2NC (26 each), M2P and M2PC (104 each), R1 (4
+              units) and R2 (14 units) of res_high_po, 45 fF padding at A, trim DAC
+misbal_input  CG sink over 173 ohm with a filtered gate, G1 bypass, CcN and CcP, gate
+              resistors
+misbal_bias   IREF mirror, M1 replica for G1, M2N and M2P replicas from one base-plus-DAC
+              sum, cascode biases, references for M and the followers
+misbal_hold   follower and sink holding M, M's capacitance, VDDP's feed and decoupling
+misbal_buf    coupling capacitors, source followers and their sinks
+misbal        the five cells, supply decoupling and wire-load estimates between cells
+============  ==========================================================================
+
+2. Ports
+========
+
+The top cell ``misbal`` has the ports below, in this order. DC levels are
+from the ``tran`` bench of ``signoff run signoff/misbal.toml`` at tt with
+the core extracted.
+
+==============  =========  =================================================================
+Port            Direction  Function
+==============  =========  =================================================================
+VDD, VSS        supply     1.62 to 1.98 V, ground
+RFIN            input      50 ohm RF input, 0.54 V DC at tt, AC coupled on the board
+OUTP, OUTN      output     buffered CG and CS outputs into 300 fF each, 0.785 V DC at tt
+IREF            input      20 uA sunk from the pin into an NMOS diode
+TRIM0 .. TRIM4  input      CMOS levels, TRIM4 the MSB, code 16 nominal
+==============  =========  =================================================================
+
+3. Operating conditions
+=======================
+
+Every figure in this datasheet holds under the conditions below, which are
+those of the benches.
+
+=======================  ==========================================================
+Condition                Value
+=======================  ==========================================================
+Supply                   1.62 to 1.98 V through a 1 nH, 0.2 ohm bond wire
+Temperature              -40 to 85 C
+Process corners          tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C, R and C high),
+                         ss_cold (1.62 V, -40 C, R and C high), ff_cold (1.98 V,
+                         -40 C, R and C low)
+Reference                20 uA into IREF
+Source                   50 ohm through 1 nF, with a 200 fF pad at RFIN
+Load                     300 fF on each output (passive mixer)
+Trim                     code 0 to 31 on the TRIM pins, searched at test
+=======================  ==========================================================
+
+4. Electrical characteristics
+=============================
+
+The table holds every row of the specification at tt and at the worst of
+the four locked corners. Transistor figures come from one
+``signoff run signoff/misbal.toml`` (``make test``), with the drawn core
+extracted (Magic, capacitance only) and the other cells from their
+schematics. Model figures come from that run's ``model`` bench. The balance
+rows take 20 mismatch samples at each corner, the IIP2 row 200 draws of the
+model.
+
+====================================  ==========  ==========  ====================  =========  ===========
+Row                                   Limit       tt          Worst corner          Source     Status
+====================================  ==========  ==========  ====================  =========  ===========
+Gain, tran at 915 MHz, code 16        >= 10 dB    17.5 dB     16.5 dB (ff_cold)     extracted  met
+Gain, 0.3 to 1.0 GHz                  >= 10 dB    17.4 dB     16.5 dB (ff_cold)     extracted  met
+Noise figure, 0.3 to 1.0 GHz          <= 5 dB     3.89 dB     4.53 dB (ss_hot)      extracted  met
+S11 with 200 fF pad, 0.3 to 1.0 GHz   <= -10 dB   -11.9 dB    -10.8 dB (ss_hot)     extracted  met
+Amplitude imbalance after trim        <= 0.5 dB   0.07 dB     0.31 dB (ff_cold)     extracted  met
+Phase error after trim                <= 5 deg    1.92 deg    2.44 deg (ss_cold)    extracted  met
+IIP3, 900 and 1000 MHz                >= -12 dBm  +2.6 dBm    -0.6 dBm (ss_hot)     extracted  met
+IIP2 after trim, 190 of 200 draws     >= +20 dBm  +16.0 dBm   +16.0 dBm (tt)        model      missed
+Power at code 16                      <= 35 mW    20.1 mW     (tt only)             extracted  met
+Model gain error at 400 MHz           <= 0.5 dB   0.13 dB     0.14 dB (ff_cold)     model      met
+Model gain error at 915 MHz           <= 0.5 dB   0.11 dB     0.13 dB (ff_cold)     model      met
+Noise figure at 915 MHz (stretch)     <= 3.0 dB   3.82 dB     (tt only)             extracted  missed
+IIP2 after trim (stretch)             >= +30 dBm  +16.0 dBm   +16.0 dBm (tt)        model      missed
+====================================  ==========  ==========  ====================  =========  ===========
+
+The IIP2 row is missed at every corner (+16.0 to +18.9 dBm). Its lower
+product is the one at f1 + f2 = 1.9 GHz, made by M1, which the 1.3 to
+1.5 pF at RFIN leaves uncancelled at that frequency. The product at
+f2 - f1, which lands near the mixer's baseband, reads +22.9 dBm at tt and
++19.2 dBm at ss_hot (section 7). The noise figure at 915 MHz misses its
+stretch goal, which gates nothing.
+
+The project holds the design to further rows of its own in the same run,
+listed below.
+
+=======================================  ==========  ==============  ==========================  ======
+Row                                      Limit       tt              Worst corner                Status
+=======================================  ==========  ==============  ==========================  ======
+CG sink Vds less Vdsat                   >= 0.05 V   0.140 V         0.120 V (ss_hot)            met
+VDD less G1                              >= 0.2 V    0.488 V         0.225 V (ss_hot)            met
+M2N margin, codes 0 and 31               >= 0.05 V   0.352, 0.138 V  0.135 V (ff_cold, code 31)  met
+M2NC margin, codes 0 and 31              >= 0.05 V   0.209, 0.270 V  0.086 V (ss_hot, code 0)    met
+M2P margin, codes 0 and 31               >= 0.05 V   0.406, 0.157 V  0.073 V (ss_cold, code 31)  met
+M2PC margin, codes 0 and 31              >= 0.05 V   0.340, 0.356 V  0.183 V (ss_hot, code 0)    met
+M less VNM, codes 0 and 31               <= 0.05 V   0.020, 0.017 V  0.040 V (ff_cold, code 0)   met
+Power at code 31                         <= 35 mW    25.2 mW         (tt only)                   met
+Output DC level                          0.5-0.9 V   0.785 V         0.757 to 0.810 V            met
+Output common mode at 1 GHz              <= -25 dB   -35.2 dB        -28.9 dB (ss_cold)          met
+Transistor IIP2 at code 16               >= +26 dBm  +18.0 dBm       +16.2 dBm (ss_hot)          missed
+Model IIP2 at f2 - f1, 190 of 200 draws  >= +20 dBm  +22.9 dBm       +19.2 dBm (ss_hot)          missed
+=======================================  ==========  ==============  ==========================  ======
+
+The pair carries 4.2 mA at code 16 at tt (``model`` bench operating point),
+and the DAC adds 8 uA a code to the 192 uA of the replicas at code 16. The
+output common mode is the ratio of the outputs' sum to their difference.
+
+5. Typical curves
+=================
+
+The curves below come from the runs named with each.
+
+- ``doc/plots/model_agreement.png``: gain and noise figure against frequency
+  at the four corners, model lines over extracted-core transistor points
+  (``make model-report``).
+- ``doc/plots/response_tt.png``: gain, S11 and noise figure at tt from 0.1
+  to 3 GHz on the schematic (``make plots``).
+- ``doc/sweeps.rst`` and its plots: gain, noise figure and S11 against
+  frequency at every corner with the core extracted, imbalance and phase
+  against code, IIP3 against input power with the slopes
+  (``make sweeps``).
+- ``doc/plots/misbal_core_layout.png``: the drawn core (``make layout-plot``).
+
+6. Trim and production test
+===========================
+
+The tester applies -40 dBm at 1 GHz to RFIN, reads the amplitudes of OUTP
+and OUTN (a single-bin DFT over whole cycles), and searches the code by
+successive approximation on the sign of 20 log(|OUTP| / |OUTN|), MSB first,
+keeping a bit while OUTP is the larger. It then measures the neighbours of
+the result within 0 to 31 and keeps the code of least imbalance among all
+the codes measured, at most 7 measurements. A higher code raises the CS
+path's gain.
+
+The ``trim`` bench runs this search on the transistors at 1.8 V and 27 C on
+each corner's process and mismatch draw, then holds the code at the
+corner's own supply and temperature. In the sign-off run the imbalance at
+code 16 before trim spans -0.91 to +0.84 dB over 80 samples and the codes
+found span 9 to 27. On 100 samples at ff_cold (``make mismatch``) the
+imbalance after trim is 0.427 dB at worst and 0.316 dB at the 95th
+percentile.
+
+7. Error model
+==============
+
+``misbal/model.py`` writes the chain as two coupled nodes (RFIN and A,
+joined by M1 with its gate nearly at AC ground), node B driven from RFIN by
+the pair's transconductance, and the followers. Gain, noise figure,
+imbalance against code and IIP2 follow from these node equations. With no
+capacitance, a matched input and balanced paths, its noise factor reduces
+to F = 1 + gamma/(gm2 RS) + RS/R1 + 1/(gm2 R1), plus the sink and
+follower terms (a pytest checks this).
+
+The command bench ``model`` takes every parameter from block simulations at
+the same corner and never from a typed-in figure. The chain, with its
+bond wire, VDDP and M in place, gives its operating points at codes 0, 16
+and 31 and the admittances and swings of RFIN, A, B, VDDP and the outputs,
+each driven by a test current. Each gain device is simulated as one finger
+at the chain's node voltages, with a two-dimensional DC sweep fitted by a
+local cubic (so that the gate-drain cross term is seen) and a .noise of its
+drain current. Finger counts are read from the schematic netlists, which
+LVS holds to the drawn core. Mismatch sigmas come from the kit's matching
+constants in its global model file. The pair's whole transconductance at
+code 16 is taken from B's swing in the RFIN run, shared between the halves
+by each cascode's own equation, and moved with code and mismatch by the
+device fits.
+
+The model draws 200 mismatch samples of M2N, M2P, their replicas and the
+R1 and R2 units (seed 1), trims each with the production search on the
+model's imbalance at 1 GHz, and takes the lower IIP2 of the products at
+f2 - f1 and f1 + f2 for the tones at 900 and 1000 MHz. The agreement with
+the transistors and the IIP2 figures at each corner are given below, from
+``make model-report`` (the same bench as the sign-off run).
+
+=======  =================  =================  ===============  =============  ==============  ==============
+Corner   Gain error 400     Gain error 915     NF error (max)   IIP2 code 16   IIP2 f2 - f1    IIP2 f1 + f2
+=======  =================  =================  ===============  =============  ==============  ==============
+tt       0.13 dB            0.11 dB            0.11 dB          +16.5 dBm      +22.9 dBm       +16.0 dBm
+ss_hot   0.12 dB            0.10 dB            0.14 dB          +17.8 dBm      +19.2 dBm       +16.6 dBm
+ss_cold  0.12 dB            0.11 dB            0.11 dB          +20.7 dBm      +30.2 dBm       +18.9 dBm
+ff_cold  0.14 dB            0.13 dB            0.08 dB          +16.1 dBm      +30.5 dBm       +16.2 dBm
+=======  =================  =================  ===============  =============  ==============  ==============
+
+The IIP2 columns for f2 - f1 and f1 + f2 are the values that 190 of 200
+draws meet. ``doc/model.rst`` adds the codes found and the IIP2 for tone
+pairs of the target bands (403 and 433 MHz, 433 and 868 MHz, 868 and
+915 MHz).
+
+The transistors' two-tone at the trimmed code on five mismatch samples at
+ss_hot (``make iip2-check``, ``doc/iip2_check.rst``) reads +12.0 to
++17.8 dBm, mean +14.9 dBm, with the product at f1 + f2 the lower in every
+sample. The model reads +17.8 dBm at code 16 without mismatch at ss_hot
+against the transistors' +16.2 dBm, and its draws spread less than the
+transistors' samples, so the model's IIP2 is optimistic by about 2 to 4 dB
+(Design failures, section 2.6).
+
+The planted fault ``tests/faults/follower_sink_half.patch`` enters the OUTN
+follower's sink at half its fingers. The two followers then carry unequal
+second-order products and the model's IIP2 at f2 - f1 falls to +13.7 dBm at
+tt, while the gain errors stay near 0.1 dB. Sign-off expects the row
+``iip2_difference`` to fail under it. That row also misses at ss_hot
+without the fault, so the catch is shown at tt, ss_cold and ff_cold only.
+
+8. Layout
+=========
+
+The core (``misbal_core``) is drawn by ``layout/misbal_core.py`` with
+klayout.db: M1 among M2N's fingers in a common-centroid row with dummies,
+M2P in its own row with its replica's fingers, the cascodes beside their
+devices, R1 and R2 units common-centroid, and the 31 DAC units with one
+dummy in a common-centroid array, with guard rings and labelled ports.
+``signoff run signoff/misbal_core.toml`` passes (DRC in KLayout and Magic,
+LVS in netgen, the gain row on the chain with the core extracted, 17.4 dB
+at tt and 16.5 dB at ff_cold). The core's area is 7230.5 um2
+(``misbal_core.area_um2``). The other four cells are not drawn, so the
+macro's area is not given. Their MOS and MIM capacitance (M's 0.6 nF,
+VDDP's 0.5 nF, the 100 pF supply decoupling and about 40 pF of MIM) would
+take most of it.
+
+9. Open items
+=============
+
+``signoff/pending`` lists every row not met, with its reason and best
+figure. These are the model's IIP2 (+16.0 dBm against +20 dBm), the
+project's rows for the transistor IIP2 at code 16 and the model's product
+at f2 - f1 at ss_hot, and two crossed corners (ss and ff at 85 C, 1.62 V
+with resistors low), where the stack margins at code 31, the balance after
+trim and the noise figure miss (``doc/crossed.rst``). The attempts made on
+each are recorded in Design failures.

@@ -1,0 +1,631 @@
+# ---------------------------------------------------------------------------
+# model.py : error and noise model of misbal
+# ---------------------------------------------------------------------------
+"""Gain, noise figure, imbalance against code and IIP2 under mismatch.
+
+The chain is three nodes and two followers. RFIN and A are joined by M1
+(gate at AC ground), and B is driven from RFIN by the CS pair:
+
+    (Ys + Yx + G1 + g1) vx - g1 va       = i_rf
+    -(G1 + g1) vx       + (YA + g1) va   = i_a
+    YB vb = i_b - Gm2 vx,   Gm2 = gmN kN hN + gmP kP hP / (1 + gmP ZP)
+    out = FP va - FN vb
+
+G1 = gm1 + gmb1, g1 = gds1. Ys is the source through the board capacitor,
+Yx the rest of RFIN, YA and YB the nodes without M1, kN and kP the coupling
+dividers, hN and hP the cascode transfers with their node poles, ZP the
+impedance of M2P's rail and FP, FN the followers. With every capacitance
+zero, gm1 + gmb1 = 1/RS and the paths balanced, the noise factor reduces to
+
+    F = 1 + gamma / (gm2 RS) + RS / R1 + 1 / (gm2 R1)
+
+plus the sink and follower terms.
+"""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from misbal.trim import TrimError, search
+
+# Fixture
+RS      = 50.0
+C_BOARD = 1e-9
+T0      = 290.0
+BOLTZMANN = 1.380649e-23
+
+# Tones of the IIP3 row
+TONE_LOW  = 900e6
+TONE_HIGH = 1000e6
+TRIM_FREQ = 1e9
+
+# IIP2 under mismatch
+DRAWS = 200
+MEET  = 190
+SEED  = 1           # the model's own draws, the same at every corner
+
+# Local fits of the DC sweeps
+FIT_X = 0.05        # half width in the swept gate (or source) voltage, V
+FIT_Y = 0.075       # half width in the swept drain (or source) voltage, V
+
+GAIN_CHECKS = (400e6, 915e6)
+BAND = (300e6, 1e9)
+
+
+class ModelError(ValueError):
+    """A block record is missing, inconsistent or out of the model's range."""
+
+
+# ---------------------------------------------------------------------------
+# Block records
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Sweep:
+    """Drain current of one finger against two terminal offsets."""
+    x: np.ndarray
+    y: np.ndarray
+    current: np.ndarray
+
+
+@dataclass
+class Device:
+    """One instance: its finger count, one finger's operating point and noise."""
+    count: int
+    current: float
+    gm: float
+    gmbs: float
+    gds: float
+    sweep: Sweep = None
+    noise_frequency: np.ndarray = None
+    noise_density: np.ndarray = None     # A^2/Hz of one finger's drain current
+
+
+@dataclass
+class Chain:
+    """Records of the chain at code 16, and its operating points by code."""
+    frequency: np.ndarray
+    points: dict
+    gain: np.ndarray                     # transistors, differential over vs/2
+    z_rfin: np.ndarray
+    k_n: np.ndarray                      # vG2N / vRFIN, and so on
+    k_p: np.ndarray
+    gate_1: np.ndarray
+    dn: np.ndarray
+    dp: np.ndarray                       # from VDDP
+    b: np.ndarray
+    vddp: np.ndarray
+    vc: np.ndarray
+    vcp: np.ndarray                      # from VDDP
+    z_a: np.ndarray
+    gate_p: np.ndarray
+    follower_p: np.ndarray
+    z_b: np.ndarray
+    gate_n: np.ndarray
+    follower_n: np.ndarray
+    z_vddp: np.ndarray
+    z_outp: np.ndarray
+    z_outn: np.ndarray
+    noise_frequency: np.ndarray
+    noise_figure: np.ndarray             # transistors, dB
+
+
+@dataclass
+class Parameters:
+    chain: Chain
+    devices: dict
+    temp: float
+    r2_over_r1: float
+    sigmas: dict = field(default_factory=dict)
+
+
+@dataclass
+class Terms:
+    """Small-signal and second-order coefficients of a whole device.
+
+    Current into the drain = gx x + gy y + a20 x^2 + a11 x y + a02 y^2, for
+    offsets x and y of the two swept terminals.
+    """
+    gx: float
+    gy: float
+    a20: float
+    a11: float
+    a02: float
+
+
+# ---------------------------------------------------------------------------
+# Device fits
+# ---------------------------------------------------------------------------
+
+def local_terms(sweep, count, x0=0.0, y0=0.0):
+    """Terms of count fingers at (x0, y0) from a cubic fit of the nearby sweep."""
+    dx = sweep.x - x0
+    dy = sweep.y - y0
+    near = (np.abs(dx) <= FIT_X + 1e-9) & (np.abs(dy) <= FIT_Y + 1e-9)
+    if np.count_nonzero(near) < 30:
+        raise ModelError(f"({x0:.3f}, {y0:.3f}) V lies outside the device sweep")
+    dx, dy, current = dx[near], dy[near], sweep.current[near]
+    basis = np.column_stack([np.ones_like(dx), dx, dy, dx ** 2, dx * dy, dy ** 2,
+                             dx ** 3, dx ** 2 * dy, dx * dy ** 2])
+    c, *_ = np.linalg.lstsq(basis, current, rcond=None)
+    return Terms(gx=count * c[1], gy=count * c[2], a20=count * c[3],
+                 a11=count * c[4], a02=count * c[5])
+
+
+def second_order(terms, first, second, kind):
+    """Second-order drain current at f1 + f2 ("sum") or f2 - f1 ("difference").
+
+    first and second are the (x, y) phasors at f1 and f2. For x = Re(X e^jwt)
+    the product x1 x2 holds X1 X2 at the sum and X2 conj(X1) at the difference.
+    """
+    (x1, y1), (x2, y2) = first, second
+    if kind == "sum":
+        xx, xy, yy = x1 * x2, (x1 * y2 + x2 * y1) / 2, y1 * y2
+    elif kind == "difference":
+        xx = x2 * np.conj(x1)
+        xy = (x2 * np.conj(y1) + y2 * np.conj(x1)) / 2
+        yy = y2 * np.conj(y1)
+    else:
+        raise ModelError(f"unknown product {kind!r}")
+    return terms.a20 * xx + terms.a11 * xy + terms.a02 * yy
+
+
+# ---------------------------------------------------------------------------
+# State of the chain at one code and mismatch draw
+# ---------------------------------------------------------------------------
+
+@dataclass
+class State:
+    m1: Terms
+    m2n: Terms
+    m2p: Terms
+    m2nc: Terms
+    m2pc: Terms
+    nominal_n: Terms        # M2N and M2P at code 16 without mismatch
+    nominal_p: Terms
+    fp: Terms
+    fn: Terms
+    r1: float
+    r2: float
+    r1_error: float = 0.0
+    r2_error: float = 0.0
+
+
+def node_level(points, node, code):
+    """Node voltage at code, quadratic through codes 0, 16 and 31."""
+    codes = sorted(points)
+    if len(codes) != 3:
+        raise ModelError(f"operating points at codes {codes}, expected three")
+    levels = [points[c][node] for c in codes]
+    return float(np.polyval(np.polyfit(codes, levels, 2), code))
+
+
+def state(parameters, code=16, draw=None):
+    """Device terms at code, shifted by a mismatch draw {"n": V, "p": V, ...}."""
+    draw = draw or {}
+    devices = parameters.devices
+    points = parameters.chain.points
+
+    def level(node):
+        return node_level(points, node, code) - points[16][node]
+
+    # M2N and M2P at the code's gate and drain levels, each shifted by its
+    # mismatch offset (positive raises the current)
+    m2n = local_terms(devices["m2n"].sweep, devices["m2n"].count,
+                      level("g2n") + draw.get("n", 0.0), level("dn") + draw.get("dn", 0.0))
+    m2p = local_terms(devices["m2p"].sweep, devices["m2p"].count,
+                      level("g2p") - level("vddp") - draw.get("p", 0.0),
+                      level("dp") - level("vddp") + draw.get("dp", 0.0))
+
+    def fixed(key):
+        return local_terms(devices[key].sweep, devices[key].count)
+
+    m1_current = devices["m1"].count * devices["m1"].current
+    if m1_current <= 0:
+        raise ModelError("M1 carries no current")
+    r1 = (points[16]["vdd"] - points[16]["a"]) / m1_current
+    return State(m1=fixed("m1"), m2n=m2n, m2p=m2p, m2nc=fixed("m2nc"), m2pc=fixed("m2pc"),
+                 nominal_n=fixed("m2n"), nominal_p=fixed("m2p"),
+                 fp=fixed("fp"), fn=fixed("fn"),
+                 r1=r1, r2=r1 * parameters.r2_over_r1,
+                 r1_error=draw.get("r1", 0.0), r2_error=draw.get("r2", 0.0))
+
+
+# ---------------------------------------------------------------------------
+# Node equations
+# ---------------------------------------------------------------------------
+
+def at(chain, values, frequency):
+    """A chain record at frequency, linear between grid points."""
+    grid = chain.frequency
+    if not grid[0] - 1.0 <= frequency <= grid[-1] + 1.0:
+        raise ModelError(f"{frequency:.4g} Hz lies outside the chain records")
+    return complex(np.interp(frequency, grid, np.real(values))
+                   + 1j * np.interp(frequency, grid, np.imag(values)))
+
+
+def source_admittance(frequency):
+    return 1.0 / (RS + 1.0 / (2j * math.pi * frequency * C_BOARD))
+
+
+@dataclass
+class Network:
+    """Every admittance and transfer of the node equations at one frequency."""
+    ys: complex
+    yx: complex
+    ya: complex
+    yb: complex
+    g1: complex
+    gds1: float
+    gm2: complex
+    k_n: complex
+    k_p: complex
+    h_n: complex
+    h_p: complex
+    drain_n: complex        # vDN / vG2N at code 16
+    drain_p: complex        # vSD / vSG of M2P at code 16
+    rail: complex           # 1 / (1 + gmP ZP)
+    follower_p: complex
+    follower_n: complex
+    gate_p: complex
+    gate_n: complex
+    z_outp: complex
+    z_outn: complex
+    z_vddp: complex
+
+
+def halves(parameters, s, frequency):
+    """Cascode transfers hN and hP and the drain swings of M2N and M2P.
+
+    The pair's whole transconductance at code 16 is B's swing times B's
+    admittance in the chain's RFIN run. It is shared between the halves as
+    each cascode's own equation gives it, with the measured swing of the
+    cascode's gate (VC and VCP move by a tenth to a quarter of RFIN).
+    """
+    chain = parameters.chain
+    devices = parameters.devices
+    b = at(chain, chain.b, frequency)
+    total = -b / at(chain, chain.z_b, frequency)
+    currents = []
+    for cascode, key, drain, gate in ((s.m2nc, "m2nc", chain.dn, chain.vc),
+                                      (s.m2pc, "m2pc", chain.dp, chain.vcp)):
+        gdsc = devices[key].count * abs(devices[key].gds)
+        currents.append(cascode.gx * at(chain, gate, frequency)
+                        + cascode.gy * at(chain, drain, frequency) + gdsc * b)
+    share = currents[0] / (currents[0] + currents[1])
+    drive_n = s.nominal_n.gx * at(chain, chain.k_n, frequency)
+    drive_p = s.nominal_p.gx * (at(chain, chain.k_p, frequency) - at(chain, chain.vddp, frequency))
+    return (total * share / drive_n, total * (1 - share) / drive_p,
+            at(chain, chain.dn, frequency) / at(chain, chain.k_n, frequency),
+            at(chain, chain.dp, frequency)
+            / (at(chain, chain.k_p, frequency) - at(chain, chain.vddp, frequency)))
+
+
+def network(parameters, s, frequency):
+    chain = parameters.chain
+    devices = parameters.devices
+    ys = source_admittance(frequency)
+
+    # M1 at its operating point, which the trim does not move. Its gate
+    # follows RFIN by a few percent through Cgs into the bypass.
+    m1 = devices["m1"]
+    gate = at(chain, chain.gate_1, frequency)
+    gds1 = s.m1.gy
+    g1 = -s.m1.gx - gds1 - m1.count * m1.gm * gate
+
+    # A and RFIN without M1. The measured admittances hold M1, so it is taken
+    # out by a few passes of its two terms.
+    y_rf = 1.0 / at(chain, chain.z_rfin, frequency) - ys
+    y_aa = 1.0 / at(chain, chain.z_a, frequency)
+    ya, yx = y_aa, y_rf - g1
+    for _ in range(8):
+        yx = y_rf - (g1 + gds1) * ya / (ya + gds1)
+        ya = y_aa - gds1 * (ys + yx) / (ys + yx + g1 + gds1)
+    ya += (1.0 / (1.0 + s.r1_error) - 1.0) / s.r1
+    yb = 1.0 / at(chain, chain.z_b, frequency) + (1.0 / (1.0 + s.r2_error) - 1.0) / s.r2
+
+    # the two halves of the pair
+    k_n = at(chain, chain.k_n, frequency)
+    k_p = at(chain, chain.k_p, frequency)
+    z_vddp = at(chain, chain.z_vddp, frequency)
+    rail = 1.0 / (1.0 + s.m2p.gx * z_vddp)
+    h_n, h_p, drain_n, drain_p = halves(parameters, s, frequency)
+    gm2 = s.m2n.gx * k_n * h_n + s.m2p.gx * k_p * rail * h_p
+
+    return Network(ys=ys, yx=yx, ya=ya, yb=yb, g1=g1, gds1=gds1, gm2=gm2,
+                   k_n=k_n, k_p=k_p, h_n=h_n, h_p=h_p, drain_n=drain_n,
+                   drain_p=drain_p, rail=rail,
+                   follower_p=at(chain, chain.follower_p, frequency),
+                   follower_n=at(chain, chain.follower_n, frequency),
+                   gate_p=at(chain, chain.gate_p, frequency),
+                   gate_n=at(chain, chain.gate_n, frequency),
+                   z_outp=at(chain, chain.z_outp, frequency),
+                   z_outn=at(chain, chain.z_outn, frequency),
+                   z_vddp=z_vddp)
+
+
+@dataclass
+class Nodes:
+    x: complex
+    a: complex
+    b: complex
+    outp: complex
+    outn: complex
+
+    @property
+    def out(self):
+        return self.outp - self.outn
+
+
+def solve(n, i_rf=0.0, i_a=0.0, i_b=0.0, i_outp=0.0, i_outn=0.0):
+    """Node voltages for currents injected into RFIN, A, B and the outputs."""
+    matrix = np.array([[n.ys + n.yx + n.g1 + n.gds1, -n.gds1],
+                       [-(n.g1 + n.gds1), n.ya + n.gds1]], dtype=complex)
+    x, a = np.linalg.solve(matrix, np.array([i_rf, i_a], dtype=complex))
+    b = (i_b - n.gm2 * x) / n.yb
+    outp = n.follower_p * a + n.z_outp * i_outp
+    outn = n.follower_n * b + n.z_outn * i_outn
+    return Nodes(x=complex(x), a=complex(a), b=complex(b),
+                 outp=complex(outp), outn=complex(outn))
+
+
+def signal(n):
+    """Nodes for a source of 1 V behind RS and the board capacitor."""
+    return solve(n, i_rf=n.ys)
+
+
+def gain_db(parameters, s, frequency):
+    """Differential output over vs/2."""
+    return 20.0 * math.log10(abs(2.0 * signal(network(parameters, s, frequency)).out))
+
+
+def imbalance_db(parameters, s, frequency=TRIM_FREQ):
+    """20 log(|OUTP| / |OUTN|) for the trim tone."""
+    nodes = signal(network(parameters, s, frequency))
+    return 20.0 * math.log10(abs(nodes.outp) / abs(nodes.outn))
+
+
+# ---------------------------------------------------------------------------
+# Noise
+# ---------------------------------------------------------------------------
+
+def density(device, frequency):
+    """Drain current noise of the whole device, A^2/Hz."""
+    if device.noise_frequency is None:
+        raise ModelError("a device without its noise record")
+    grid = device.noise_frequency
+    if not grid[0] - 1.0 <= frequency <= grid[-1] + 1.0:
+        raise ModelError(f"{frequency:.4g} Hz lies outside the device noise records")
+    return device.count * float(np.interp(frequency, grid, device.noise_density))
+
+
+def sink_density(parameters, frequency):
+    """The CG sink's drain current noise under its source degeneration."""
+    sink = parameters.devices["sink"]
+    points = parameters.chain.points[16]
+    total = sink.count * sink.current
+    if total <= 0:
+        raise ModelError("the sink carries no current")
+    degeneration = points["ns"] / total * sink.count      # one finger's share
+    loop = (sink.gm + sink.gmbs) * degeneration
+    kt = BOLTZMANN * (parameters.temp + 273.15)
+    unit = (density(sink, frequency) / sink.count) / (1 + loop) ** 2 \
+        + 4 * kt / degeneration * (loop / (1 + loop)) ** 2
+    return sink.count * unit
+
+
+def excess(n, psd, nodes):
+    """Share of the noise factor of a source of psd (A^2/Hz) whose unit current gives nodes."""
+    source = abs(signal(n).out) ** 2 * 4 * BOLTZMANN * T0 * RS
+    return psd * abs(nodes.out) ** 2 / source
+
+
+def noise_terms(parameters, frequency, s=None):
+    """Excess noise factor of each part at frequency, code 16."""
+    s = s or state(parameters)
+    n = network(parameters, s, frequency)
+    devices = parameters.devices
+    kt = BOLTZMANN * (parameters.temp + 273.15)
+
+    def share(psd, nodes):
+        return excess(n, psd, nodes)
+
+    m2_b = -1.0      # current drawn from B
+    return {
+        "M2N":       share(density(devices["m2n"], frequency), solve(n, i_b=m2_b * n.h_n)),
+        "M2P":       share(density(devices["m2p"], frequency),
+                           solve(n, i_b=m2_b * n.h_p * n.rail)),
+        "cascodes":  share(density(devices["m2nc"], frequency), solve(n, i_b=1 - n.h_n))
+                     + share(density(devices["m2pc"], frequency), solve(n, i_b=1 - n.h_p)),
+        "M1":        share(density(devices["m1"], frequency), solve(n, i_rf=1.0, i_a=-1.0)),
+        "R1":        share(4 * kt / s.r1, solve(n, i_a=1.0)),
+        "R2":        share(4 * kt / s.r2, solve(n, i_b=1.0)),
+        "sink":      share(sink_density(parameters, frequency), solve(n, i_rf=1.0)),
+        "followers": share(density(devices["fp"], frequency) + density(devices["sp"], frequency),
+                           solve(n, i_outp=1.0))
+                     + share(density(devices["fn"], frequency) + density(devices["sn"], frequency),
+                             solve(n, i_outn=1.0)),
+    }
+
+
+def noise_figure_db(parameters, frequency, s=None):
+    return 10.0 * math.log10(1.0 + sum(noise_terms(parameters, frequency, s).values()))
+
+
+# ---------------------------------------------------------------------------
+# Second-order intercept
+# ---------------------------------------------------------------------------
+
+def device_swings(s, n, nodes):
+    """(x, y) swing of each swept device for one tone."""
+    gate_n = n.k_n * nodes.x
+    # M2P's source follows its rail
+    gate_p = n.k_p * nodes.x * n.rail
+    return {
+        "m1":  (nodes.x, nodes.a),
+        "m2n": (gate_n, gate_n * n.drain_n * s.m2n.gx / s.nominal_n.gx),
+        "m2p": (gate_p, gate_p * n.drain_p * s.m2p.gx / s.nominal_p.gx),
+        "fp":  (n.gate_p * nodes.a, nodes.outp),
+        "fn":  (n.gate_n * nodes.b, nodes.outn),
+    }
+
+
+def product_output(parameters, s, kind, tones=(TONE_LOW, TONE_HIGH)):
+    """Differential output of the second-order product for 1 V per tone."""
+    f1, f2 = tones
+    low = network(parameters, s, f1)
+    high = network(parameters, s, f2)
+    frequency = f1 + f2 if kind == "sum" else f2 - f1
+    n = network(parameters, s, frequency)
+    first = device_swings(s, low, signal(low))
+    second = device_swings(s, high, signal(high))
+
+    def current(key):
+        return second_order(getattr(s, key), first[key], second[key], kind)
+
+    # each drain current injected where it flows
+    total = solve(n, i_rf=current("m1"), i_a=-current("m1"),
+                  i_b=-(current("m2n") * n.h_n + current("m2p") * n.h_p * n.rail),
+                  i_outp=current("fp"), i_outn=current("fn"))
+    return total.out
+
+
+def intercept_dbm(fundamental, product):
+    """IIP2 from the output phasors of a tone and its product, 1 V open circuit a tone."""
+    available = 10.0 * math.log10(1.0 / (8.0 * RS) / 1e-3)
+    if abs(product) == 0 or abs(fundamental) == 0:
+        raise ModelError("IIP2 of a zero output")
+    return available + 20.0 * math.log10(abs(fundamental) / abs(product))
+
+
+def iip2_dbm(parameters, s, tones=(TONE_LOW, TONE_HIGH)):
+    """Lower IIP2 of the products at f2 - f1 and f1 + f2, as the bench pairs them.
+
+    The product at f2 - f1 is referred to the tone at f1, the one at f1 + f2
+    to the tone at f2.
+    """
+    if not 0 < tones[0] < tones[1]:
+        raise ModelError(f"tones {tones} must rise")
+    values = []
+    for tone, kind in zip(tones, ("difference", "sum")):
+        fundamental = signal(network(parameters, s, tone)).out
+        values.append(intercept_dbm(fundamental, product_output(parameters, s, kind, tones)))
+    return min(values), values
+
+
+# ---------------------------------------------------------------------------
+# Mismatch and trim
+# ---------------------------------------------------------------------------
+
+def draw_offsets(parameters, generator):
+    """One mismatch draw as offsets of M2N and M2P and errors of R1 and R2.
+
+    A positive Vth step is an increase of |Vth|. M2N's gate comes from its
+    replica, M2P's current from a copy of that replica into its own. Each
+    drain sits a cascode's Vgs from a gate set by a one-finger replica, so
+    it moves by the difference of the two steps.
+    """
+    sigma = parameters.sigmas
+    step = {key: generator.normal(0.0, sigma[key])
+            for key in ("m2n", "m2r", "m2rc", "m2p", "m2pr", "m2nc", "mcr", "m2pc", "mpcr")}
+    devices = parameters.devices
+    density_n = devices["m2n"].gm / devices["m2n"].current
+    density_p = abs(devices["m2p"].gm / devices["m2p"].current)
+    return {
+        "n": step["m2r"] - step["m2n"],
+        "p": step["m2pr"] - step["m2p"] + density_n * (step["m2r"] - step["m2rc"]) / density_p,
+        "dn": step["mcr"] - step["m2nc"],
+        "dp": step["m2pc"] - step["mpcr"],
+        "r1": generator.normal(0.0, sigma["r1"]),
+        "r2": generator.normal(0.0, sigma["r2"]),
+    }
+
+
+def trimmed(parameters, draw):
+    """Code chosen by the production search on the model, and its state."""
+    states = {}
+
+    def measure(code):
+        states[code] = state(parameters, code, draw)
+        return imbalance_db(parameters, states[code])
+
+    try:
+        result = search(measure)
+    except TrimError as error:
+        raise ModelError(f"trim search failed: {error}") from None
+    return result.code, states[result.code], result.imbalance_db
+
+
+def meet_value(values, meet=MEET, count=DRAWS):
+    """The value that meet of count draws reach or exceed."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != (count,):
+        raise ModelError(f"{values.size} values, expected {count}")
+    if not np.all(np.isfinite(values)):
+        raise ModelError("a non-finite value among the draws")
+    return float(np.sort(values)[count - meet])
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def figures(parameters, seed=SEED):
+    chain = parameters.chain
+    nominal = state(parameters)
+
+    errors = {}
+    for frequency in GAIN_CHECKS:
+        transistors = 20.0 * math.log10(abs(at(chain, chain.gain, frequency)))
+        errors[frequency] = abs(gain_db(parameters, nominal, frequency) - transistors)
+
+    nf = [noise_figure_db(parameters, f, nominal) for f in chain.noise_frequency]
+    nf_error = np.max(np.abs(np.array(nf) - chain.noise_figure))
+
+    iip2_code16, _ = iip2_dbm(parameters, nominal)
+
+    generator = np.random.default_rng(seed)
+    iip2, difference, total, codes, residues = [], [], [], [], []
+    for _ in range(DRAWS):
+        draw = draw_offsets(parameters, generator)
+        code, s, residue = trimmed(parameters, draw)
+        lower, (at_difference, at_sum) = iip2_dbm(parameters, s)
+        iip2.append(lower)
+        difference.append(at_difference)
+        total.append(at_sum)
+        codes.append(code)
+        residues.append(abs(residue))
+
+    return {
+        "gain_error_400_db": errors[400e6],
+        "gain_error_915_db": errors[915e6],
+        "gain_915_db": gain_db(parameters, nominal, 915e6),
+        "nf_max_db": max(nf),
+        "nf_error_max_db": float(nf_error),
+        "iip2_code16_dbm": iip2_code16,
+        "iip2_p95_dbm": meet_value(iip2),
+        "iip2_difference_p95_dbm": meet_value(difference),
+        "iip2_sum_p95_dbm": meet_value(total),
+        "iip2_least_dbm": min(iip2),
+        "imbalance_trimmed_max_db": max(residues),
+        "code_min": min(codes),
+        "code_max": max(codes),
+    }
+
+
+def write_curves(parameters, path):
+    """Model and transistor gain and noise figure against frequency."""
+    chain = parameters.chain
+    nominal = state(parameters)
+    frequency = chain.noise_frequency
+    rows = []
+    for f, nf_transistors in zip(frequency, chain.noise_figure):
+        rows.append((f, gain_db(parameters, nominal, f),
+                     20.0 * math.log10(abs(at(chain, chain.gain, f))),
+                     noise_figure_db(parameters, f, nominal), nf_transistors))
+    names = ("frequency", "gain_model", "gain_transistors", "nf_model", "nf_transistors")
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        for row in rows:
+            stream.write(" ".join(f"{value:.8e}" for value in row) + "\n")

@@ -1,0 +1,439 @@
+# ---------------------------------------------------------------------------
+# model_bench.py : block simulations for the error model
+# ---------------------------------------------------------------------------
+"""Command bench ``model``: ``python3 -m misbal.model_bench``.
+
+The chain is simulated once for its operating points and node admittances,
+and every gain and noise device once as a unit finger at the chain's own
+node voltages. misbal.model builds the model from these records alone.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from misbal import model, spice
+from misbal.measure import MeasureError, read_vectors
+from misbal.spice import SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLISTS = ROOT / "netlist"
+
+# ---------------------------------------------------------------------------
+# Analyses
+# ---------------------------------------------------------------------------
+# Every frequency the model asks of the chain lies on this 5 MHz grid.
+AC_START  = 10e6
+AC_STOP   = 3e9
+AC_POINTS = 599
+
+NOISE_START  = 300e6
+NOISE_STOP   = 1e9
+NOISE_POINTS = 71
+
+# offsets of the swept terminals from the operating point
+X_SWEEP = (-0.25, 0.25, 0.01)
+Y_SWEEP = (-0.10, 0.10, 0.025)
+
+CODES = (0, 16, 31)
+PINS = [f"vtrim{bit}" for bit in range(5)]
+
+# ---------------------------------------------------------------------------
+# Chain probes
+# ---------------------------------------------------------------------------
+NODES = {
+    "vdd":  "v(vdd)",
+    "rfin": "v(rfin)",
+    "g1":   "v(xdut.g1)",
+    "a":    "v(xdut.a)",
+    "b":    "v(xdut.b)",
+    "m":    "v(xdut.m)",
+    "g2n":  "v(xdut.g2n)",
+    "g2p":  "v(xdut.g2p)",
+    "vc":   "v(xdut.vc)",
+    "vcp":  "v(xdut.vcp)",
+    "vddp": "v(xdut.vddp)",
+    "dn":   "v(xdut.xcore.dn)",
+    "dp":   "v(xdut.xcore.dp)",
+    "gp":   "v(xdut.xbuf.gp)",
+    "gn":   "v(xdut.xbuf.gn)",
+    "outp": "v(outp)",
+    "outn": "v(outn)",
+    "vnf":  "v(xdut.vnf)",
+    "vbf":  "v(xdut.xinput.vbf)",
+    "ns":   "v(xdut.xinput.ns)",
+}
+
+# ---------------------------------------------------------------------------
+# Devices
+# ---------------------------------------------------------------------------
+# cell, instance, drain, gate, source and body nets, and the terminals that
+# the sweep moves (x, y), None for a device that is not swept
+DEVICES = {
+    "m1":   ("misbal_core",  "xm1",   "a",    "g1",  "rfin", "0",    ("s", "d")),
+    "m2n":  ("misbal_core",  "xm2n",  "dn",   "g2n", "0",    "0",    ("g", "d")),
+    "m2nc": ("misbal_core",  "xm2nc", "b",    "vc",  "dn",   "0",    ("g", "s")),
+    "m2p":  ("misbal_core",  "xm2p",  "dp",   "g2p", "vddp", "vddp", ("g", "d")),
+    "m2pc": ("misbal_core",  "xm2pc", "b",    "vcp", "dp",   "vddp", ("g", "s")),
+    "fp":   ("misbal_buf",   "xfp",   "vdd",  "gp",  "outp", "0",    ("g", "s")),
+    "fn":   ("misbal_buf",   "xfn",   "vdd",  "gn",  "outn", "0",    ("g", "s")),
+    "sp":   ("misbal_buf",   "xsp",   "outp", "vnf", "0",    "0",    None),
+    "sn":   ("misbal_buf",   "xsn",   "outn", "vnf", "0",    "0",    None),
+    "sink": ("misbal_input", "xsink", "rfin", "vbf", "ns",   "0",    None),
+}
+
+# devices whose mismatch the model draws, with the resistor units of R1 and R2
+MATCHED = {
+    "m2n":  ("misbal_core", "xm2n"),
+    "m2r":  ("misbal_bias", "xm2r"),
+    "m2rc": ("misbal_bias", "xm2rc"),
+    "m2p":  ("misbal_core", "xm2p"),
+    "m2pr": ("misbal_bias", "xm2pr"),
+    "m2nc": ("misbal_core", "xm2nc"),
+    "mcr":  ("misbal_bias", "xmcr"),
+    "m2pc": ("misbal_core", "xm2pc"),
+    "mpcr": ("misbal_bias", "xmpcr"),
+}
+R1_UNITS = ("misbal_core", "xr1")
+R2_UNITS = ("misbal_core", "xr2")
+MODELS_GLOBAL = "models_global.spice"
+
+
+# ---------------------------------------------------------------------------
+# Netlist instances
+# ---------------------------------------------------------------------------
+
+def instances(cell):
+    """{name: (nets, model, {parameter: value})} of a cell's X lines."""
+    path = NETLISTS / f"{cell}.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SimulationError(f"cannot read {path}: {error}") from None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    found = {}
+    for line in lines:
+        fields = line.split()
+        if not fields[0].lower().startswith("x"):
+            continue
+        words = [field for field in fields[1:] if "=" not in field]
+        values = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
+        found[fields[0].lower()] = (words[:-1], words[-1], values)
+    if not found:
+        raise SimulationError(f"no instances in {path}")
+    return found
+
+
+def instance(cell, name):
+    found = instances(cell)
+    if name not in found:
+        raise SimulationError(f"no instance {name} in {cell}")
+    return found[name]
+
+
+def unit_count(cell, name):
+    """Number of fingers (m) of an instance, 1 when m is not given."""
+    return int(float(instance(cell, name)[2].get("m", "1")))
+
+
+def unit_geometry(cell, name):
+    """The instance's parameters without its multiplicity."""
+    nets, device, values = instance(cell, name)
+    kept = {key: value for key, value in values.items() if key not in ("m", "mult")}
+    return device, kept
+
+
+def resistor_units(cell, prefix):
+    """Geometry (w, l) of every resistor instance whose name starts with prefix."""
+    units = [(float(values["w"]), float(values["l"]))
+             for name, (nets, device, values) in instances(cell).items()
+             if name.startswith(prefix) and "res_" in device]
+    if not units:
+        raise SimulationError(f"no resistor {prefix}* in {cell}")
+    return units
+
+
+# ---------------------------------------------------------------------------
+# Matching constants
+# ---------------------------------------------------------------------------
+
+def kit_models(header):
+    """Folder of the kit's combined models, from the header's includes."""
+    for line in Path(header).read_text().splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, flags=re.I)
+        if match and match.group(1).endswith(MODELS_GLOBAL):
+            return Path(match.group(1)).parent
+    raise SimulationError(f"{header} includes no {MODELS_GLOBAL}")
+
+
+def matching_constants(folder):
+    """{name: value} of the sw_mm_* parameters of the kit's global models."""
+    path = Path(folder) / MODELS_GLOBAL
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SimulationError(f"cannot read {path}: {error}") from None
+    constants = {name.lower(): float(value) for name, value in
+                 re.findall(r"\b(sw_mm_\w+)\s*=\s*\{?\s*([-+0-9.eE]+)", text)}
+    if not constants:
+        raise SimulationError(f"no matching constants in {path}")
+    return constants
+
+
+def mismatch_sigmas(header):
+    """Vth sigma (V) of each matched device and the R1 and R2 sigmas (relative)."""
+    constants = matching_constants(kit_models(header))
+    sigmas = {}
+    for key, (cell, name) in MATCHED.items():
+        device, values = unit_geometry(cell, name)
+        constant = constants.get(f"sw_mm_vth0_{device.lower()}")
+        if constant is None:
+            raise SimulationError(f"the kit gives no Vth matching constant for {device}")
+        area = float(values["w"]) * float(values["l"]) * unit_count(cell, name)
+        sigmas[key] = constant / np.sqrt(area)
+    resistor = constants.get("sw_mm_sky130_fd_pr__res_high_po")
+    if resistor is None:
+        raise SimulationError("the kit gives no matching constant for res_high_po")
+    for key, (cell, prefix) in (("r1", R1_UNITS), ("r2", R2_UNITS)):
+        units = resistor_units(cell, prefix)
+        # parallel units, each with its own draw
+        per_unit = np.array([resistor / np.sqrt(w * l) for w, l in units])
+        sigmas[key] = float(np.sqrt(np.sum(per_unit ** 2)) / len(units))
+    return sigmas
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+def pin_lines(code, vdd):
+    return "\n".join(f"alter {pin} dc = {vdd * ((code >> bit) & 1):g}"
+                     for bit, pin in enumerate(PINS))
+
+
+def chain_deck(header, netlist, vdd):
+    template = (ROOT / "bench" / "model_chain.sp").read_text()
+    fields = {
+        "header": header, "netlist": netlist, "root": ROOT,
+        "op_vectors": " ".join(NODES.values()) + " i(vsup)",
+        "points": AC_POINTS, "start": f"{AC_START:g}", "stop": f"{AC_STOP:g}",
+        "noise_points": NOISE_POINTS, "noise_start": f"{NOISE_START:g}",
+        "noise_stop": f"{NOISE_STOP:g}",
+    }
+    for code in CODES:
+        fields[f"pins_code{code}"] = pin_lines(code, vdd)
+    return template.format(**fields)
+
+
+def device_lines(key, voltages):
+    """Unit finger of one device, with its bias, sweep and noise output."""
+    cell, name, *nets, swept = DEVICES[key]
+    device, values = unit_geometry(cell, name)
+    parameters = " ".join(f"{k}={v}" for k, v in values.items())
+    terminals = dict(zip("dgsb", nets))
+    moved = dict(zip(swept, "xy")) if swept else {}
+
+    lines = [f"* {key}, one finger of {name} in {cell}"]
+    nodes = {}
+    for terminal, net in terminals.items():
+        if net == "0":
+            nodes[terminal] = "0"
+            continue
+        node = f"{terminal}_{key}"
+        nodes[terminal] = node
+        level = voltages[net]
+        if terminal in moved:
+            lines.append(f"b{terminal}_{key} {node} 0 v = {level:.6f} + v({moved[terminal]})")
+        else:
+            lines.append(f"v{terminal}_{key} {node} 0 dc {level:.6f}")
+    lines.append(f"vam_{key} {nodes['d']} dm_{key} 0")
+    lines.append(f"x_{key} dm_{key} {nodes['g']} {nodes['s']} {nodes['b']} {device} {parameters}")
+    lines.append(f"h_{key} no_{key} 0 vam_{key} 1")
+    return "\n".join(lines), device
+
+
+def device_deck(header, voltages):
+    blocks, op_vectors, sweep_vectors, noise = [], [], [], []
+    for key in DEVICES:
+        lines, device = device_lines(key, voltages)
+        blocks.append(lines)
+        inner = f"@m.x_{key}.m{device.lower()}"
+        op_vectors += [f"i(vam_{key})"] + [f"{inner}[{p}]" for p in ("gm", "gmbs", "gds")]
+        if DEVICES[key][-1]:
+            sweep_vectors.append(f"i(vam_{key})")
+        noise += [f"noise v(no_{key}) vx lin {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}",
+                  "setplot noise1",
+                  f"wrdata noise_{key}.data onoise_spectrum",
+                  "destroy all"]
+    template = (ROOT / "bench" / "model_device.sp").read_text()
+    return template.format(
+        header=header, devices="\n\n".join(blocks),
+        op_vectors=" ".join(op_vectors), sweep_vectors=" ".join(sweep_vectors),
+        x_start=X_SWEEP[0], x_stop=X_SWEEP[1], x_step=X_SWEEP[2],
+        y_start=Y_SWEEP[0], y_stop=Y_SWEEP[1], y_step=Y_SWEEP[2],
+        noise_commands="\n".join(noise))
+
+
+# ---------------------------------------------------------------------------
+# Records
+# ---------------------------------------------------------------------------
+
+def operating_point(path):
+    """{node: volts} and the supply current from one chain operating point."""
+    _, vectors = read_vectors(path)
+    point = {}
+    for key, probe in list(NODES.items()) + [("isup", "i(vsup)")]:
+        if probe not in vectors:
+            raise MeasureError(f"{path}: no {probe}")
+        point[key] = float(np.real(vectors[probe][0]))
+    return point
+
+
+def ac_record(path, probes):
+    frequency, vectors = read_vectors(path)
+    missing = [probe for probe in probes if probe not in vectors]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return frequency, [np.asarray(vectors[probe], dtype=complex) for probe in probes]
+
+
+def chain_records(folder):
+    folder = Path(folder)
+    points = {code: operating_point(folder / f"op_code{code}.data") for code in CODES}
+    frequency, (outp, outn, rfin, a, b) = ac_record(
+        folder / "ac_source.data",
+        ["v(outp)", "v(outn)", "v(rfin)", "v(xdut.a)", "v(xdut.b)"])
+    grids = {"source": frequency}
+    _, rfin_run = ac_record(folder / "ac_rfin.data", [
+        "v(rfin)", "v(xdut.g2n)", "v(xdut.g2p)", "v(xdut.xcore.dn)",
+        "v(xdut.xcore.dp)", "v(xdut.vddp)", "v(xdut.b)", "v(xdut.g1)",
+        "v(xdut.vc)", "v(xdut.vcp)"])
+    grids["rfin"] = _
+    _, a_run = ac_record(folder / "ac_a.data", ["v(xdut.a)", "v(xdut.xbuf.gp)", "v(outp)"])
+    grids["a"] = _
+    _, b_run = ac_record(folder / "ac_b.data", ["v(xdut.b)", "v(xdut.xbuf.gn)", "v(outn)"])
+    grids["b"] = _
+    _, (vddp,) = ac_record(folder / "ac_vddp.data", ["v(xdut.vddp)"])
+    grids["vddp"] = _
+    _, (z_outp,) = ac_record(folder / "ac_outp.data", ["v(outp)"])
+    grids["outp"] = _
+    _, (z_outn,) = ac_record(folder / "ac_outn.data", ["v(outn)"])
+    grids["outn"] = _
+    for name, grid in grids.items():
+        if grid.shape != frequency.shape or np.max(np.abs(grid - frequency)) > 1.0:
+            raise MeasureError(f"the {name} run has another frequency grid")
+    noise_frequency, noise = read_vectors(folder / "noise.data")
+    if "nf" not in noise:
+        raise MeasureError(f"{folder / 'noise.data'}: no nf")
+
+    z_rf, v_g2n, v_g2p, v_dn, v_dp, v_vddp, v_b, v_g1, v_vc, v_vcp = rfin_run
+    z_a, v_gp, v_outp = a_run
+    z_b, v_gn, v_outn = b_run
+    return model.Chain(
+        frequency=np.real(frequency),
+        points=points,
+        gain=2.0 * (outp - outn),
+        z_rfin=z_rf, k_n=v_g2n / z_rf, k_p=v_g2p / z_rf, gate_1=v_g1 / z_rf,
+        dn=v_dn / z_rf, dp=(v_dp - v_vddp) / z_rf, b=v_b / z_rf, vddp=v_vddp / z_rf,
+        vc=v_vc / z_rf, vcp=(v_vcp - v_vddp) / z_rf,
+        z_a=z_a, gate_p=v_gp / z_a, follower_p=v_outp / z_a,
+        z_b=z_b, gate_n=v_gn / z_b, follower_n=v_outn / z_b,
+        z_vddp=vddp, z_outp=z_outp, z_outn=z_outn,
+        noise_frequency=np.real(noise_frequency), noise_figure=np.real(noise["nf"]))
+
+
+def device_records(folder):
+    folder = Path(folder)
+    _, op = read_vectors(folder / "device_op.data", increasing=False)
+    _, sweep = read_vectors(folder / "device_sweep.data", increasing=False)
+    for probe in ("v(x)", "v(y)"):
+        if probe not in sweep:
+            raise MeasureError(f"device sweep: no {probe}")
+    devices = {}
+    for key, (cell, name, *nets, swept) in DEVICES.items():
+        device, _ = unit_geometry(cell, name)
+        inner = f"@m.x_{key}.m{device.lower()}"
+        probes = [f"i(vam_{key})"] + [f"{inner}[{p}]" for p in ("gm", "gmbs", "gds")]
+        missing = [probe for probe in probes if probe not in op]
+        if missing:
+            raise MeasureError(f"device op: no {', '.join(missing)}")
+        current, gm, gmbs, gds = (float(np.real(op[probe][0])) for probe in probes)
+        fit = None
+        if swept:
+            probe = f"i(vam_{key})"
+            if probe not in sweep:
+                raise MeasureError(f"device sweep: no {probe}")
+            fit = model.Sweep(x=np.real(sweep["v(x)"]), y=np.real(sweep["v(y)"]),
+                              current=np.real(sweep[probe]))
+        frequency, noise = read_vectors(folder / f"noise_{key}.data")
+        if "onoise_spectrum" not in noise:
+            raise MeasureError(f"noise_{key}.data: no onoise_spectrum")
+        devices[key] = model.Device(
+            count=unit_count(cell, name), current=current, gm=gm, gmbs=gmbs, gds=gds,
+            sweep=fit, noise_frequency=np.real(frequency),
+            noise_density=np.real(noise["onoise_spectrum"]) ** 2)
+    return devices
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+
+def simulate(folder, header, netlist, vdd):
+    folder = Path(folder)
+    (folder / "model_chain.sp").write_text(chain_deck(header, netlist, vdd))
+    spice.run_ngspice(folder, "model_chain.sp", "noise.data")
+    points = operating_point(folder / "op_code16.data")
+    (folder / "model_device.sp").write_text(device_deck(header, points))
+    spice.run_ngspice(folder, "model_device.sp", f"noise_{list(DEVICES)[-1]}.data")
+
+
+def header_temperature(header):
+    for line in Path(header).read_text().splitlines():
+        match = re.match(r"\s*\.temp\s+(\S+)", line, flags=re.I)
+        if match:
+            return float(match.group(1))
+    raise SimulationError(f"{header} sets no temperature")
+
+
+def load(folder, header=None):
+    """Model parameters from the records of one run folder."""
+    folder = Path(folder)
+    header = Path(header) if header else folder / "header.spice"
+    return model.Parameters(
+        chain=chain_records(folder), devices=device_records(folder),
+        temp=header_temperature(header),
+        r2_over_r1=len(resistor_units(*R1_UNITS)) / len(resistor_units(*R2_UNITS)),
+        sigmas=mismatch_sigmas(header))
+
+
+def main():
+    try:
+        folder, header, netlist, vdd, _ = spice.signoff_environment()
+    except SimulationError as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 2
+
+    try:
+        simulate(folder, header, netlist, vdd)
+        parameters = load(folder, header)
+        figures = model.figures(parameters)
+        model.write_curves(parameters, Path(folder) / "model_curves.data")
+    except (OSError, SimulationError, MeasureError, model.ModelError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,7 @@
+* ss_hot sample 1
+.param MC_MM_SWITCH=1
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
+.option seed=1
+.temp 85
+.param vdd=1.62

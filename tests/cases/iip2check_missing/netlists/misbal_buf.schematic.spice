@@ -1,0 +1,3 @@
+* misbal_buf
+.subckt misbal_buf VDD VSS
+.ends

@@ -1,0 +1,4 @@
+* tt sample 1
+.param MC_MM_SWITCH=1
+.param MC_PR_SWITCH=0
+.temp 27

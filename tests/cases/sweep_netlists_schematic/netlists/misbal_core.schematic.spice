@@ -1,0 +1,3 @@
+* misbal_core schematic copy
+.subckt misbal_core A B
+.ends

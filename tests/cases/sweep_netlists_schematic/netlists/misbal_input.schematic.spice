@@ -1,0 +1,3 @@
+* misbal_input schematic copy
+.subckt misbal_input A B
+.ends

@@ -8,7 +8,7 @@ differential passive mixer from 1.62 to 1.98 V and -40 to 85 C.
 A common-gate device (M1) terminates the antenna with gm1 + gmb1 near 20 mS.
 A complementary common-source pair (M2N and M2P, both cascoded) senses the
 same node through its own coupling capacitors and inverts it. The two
-devices share one 5.0 mA current, so their signal currents add at B while
+devices share one current (4.2 mA at code 16 at tt, from the `model` bench's operating point), so their signal currents add at B while
 their square-law terms subtract. Because (gm2N + gm2P) k R2 equals
 (gm1 + gmb1) R1, M1's noise and distortion reach A and B in phase and leave
 the differential output, and A and B carry equal and opposite signal. R1
@@ -36,7 +36,9 @@ mismatch. AC-coupled source followers drive the mixer.
 ```
 
 The cells are hand-written SPICE, one a file under `netlist/`. The core is
-also drawn, by `layout/misbal_core.py`.
+also drawn, by `layout/misbal_core.py`. The datasheet, `doc/datasheet.rst`,
+gives the full characteristics, the trim procedure, the error model and the
+layout.
 
 | Cell | Contents |
 |---|---|
@@ -77,12 +79,12 @@ corner on the balance rows.
 | amplitude_imbalance after trim | <= 0.5 dB | 0.07 dB | 0.31 dB (ff_cold) | extracted core | met |
 | phase_error after trim | <= 5 deg | 1.92 deg | 2.44 deg (ss_cold) | extracted core | met |
 | iip3, 900 and 1000 MHz | >= -12 dBm | +2.6 dBm | -0.6 dBm (ss_hot) | extracted core | met |
-| iip2 after trim, 190 of 200 draws | >= +20 dBm | | | model | pending, model not built |
+| iip2 after trim, 190 of 200 draws | >= +20 dBm | +16.0 dBm | +16.0 dBm (tt) | model | missed, in `signoff/pending` |
 | power at code 16 | <= 35 mW | 20.1 mW | (tt only) | extracted core | met |
-| model_gain_400 | <= 0.5 dB | | | model | pending, model not built |
-| model_gain_915 | <= 0.5 dB | | | model | pending, model not built |
+| model_gain_400 | <= 0.5 dB | 0.13 dB | 0.14 dB (ff_cold) | model | met |
+| model_gain_915 | <= 0.5 dB | 0.11 dB | 0.13 dB (ff_cold) | model | met |
 | noise_figure_915 (stretch) | <= 3.0 dB | 3.82 dB | (tt only) | extracted core | missed, gates nothing |
-| iip2_stretch (stretch) | >= +30 dBm | | | model | not measured |
+| iip2_stretch (stretch) | >= +30 dBm | +16.0 dBm | +16.0 dBm (tt) | model | missed, gates nothing |
 
 The drawn core passes `signoff run signoff/misbal_core.toml` (DRC in
 KLayout's deck and Magic, LVS in netgen, the gain row on the chain with the
@@ -105,6 +107,7 @@ common mode, listed below from the same run.
 | output_level, OUTP and OUTN DC | 0.5 to 0.9 V | 0.785 V | 0.757 to 0.810 V (ss_hot, ff_cold) | met |
 | output_common_mode at 1 GHz, code 16 | <= -25 dB | -35.2 dB | -28.9 dB (ss_cold) | met |
 | iip2_code16, transistor IIP2 at code 16 | >= +26 dBm | +18.0 dBm | +16.2 dBm (ss_hot) | missed, in `signoff/pending` |
+| iip2_difference, model IIP2 at f2 - f1 after trim, 190 of 200 draws | >= +20 dBm | +22.9 dBm | +19.2 dBm (ss_hot) | missed, in `signoff/pending` |
 
 The stack margins are the Vds of each device, read at its drain in the
 extracted core, less the Vdsat of its replica in `misbal_bias`, which runs
@@ -190,6 +193,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 | `make noise-breakdown` | the device table of section 4 |
 | `make plots` | `doc/plots/response_tt.png` |
 | `make crossed`, `make mismatch`, `make repeat-check` | the recorded runs of section 6 |
+| `make model-report`, `make iip2-check`, `make sweeps` | the model's agreement and IIP2, the transistor IIP2 at the trimmed code, the longer sweeps (section 6) |
 
 ## 6. Recorded runs outside CI
 
@@ -200,6 +204,9 @@ These runs are make targets whose results are kept here and in `doc/`.
 | `make crossed` | each bench at seven crossed corners, on the schematic, written to `doc/crossed.rst` |
 | `make mismatch` | the trim on 100 mismatch samples at ff_cold, the worst corner of the 20-sample run, with the core extracted: imbalance after trim 0.427 dB worst and 0.316 dB at the 95th percentile, phase error 2.54 and 2.39 degrees, imbalance at code 16 before trim -0.03 to +0.94 dB, codes found 18 to 28 |
 | `make repeat-check` | two ngspice starts of tt sample 1 give the same balance at code 16, 0 dB and 0 degrees apart |
+| `make model-report` | the model bench at the four corners, written to `doc/model.rst` and `doc/plots/model_agreement.png`: gain error 0.14 dB and NF error 0.14 dB at worst, IIP2 after trim +16.0 to +18.9 dBm |
+| `make iip2-check` | the transistor two-tone at the trimmed code on five mismatch samples at ss_hot, core extracted, written to `doc/iip2_check.rst`: +12.0 to +17.8 dBm, mean +14.9 dBm, beside the model's +16.6 dBm (190 of 200 draws) at the same corner |
+| `make sweeps` | gain, NF and S11 against frequency, imbalance and phase against code, IIP3 against input power, written to `doc/sweeps.rst` |
 
 The crossed corners cross process, supply and temperature, and the
 resistors and capacitors against the transistors, in ways that the locked
@@ -214,7 +221,8 @@ every crossed corner, as at the locked ones.
 
 ## 7. Open items
 
-`signoff/pending` lists every row and part not yet met or built, each with
-its reason. The error model (and with it the IIP2 and model-agreement rows),
-the model fault and the datasheet are not built yet. `iip2_code16` misses
-with its figure, and the crossed-corner findings above are listed there.
+`signoff/pending` lists every row not met, each with its reason and best
+figure: the model's IIP2 after trim (+16.0 dBm against +20 dBm, set by M1's
+product at f1 + f2), the project's rows `iip2_code16` and `iip2_difference`,
+and the crossed-corner findings above. The attempts made on each are in
+`doc/failures.rst`.
