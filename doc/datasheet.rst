@@ -110,21 +110,21 @@ model.
 Row                                   Limit       tt          Worst corner          Source     Status
 ====================================  ==========  ==========  ====================  =========  ===========
 Gain, tran at 915 MHz, code 16        >= 10 dB    17.5 dB     16.5 dB (ff_cold)     extracted  met
-Gain, 0.3 to 1.0 GHz                  >= 10 dB    17.4 dB     16.5 dB (ff_cold)     extracted  met
+Gain, 0.3 to 1.0 GHz                  >= 10 dB    17.4 dB     16.4 dB (ff_cold)     extracted  met
 Noise figure, 0.3 to 1.0 GHz          <= 5 dB     3.89 dB     4.53 dB (ss_hot)      extracted  met
-S11 with 200 fF pad, 0.3 to 1.0 GHz   <= -10 dB   -11.9 dB    -10.8 dB (ss_hot)     extracted  met
+S11 with 200 fF pad, 0.3 to 1.0 GHz   <= -10 dB   -11.7 dB    -10.7 dB (ss_hot)     extracted  met
 Amplitude imbalance after trim        <= 0.5 dB   0.07 dB     0.31 dB (ff_cold)     extracted  met
 Phase error after trim                <= 5 deg    1.92 deg    2.44 deg (ss_cold)    extracted  met
-IIP3, 900 and 1000 MHz                >= -12 dBm  +2.6 dBm    -0.6 dBm (ss_hot)     extracted  met
-IIP2 after trim, 190 of 200 draws     >= +20 dBm  +16.0 dBm   +16.0 dBm (tt)        model      missed
+IIP3, 900 and 1000 MHz                >= -12 dBm  +3.1 dBm    -0.4 dBm (ss_hot)     extracted  met
+IIP2 after trim, 190 of 200 draws     >= +20 dBm  +15.9 dBm   +15.9 dBm (tt)        model      missed
 Power at code 16                      <= 35 mW    20.1 mW     (tt only)             extracted  met
 Model gain error at 400 MHz           <= 0.5 dB   0.13 dB     0.14 dB (ff_cold)     model      met
 Model gain error at 915 MHz           <= 0.5 dB   0.11 dB     0.13 dB (ff_cold)     model      met
 Noise figure at 915 MHz (stretch)     <= 3.0 dB   3.82 dB     (tt only)             extracted  missed
-IIP2 after trim (stretch)             >= +30 dBm  +16.0 dBm   +16.0 dBm (tt)        model      missed
+IIP2 after trim (stretch)             >= +30 dBm  +15.9 dBm   +15.9 dBm (tt)        model      missed
 ====================================  ==========  ==========  ====================  =========  ===========
 
-The IIP2 row is missed at every corner (+16.0 to +18.9 dBm). Its lower
+The IIP2 row is missed at every corner (+15.9 to +18.8 dBm). Its lower
 product is the one at f1 + f2 = 1.9 GHz, made by M1, which the 1.3 to
 1.5 pF at RFIN leaves uncancelled at that frequency. The product at
 f2 - f1, which lands near the mixer's baseband, reads +22.9 dBm at tt and
@@ -215,8 +215,8 @@ code 16 is taken from B's swing in the RFIN run, shared between the halves
 by each cascode's own equation, and moved with code and mismatch by the
 device fits.
 
-The model draws 200 mismatch samples of M2N, M2P, their replicas and the
-R1 and R2 units (seed 1), trims each with the production search on the
+The model draws 200 mismatch samples of M2N, M2P, their replicas, the
+cascodes and their bias replicas, and the R1 and R2 units (seed 1), trims each with the production search on the
 model's imbalance at 1 GHz, and takes the lower IIP2 of the products at
 f2 - f1 and f1 + f2 for the tones at 900 and 1000 MHz. The agreement with
 the transistors and the IIP2 figures at each corner are given below, from
@@ -225,10 +225,10 @@ the transistors and the IIP2 figures at each corner are given below, from
 =======  =================  =================  ===============  =============  ==============  ==============
 Corner   Gain error 400     Gain error 915     NF error (max)   IIP2 code 16   IIP2 f2 - f1    IIP2 f1 + f2
 =======  =================  =================  ===============  =============  ==============  ==============
-tt       0.13 dB            0.11 dB            0.11 dB          +16.5 dBm      +22.9 dBm       +16.0 dBm
+tt       0.13 dB            0.11 dB            0.11 dB          +16.5 dBm      +22.9 dBm       +15.9 dBm
 ss_hot   0.12 dB            0.10 dB            0.14 dB          +17.8 dBm      +19.2 dBm       +16.6 dBm
-ss_cold  0.12 dB            0.11 dB            0.11 dB          +20.7 dBm      +30.2 dBm       +18.9 dBm
-ff_cold  0.14 dB            0.13 dB            0.08 dB          +16.1 dBm      +30.5 dBm       +16.2 dBm
+ss_cold  0.12 dB            0.11 dB            0.11 dB          +20.7 dBm      +30.1 dBm       +18.8 dBm
+ff_cold  0.14 dB            0.13 dB            0.08 dB          +16.1 dBm      +29.6 dBm       +16.2 dBm
 =======  =================  =================  ===============  =============  ==============  ==============
 
 The IIP2 columns for f2 - f1 and f1 + f2 are the values that 190 of 200
@@ -261,7 +261,7 @@ devices, R1 and R2 units common-centroid, and the 31 DAC units with one
 dummy in a common-centroid array, with guard rings and labelled ports.
 ``signoff run signoff/misbal_core.toml`` passes (DRC in KLayout and Magic,
 LVS in netgen, the gain row on the chain with the core extracted, 17.4 dB
-at tt and 16.5 dB at ff_cold). The core's area is 7230.5 um2
+at tt and 16.4 dB at ff_cold). The core's area is 7230.5 um2
 (``misbal_core.area_um2``). The other four cells are not drawn, so the
 macro's area is not given. Their MOS and MIM capacitance (M's 0.6 nF,
 VDDP's 0.5 nF, the 100 pF supply decoupling and about 40 pF of MIM) would
@@ -271,7 +271,7 @@ take most of it.
 =============
 
 ``signoff/pending`` lists every row not met, with its reason and best
-figure. These are the model's IIP2 (+16.0 dBm against +20 dBm), the
+figure. These are the model's IIP2 (+15.9 dBm against +20 dBm), the
 project's rows for the transistor IIP2 at code 16 and the model's product
 at f2 - f1 at ss_hot, and two crossed corners (ss and ff at 85 C, 1.62 V
 with resistors low), where the stack margins at code 31, the balance after

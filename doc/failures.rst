@@ -131,7 +131,8 @@ with the core extracted, inside the limit. The worst-corner budget of
 fingers (-10.33 dB, schematic), the pair at 24 and 96 fingers with the
 higher CG current (-11.45 dB on the schematic, about -10.8 dB once the
 core's wiring is extracted), and M1 under a cascode (-12.1 dB on the
-schematic, not kept, see 1.12). The best figure kept is -10.79 dB.
+schematic, not kept, see 1.12). The best figure kept is -10.79 dB, which
+reads -10.67 dB since the ac bench's grid holds 1.0 GHz itself (section 2.7).
 
 1.11 Trim that stops at code 16
 -------------------------------
@@ -206,8 +207,8 @@ does not fit the stack at 1.62 V (section 1.14).
 1.16 Model IIP2 of +16 to +19 dBm after trim
 --------------------------------------------
 
-The error model reads the IIP2 after trim (190 of 200 draws) at +16.0 dBm
-at tt, +16.6 at ss_hot, +18.9 at ss_cold and +16.2 at ff_cold, against the
+The error model reads the IIP2 after trim (190 of 200 draws) at +15.9 dBm
+at tt, +16.6 at ss_hot, +18.8 at ss_cold and +16.2 at ff_cold, against the
 specification's +20 dBm. The product at f1 + f2 is the lower at every
 corner, and M1 makes it, as on the transistors (section 1.9). The product
 at f2 - f1 reads +22.9 dBm at tt but +19.2 dBm at ss_hot, where the model's
@@ -222,6 +223,21 @@ only to about +23 dBm. Attempts, besides the three of section 1.9:
   4, model, tt): the product at f2 - f1 rose to +27.1 dBm, but the 1.4 mA
   difference would have to pass R2 into the hold follower, whose sink
   carries 1 mA. Not kept.
+- The CG sink as a res_high_po of RFR/18 instead of the degenerated NMOS
+  (transistors, schematic, code 16, four corners). Cin fell from 1.44 to
+  1.31 pF and S11 improved by 1.5 to 1.8 dB, but the resistor's own
+  conductance enters M1's residue, so the product at f2 - f1 fell by 1.6
+  to 2.6 dB and the lower IIP2 moved by -1.2 to +1.8 dB. Not kept.
+- M1 at a higher current density through its bias (25 and 27 units of
+  4 uA in its replica instead of 21, sink degeneration 130 ohm, R2 at 13
+  units to recentre the trim; transistors, schematic). The transistor IIP2
+  at code 16 rose by 2.7 to 5.5 dB (+20.4 dBm at ss_hot with 25 units,
+  +22.2 dBm with 27), the best lever found. But M1's output conductance
+  grows with its current, and the held-code drift at ff_cold grew with it:
+  on 20 samples at ff_cold the imbalance after trim reached 0.53 dB with
+  25 units (0.41 dB with 27 units, where the trim also ran out of codes at
+  28 to 31), against the 0.5 dB limit. Not kept, because it trades a met
+  binding row for a gain on one that stays missed.
 
 The rows ``iip2`` and ``iip2_difference`` stay in ``signoff/pending`` with
 these figures.
@@ -290,12 +306,36 @@ samples at ss_hot at +12.0 to +17.8 dBm (mean +14.9 dBm), against the
 model's +16.6 dBm for 190 of 200 draws and +16.3 dBm for its least draw.
 Three samples lie 2.6 to 4.3 dB below the model's least. Without mismatch
 at code 16 the model reads +17.8 dBm against the transistors' +16.2 dBm.
-The model draws mismatch of M2N, M2P, their replicas and the R1 and R2
-units only, while the transistor samples also draw M1 and its replica, the
-sink, the followers, the cascodes and the DAC units. Which of these moves
-the product at f1 + f2 by several dB was not isolated in the
-runs made so far. The model's IIP2 is therefore taken as optimistic by 2 to 4 dB, and
-the row is missed either way.
+The model draws mismatch of M2N, M2P, their replicas, the cascodes and
+their bias replicas, and the R1 and R2 units, while the transistor samples
+also draw M1 and its replica, the sink, the followers and the DAC units. At code 16 without
+trim the transistors' IIP2 at ss_hot spreads from +11.5 to +17.7 dBm over
+five samples (iip3 bench, signoff sim with --samples 5). OUTP's product
+stays near 0.45 mV at f2 - f1 in every sample, while OUTN's moves from
+0.02 to 0.11 mV and its phase from 2 to 142 degrees, so mismatch moves the
+products that meet at B. Which device does it was not isolated in the runs
+made so far. The model's IIP2 is therefore taken as optimistic by 2 to
+4 dB, and the row is missed either way.
+
+2.7 Band edge missing from the ac bench's grid
+----------------------------------------------
+
+The ac bench swept 50 points a decade, which has no point at 1.0 GHz (980.6
+and 1027.4 MHz). Gain and S11 are worst at the band's top edge, so the rows
+read slightly optimistic: S11 at ss_hot -10.79 dB against -10.67 dB at
+1.0 GHz itself (``make sweeps``). The bench now sweeps in 10 MHz steps from
+0.1 GHz, which holds both band edges.
+
+2.8 Third-order products read high through the coupling's settling
+-------------------------------------------------------------------
+
+The two-tone benches measured each tone with a plain window over 30 ns
+after 10 ns of settling. The 1 nF board capacitor into the 100 ohm of the
+source and input still settles then, and its slow tail leaked into the
+products 80 dB below the tones: the IM3 slope against input power read
+about 1.9 instead of 3 at low power (``make sweeps``), and IIP3 read 0.5 dB
+low at -30 dBm. The tones and products are now read through a Hann window
+over whole cycles of every frequency analysed.
 
 3. Layout
 =========

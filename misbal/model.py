@@ -50,7 +50,6 @@ FIT_X = 0.05        # half width in the swept gate (or source) voltage, V
 FIT_Y = 0.075       # half width in the swept drain (or source) voltage, V
 
 GAIN_CHECKS = (400e6, 915e6)
-BAND = (300e6, 1e9)
 
 
 class ModelError(ValueError):

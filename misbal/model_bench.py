@@ -96,8 +96,9 @@ MATCHED = {
     "m2pc": ("misbal_core", "xm2pc"),
     "mpcr": ("misbal_bias", "xmpcr"),
 }
-R1_UNITS = ("misbal_core", "xr1")
-R2_UNITS = ("misbal_core", "xr2")
+# resistor units, each between the two nets named
+R1_UNITS = ("misbal_core", "xr1", ("vdd", "a"))
+R2_UNITS = ("misbal_core", "xr2", ("b", "m"))
 MODELS_GLOBAL = "models_global.spice"
 
 
@@ -150,11 +151,22 @@ def unit_geometry(cell, name):
     return device, kept
 
 
-def resistor_units(cell, prefix):
-    """Geometry (w, l) of every resistor instance whose name starts with prefix."""
-    units = [(float(values["w"]), float(values["l"]))
-             for name, (nets, device, values) in instances(cell).items()
-             if name.startswith(prefix) and "res_" in device]
+def resistor_units(cell, prefix, ends):
+    """Geometry (w, l) of every resistor unit whose name starts with prefix.
+
+    The model takes the units as one parallel bank, so a unit that does not
+    run between the two nets of ends fails.
+    """
+    units = []
+    for name, (nets, device, values) in instances(cell).items():
+        if not name.startswith(prefix) or "res_" not in device:
+            continue
+        if sorted(net.lower() for net in nets[:2]) != sorted(ends):
+            raise SimulationError(
+                f"{name} in {cell} runs between {nets[0]} and {nets[1]}, not "
+                f"{ends[0].upper()} and {ends[1].upper()}, and the model takes "
+                f"{prefix[1:].upper()} as parallel units")
+        units.append((float(values["w"]), float(values["l"])))
     if not units:
         raise SimulationError(f"no resistor {prefix}* in {cell}")
     return units
@@ -201,8 +213,8 @@ def mismatch_sigmas(header):
     resistor = constants.get("sw_mm_sky130_fd_pr__res_high_po")
     if resistor is None:
         raise SimulationError("the kit gives no matching constant for res_high_po")
-    for key, (cell, prefix) in (("r1", R1_UNITS), ("r2", R2_UNITS)):
-        units = resistor_units(cell, prefix)
+    for key, (cell, prefix, ends) in (("r1", R1_UNITS), ("r2", R2_UNITS)):
+        units = resistor_units(cell, prefix, ends)
         # parallel units, each with its own draw
         per_unit = np.array([resistor / np.sqrt(w * l) for w, l in units])
         sigmas[key] = float(np.sqrt(np.sum(per_unit ** 2)) / len(units))

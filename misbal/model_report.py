@@ -6,8 +6,6 @@
 RUN is the output folder of ``signoff sim signoff/misbal.toml model``.
 """
 
-import csv
-import math
 import sys
 from pathlib import Path
 

@@ -73,23 +73,23 @@ corner on the balance rows.
 |---|---|---|---|---|---|
 | function_typical, tran gain at 915 MHz | >= 10 dB | 17.5 dB | (tt only) | extracted core | met |
 | function, tran gain at 915 MHz | >= 10 dB | 17.5 dB | 16.5 dB (ff_cold) | extracted core | met |
-| gain, 0.3 to 1.0 GHz | >= 10 dB | 17.4 dB | 16.5 dB (ff_cold) | extracted core | met |
+| gain, 0.3 to 1.0 GHz | >= 10 dB | 17.4 dB | 16.4 dB (ff_cold) | extracted core | met |
 | noise_figure, 0.3 to 1.0 GHz | <= 5 dB | 3.89 dB | 4.53 dB (ss_hot) | extracted core | met |
-| s11, 0.3 to 1.0 GHz | <= -10 dB | -11.9 dB | -10.8 dB (ss_hot) | extracted core | met |
+| s11, 0.3 to 1.0 GHz | <= -10 dB | -11.7 dB | -10.7 dB (ss_hot) | extracted core | met |
 | amplitude_imbalance after trim | <= 0.5 dB | 0.07 dB | 0.31 dB (ff_cold) | extracted core | met |
 | phase_error after trim | <= 5 deg | 1.92 deg | 2.44 deg (ss_cold) | extracted core | met |
-| iip3, 900 and 1000 MHz | >= -12 dBm | +2.6 dBm | -0.6 dBm (ss_hot) | extracted core | met |
-| iip2 after trim, 190 of 200 draws | >= +20 dBm | +16.0 dBm | +16.0 dBm (tt) | model | missed, in `signoff/pending` |
+| iip3, 900 and 1000 MHz | >= -12 dBm | +3.1 dBm | -0.4 dBm (ss_hot) | extracted core | met |
+| iip2 after trim, 190 of 200 draws | >= +20 dBm | +15.9 dBm | +15.9 dBm (tt) | model | missed, in `signoff/pending` |
 | power at code 16 | <= 35 mW | 20.1 mW | (tt only) | extracted core | met |
 | model_gain_400 | <= 0.5 dB | 0.13 dB | 0.14 dB (ff_cold) | model | met |
 | model_gain_915 | <= 0.5 dB | 0.11 dB | 0.13 dB (ff_cold) | model | met |
 | noise_figure_915 (stretch) | <= 3.0 dB | 3.82 dB | (tt only) | extracted core | missed, gates nothing |
-| iip2_stretch (stretch) | >= +30 dBm | +16.0 dBm | +16.0 dBm (tt) | model | missed, gates nothing |
+| iip2_stretch (stretch) | >= +30 dBm | +15.9 dBm | +15.9 dBm (tt) | model | missed, gates nothing |
 
 The drawn core passes `signoff run signoff/misbal_core.toml` (DRC in
 KLayout's deck and Magic, LVS in netgen, the gain row on the chain with the
 core extracted) at 7230 um2 (`misbal_core.area_um2`). Its gain row reads
-17.4 dB at tt and 16.5 dB at ff_cold, the worst corner, in that run.
+17.4 dB at tt and 16.4 dB at ff_cold, the worst corner, in that run.
 
 The configuration adds rows of its own for headroom, the CS stack and
 common mode, listed below from the same run.
@@ -204,7 +204,7 @@ These runs are make targets whose results are kept here and in `doc/`.
 | `make crossed` | each bench at seven crossed corners, on the schematic, written to `doc/crossed.rst` |
 | `make mismatch` | the trim on 100 mismatch samples at ff_cold, the worst corner of the 20-sample run, with the core extracted: imbalance after trim 0.427 dB worst and 0.316 dB at the 95th percentile, phase error 2.54 and 2.39 degrees, imbalance at code 16 before trim -0.03 to +0.94 dB, codes found 18 to 28 |
 | `make repeat-check` | two ngspice starts of tt sample 1 give the same balance at code 16, 0 dB and 0 degrees apart |
-| `make model-report` | the model bench at the four corners, written to `doc/model.rst` and `doc/plots/model_agreement.png`: gain error 0.14 dB and NF error 0.14 dB at worst, IIP2 after trim +16.0 to +18.9 dBm |
+| `make model-report` | the model bench at the four corners, written to `doc/model.rst` and `doc/plots/model_agreement.png`: gain error 0.14 dB and NF error 0.14 dB at worst, IIP2 after trim +15.9 to +18.8 dBm |
 | `make iip2-check` | the transistor two-tone at the trimmed code on five mismatch samples at ss_hot, core extracted, written to `doc/iip2_check.rst`: +12.0 to +17.8 dBm, mean +14.9 dBm, beside the model's +16.6 dBm (190 of 200 draws) at the same corner |
 | `make sweeps` | gain, NF and S11 against frequency, imbalance and phase against code, IIP3 against input power, written to `doc/sweeps.rst` |
 
@@ -222,7 +222,7 @@ every crossed corner, as at the locked ones.
 ## 7. Open items
 
 `signoff/pending` lists every row not met, each with its reason and best
-figure: the model's IIP2 after trim (+16.0 dBm against +20 dBm, set by M1's
+figure: the model's IIP2 after trim (+15.9 dBm against +20 dBm, set by M1's
 product at f1 + f2), the project's rows `iip2_code16` and `iip2_difference`,
 and the crossed-corner findings above. The attempts made on each are in
 `doc/failures.rst`.
