@@ -32,11 +32,11 @@ The signal path and the bias are drawn below.
           VDD (bond wire; 100 pF MOS decoupling behind 3 ohm on chip)
            |                  |__ 3 ohm __ VDDP (0.5 nF)
           R1                                |
-           |                 M2P <- CcP 14 pF          misbal_buf
+           |                 M2P <- CcP 8 pF           misbal_buf
            |                 M2PC (VCP)                2 pF --> SF --> OUTP  300 fF
    RFIN --+-- M1 (CG) -- A   B -- R2 -- M (0.6 nF, follower to VNM)
      |    |   G1 bypassed |  M2NC (VC)                 2 pF --> SF --> OUTN  300 fF
-    pad   |         45 fF    M2N <- CcN 4 pF
+    pad   |         45 fF    M2N <- CcN 10 pF
    200 fF +-- CcN, CcP       |
           |                 VSS
           sink (I1)    misbal_bias <-- IREF 20 uA: replicas D2 (M2N) and D2P (M2P),
@@ -109,26 +109,26 @@ model.
 ====================================  ==========  ==========  ====================  =========  ===========
 Row                                   Limit       tt          Worst corner          Source     Status
 ====================================  ==========  ==========  ====================  =========  ===========
-Gain, tran at 915 MHz, code 16        >= 10 dB    17.5 dB     16.5 dB (ff_cold)     extracted  met
-Gain, 0.3 to 1.0 GHz                  >= 10 dB    17.4 dB     16.4 dB (ff_cold)     extracted  met
-Noise figure, 0.3 to 1.0 GHz          <= 5 dB     3.89 dB     4.53 dB (ss_hot)      extracted  met
-S11 with 200 fF pad, 0.3 to 1.0 GHz   <= -10 dB   -11.7 dB    -10.7 dB (ss_hot)     extracted  met
-Amplitude imbalance after trim        <= 0.5 dB   0.07 dB     0.31 dB (ff_cold)     extracted  met
-Phase error after trim                <= 5 deg    1.92 deg    2.44 deg (ss_cold)    extracted  met
+Gain, tran at 915 MHz, code 16        >= 10 dB    17.5 dB     16.6 dB (ff_cold)     extracted  met
+Gain, 0.3 to 1.0 GHz                  >= 10 dB    17.4 dB     16.5 dB (ff_cold)     extracted  met
+Noise figure, 0.3 to 1.0 GHz          <= 5 dB     3.88 dB     4.52 dB (ss_hot)      extracted  met
+S11 with 200 fF pad, 0.3 to 1.0 GHz   <= -10 dB   -11.8 dB    -10.7 dB (ss_hot)     extracted  met
+Amplitude imbalance after trim        <= 0.5 dB   0.07 dB     0.29 dB (ff_cold)     extracted  met
+Phase error after trim                <= 5 deg    1.95 deg    2.49 deg (ss_cold)    extracted  met
 IIP3, 900 and 1000 MHz                >= -12 dBm  +3.1 dBm    -0.4 dBm (ss_hot)     extracted  met
-IIP2 after trim, 190 of 200 draws     >= +20 dBm  +15.9 dBm   +15.9 dBm (tt)        model      missed
+IIP2 after trim, 190 of 200 draws     >= +20 dBm  +16.6 dBm   +16.6 dBm (ff_cold)   model      missed
 Power at code 16                      <= 35 mW    20.1 mW     (tt only)             extracted  met
 Model gain error at 400 MHz           <= 0.5 dB   0.13 dB     0.14 dB (ff_cold)     model      met
 Model gain error at 915 MHz           <= 0.5 dB   0.11 dB     0.13 dB (ff_cold)     model      met
-Noise figure at 915 MHz (stretch)     <= 3.0 dB   3.82 dB     (tt only)             extracted  missed
-IIP2 after trim (stretch)             >= +30 dBm  +15.9 dBm   +15.9 dBm (tt)        model      missed
+Noise figure at 915 MHz (stretch)     <= 3.0 dB   3.81 dB     (tt only)             extracted  missed
+IIP2 after trim (stretch)             >= +30 dBm  +16.6 dBm   +16.6 dBm (ff_cold)   model      missed
 ====================================  ==========  ==========  ====================  =========  ===========
 
-The IIP2 row is missed at every corner (+15.9 to +18.8 dBm). Its lower
+The IIP2 row is missed at every corner (+16.6 to +19.99 dBm). Its lower
 product is the one at f1 + f2 = 1.9 GHz, made by M1, which the 1.3 to
 1.5 pF at RFIN leaves uncancelled at that frequency. The product at
-f2 - f1, which lands near the mixer's baseband, reads +22.9 dBm at tt and
-+19.2 dBm at ss_hot (section 7). The noise figure at 915 MHz misses its
+f2 - f1, which lands near the mixer's baseband, reads +24.9 dBm at tt and
++20.6 dBm at ss_hot (section 7). The noise figure at 915 MHz misses its
 stretch goal, which gates nothing.
 
 The project holds the design to further rows of its own in the same run,
@@ -146,9 +146,9 @@ M2PC margin, codes 0 and 31              >= 0.05 V   0.340, 0.356 V  0.183 V (ss
 M less VNM, codes 0 and 31               <= 0.05 V   0.020, 0.017 V  0.040 V (ff_cold, code 0)   met
 Power at code 31                         <= 35 mW    25.2 mW         (tt only)                   met
 Output DC level                          0.5-0.9 V   0.785 V         0.757 to 0.810 V            met
-Output common mode at 1 GHz              <= -25 dB   -35.2 dB        -28.9 dB (ss_cold)          met
-Transistor IIP2 at code 16               >= +26 dBm  +18.0 dBm       +16.2 dBm (ss_hot)          missed
-Model IIP2 at f2 - f1, 190 of 200 draws  >= +20 dBm  +22.9 dBm       +19.2 dBm (ss_hot)          missed
+Output common mode at 1 GHz              <= -25 dB   -34.5 dB        -28.4 dB (ss_cold)          met
+Transistor IIP2 at code 16               >= +26 dBm  +18.8 dBm       +16.7 dBm (ss_hot)          missed
+Model IIP2 at f2 - f1, 190 of 200 draws  >= +20 dBm  +24.9 dBm       +20.6 dBm (ss_hot)          met
 =======================================  ==========  ==============  ==========================  ======
 
 The pair carries 4.2 mA at code 16 at tt (``model`` bench operating point),
@@ -185,8 +185,8 @@ path's gain.
 The ``trim`` bench runs this search on the transistors at 1.8 V and 27 C on
 each corner's process and mismatch draw, then holds the code at the
 corner's own supply and temperature. In the sign-off run the imbalance at
-code 16 before trim spans -0.91 to +0.84 dB over 80 samples and the codes
-found span 9 to 27. On 100 samples at ff_cold (``make mismatch``) the
+code 16 before trim spans -0.94 to +0.77 dB over 80 samples and the codes
+found span 9 to 25. On 100 samples at ff_cold (``make mismatch``) the
 imbalance after trim is 0.427 dB at worst and 0.316 dB at the 95th
 percentile.
 
@@ -216,8 +216,8 @@ by each cascode's own equation, and moved with code and mismatch by the
 device fits.
 
 The model draws 200 mismatch samples of M2N, M2P, their replicas, the
-cascodes and their bias replicas, and the R1 and R2 units (seed 1), trims each with the production search on the
-model's imbalance at 1 GHz, and takes the lower IIP2 of the products at
+cascodes and their bias replicas, and the R1 and R2 units (seed 1), trims
+each with the production search on the model's imbalance at 1 GHz, and takes the lower IIP2 of the products at
 f2 - f1 and f1 + f2 for the tones at 900 and 1000 MHz. The agreement with
 the transistors and the IIP2 figures at each corner are given below, from
 ``make model-report`` (the same bench as the sign-off run).
@@ -225,10 +225,10 @@ the transistors and the IIP2 figures at each corner are given below, from
 =======  =================  =================  ===============  =============  ==============  ==============
 Corner   Gain error 400     Gain error 915     NF error (max)   IIP2 code 16   IIP2 f2 - f1    IIP2 f1 + f2
 =======  =================  =================  ===============  =============  ==============  ==============
-tt       0.13 dB            0.11 dB            0.11 dB          +16.5 dBm      +22.9 dBm       +15.9 dBm
-ss_hot   0.12 dB            0.10 dB            0.14 dB          +17.8 dBm      +19.2 dBm       +16.6 dBm
-ss_cold  0.12 dB            0.11 dB            0.11 dB          +20.7 dBm      +30.1 dBm       +18.8 dBm
-ff_cold  0.14 dB            0.13 dB            0.08 dB          +16.1 dBm      +29.6 dBm       +16.2 dBm
+tt       0.13 dB            0.11 dB            0.12 dB          +17.2 dBm      +24.9 dBm       +16.6 dBm
+ss_hot   0.12 dB            0.10 dB            0.14 dB          +18.5 dBm      +20.6 dBm       +17.3 dBm
+ss_cold  0.12 dB            0.11 dB            0.11 dB          +21.1 dBm      +27.6 dBm       +19.99 dBm
+ff_cold  0.14 dB            0.13 dB            0.08 dB          +16.7 dBm      +26.9 dBm       +16.6 dBm
 =======  =================  =================  ===============  =============  ==============  ==============
 
 The IIP2 columns for f2 - f1 and f1 + f2 are the values that 190 of 200
@@ -237,19 +237,23 @@ pairs of the target bands (403 and 433 MHz, 433 and 868 MHz, 868 and
 915 MHz).
 
 The transistors' two-tone at the trimmed code on five mismatch samples at
-ss_hot (``make iip2-check``, ``doc/iip2_check.rst``) reads +12.0 to
-+17.8 dBm, mean +14.9 dBm, with the product at f1 + f2 the lower in every
-sample. The model reads +17.8 dBm at code 16 without mismatch at ss_hot
-against the transistors' +16.2 dBm, and its draws spread less than the
-transistors' samples, so the model's IIP2 is optimistic by about 2 to 4 dB
-(Design failures, section 2.6).
+ss_hot (``make iip2-check``, ``doc/iip2_check.rst``) reads +12.4 to
++18.7 dBm, mean +15.5 dBm, with the product at f1 + f2 the lower in every
+sample, and +16.8 to +23.1 dBm (mean +19.8 dBm) at f2 - f1 alone. The model
+reads +18.5 dBm at code 16 without mismatch at ss_hot against the
+transistors' +16.7 dBm, and its draws spread less than the transistors'
+samples, so the model's IIP2 is optimistic by about 2 to 4 dB (Design
+failures, section 2.6). The row ``iip2_difference`` is met in the model
+(+20.6 dBm at ss_hot), while two of the five transistor samples read below
++20 dBm at f2 - f1.
 
 The planted fault ``tests/faults/follower_sink_half.patch`` enters the OUTN
 follower's sink at half its fingers. The two followers then carry unequal
-second-order products and the model's IIP2 at f2 - f1 falls to +13.7 dBm at
-tt, while the gain errors stay near 0.1 dB. Sign-off expects the row
-``iip2_difference`` to fail under it. That row also misses at ss_hot
-without the fault, so the catch is shown at tt, ss_cold and ff_cold only.
+second-order products, and the model's IIP2 at f2 - f1 falls to +14.5,
++9.7, +7.8 and +18.4 dBm at tt, ss_hot, ss_cold and ff_cold (``model``
+bench on a patched copy) against the +20 dBm of the project's row
+``iip2_difference``, which the design meets at every corner. Sign-off
+expects that row to fail under the fault.
 
 8. Layout
 =========
@@ -261,7 +265,7 @@ devices, R1 and R2 units common-centroid, and the 31 DAC units with one
 dummy in a common-centroid array, with guard rings and labelled ports.
 ``signoff run signoff/misbal_core.toml`` passes (DRC in KLayout and Magic,
 LVS in netgen, the gain row on the chain with the core extracted, 17.4 dB
-at tt and 16.4 dB at ff_cold). The core's area is 7230.5 um2
+at tt and 16.5 dB at ff_cold). The core's area is 7230.5 um2
 (``misbal_core.area_um2``). The other four cells are not drawn, so the
 macro's area is not given. Their MOS and MIM capacitance (M's 0.6 nF,
 VDDP's 0.5 nF, the 100 pF supply decoupling and about 40 pF of MIM) would
@@ -271,9 +275,8 @@ take most of it.
 =============
 
 ``signoff/pending`` lists every row not met, with its reason and best
-figure. These are the model's IIP2 (+15.9 dBm against +20 dBm), the
-project's rows for the transistor IIP2 at code 16 and the model's product
-at f2 - f1 at ss_hot, and two crossed corners (ss and ff at 85 C, 1.62 V
+figure. These are the model's IIP2 (+16.6 dBm against +20 dBm), the
+project's row for the transistor IIP2 at code 16, and two crossed corners (ss and ff at 85 C, 1.62 V
 with resistors low), where the stack margins at code 31, the balance after
 trim and the noise figure miss (``doc/crossed.rst``). The attempts made on
 each are recorded in Design failures.

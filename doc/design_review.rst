@@ -45,9 +45,10 @@ run of the schematic at tt where a device figure is quoted.
      - high
      - R2 (14 units of the R1 unit) and the base current (8 units of the
        DAC's 8 uA) were set by simulation so that codes 12 to 19 are found
-       at tt, body effect and dividers included. CcN (4 pF) and CcP (14 pF)
-       are about 30 times their devices' gate capacitance at tt (operating
-       point of the schematic, made outside the project's commands).
+       at tt, body effect and dividers included. CcN (10 pF) and CcP (8 pF)
+       are 80 and 16 times their devices' gate capacitance at tt (operating
+       point of the schematic, made outside the project's commands); their
+       ratio shares the drive between the halves (Design failures, 1.17).
      - ``trim`` prints ``code`` and ``imbalance_pre_db`` at every corner.
        pytest covers the search at codes 0 and 31 and with a
        non-monotonic step (``tests/test_trim.py``).

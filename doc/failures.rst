@@ -183,7 +183,8 @@ cascode biases are a fixed current through res_high_po, whose drop falls
 with the resistor corner, while the devices' Vdsat rises with temperature.
 The trim then turns back above code 28 and misses balance (0.84 dB and
 0.51 dB after trim), and the lower core gain lets the followers' noise
-raise NF to 5.16 and 5.04 dB. A triode MOS in place of each bias resistor
+raise NF to 5.16 and 5.04 dB. With the coupling capacitors of section
+1.17 the run reads 0.85 and 0.45 dB after trim and 5.15 and 5.02 dB. A triode MOS in place of each bias resistor
 (gate at VDD, or at VSS for the PMOS) was tried on the schematic. Its
 resistance swung so far over the locked corners that M2N's cascode lost
 its margin at ss_hot and M2N at ff_cold, so it was not kept. The case
@@ -207,13 +208,14 @@ does not fit the stack at 1.62 V (section 1.14).
 1.16 Model IIP2 of +16 to +19 dBm after trim
 --------------------------------------------
 
-The error model reads the IIP2 after trim (190 of 200 draws) at +15.9 dBm
-at tt, +16.6 at ss_hot, +18.8 at ss_cold and +16.2 at ff_cold, against the
-specification's +20 dBm. The product at f1 + f2 is the lower at every
-corner, and M1 makes it, as on the transistors (section 1.9). The product
-at f2 - f1 reads +22.9 dBm at tt but +19.2 dBm at ss_hot, where the model's
-breakdown shows M2P's product about 3 dB above M2N's and M1's cancelled
-only to about +23 dBm. Attempts, besides the three of section 1.9:
+With CcN at 4 pF and CcP at 14 pF the error model read the IIP2 after trim
+(190 of 200 draws) at +15.9 dBm at tt, +16.6 at ss_hot, +18.8 at ss_cold
+and +16.2 at ff_cold, against the specification's +20 dBm. The product at
+f1 + f2 is the lower at every corner, and M1 makes it, as on the
+transistors (section 1.9). The product at f2 - f1 read +22.9 dBm at tt but
++19.2 dBm at ss_hot, where the model's breakdown shows M2P's product about
+3 dB above M2N's and M1's cancelled only to about +23 dBm. Attempts,
+besides the three of section 1.9:
 
 - The cascode gates VC and VCP move by 12 % and 24 % of RFIN, because each
   has 2 pF against the cascodes' gate capacitance. Both bypasses at five
@@ -238,9 +240,25 @@ only to about +23 dBm. Attempts, besides the three of section 1.9:
   25 units (0.41 dB with 27 units, where the trim also ran out of codes at
   28 to 31), against the 0.5 dB limit. Not kept, because it trades a met
   binding row for a gain on one that stays missed.
+- The drive shared differently between the halves (section 1.17): the
+  best figure kept, +16.6 dBm at tt and ff_cold.
 
-The rows ``iip2`` and ``iip2_difference`` stay in ``signoff/pending`` with
-these figures.
+The row ``iip2`` stays in ``signoff/pending`` with its best figure.
+
+1.17 Pair product at f2 - f1 below +20 dBm at ss_hot
+----------------------------------------------------
+
+With CcN at 4 pF and CcP at 14 pF, the model's IIP2 at f2 - f1 alone (row
+``iip2_difference``) read +19.2 dBm at ss_hot, because M2P's product
+outgrows M2N's there. The coupling capacitors set each half's drive, and a
+half's product goes as the square of its drive while its gain goes as the
+drive, so a smaller share for M2P moves the residue toward balance at
+ss_hot. Model runs at the four corners over CcN and CcP of 4 to 12 pF and 8
+to 14 pF gave the most at CcN 10 pF and CcP 8 pF: +20.6 dBm at ss_hot,
++24.9 at tt, and the lower IIP2 up by 0.5 to 1.2 dB at every corner. On the
+transistors with the core extracted every row still holds, the transistor
+IIP2 at code 16 rose by 0.1 to 0.7 dB, and the codes found at ff_cold fell
+from 19 to 27 to 18 to 25. The total MIM is unchanged at 18 pF.
 
 2. Benches
 ==========
@@ -302,20 +320,22 @@ cascode's equation with the measured gate swing. The gain error is now
 -----------------------------------------------
 
 ``make iip2-check`` reads the transistors' IIP2 at the trimmed code on five
-samples at ss_hot at +12.0 to +17.8 dBm (mean +14.9 dBm), against the
-model's +16.6 dBm for 190 of 200 draws and +16.3 dBm for its least draw.
-Three samples lie 2.6 to 4.3 dB below the model's least. Without mismatch
-at code 16 the model reads +17.8 dBm against the transistors' +16.2 dBm.
+samples at ss_hot at +12.4 to +18.7 dBm (mean +15.5 dBm), against the
+model's +17.3 dBm for 190 of 200 draws at the same corner, and +16.8 to
++23.1 dBm at f2 - f1 alone against the model's +20.6 dBm. Without mismatch
+at code 16 the model reads +18.5 dBm against the transistors' +16.7 dBm.
 The model draws mismatch of M2N, M2P, their replicas, the cascodes and
 their bias replicas, and the R1 and R2 units, while the transistor samples
-also draw M1 and its replica, the sink, the followers and the DAC units. At code 16 without
-trim the transistors' IIP2 at ss_hot spreads from +11.5 to +17.7 dBm over
-five samples (iip3 bench, signoff sim with --samples 5). OUTP's product
-stays near 0.45 mV at f2 - f1 in every sample, while OUTN's moves from
-0.02 to 0.11 mV and its phase from 2 to 142 degrees, so mismatch moves the
-products that meet at B. Which device does it was not isolated in the runs
-made so far. The model's IIP2 is therefore taken as optimistic by 2 to
-4 dB, and the row is missed either way.
+also draw M1 and its replica, the sink, the followers and the DAC units. At
+code 16 without trim the transistors' IIP2 at ss_hot spread from +11.5 to
++17.7 dBm over five samples before the coupling capacitors were changed
+(iip3 bench, signoff sim with --samples 5). OUTP's product stayed near
+0.45 mV at f2 - f1 in every sample, while OUTN's moved from 0.02 to
+0.11 mV and its phase from 2 to 142 degrees, so mismatch moves the products
+that meet at B. Which device does it was not isolated in the runs made so
+far. The model's IIP2 is therefore taken as optimistic by 2 to 4 dB. The
+row ``iip2`` is missed either way, and ``iip2_difference``, met in the
+model, is not met by two of the five transistor samples.
 
 2.7 Band edge missing from the ac bench's grid
 ----------------------------------------------

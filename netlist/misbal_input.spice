@@ -37,12 +37,13 @@ xcg1c G1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * Common-source coupling
 * ----------------------------------------------------------------------------
 * Top plate on RFIN, so that the bottom plate's substrate capacitance loads
-* the gates instead. Each is about 30 x its device's gate capacitance at tt
-* (0.12 pF for M2N, 0.49 pF for M2P), so that both gates see nearly all of
-* RFIN and the divider moves little over corners.
-* CcN 4 pF, CcP 14 pF
-xccn RFIN G2N sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=2
-xccp RFIN G2P sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=7
+* the gates instead. The dividers also set each half's share of the drive.
+* M2P's second-order product outgrows M2N's at ss_hot, so M2N is driven
+* through the larger capacitor: CcN is 80 x M2N's gate capacitance at tt
+* (0.12 pF), CcP 16 x M2P's (0.49 pF).
+* CcN 10 pF, CcP 8 pF
+xccn RFIN G2N sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=5
+xccp RFIN G2P sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=4
 * gate bias from the replicas, 10 kohm each
 xrb  D2  G2N VSS sky130_fd_pr__res_high_po w=0.69 l=21
 xrbp D2P G2P VSS sky130_fd_pr__res_high_po w=0.69 l=21

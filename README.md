@@ -24,11 +24,11 @@ mismatch. AC-coupled source followers drive the mixer.
           VDD (bond wire; 100 pF MOS decoupling behind 3 ohm on chip)
            |                  |__ 3 ohm __ VDDP (0.5 nF)
           R1                                |
-           |                 M2P <- CcP 14 pF          misbal_buf
+           |                 M2P <- CcP 8 pF           misbal_buf
            |                 M2PC (VCP)                2 pF --> SF --> OUTP  300 fF
  RFIN --+-- M1 (CG) -- A     B -- R2 -- M (0.6 nF, follower to VNM)
    |    |   G1 bypassed |    M2NC (VC)                 2 pF --> SF --> OUTN  300 fF
- pad    |          45 fF     M2N <- CcN 4 pF
+ pad    |          45 fF     M2N <- CcN 10 pF
  200 fF +-- CcN, CcP         |
         |                   VSS
         sink (I1)      misbal_bias <-- IREF 20 uA: replicas D2 (M2N) and D2P (M2P),
@@ -72,24 +72,24 @@ corner on the balance rows.
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
 | function_typical, tran gain at 915 MHz | >= 10 dB | 17.5 dB | (tt only) | extracted core | met |
-| function, tran gain at 915 MHz | >= 10 dB | 17.5 dB | 16.5 dB (ff_cold) | extracted core | met |
-| gain, 0.3 to 1.0 GHz | >= 10 dB | 17.4 dB | 16.4 dB (ff_cold) | extracted core | met |
-| noise_figure, 0.3 to 1.0 GHz | <= 5 dB | 3.89 dB | 4.53 dB (ss_hot) | extracted core | met |
-| s11, 0.3 to 1.0 GHz | <= -10 dB | -11.7 dB | -10.7 dB (ss_hot) | extracted core | met |
-| amplitude_imbalance after trim | <= 0.5 dB | 0.07 dB | 0.31 dB (ff_cold) | extracted core | met |
-| phase_error after trim | <= 5 deg | 1.92 deg | 2.44 deg (ss_cold) | extracted core | met |
+| function, tran gain at 915 MHz | >= 10 dB | 17.5 dB | 16.6 dB (ff_cold) | extracted core | met |
+| gain, 0.3 to 1.0 GHz | >= 10 dB | 17.4 dB | 16.5 dB (ff_cold) | extracted core | met |
+| noise_figure, 0.3 to 1.0 GHz | <= 5 dB | 3.88 dB | 4.52 dB (ss_hot) | extracted core | met |
+| s11, 0.3 to 1.0 GHz | <= -10 dB | -11.8 dB | -10.7 dB (ss_hot) | extracted core | met |
+| amplitude_imbalance after trim | <= 0.5 dB | 0.07 dB | 0.29 dB (ff_cold) | extracted core | met |
+| phase_error after trim | <= 5 deg | 1.95 deg | 2.49 deg (ss_cold) | extracted core | met |
 | iip3, 900 and 1000 MHz | >= -12 dBm | +3.1 dBm | -0.4 dBm (ss_hot) | extracted core | met |
-| iip2 after trim, 190 of 200 draws | >= +20 dBm | +15.9 dBm | +15.9 dBm (tt) | model | missed, in `signoff/pending` |
+| iip2 after trim, 190 of 200 draws | >= +20 dBm | +16.6 dBm | +16.6 dBm (tt, ff_cold) | model | missed, in `signoff/pending` |
 | power at code 16 | <= 35 mW | 20.1 mW | (tt only) | extracted core | met |
 | model_gain_400 | <= 0.5 dB | 0.13 dB | 0.14 dB (ff_cold) | model | met |
 | model_gain_915 | <= 0.5 dB | 0.11 dB | 0.13 dB (ff_cold) | model | met |
-| noise_figure_915 (stretch) | <= 3.0 dB | 3.82 dB | (tt only) | extracted core | missed, gates nothing |
-| iip2_stretch (stretch) | >= +30 dBm | +15.9 dBm | +15.9 dBm (tt) | model | missed, gates nothing |
+| noise_figure_915 (stretch) | <= 3.0 dB | 3.81 dB | (tt only) | extracted core | missed, gates nothing |
+| iip2_stretch (stretch) | >= +30 dBm | +16.6 dBm | +16.6 dBm (tt, ff_cold) | model | missed, gates nothing |
 
 The drawn core passes `signoff run signoff/misbal_core.toml` (DRC in
 KLayout's deck and Magic, LVS in netgen, the gain row on the chain with the
 core extracted) at 7230 um2 (`misbal_core.area_um2`). Its gain row reads
-17.4 dB at tt and 16.4 dB at ff_cold, the worst corner, in that run.
+17.4 dB at tt and 16.5 dB at ff_cold, the worst corner, in that run.
 
 The configuration adds rows of its own for headroom, the CS stack and
 common mode, listed below from the same run.
@@ -105,9 +105,9 @@ common mode, listed below from the same run.
 | m_offset, M less VNM, code 0 and code 31 | <= 0.05 V | 0.020, 0.017 V | 0.040 V (ff_cold, code 0) | met |
 | power_code31 | <= 35 mW | 25.2 mW | (tt only) | met |
 | output_level, OUTP and OUTN DC | 0.5 to 0.9 V | 0.785 V | 0.757 to 0.810 V (ss_hot, ff_cold) | met |
-| output_common_mode at 1 GHz, code 16 | <= -25 dB | -35.2 dB | -28.9 dB (ss_cold) | met |
-| iip2_code16, transistor IIP2 at code 16 | >= +26 dBm | +18.0 dBm | +16.2 dBm (ss_hot) | missed, in `signoff/pending` |
-| iip2_difference, model IIP2 at f2 - f1 after trim, 190 of 200 draws | >= +20 dBm | +22.9 dBm | +19.2 dBm (ss_hot) | missed, in `signoff/pending` |
+| output_common_mode at 1 GHz, code 16 | <= -25 dB | -34.5 dB | -28.4 dB (ss_cold) | met |
+| iip2_code16, transistor IIP2 at code 16 | >= +26 dBm | +18.8 dBm | +16.7 dBm (ss_hot) | missed, in `signoff/pending` |
+| iip2_difference, model IIP2 at f2 - f1 after trim, 190 of 200 draws | >= +20 dBm | +24.9 dBm | +20.6 dBm (ss_hot) | met |
 
 The stack margins are the Vds of each device, read at its drain in the
 extracted core, less the Vdsat of its replica in `misbal_bias`, which runs
@@ -119,9 +119,9 @@ mismatch draw, by successive approximation on the sign of the imbalance and
 a look at the result's neighbours, and keeps the code of least imbalance
 among all that it measured. It then holds that code at the corner's own
 supply and temperature, as a trimmed part is used. The balance rows are taken at the held code. In the
-same run the imbalance at code 16 before trim spans -0.91 to +0.84 dB over
-the 80 samples, and the codes found span 9 to 27 (tt 12 to 19, ss_hot and
-ss_cold 9 to 15, ff_cold 19 to 27). Most of the worst case at ff_cold is
+same run the imbalance at code 16 before trim spans -0.94 to +0.77 dB over
+the 80 samples, and the codes found span 9 to 25 (tt 12 to 18, ss_hot and
+ss_cold 9 to 15, ff_cold 18 to 25). Most of the worst case at ff_cold is
 drift of the held code from 27 C and 1.8 V to -40 C and 1.98 V, caused by
 M1's own output conductance (Design failures, section 1.12).
 
@@ -153,18 +153,18 @@ The table was generated by `make noise-breakdown` (misbal/noise_report.py) from 
 
 | group                    | budget |         0.3 GHz |       0.915 GHz |
 | ------------------------ | -----: | --------------: | --------------: |
-| M2 channel               |   0.45 |          0.4298 |          0.4599 |
+| M2 channel               |   0.45 |          0.4305 |          0.4602 |
 | M2 flicker               |   0.15 |          0.0007 |          0.0002 |
-| M2 cascodes              |      - |          0.0030 |          0.0056 |
-| R1                       |   0.20 |          0.2200 |          0.2169 |
-| R2                       |   0.05 |          0.0596 |          0.0641 |
+| M2 cascodes              |      - |          0.0029 |          0.0055 |
+| R1                       |   0.20 |          0.2191 |          0.2161 |
+| R2                       |   0.05 |          0.0594 |          0.0638 |
 | CG sink and degeneration |   0.33 |          0.2842 |          0.3097 |
-| followers and sinks      |   0.28 |          0.2162 |          0.2502 |
-| bias network             |   0.02 |          0.0254 |          0.0125 |
+| followers and sinks      |   0.28 |          0.2152 |          0.2489 |
+| bias network             |   0.02 |          0.0189 |          0.0113 |
 | hold and VDDP            |      - |          0.0001 |          0.0008 |
-| M1 residue               |   0.07 |          0.0155 |          0.0415 |
-| other on-chip            |      - |          0.0017 |          0.0018 |
-| F (NF)                   |      - | 2.256 (3.53 dB) | 2.363 (3.73 dB) |
+| M1 residue               |   0.07 |          0.0151 |          0.0401 |
+| other on-chip            |      - |          0.0013 |          0.0018 |
+| F (NF)                   |      - | 2.248 (3.52 dB) | 2.359 (3.73 dB) |
 <!-- noise-breakdown end -->
 
 ## 5. Use
@@ -204,8 +204,8 @@ These runs are make targets whose results are kept here and in `doc/`.
 | `make crossed` | each bench at seven crossed corners, on the schematic, written to `doc/crossed.rst` |
 | `make mismatch` | the trim on 100 mismatch samples at ff_cold, the worst corner of the 20-sample run, with the core extracted: imbalance after trim 0.427 dB worst and 0.316 dB at the 95th percentile, phase error 2.54 and 2.39 degrees, imbalance at code 16 before trim -0.03 to +0.94 dB, codes found 18 to 28 |
 | `make repeat-check` | two ngspice starts of tt sample 1 give the same balance at code 16, 0 dB and 0 degrees apart |
-| `make model-report` | the model bench at the four corners, written to `doc/model.rst` and `doc/plots/model_agreement.png`: gain error 0.14 dB and NF error 0.14 dB at worst, IIP2 after trim +15.9 to +18.8 dBm |
-| `make iip2-check` | the transistor two-tone at the trimmed code on five mismatch samples at ss_hot, core extracted, written to `doc/iip2_check.rst`: +12.0 to +17.8 dBm, mean +14.9 dBm, beside the model's +16.6 dBm (190 of 200 draws) at the same corner |
+| `make model-report` | the model bench at the four corners, written to `doc/model.rst` and `doc/plots/model_agreement.png`: gain error 0.14 dB and NF error 0.14 dB at worst, IIP2 after trim +16.6 to +19.99 dBm, and at f2 - f1 alone +20.6 to +27.6 dBm |
+| `make iip2-check` | the transistor two-tone at the trimmed code on five mismatch samples at ss_hot, core extracted, written to `doc/iip2_check.rst`: +12.4 to +18.7 dBm, mean +15.5 dBm (at f2 - f1 alone +16.8 to +23.1 dBm), beside the model's +17.3 dBm (+20.6 dBm at f2 - f1) for 190 of 200 draws at the same corner |
 | `make sweeps` | gain, NF and S11 against frequency, imbalance and phase against code, IIP3 against input power, written to `doc/sweeps.rst` |
 
 The crossed corners cross process, supply and temperature, and the
@@ -214,15 +214,15 @@ corners do not. Every bench ran at every crossed corner. Two corners, ss
 and ff at 85 C and 1.62 V with resistors low, miss rows. There the cascode
 biases (a fixed current through res_high_po) drop with the resistors while
 M2N's and M2P's Vdsat rise with temperature, so the stack loses its margin
-at code 31, the trim cannot reach balance (0.84 dB and 0.51 dB after trim),
-and the lower core gain lets the followers' noise push NF to 5.2 and
-5.0 dB. These cases stand in `signoff/pending`. `iip2_code16` misses at
+at code 31 (0.011 to 0.026 V), the trim cannot reach balance at ss (0.85 dB
+after trim, 0.45 dB at ff), and the lower core gain lets the followers'
+noise push NF to 5.15 and 5.02 dB. These cases stand in `signoff/pending`. `iip2_code16` misses at
 every crossed corner, as at the locked ones.
 
 ## 7. Open items
 
 `signoff/pending` lists every row not met, each with its reason and best
-figure: the model's IIP2 after trim (+15.9 dBm against +20 dBm, set by M1's
-product at f1 + f2), the project's rows `iip2_code16` and `iip2_difference`,
-and the crossed-corner findings above. The attempts made on each are in
+figure: the model's IIP2 after trim (+16.6 dBm against +20 dBm, set by M1's
+product at f1 + f2), the project's row `iip2_code16`, and the crossed-corner
+findings above. The attempts made on each are in
 `doc/failures.rst`.
