@@ -187,7 +187,7 @@ each corner's process and mismatch draw, then holds the code at the
 corner's own supply and temperature. In the sign-off run the imbalance at
 code 16 before trim spans -0.94 to +0.77 dB over 80 samples and the codes
 found span 9 to 25. On 100 samples at ff_cold (``make mismatch``) the
-imbalance after trim is 0.427 dB at worst and 0.316 dB at the 95th
+imbalance after trim is 0.385 dB at worst and 0.296 dB at the 95th
 percentile.
 
 7. Error model
@@ -217,7 +217,9 @@ device fits.
 
 The model draws 200 mismatch samples of M2N, M2P, their replicas, the
 cascodes and their bias replicas, and the R1 and R2 units (seed 1), trims
-each with the production search on the model's imbalance at 1 GHz, and takes the lower IIP2 of the products at
+each with the production search on the model's imbalance at 1 GHz (at the
+corner's own supply and temperature, so the drift of a held code, at most
+0.3 dB in the ``trim`` bench, is left out), and takes the lower IIP2 of the products at
 f2 - f1 and f1 + f2 for the tones at 900 and 1000 MHz. The agreement with
 the transistors and the IIP2 figures at each corner are given below, from
 ``make model-report`` (the same bench as the sign-off run).

@@ -202,7 +202,7 @@ These runs are make targets whose results are kept here and in `doc/`.
 | Command | Result |
 |---|---|
 | `make crossed` | each bench at seven crossed corners, on the schematic, written to `doc/crossed.rst` |
-| `make mismatch` | the trim on 100 mismatch samples at ff_cold, the worst corner of the 20-sample run, with the core extracted: imbalance after trim 0.427 dB worst and 0.316 dB at the 95th percentile, phase error 2.54 and 2.39 degrees, imbalance at code 16 before trim -0.03 to +0.94 dB, codes found 18 to 28 |
+| `make mismatch` | the trim on 100 mismatch samples at ff_cold, the worst corner of the 20-sample run, with the core extracted: imbalance after trim 0.385 dB worst and 0.296 dB at the 95th percentile, phase error 2.40 and 2.31 degrees, imbalance at code 16 before trim -0.07 to +0.88 dB, codes found 17 to 26 |
 | `make repeat-check` | two ngspice starts of tt sample 1 give the same balance at code 16, 0 dB and 0 degrees apart |
 | `make model-report` | the model bench at the four corners, written to `doc/model.rst` and `doc/plots/model_agreement.png`: gain error 0.14 dB and NF error 0.14 dB at worst, IIP2 after trim +16.6 to +19.99 dBm, and at f2 - f1 alone +20.6 to +27.6 dBm |
 | `make iip2-check` | the transistor two-tone at the trimmed code on five mismatch samples at ss_hot, core extracted, written to `doc/iip2_check.rst`: +12.4 to +18.7 dBm, mean +15.5 dBm (at f2 - f1 alone +16.8 to +23.1 dBm), beside the model's +17.3 dBm (+20.6 dBm at f2 - f1) for 190 of 200 draws at the same corner |
