@@ -12,7 +12,7 @@ from pathlib import Path
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from misbal import model, model_bench
+from misbal import crossed_report, model, model_bench
 from misbal.measure import MeasureError, read_vectors
 from misbal.spice import SimulationError
 
@@ -93,12 +93,7 @@ def plot(run, path):
 
 
 def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(c).ljust(w) for c, w in zip(header, widths)), rule]
-    lines += ["  ".join(str(c).ljust(w) for c, w in zip(row, widths)) for row in rows]
-    lines.append(rule)
-    return "\n".join(lines)
+    return "\n".join(crossed_report.table(list(header), [list(row) for row in rows]))
 
 
 def report(run):

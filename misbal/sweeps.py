@@ -19,6 +19,7 @@ import numpy as np
 
 from misbal.measure import (MeasureError, dbm_peak, iip2_worst, iip3_worst, phasor,
                             read_wrdata, windowed_phasor)
+from misbal import crossed_report
 from misbal.post import TONE_HIGH, TONE_LOW, TONE_WINDOW
 from misbal.spec_results import netlist_digest, netlist_sources
 from misbal.trim import CODE_MAX, CODE_MIN, TrimError, search
@@ -416,14 +417,7 @@ class Results:
 # ---------------------------------------------------------------------------
 
 def table(heads, lines):
-    widths = [max(len(str(cells[column])) for cells in [heads] + lines)
-              for column in range(len(heads))]
-    rule = "  ".join("=" * width for width in widths)
-
-    def text(cells):
-        return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
-
-    return [rule, text(heads), rule] + [text(cells) for cells in lines] + [rule, ""]
+    return crossed_report.table(heads, lines) + [""]
 
 
 def title(text, mark):
