@@ -116,12 +116,12 @@ S11 with 200 fF pad, 0.3 to 1.0 GHz   <= -10 dB   -11.8 dB    -10.7 dB (ss_hot) 
 Amplitude imbalance after trim        <= 0.5 dB   0.07 dB     0.29 dB (ff_cold)     extracted  met
 Phase error after trim                <= 5 deg    1.95 deg    2.49 deg (ss_cold)    extracted  met
 IIP3, 900 and 1000 MHz                >= -12 dBm  +3.1 dBm    -0.4 dBm (ss_hot)     extracted  met
-IIP2 after trim, 190 of 200 draws     >= +20 dBm  +16.6 dBm   +16.6 dBm (ff_cold)   model      missed
+IIP2 after trim, 190 of 200 draws     >= +20 dBm  +16.6 dBm   +16.6 dBm (tt)        model      missed
 Power at code 16                      <= 35 mW    20.1 mW     (tt only)             extracted  met
 Model gain error at 400 MHz           <= 0.5 dB   0.13 dB     0.14 dB (ff_cold)     model      met
 Model gain error at 915 MHz           <= 0.5 dB   0.11 dB     0.13 dB (ff_cold)     model      met
 Noise figure at 915 MHz (stretch)     <= 3.0 dB   3.81 dB     (tt only)             extracted  missed
-IIP2 after trim (stretch)             >= +30 dBm  +16.6 dBm   +16.6 dBm (ff_cold)   model      missed
+IIP2 after trim (stretch)             >= +30 dBm  +16.6 dBm   +16.6 dBm (tt)        model      missed
 ====================================  ==========  ==========  ====================  =========  ===========
 
 The IIP2 row is missed at every corner (+16.6 to +19.99 dBm). Its lower

@@ -74,9 +74,11 @@ run of the schematic at tt where a device figure is quoted.
        cancelling does not remove it.
      - high
      - M2 is now the complementary pair of R9, whose square-law terms
-       subtract at B. The model's IIP2 row is not built yet
-       (``signoff/pending``).
-     - Row ``iip2_code16`` (``iip3``) at every corner.
+       subtract at B. The model fits each device's DC sweep in gate and
+       drain, so the cross term is seen.
+     - Rows ``iip2`` and ``iip2_difference`` (``model``) and
+       ``iip2_code16`` (``iip3``) at every corner; ``iip2`` and
+       ``iip2_code16`` stand in ``signoff/pending`` with their figures.
    * - R6
      - A 200 ohm sink degeneration leaves the sink about 0.1 V at ss_hot,
        in triode.
@@ -167,15 +169,16 @@ drawn core extracted, unless a row names another run.
        because the slope of gm2 against Vgs, through which the trim works,
        is twice its second-order coefficient.
      - high
-     - M2N (26 fingers) and M2P (104 fingers) share 5.0 mA at code 16,
+     - M2N (26 fingers) and M2P (104 fingers) share 4.2 mA at code 16,
        both cascoded and both driven from RFIN through their own MIM
        capacitors. M2P was sized on the chain bench for the least product
        at f2 - f1 (80 to 240 fingers tried). The transistor IIP2 at code
        16 rose from +5.3 to +7.4 dBm to +16.2 to +19.8 dBm, which misses
        +26 dBm because the product at f1 + f2 is M1's own, left
        uncancelled by the input capacitance (Design failures, 1.9).
-     - Row ``iip2_code16`` at every corner (pending with its figure).
-       The model's ``iip2`` row is not built yet.
+     - Row ``iip2_code16`` at every corner and the model's ``iip2`` row,
+       both pending with their figures; ``iip2_difference`` (model, met).
+       ``make iip2-check`` at the trimmed code.
    * - R10
      - M2P's source on the bond-wire supply swings with the signal
        currents, so the square-law terms of M2N and M2P no longer cancel.
@@ -186,7 +189,9 @@ drawn core extracted, unless a row names another run.
        (``.ac`` of the schematic with a current probe, made outside the
        project's commands and not kept). M2P was sized on the chain bench
        with the bond wire in place.
-     - Row ``iip2_code16``. The model's block benches are not built yet.
+     - Row ``iip2_code16``. The model's chain runs carry the bond wire and
+       VDDP, and its M2P drive is divided by 1 + gmP ZP with VDDP's
+       measured impedance (rows ``iip2``, ``iip2_difference``).
    * - R11
      - M1's product at f2 - f1 cancels only where the paths balance at
        100 MHz, which 100 pF at M does not allow.
@@ -194,8 +199,8 @@ drawn core extracted, unless a row names another run.
      - M is held by 0.6 nF of low-threshold gate and a follower, which
        gives abs(Z_M) = 0.038 R2 at 100 MHz (``.ac`` of the schematic at
        tt, made outside the project's commands and not kept).
-     - Row ``iip2_code16``, whose f2 - f1 product stays above +26 dBm at
-       tt once the paths are balanced (Design failures, 1.9).
+     - The model evaluates each path at f2 - f1 and f1 + f2 (rows
+       ``iip2`` and ``iip2_difference``, the latter +20.6 dBm at ss_hot).
    * - R12
      - B lags A through the cascode nodes, so padding at B makes the
        phase error worse.

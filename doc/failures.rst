@@ -299,8 +299,9 @@ With a start for every code, the trim rows alone would have taken about
 one ngspice start in pipe mode, sets the code through the pin sources, and
 takes 4 ns of settling and 4 cycles at 20 ps with KLU. Against the earlier
 12 cycles at 5 ps, one sample's balance moved by 0.0005 dB and
-0.0001 degrees. The whole ``signoff run signoff/misbal.toml`` takes about
-6.5 minutes on 8 cores.
+0.0001 degrees. The whole ``signoff run signoff/misbal.toml`` took about
+6.5 minutes on 8 cores then, and about 8 minutes with the model bench and
+its fault (``.ci/run`` on a fresh clone, ``make test`` 579 s).
 
 2.5 Model gain 2.8 dB above the transistors
 -------------------------------------------

@@ -24,7 +24,8 @@ NETLISTS = ROOT / "netlist"
 # ---------------------------------------------------------------------------
 # Analyses
 # ---------------------------------------------------------------------------
-# Every frequency the model asks of the chain lies on this 5 MHz grid.
+# The rows' tones, products and check frequencies lie on this 5 MHz grid,
+# and the model interpolates between its points elsewhere.
 AC_START  = 10e6
 AC_STOP   = 3e9
 AC_POINTS = 599

@@ -79,12 +79,12 @@ corner on the balance rows.
 | amplitude_imbalance after trim | <= 0.5 dB | 0.07 dB | 0.29 dB (ff_cold) | extracted core | met |
 | phase_error after trim | <= 5 deg | 1.95 deg | 2.49 deg (ss_cold) | extracted core | met |
 | iip3, 900 and 1000 MHz | >= -12 dBm | +3.1 dBm | -0.4 dBm (ss_hot) | extracted core | met |
-| iip2 after trim, 190 of 200 draws | >= +20 dBm | +16.6 dBm | +16.6 dBm (tt, ff_cold) | model | missed, in `signoff/pending` |
+| iip2 after trim, 190 of 200 draws | >= +20 dBm | +16.6 dBm | +16.6 dBm (tt) | model | missed, in `signoff/pending` |
 | power at code 16 | <= 35 mW | 20.1 mW | (tt only) | extracted core | met |
 | model_gain_400 | <= 0.5 dB | 0.13 dB | 0.14 dB (ff_cold) | model | met |
 | model_gain_915 | <= 0.5 dB | 0.11 dB | 0.13 dB (ff_cold) | model | met |
 | noise_figure_915 (stretch) | <= 3.0 dB | 3.81 dB | (tt only) | extracted core | missed, gates nothing |
-| iip2_stretch (stretch) | >= +30 dBm | +16.6 dBm | +16.6 dBm (tt, ff_cold) | model | missed, gates nothing |
+| iip2_stretch (stretch) | >= +30 dBm | +16.6 dBm | +16.6 dBm (tt) | model | missed, gates nothing |
 
 The drawn core passes `signoff run signoff/misbal_core.toml` (DRC in
 KLayout's deck and Magic, LVS in netgen, the gain row on the chain with the
@@ -187,7 +187,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 | Command | Does |
 |---|---|
 | `make run` | set-up, then the whole chain at tt: gain and power (tran), gain and S11 (ac), NF (noise) |
-| `make test` | set-up, pytest, then `signoff run` on every configuration in `signoff/` |
+| `make test` | set-up, pytest, then `signoff run` on every configuration in `signoff/` (579 s on 8 cores, `.ci/run` on a fresh clone) |
 | `make layout` | `build/gds/misbal_core.gds`, which `make test` builds first |
 | `make layout-plot` | `doc/plots/misbal_core_layout.png` |
 | `make noise-breakdown` | the device table of section 4 |
