@@ -301,7 +301,7 @@ takes 4 ns of settling and 4 cycles at 20 ps with KLU. Against the earlier
 12 cycles at 5 ps, one sample's balance moved by 0.0005 dB and
 0.0001 degrees. The whole ``signoff run signoff/misbal.toml`` took about
 6.5 minutes on 8 cores then, and about 8 minutes with the model bench and
-its fault (``.ci/run`` on a fresh clone, ``make test`` 579 s).
+its fault (``.ci/run`` on a fresh clone, ``make test`` 487 s).
 
 2.5 Model gain 2.8 dB above the transistors
 -------------------------------------------

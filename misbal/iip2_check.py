@@ -10,7 +10,7 @@ from misbal import post, spice
 from misbal.measure import MeasureError, balance, iip2_worst, phasor, read_wrdata
 from misbal.spice import SimulationError
 from misbal.trim import TrimError, search
-from misbal.trim_bench import (CYCLES, FREQ, ROOT, SETTLE, SOURCE_PEAK, STEP, TESTER_TEMP,
+from misbal.trim_bench import (CHAIN, CYCLES, FREQ, ROOT, SETTLE, SOURCE_PEAK, STEP, TESTER_TEMP,
                                TESTER_VDD, Die)
 
 # Two-tone transient, as in bench/iip3.sp
@@ -26,14 +26,7 @@ BALANCE_DATA  = "balance.data"
 TWO_TONE_DATA = "iip2.data"
 
 DECK = """misbal iip2check: two tones at code {code}, {vdd:g} V, {temp:g} C
-.include {header}
-.temp {temp}
-.param vdd={vdd}
-.param code={code}
-.include {netlist}
-.include {root}/netlist/misbal.spice
-.include {root}/bench/fixture.sp
-vs   src mid dc 0 sin(0 {peak} {freq})
+""" + CHAIN + """vs   src mid dc 0 sin(0 {peak} {freq})
 vs2  mid 0   dc 0 sin(0 0 {high})
 
 .option klu

@@ -37,15 +37,18 @@ SOURCE_PEAK = 6.325e-3
 # Trim pins, TRIM0 first, driven through the fixture's sources
 PINS = [f"vtrim{bit}" for bit in range(5)]
 
-DECK = """misbal trim: {label}
-.include {header}
+# The chain in its fixture at one supply, temperature and code
+CHAIN = """.include {header}
 .temp {temp}
 .param vdd={vdd}
 .param code={code}
 .include {netlist}
 .include {root}/netlist/misbal.spice
 .include {root}/bench/fixture.sp
-vs src 0 dc 0 sin(0 {peak} {freq})
+"""
+
+DECK = """misbal trim: {label}
+""" + CHAIN + """vs src 0 dc 0 sin(0 {peak} {freq})
 
 .option klu
 .control
