@@ -11,7 +11,7 @@ misbal model: operating points and node admittances of the chain
 vs src 0 dc 0 ac 1
 
 * test currents, off until a run turns one on
-iprx 0 rfin      dc 0 ac 0
+iprx 0 xdut.s1   dc 0 ac 0
 ipra 0 xdut.a    dc 0 ac 0
 iprb 0 xdut.b    dc 0 ac 0
 iprp 0 xdut.vddp dc 0 ac 0
@@ -39,14 +39,14 @@ destroy all
 
 * transistor gain
 ac lin {points} {start} {stop}
-wrdata ac_source.data v(outp) v(outn) v(rfin) v(xdut.a) v(xdut.b)
+wrdata ac_source.data v(outp) v(outn) v(xdut.s1) v(xdut.a) v(xdut.b)
 destroy all
 alter @vs[acmag] = 0
 
-* RFIN
+* devices' node S1, behind the input inductor
 alter @iprx[acmag] = 1
 ac lin {points} {start} {stop}
-wrdata ac_rfin.data v(rfin) v(xdut.g2n) v(xdut.g2p) v(xdut.xcore.dn) v(xdut.xcore.dp) v(xdut.vddp) v(xdut.b) v(xdut.a) v(xdut.g1) v(xdut.vc) v(xdut.vcp)
+wrdata ac_rfin.data v(xdut.s1) v(xdut.g2n) v(xdut.g2p) v(xdut.xcore.dn) v(xdut.xcore.dp) v(xdut.vddp) v(xdut.b) v(xdut.a) v(xdut.g1) v(xdut.vc) v(xdut.vcp)
 destroy all
 alter @iprx[acmag] = 0
 

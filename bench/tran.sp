@@ -13,7 +13,7 @@ set num_threads=1
 
 * headroom at the operating point
 op
-let sink_vds = v(rfin) - v(xdut.xinput.ns)
+let sink_vds = v(xdut.s1) - v(xdut.xinput.ns)
 let sink_margin = sink_vds - @m.xdut.xinput.xsink.msky130_fd_pr__nfet_01v8[vdsat]
 let g1_headroom = v(vdd) - v(xdut.g1)
 echo "sink_vds_v = $&sink_vds"

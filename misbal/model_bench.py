@@ -46,7 +46,7 @@ PINS = [f"vtrim{bit}" for bit in range(5)]
 # ---------------------------------------------------------------------------
 NODES = {
     "vdd":  "v(vdd)",
-    "rfin": "v(rfin)",
+    "rfin": "v(xdut.s1)",
     "g1":   "v(xdut.g1)",
     "a":    "v(xdut.a)",
     "b":    "v(xdut.b)",
@@ -322,10 +322,10 @@ def chain_records(folder):
     points = {code: operating_point(folder / f"op_code{code}.data") for code in CODES}
     frequency, (outp, outn, rfin, a, b) = ac_record(
         folder / "ac_source.data",
-        ["v(outp)", "v(outn)", "v(rfin)", "v(xdut.a)", "v(xdut.b)"])
+        ["v(outp)", "v(outn)", "v(xdut.s1)", "v(xdut.a)", "v(xdut.b)"])
     grids = {"source": frequency}
     _, rfin_run = ac_record(folder / "ac_rfin.data", [
-        "v(rfin)", "v(xdut.g2n)", "v(xdut.g2p)", "v(xdut.xcore.dn)",
+        "v(xdut.s1)", "v(xdut.g2n)", "v(xdut.g2p)", "v(xdut.xcore.dn)",
         "v(xdut.xcore.dp)", "v(xdut.vddp)", "v(xdut.b)", "v(xdut.g1)",
         "v(xdut.vc)", "v(xdut.vcp)"])
     grids["rfin"] = _

@@ -8,8 +8,9 @@ import sys
 
 import numpy as np
 
-from misbal.measure import (MeasureError, db20, dbm_peak, iip2_worst,
-                            iip3_worst, phasor, read_wrdata, windowed_phasor)
+from misbal.measure import (MeasureError, db20, dbm_peak, intercept_dbm,
+                            iip2_worst, iip3_worst, phasor, read_wrdata,
+                            windowed_phasor)
 
 # Tran bench
 TRAN_FREQ        = 915e6
@@ -74,7 +75,9 @@ def iip3(path="iip3.data"):
 
     # IIP2 untrimmed and at code 16, so only a guide to the model's row
     return {"iip3_dbm": iip3_worst(pin, [pairs["im3_low"], pairs["im3_high"]]),
-            "iip2_code16_dbm": iip2_worst(pin, [pairs["difference"], pairs["sum"]])}
+            "iip2_code16_dbm": iip2_worst(pin, [pairs["difference"], pairs["sum"]]),
+            "iip2_difference_code16_dbm": intercept_dbm(pin, *pairs["difference"], 2),
+            "iip2_sum_code16_dbm": intercept_dbm(pin, *pairs["sum"], 2)}
 
 
 BENCHES = {"tran": tran, "iip3": iip3}

@@ -4,9 +4,9 @@
 
 .subckt misbal VDD VSS RFIN OUTP OUTN IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
-xcore  VDD VDDP VSS RFIN G1 G2N G2P VC VCP A B M PB D2
+xcore  VDD VDDP VSS S1 G1 G2N G2P VC VCP A B M PB D2
 +      TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 misbal_core
-xinput VSS RFIN G1 G2N G2P D2 D2P VBS misbal_input
+xinput VSS RFIN S1 G1 G2N G2P D2 D2P VBS misbal_input
 xbias  VDD VDDP VSS IREF PB D2 D2P G1 VC VCP VBS VGF VNF VGM VNM misbal_bias
 xhold  VDD VDDP VSS M VGM VNM misbal_hold
 xbuf   VDD VSS A B VGF VNF OUTP OUTN misbal_buf
@@ -44,7 +44,8 @@ xcdec9 VSS VDC VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=2 nf=60
 * Wire loads
 * ----------------------------------------------------------------------------
 * estimates of the wiring between cells, which no cell draws
-cwrfin RFIN VSS 30f
+cwrfin RFIN VSS 10f
+cws1   S1   VSS 30f
 cwa    A    VSS 25f
 cwb    B    VSS 25f
 cwg2n  G2N  VSS 20f

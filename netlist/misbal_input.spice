@@ -2,7 +2,19 @@
 * misbal_input.spice : CG sink, CS coupling and gate networks
 * ----------------------------------------------------------------------------
 
-.subckt misbal_input VSS RFIN G1 G2N G2P D2 D2P VBS
+.subckt misbal_input VSS RFIN S1 G1 G2N G2P D2 D2P VBS
+
+* ----------------------------------------------------------------------------
+* Series inductor
+* ----------------------------------------------------------------------------
+* Half of ind_05_125, end a to the centre tap (2.9 nH, 1.8 ohm). M1's
+* second-order current is cancelled only where the admittance outside M1
+* equals gm1, and the 1.5 pF at the devices' node breaks that at f1 + f2.
+* Seen from S1 the inductor tunes that capacitance out toward 1.9 GHz, and
+* it matches S11 better across the band. The end-to-end ind_03_90 (1.5 nH)
+* leaves too much of the capacitance, and half of ind_05_220 (5 nH) adds
+* 0.22 pF of substrate capacitance at each end for no more IIP2.
+xlin RFIN LOPEN S1 VSS sky130_fd_pr__ind_05_125
 
 * ----------------------------------------------------------------------------
 * Common-gate sink
@@ -10,7 +22,7 @@
 * 18 units of the reference in misbal_bias, so that I1 = 18 x 84 uA.
 * L = 0.5 um and Vdsat near 0.15 V keep the sink out of triode with RFIN
 * near 0.55 V, and the degeneration makes I1 follow IREF rather than Vth.
-xsink RFIN VBF NS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 m=18 mult=18
+xsink S1 VBF NS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 m=18 mult=18
 + ad=1.74 as=1.837 pd=12.58 ps=13.28
 * degeneration, 3 strings of 2 units of 260 ohm (173 ohm)
 xrsa NS  NSA VSS sky130_fd_pr__res_high_po w=5.73 l=3.3
@@ -36,14 +48,14 @@ xcg1c G1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * ----------------------------------------------------------------------------
 * Common-source coupling
 * ----------------------------------------------------------------------------
-* Top plate on RFIN, so that the bottom plate's substrate capacitance loads
+* Top plate on S1, so that the bottom plate's substrate capacitance loads
 * the gates instead. The dividers also set each half's share of the drive.
 * M2P's second-order product outgrows M2N's at ss_hot, so M2N is driven
 * through the larger capacitor: CcN is 80 x M2N's gate capacitance at tt
 * (0.12 pF), CcP 16 x M2P's (0.49 pF).
 * CcN 10 pF, CcP 8 pF
-xccn RFIN G2N sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=5
-xccp RFIN G2P sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=4
+xccn S1 G2N sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=5
+xccp S1 G2P sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=4
 * gate bias from the replicas, 10 kohm each
 xrb  D2  G2N VSS sky130_fd_pr__res_high_po w=0.69 l=21
 xrbp D2P G2P VSS sky130_fd_pr__res_high_po w=0.69 l=21

@@ -38,9 +38,11 @@ def write_tran(folder, gain_db=20.0, current=5e-3, stop=43e-9):
                  COMMON_MODE - vout / 2, isup, vsup)
 
 
-def write_iip3(folder, im3_low=1e-4, im3_high=1e-4, stop=40e-9):
+def write_iip3(folder, im3_low=1e-4, im3_high=1e-4, difference=1e-5, total=1e-5,
+               stop=40e-9):
     t = time_axis(stop, 4e-12)
-    tones = [(900e6, 0.1), (1000e6, 0.1), (800e6, im3_low), (1100e6, im3_high)]
+    tones = [(900e6, 0.1), (1000e6, 0.1), (800e6, im3_low), (1100e6, im3_high),
+             (100e6, difference), (1900e6, total)]
     vout = sum(amplitude * np.cos(2 * np.pi * freq * t + 0.3 * k)
                for k, (freq, amplitude) in enumerate(tones))
     write_record(folder / "iip3.data", t, COMMON_MODE + vout / 2,
@@ -83,6 +85,18 @@ def test_tran_from_working_folder(tmp_path, monkeypatch, capsys):
 def test_iip3_lower_product(folder, im3_low, im3_high, expected):
     write_iip3(folder, im3_low, im3_high)
     assert post.iip3()["iip3_dbm"] == pytest.approx(expected, abs=0.02)
+
+
+# IIP2 = pin + (P1 - P2): -30 dBm in, 0.1 V against 10 uV is 80 dB, +50 dBm
+@pytest.mark.parametrize("difference, total", [(1e-5, 2e-5), (2e-5, 1e-5)])
+def test_iip2_products_apart(folder, difference, total):
+    write_iip3(folder, difference=difference, total=total)
+    figures = post.iip3()
+    lower = 50.0 - 20 * math.log10(2)
+    expected = {1e-5: 50.0, 2e-5: lower}
+    assert figures["iip2_difference_code16_dbm"] == pytest.approx(expected[difference], abs=0.02)
+    assert figures["iip2_sum_code16_dbm"] == pytest.approx(expected[total], abs=0.02)
+    assert figures["iip2_code16_dbm"] == pytest.approx(lower, abs=0.02)
 
 
 # --- bad records -----------------------------------------------------------
