@@ -4,6 +4,7 @@
 
 PYTHON  ?= python3
 VENV    := build/venv
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM     := signoff sim signoff/misbal.toml
 
@@ -48,10 +49,14 @@ signoff: setup layout
 # ----------------------------------------------------------------------------
 # Drawn core
 # ----------------------------------------------------------------------------
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot layout-python
 
-layout:
-	$${PYTHON_EXE:-python3} layout/misbal_core.py
+layout: layout-python
+	$(LAYOUT_PYTHON) layout/misbal_core.py
+
+layout-python:
+	@$(LAYOUT_PYTHON) -c 'import klayout.db' 2>/dev/null || { \
+	    echo "$(LAYOUT_PYTHON) has no klayout module, so the core cannot be drawn" >&2; exit 1; }
 
 layout-plot: layout
 	klayout -zz -r layout/plot.py -rd gds=build/gds/misbal_core.gds -rd png=doc/plots/misbal_core_layout.png
