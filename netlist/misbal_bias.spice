@@ -43,22 +43,43 @@ xmpcr2 D2P VCP D2PX VDDP sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=4 mult=4
 xm2pr  D2PX D2P VDDP VDDP sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=4 mult=4
 + ad=0.725 as=0.74 pd=5.29 ps=5.396
 
-* NMOS cascode gate, one cascode finger at 72 uA over 6.7 kohm, which puts
-* M2N's Vds near 0.40 V at code 16 at tt
-xpvc VC PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.2 m=18 mult=18
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcr VC VC NVC VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+* NMOS cascode gate
+* Six M2NC fingers in series, a sixth of its W/L, carry one replica current
+* copied from D2P, so that VC less the cascode's Vgs leaves M2N about its
+* replica's Vdsat plus 0.1 V over process, temperature and code. A quarter
+* of the W/L left M2N 0.04 V at ss_hot.
+xpvc   VC    D2P VDDP  VDDP sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=4 mult=4
 + ad=0.725 as=0.74 pd=5.29 ps=5.396
-xrvc NVC VSS VSS sky130_fd_pr__res_high_po w=1.41 l=29
-xcvc VC VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xmcr   VC    VC  NVC1  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
++ ad=0.725 as=0.74 pd=5.29 ps=5.396
+xvcn1  NVC1  VC  NVC2  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
++ ad=0.725 as=0.74 pd=5.29 ps=5.396
+xvcn2  NVC2  VC  NVC3  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
++ ad=0.725 as=0.74 pd=5.29 ps=5.396
+xvcn3  NVC3  VC  NVC4  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
++ ad=0.725 as=0.74 pd=5.29 ps=5.396
+xvcn4  NVC4  VC  NVC5  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
++ ad=0.725 as=0.74 pd=5.29 ps=5.396
+xvcn5  NVC5  VC  VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
++ ad=0.725 as=0.74 pd=5.29 ps=5.396
+xcvc   VC    VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* PMOS cascode gate, one M2PC finger at 20 uA under 29 kohm from VDDP,
-* which gives M2P 0.45 V of Vsd at code 16 at tt
-xnvcp VCP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpcr VCP VCP PVC VDDP sky130_fd_pr__pfet_01v8 w=5 l=0.15
+* PMOS cascode gate
+* M2PC fingers in series (one, one, then two in parallel) at one M2N
+* finger's current, a tenth of the W/L that M2PC has for that current. The
+* sink leaves saturation at ss_cold near code 31, where VCP falls to 0.08 V,
+* and the string then takes less current, which the margins still cover.
+xnvcp  VCP   D2  VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.18
 + ad=0.725 as=0.74 pd=5.29 ps=5.396
-xrvcp VDDP PVC VSS sky130_fd_pr__res_high_po w=1.41 l=125
-xcvcp VCP VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xmpcr  VCP   VCP PVC1  VDDP sky130_fd_pr__pfet_01v8 w=5 l=0.15
++ ad=0.725 as=0.74 pd=5.29 ps=5.396
+xvcp1  PVC1  VCP PVC2  VDDP sky130_fd_pr__pfet_01v8 w=5 l=0.15
++ ad=0.725 as=0.74 pd=5.29 ps=5.396
+xvcp2a PVC2  VCP VDDP  VDDP sky130_fd_pr__pfet_01v8 w=5 l=0.15
++ ad=0.725 as=0.74 pd=5.29 ps=5.396
+xvcp2b PVC2  VCP VDDP  VDDP sky130_fd_pr__pfet_01v8 w=5 l=0.15
++ ad=0.725 as=0.74 pd=5.29 ps=5.396
+xcvcp  VCP   VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * ----------------------------------------------------------------------------
 * CG bias
