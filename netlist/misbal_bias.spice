@@ -44,10 +44,11 @@ xm2pr  D2PX D2P VDDP VDDP sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=4 mult=4
 + ad=0.725 as=0.74 pd=5.29 ps=5.396
 
 * NMOS cascode gate
-* Six M2NC fingers in series, a sixth of its W/L, carry one replica current
-* copied from D2P, so that VC less the cascode's Vgs leaves M2N about its
-* replica's Vdsat plus 0.1 V over process, temperature and code. A quarter
-* of the W/L left M2N 0.04 V at ss_hot.
+* Eight M2NC fingers in series, an eighth of its W/L, carry one replica
+* current copied from D2P, so that VC less the cascode's Vgs leaves M2N its
+* replica's Vdsat and about 0.2 V over process, temperature and code. With
+* six fingers the cascode had more room, but M2N's lower Vds cost 3 dB of
+* the pair's IM2 balance at f2 - f1 at ss_hot.
 xpvc   VC    D2P VDDP  VDDP sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=4 mult=4
 + ad=0.725 as=0.74 pd=5.29 ps=5.396
 xmcr   VC    VC  NVC1  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
@@ -60,7 +61,11 @@ xvcn3  NVC3  VC  NVC4  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
 + ad=0.725 as=0.74 pd=5.29 ps=5.396
 xvcn4  NVC4  VC  NVC5  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
 + ad=0.725 as=0.74 pd=5.29 ps=5.396
-xvcn5  NVC5  VC  VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+xvcn5  NVC5  VC  NVC6  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
++ ad=0.725 as=0.74 pd=5.29 ps=5.396
+xvcn6  NVC6  VC  NVC7  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
++ ad=0.725 as=0.74 pd=5.29 ps=5.396
+xvcn7  NVC7  VC  VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
 + ad=0.725 as=0.74 pd=5.29 ps=5.396
 xcvc   VC    VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
