@@ -10,6 +10,10 @@ misbal model: operating points and node admittances of the chain
 .include {root}/bench/fixture.sp
 vs src 0 dc 0 ac 1
 
+* source network alone, from the same source into a short at S1
+{source_block}
+vnorton {source_end} 0 dc 0 ac 0
+
 * test currents, off until a run turns one on
 iprx 0 xdut.s1   dc 0 ac 0
 ipra 0 xdut.a    dc 0 ac 0
@@ -39,16 +43,18 @@ destroy all
 
 * transistor gain
 ac lin {points} {start} {stop}
-wrdata ac_source.data v(outp) v(outn) v(xdut.s1) v(xdut.a) v(xdut.b)
+wrdata ac_source.data v(outp) v(outn) v(xdut.s1) v(xdut.a) v(xdut.b) {source_probe}
 destroy all
 alter @vs[acmag] = 0
 
-* devices' node S1, behind the input inductor
+* devices' node S1, and the source network driven from S1
 alter @iprx[acmag] = 1
+alter @vnorton[acmag] = 1
 ac lin {points} {start} {stop}
-wrdata ac_rfin.data v(xdut.s1) v(xdut.g2n) v(xdut.g2p) v(xdut.xcore.dn) v(xdut.xcore.dp) v(xdut.vddp) v(xdut.b) v(xdut.a) v(xdut.g1) v(xdut.vc) v(xdut.vcp)
+wrdata ac_rfin.data v(xdut.s1) v(xdut.g2n) v(xdut.g2p) v(xdut.xcore.dn) v(xdut.xcore.dp) v(xdut.vddp) v(xdut.b) v(xdut.a) v(xdut.g1) v(xdut.vc) v(xdut.vcp) {source_probe}
 destroy all
 alter @iprx[acmag] = 0
+alter @vnorton[acmag] = 0
 
 * A and its follower
 alter @ipra[acmag] = 1

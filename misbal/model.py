@@ -11,8 +11,9 @@ The chain is three nodes and two followers. RFIN and A are joined by M1
     YB vb = i_b - Gm2 vx,   Gm2 = gmN kN hN + gmP kP hP / (1 + gmP ZP)
     out = FP va - FN vb
 
-G1 = gm1 + gmb1, g1 = gds1. Ys is the source through the board capacitor,
-Yx the rest of RFIN, YA and YB the nodes without M1, kN and kP the coupling
+G1 = gm1 + gmb1, g1 = gds1. RFIN is the devices' node S1. Ys and i_rf are
+the Norton admittance and drive of the source network (antenna, board
+capacitor, pad and input inductor) seen from S1, Yx the rest of S1, YA and YB the nodes without M1, kN and kP the coupling
 dividers, hN and hP the cascode transfers with their node poles, ZP the
 impedance of M2P's rail and FP, FN the followers. With every capacitance
 zero, gm1 + gmb1 = 1/RS and the paths balanced, the noise factor reduces to
@@ -31,7 +32,6 @@ from misbal.trim import TrimError, search
 
 # Fixture
 RS      = 50.0
-C_BOARD = 1e-9
 T0      = 290.0
 BOLTZMANN = 1.380649e-23
 
@@ -87,6 +87,8 @@ class Chain:
     frequency: np.ndarray
     points: dict
     gain: np.ndarray                     # transistors, differential over vs/2
+    source_drive: np.ndarray             # current into a short at S1 per volt of vs
+    source_admittance: np.ndarray        # source network seen from S1
     z_rfin: np.ndarray
     k_n: np.ndarray                      # vG2N / vRFIN, and so on
     k_p: np.ndarray
@@ -244,14 +246,11 @@ def at(chain, values, frequency):
                    + 1j * np.interp(frequency, grid, np.imag(values)))
 
 
-def source_admittance(frequency):
-    return 1.0 / (RS + 1.0 / (2j * math.pi * frequency * C_BOARD))
-
-
 @dataclass
 class Network:
     """Every admittance and transfer of the node equations at one frequency."""
     ys: complex
+    drive: complex          # Norton current at S1 per volt of source
     yx: complex
     ya: complex
     yb: complex
@@ -304,7 +303,7 @@ def halves(parameters, s, frequency):
 def network(parameters, s, frequency):
     chain = parameters.chain
     devices = parameters.devices
-    ys = source_admittance(frequency)
+    ys = at(chain, chain.source_admittance, frequency)
 
     # M1 at its operating point, which the trim does not move. Its gate
     # follows RFIN by a few percent through Cgs into the bypass.
@@ -332,7 +331,7 @@ def network(parameters, s, frequency):
     h_n, h_p, drain_n, drain_p = halves(parameters, s, frequency)
     gm2 = s.m2n.gx * k_n * h_n + s.m2p.gx * k_p * rail * h_p
 
-    return Network(ys=ys, yx=yx, ya=ya, yb=yb, g1=g1, gds1=gds1, gm2=gm2,
+    return Network(ys=ys, drive=at(chain, chain.source_drive, frequency), yx=yx, ya=ya, yb=yb, g1=g1, gds1=gds1, gm2=gm2,
                    k_n=k_n, k_p=k_p, h_n=h_n, h_p=h_p, drain_n=drain_n,
                    drain_p=drain_p, rail=rail,
                    follower_p=at(chain, chain.follower_p, frequency),
@@ -370,8 +369,8 @@ def solve(n, i_rf=0.0, i_a=0.0, i_b=0.0, i_outp=0.0, i_outn=0.0):
 
 
 def signal(n):
-    """Nodes for a source of 1 V behind RS and the board capacitor."""
-    return solve(n, i_rf=n.ys)
+    """Nodes for 1 V at the source."""
+    return solve(n, i_rf=n.drive)
 
 
 def gain_db(parameters, s, frequency):
@@ -414,6 +413,20 @@ def sink_density(parameters, frequency):
     return sink.count * unit
 
 
+def source_loss_density(n, temp):
+    """Current noise at S1 of the source network's own losses, A^2/Hz.
+
+    At one temperature the network's whole Norton noise is 4kT Re(Ys), and
+    RS gives 4kT RS |drive|^2 of it. The rest is the pad's and the
+    inductor's, at the circuit temperature.
+    """
+    kt = BOLTZMANN * (temp + 273.15)
+    loss = n.ys.real - RS * abs(n.drive) ** 2
+    if loss < -1e-3 * abs(n.ys):
+        raise ModelError("the source network gives more power than RS delivers")
+    return 4 * kt * max(loss, 0.0)
+
+
 def excess(n, psd, nodes):
     """Share of the noise factor of a source of psd (A^2/Hz) whose unit current gives nodes."""
     source = abs(signal(n).out) ** 2 * 4 * BOLTZMANN * T0 * RS
@@ -441,6 +454,7 @@ def noise_terms(parameters, frequency, s=None):
         "R1":        share(4 * kt / s.r1, solve(n, i_a=1.0)),
         "R2":        share(4 * kt / s.r2, solve(n, i_b=1.0)),
         "sink":      share(sink_density(parameters, frequency), solve(n, i_rf=1.0)),
+        "input":     share(source_loss_density(n, parameters.temp), solve(n, i_rf=1.0)),
         "followers": share(density(devices["fp"], frequency) + density(devices["sp"], frequency),
                            solve(n, i_outp=1.0))
                      + share(density(devices["fn"], frequency) + density(devices["sn"], frequency),
@@ -582,7 +596,7 @@ def figures(parameters, seed=SEED):
     nf = [noise_figure_db(parameters, f, nominal) for f in chain.noise_frequency]
     nf_error = np.max(np.abs(np.array(nf) - chain.noise_figure))
 
-    iip2_code16, _ = iip2_dbm(parameters, nominal)
+    iip2_code16, (difference_code16, sum_code16) = iip2_dbm(parameters, nominal)
 
     generator = np.random.default_rng(seed)
     iip2, difference, total, codes, residues = [], [], [], [], []
@@ -603,6 +617,8 @@ def figures(parameters, seed=SEED):
         "nf_max_db": max(nf),
         "nf_error_max_db": float(nf_error),
         "iip2_code16_dbm": iip2_code16,
+        "iip2_difference_code16_dbm": difference_code16,
+        "iip2_sum_code16_dbm": sum_code16,
         "iip2_p95_dbm": meet_value(iip2),
         "iip2_difference_p95_dbm": meet_value(difference),
         "iip2_sum_p95_dbm": meet_value(total),
@@ -610,6 +626,34 @@ def figures(parameters, seed=SEED):
         "imbalance_trimmed_max_db": max(residues),
         "code_min": min(codes),
         "code_max": max(codes),
+    }
+
+
+def iip2_against(figures, transistors):
+    """Model IIP2 at code 16 against the chain's own two-tone, in dB.
+
+    transistors holds the chain's IIP2 of each product. The error of the
+    lower of the two products is a magnitude, those of the products apart
+    are the model less the transistors.
+    """
+    values = {}
+    for kind in ("difference", "sum"):
+        modelled = figures.get(f"iip2_{kind}_code16_dbm")
+        measured = transistors.get(kind)
+        if modelled is None or measured is None:
+            raise ModelError(f"no IIP2 at {kind} from the model and the transistors both")
+        if not (math.isfinite(modelled) and math.isfinite(measured)):
+            raise ModelError(f"IIP2 at {kind} is not finite")
+        values[kind] = (float(modelled), float(measured))
+    lower_model = min(modelled for modelled, _ in values.values())
+    lower_transistors = min(measured for _, measured in values.values())
+    return {
+        "iip2_code16_transistors_dbm": lower_transistors,
+        "iip2_difference_code16_transistors_dbm": values["difference"][1],
+        "iip2_sum_code16_transistors_dbm": values["sum"][1],
+        "iip2_error_code16_db": abs(lower_model - lower_transistors),
+        "iip2_difference_error_code16_db": values["difference"][0] - values["difference"][1],
+        "iip2_sum_error_code16_db": values["sum"][0] - values["sum"][1],
     }
 
 

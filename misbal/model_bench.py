@@ -4,8 +4,10 @@
 """Command bench ``model``: ``python3 -m misbal.model_bench``.
 
 The chain is simulated once for its operating points and node admittances,
-and every gain and noise device once as a unit finger at the chain's own
-node voltages. misbal.model builds the model from these records alone.
+the source network alone as S1 sees it, and every gain and noise device
+once as a unit finger at the chain's own node voltages. misbal.model builds
+the model from these records alone. The chain's own two-tone at code 16
+(the iip3 bench's deck) is the check of the model's IIP2.
 """
 
 import re
@@ -14,8 +16,8 @@ from pathlib import Path
 
 import numpy as np
 
-from misbal import model, spice
-from misbal.measure import MeasureError, read_vectors
+from misbal import model, post, spice
+from misbal.measure import MeasureError, intercept_dbm, read_vectors, read_wrdata
 from misbal.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -39,6 +41,10 @@ X_SWEEP = (-0.25, 0.25, 0.01)
 Y_SWEEP = (-0.10, 0.10, 0.025)
 
 CODES = (0, 16, 31)
+
+# The chain's own two-tone at code 16 is the iip3 bench's deck, run as it is
+TWO_TONE = ROOT / "bench" / "iip3.sp"
+TWO_TONE_DECK = "model_two_tone.sp"
 PINS = [f"vtrim{bit}" for bit in range(5)]
 
 # ---------------------------------------------------------------------------
@@ -107,19 +113,25 @@ MODELS_GLOBAL = "models_global.spice"
 # Netlist instances
 # ---------------------------------------------------------------------------
 
-def instances(cell):
-    """{name: (nets, model, {parameter: value})} of a cell's X lines."""
-    path = NETLISTS / f"{cell}.spice"
+def element_lines(path):
+    """The element lines of a SPICE file, continuations joined, comments dropped."""
     try:
-        text = path.read_text()
+        text = Path(path).read_text()
     except OSError as error:
         raise SimulationError(f"cannot read {path}: {error}") from None
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
+        elif line.strip() and not line.lstrip().startswith("*"):
             lines.append(line)
+    return lines
+
+
+def instances(cell):
+    """{name: (nets, model, {parameter: value})} of a cell's X lines."""
+    path = NETLISTS / f"{cell}.spice"
+    lines = element_lines(path)
     found = {}
     for line in lines:
         fields = line.split()
@@ -171,6 +183,113 @@ def resistor_units(cell, prefix, ends):
     if not units:
         raise SimulationError(f"no resistor {prefix}* in {cell}")
     return units
+
+
+# ---------------------------------------------------------------------------
+# Source network
+# ---------------------------------------------------------------------------
+# Everything between the fixture's ideal source and the devices' node S1 is
+# copied into the chain deck on its own, driven by the same source and ended
+# at S1 in a 0 V source, so that the model takes the source as S1 sees it.
+FIXTURE      = ROOT / "bench" / "fixture.sp"
+SOURCE_NET   = "src"
+SOURCE_END   = "s1_source"
+SOURCE_PROBE = "i(vnorton)"
+
+
+def cell_body(cell):
+    """(ports, element lines) of a cell of the project's netlists."""
+    lines = element_lines(NETLISTS / f"{cell}.spice")
+    ports, body, inside = None, [], False
+    for line in lines:
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and fields[1].lower() == cell:
+            ports, inside = [net.lower() for net in fields[2:] if "=" not in net], True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and not keyword.startswith("."):
+            body.append(fields)
+    if ports is None:
+        raise SimulationError(f"no subckt {cell} in {NETLISTS / f'{cell}.spice'}")
+    return ports, body
+
+
+def flatten(lines, nets=None, prefix=""):
+    """[(path, kind, nets, tail)] of every passive and kit instance below lines.
+
+    kind is the element letter, or the model of an X line. Nets of cells
+    are renamed to their flat names (xdut.s1), as ngspice names them.
+    """
+    nets = nets or {}
+
+    def flat(net):
+        net = net.lower()
+        if net == "0":
+            return "0"
+        return nets.get(net, prefix + net)
+
+    found = []
+    for fields in lines:
+        name = fields[0].lower()
+        if name.startswith("x"):
+            words = [field for field in fields[1:] if "=" not in field]
+            terminals, cell = [flat(net) for net in words[:-1]], words[-1].lower()
+            if (NETLISTS / f"{cell}.spice").exists():
+                ports, body = cell_body(cell)
+                if len(ports) != len(terminals):
+                    raise SimulationError(f"{prefix}{name} gives {len(terminals)} nets to "
+                                          f"{cell}, which has {len(ports)} ports")
+                found += flatten(body, dict(zip(ports, terminals)), f"{prefix}{name}.")
+            else:
+                tail = [field for field in fields[1:] if "=" in field]
+                found.append((prefix + name, cell, terminals, tail))
+        elif name[0] in "rcl":
+            found.append((prefix + name, name[0], [flat(net) for net in fields[1:3]],
+                          fields[3:]))
+    return found
+
+
+def source_elements(end):
+    """Elements that join the fixture's source to the net end (xdut.s1)."""
+    fixture = [line.split() for line in element_lines(FIXTURE)
+               if not line.lstrip().startswith(".")]
+    elements = flatten(fixture)
+    reached, kept = {SOURCE_NET}, []
+    while True:
+        grown = [element for element in elements
+                 if element not in kept and reached & set(element[2])]
+        if not grown:
+            break
+        kept += grown
+        for element in grown:
+            reached |= set(element[2]) - {"0", end}
+    if not any(end in element[2] for element in kept):
+        raise SimulationError(f"the fixture's source does not reach {end}")
+    for path, kind, _, _ in kept:
+        if "fet" in kind:
+            raise SimulationError(f"{path} ({kind}) lies between the source and {end}, "
+                                  "and its copy could not be biased")
+    return kept
+
+
+def source_block(end):
+    """Lines of the source network's copy, ended at the node SOURCE_END."""
+    def net(name):
+        if name in ("0", SOURCE_NET):
+            return name
+        if name == end:
+            return SOURCE_END
+        return "source_" + name.replace(".", "_")
+
+    lines = []
+    for path, kind, nets, tail in source_elements(end):
+        letter = path.split(".")[-1][0]
+        element = f"{letter}source_{path.replace('.', '_')}"
+        body = " ".join([net(name) for name in nets]
+                        + ([kind] if letter == "x" else []) + tail)
+        lines.append(f"{element} {body}")
+    return "\n".join(lines)
 
 
 # ---------------------------------------------------------------------------
@@ -239,6 +358,8 @@ def chain_deck(header, netlist, vdd):
         "points": AC_POINTS, "start": f"{AC_START:g}", "stop": f"{AC_STOP:g}",
         "noise_points": NOISE_POINTS, "noise_start": f"{NOISE_START:g}",
         "noise_stop": f"{NOISE_STOP:g}",
+        "source_block": source_block(NODES["rfin"][2:-1]),
+        "source_end": SOURCE_END, "source_probe": SOURCE_PROBE,
     }
     for code in CODES:
         fields[f"pins_code{code}"] = pin_lines(code, vdd)
@@ -294,6 +415,16 @@ def device_deck(header, voltages):
         noise_commands="\n".join(noise))
 
 
+def two_tone_deck(header, netlist):
+    """The iip3 bench's deck with the run's header and cells, and its record's name."""
+    title, *body = TWO_TONE.read_text().splitlines()
+    text = "\n".join([title, f".include {header}", f".include {netlist}"] + body) + "\n"
+    names = re.findall(r"^\s*wrdata\s+(\S+)", text, flags=re.M)
+    if len(names) != 1:
+        raise SimulationError(f"{TWO_TONE} writes {len(names)} records, expected one")
+    return text.replace("$ROOT", str(ROOT)), names[0]
+
+
 # ---------------------------------------------------------------------------
 # Records
 # ---------------------------------------------------------------------------
@@ -320,14 +451,13 @@ def ac_record(path, probes):
 def chain_records(folder):
     folder = Path(folder)
     points = {code: operating_point(folder / f"op_code{code}.data") for code in CODES}
-    frequency, (outp, outn, rfin, a, b) = ac_record(
-        folder / "ac_source.data",
-        ["v(outp)", "v(outn)", "v(xdut.s1)", "v(xdut.a)", "v(xdut.b)"])
+    frequency, (outp, outn, drive) = ac_record(
+        folder / "ac_source.data", ["v(outp)", "v(outn)", SOURCE_PROBE])
     grids = {"source": frequency}
     _, rfin_run = ac_record(folder / "ac_rfin.data", [
         "v(xdut.s1)", "v(xdut.g2n)", "v(xdut.g2p)", "v(xdut.xcore.dn)",
         "v(xdut.xcore.dp)", "v(xdut.vddp)", "v(xdut.b)", "v(xdut.g1)",
-        "v(xdut.vc)", "v(xdut.vcp)"])
+        "v(xdut.vc)", "v(xdut.vcp)", SOURCE_PROBE])
     grids["rfin"] = _
     _, a_run = ac_record(folder / "ac_a.data", ["v(xdut.a)", "v(xdut.xbuf.gp)", "v(outp)"])
     grids["a"] = _
@@ -346,13 +476,15 @@ def chain_records(folder):
     if "nf" not in noise:
         raise MeasureError(f"{folder / 'noise.data'}: no nf")
 
-    z_rf, v_g2n, v_g2p, v_dn, v_dp, v_vddp, v_b, v_g1, v_vc, v_vcp = rfin_run
+    z_rf, v_g2n, v_g2p, v_dn, v_dp, v_vddp, v_b, v_g1, v_vc, v_vcp, i_source = rfin_run
+    drive, admittance = norton(drive, i_source)
     z_a, v_gp, v_outp = a_run
     z_b, v_gn, v_outn = b_run
     return model.Chain(
         frequency=np.real(frequency),
         points=points,
         gain=2.0 * (outp - outn),
+        source_drive=drive, source_admittance=admittance,
         z_rfin=z_rf, k_n=v_g2n / z_rf, k_p=v_g2p / z_rf, gate_1=v_g1 / z_rf,
         dn=v_dn / z_rf, dp=(v_dp - v_vddp) / z_rf, b=v_b / z_rf, vddp=v_vddp / z_rf,
         vc=v_vc / z_rf, vcp=(v_vcp - v_vddp) / z_rf,
@@ -360,6 +492,27 @@ def chain_records(folder):
         z_b=z_b, gate_n=v_gn / z_b, follower_n=v_outn / z_b,
         z_vddp=vddp, z_outp=z_outp, z_outn=z_outn,
         noise_frequency=np.real(noise_frequency), noise_figure=np.real(noise["nf"]))
+
+
+def norton(short_current, driven_current):
+    """(drive, admittance) of the source network from its two runs.
+
+    short_current is the 0 V source's current with 1 V at the source, the
+    Norton drive. driven_current is its current with 1 V on it and the
+    source at 0 V, which leaves the 0 V source into the network.
+    """
+    return np.asarray(short_current, dtype=complex), -np.asarray(driven_current, dtype=complex)
+
+
+def two_tone_intercepts(path):
+    """Transistor IIP2 of each product, {"difference": dBm, "sum": dBm}.
+
+    The record is read as the iip3 bench reads its own, with each product
+    referred to the tone nearer to it.
+    """
+    t, (outp, outn) = read_wrdata(path, 2)
+    pin, pairs = post.two_tone(t, outp - outn)
+    return {kind: intercept_dbm(pin, *pairs[kind], 2) for kind in ("difference", "sum")}
 
 
 def device_records(folder):
@@ -400,12 +553,16 @@ def device_records(folder):
 # ---------------------------------------------------------------------------
 
 def simulate(folder, header, netlist, vdd):
+    """Run the chain, device and two-tone decks, and return the two-tone record."""
     folder = Path(folder)
     (folder / "model_chain.sp").write_text(chain_deck(header, netlist, vdd))
     spice.run_ngspice(folder, "model_chain.sp", "noise.data")
     points = operating_point(folder / "op_code16.data")
     (folder / "model_device.sp").write_text(device_deck(header, points))
     spice.run_ngspice(folder, "model_device.sp", f"noise_{list(DEVICES)[-1]}.data")
+    deck, record = two_tone_deck(header, netlist)
+    (folder / TWO_TONE_DECK).write_text(deck)
+    return spice.run_ngspice(folder, TWO_TONE_DECK, record)
 
 
 def header_temperature(header):
@@ -435,9 +592,10 @@ def main():
         return 2
 
     try:
-        simulate(folder, header, netlist, vdd)
+        record = simulate(folder, header, netlist, vdd)
         parameters = load(folder, header)
         figures = model.figures(parameters)
+        figures.update(model.iip2_against(figures, two_tone_intercepts(record)))
         model.write_curves(parameters, Path(folder) / "model_curves.data")
     except (OSError, SimulationError, MeasureError, model.ModelError) as error:
         print(f"model_bench: {error}", file=sys.stderr)

@@ -2,6 +2,7 @@
 # test_model.py : tests of misbal.model and its block records
 # ---------------------------------------------------------------------------
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -23,7 +24,7 @@ def ideal(gm1=1.0 / RS, gm2=GM2, r1=R1, r2=None):
     """Noise-cancelling LNA with no capacitance, matched and balanced."""
     r2 = r1 / (gm2 * RS) if r2 is None else r2
     return model.Network(
-        ys=1.0 / RS, yx=0.0, ya=1.0 / r1, yb=1.0 / r2, g1=gm1, gds1=0.0, gm2=gm2,
+        ys=1.0 / RS, drive=1.0 / RS, yx=0.0, ya=1.0 / r1, yb=1.0 / r2, g1=gm1, gds1=0.0, gm2=gm2,
         k_n=1.0, k_p=1.0, h_n=1.0, h_p=1.0, drain_n=0.0, drain_p=0.0, rail=1.0,
         follower_p=1.0, follower_n=1.0, gate_p=1.0, gate_n=1.0,
         z_outp=0.0, z_outn=0.0, z_vddp=0.0)
@@ -216,3 +217,176 @@ def test_resistor_unit_in_series_fails(monkeypatch):
     monkeypatch.setattr(model_bench, "instances", lambda cell: found)
     with pytest.raises(model_bench.SimulationError, match="parallel"):
         model_bench.resistor_units(*model_bench.R2_UNITS)
+
+
+# ---------------------------------------------------------------------------
+# Source network seen from S1
+# ---------------------------------------------------------------------------
+
+SOURCE_CASES = CASES / "model_source"
+TOY_END = "xdut.s1"
+
+
+@pytest.fixture
+def toy(monkeypatch):
+    monkeypatch.setattr(model_bench, "FIXTURE", SOURCE_CASES / "fixture.sp")
+    monkeypatch.setattr(model_bench, "NETLISTS", SOURCE_CASES)
+
+
+def test_source_elements_stop_at_s1_and_ground(toy):
+    kept = {path: nets for path, _, nets, _ in model_bench.source_elements(TOY_END)}
+    assert kept == {"rsrc": ["src", "port"], "rshnt": ["port", "0"],
+                    "xdut.xin.rser": ["port", "xdut.xin.mid"],
+                    "xdut.xin.rser2": ["xdut.xin.mid", "xdut.s1"]}
+
+
+def test_source_not_reaching_s1_fails(toy):
+    with pytest.raises(model_bench.SimulationError, match="does not reach"):
+        model_bench.source_elements("xdut.elsewhere")
+
+
+def test_transistor_in_the_source_network_fails(toy, tmp_path, monkeypatch):
+    for name in ("fixture.sp", "toy.spice"):
+        (tmp_path / name).write_text((SOURCE_CASES / name).read_text())
+    (tmp_path / "toy_input.spice").write_text(
+        ".subckt toy_input VSS RFIN S1\n"
+        "xm RFIN G S1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+        ".ends toy_input\n")
+    monkeypatch.setattr(model_bench, "FIXTURE", tmp_path / "fixture.sp")
+    monkeypatch.setattr(model_bench, "NETLISTS", tmp_path)
+    with pytest.raises(model_bench.SimulationError, match="biased"):
+        model_bench.source_elements(TOY_END)
+
+
+def run_source_copy(folder):
+    """Drive and short-circuit currents of the toy's source copy, as the chain deck runs them."""
+    deck = folder / "source.sp"
+    deck.write_text(
+        "toy source network\n"
+        "vs src 0 dc 0 ac 1\n"
+        f"{model_bench.source_block(TOY_END)}\n"
+        f"vnorton {model_bench.SOURCE_END} 0 dc 0 ac 0\n"
+        ".control\nset wr_vecnames\nset wr_singlescale\n"
+        f"ac lin 3 100meg 1g\nwrdata drive.data {model_bench.SOURCE_PROBE}\ndestroy all\n"
+        "alter @vs[acmag] = 0\nalter @vnorton[acmag] = 1\n"
+        f"ac lin 3 100meg 1g\nwrdata driven.data {model_bench.SOURCE_PROBE}\n"
+        ".endc\n.end\n")
+    subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                   text=True, timeout=120, check=True)
+    _, (short,) = model_bench.ac_record(folder / "drive.data", [model_bench.SOURCE_PROBE])
+    _, (driven,) = model_bench.ac_record(folder / "driven.data", [model_bench.SOURCE_PROBE])
+    return model_bench.norton(short, driven)
+
+
+def test_norton_of_the_toy_source(toy, tmp_path):
+    # 50 ohm into a 200 ohm shunt, then 10 ohm to S1: 0.8 V behind 50 ohm
+    drive, admittance = run_source_copy(tmp_path)
+    assert np.allclose(drive, 0.8 / 50, rtol=1e-6)
+    assert np.allclose(admittance, 1 / 50, rtol=1e-6)
+
+    # the shunt and the series resistor, not RS, make the loss noise
+    network = ideal()
+    network.ys, network.drive = complex(admittance[0]), complex(drive[0])
+    kt = model.BOLTZMANN * (27 + 273.15)
+    series = 4 * kt * 10 / 50 ** 2
+    shunt = 4 * kt / 200 * (0.1 / (0.1 + 1 / 50 + 1 / 200)) ** 2
+    assert model.source_loss_density(network, 27) == pytest.approx(series + shunt, rel=1e-6)
+
+
+def test_source_giving_more_than_rs_fails():
+    network = ideal()
+    network.drive = 2.0 / RS
+    with pytest.raises(model.ModelError, match="more power"):
+        model.source_loss_density(network, 27)
+
+
+def test_drive_scales_the_signal():
+    network = ideal()
+    network.drive = 0.5 / RS
+    assert model.signal(network).out == pytest.approx(R1 / RS / 2)
+
+
+# ---------------------------------------------------------------------------
+# Chain two-tone against the model
+# ---------------------------------------------------------------------------
+
+def write_two_tone(path, difference=1e-5, total=1e-5, stop=40e-9):
+    """Two tones of 0.1 V and their products at the output, as wrdata writes them."""
+    t = np.arange(round(stop / 4e-12) + 1) * 4e-12
+    tones = [(900e6, 0.1), (1000e6, 0.1), (100e6, difference), (1900e6, total)]
+    vout = sum(amplitude * np.cos(2 * np.pi * freq * t + 0.4 * k)
+               for k, (freq, amplitude) in enumerate(tones))
+    np.savetxt(path, np.column_stack([t, 0.9 + vout / 2, t, 0.9 - vout / 2]), fmt="%.12e")
+
+
+# -30 dBm a tone, 0.1 V against 10 uV: +50 dBm, and 20 uV 6 dB lower
+@pytest.mark.parametrize("difference, total", [(1e-5, 2e-5), (2e-5, 1e-5)])
+def test_two_tone_intercepts_in_both_orders(tmp_path, difference, total):
+    path = tmp_path / "iip3.data"
+    write_two_tone(path, difference, total)
+    found = model_bench.two_tone_intercepts(path)
+    expected = {1e-5: 50.0, 2e-5: 50.0 - 20 * math.log10(2)}
+    assert found["difference"] == pytest.approx(expected[difference], abs=0.02)
+    assert found["sum"] == pytest.approx(expected[total], abs=0.02)
+
+
+@pytest.mark.parametrize("fault", ["missing", "garbled", "short"])
+def test_bad_two_tone_record_fails(tmp_path, fault):
+    path = tmp_path / "iip3.data"
+    if fault == "short":
+        write_two_tone(path, stop=20e-9)
+    elif fault == "garbled":
+        write_two_tone(path)
+        lines = path.read_text().splitlines()
+        lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        model_bench.two_tone_intercepts(path)
+
+
+@pytest.mark.parametrize("modelled, measured, lower, difference, total", [
+    # model's lower is the sum, the transistors' the difference
+    ((30.0, 28.0), (26.0, 27.0), 2.0, 4.0, 1.0),
+    ((28.0, 30.0), (27.0, 26.0), 2.0, 1.0, 4.0),
+    # model below the transistors
+    ((20.0, 24.0), (23.0, 25.0), 3.0, -3.0, -1.0),
+    ((24.0, 20.0), (25.0, 23.0), 3.0, -1.0, -3.0),
+])
+def test_iip2_against_the_transistors(modelled, measured, lower, difference, total):
+    figures = {"iip2_difference_code16_dbm": modelled[0], "iip2_sum_code16_dbm": modelled[1]}
+    found = model.iip2_against(figures, dict(zip(("difference", "sum"), measured)))
+    assert found["iip2_error_code16_db"] == pytest.approx(lower)
+    assert found["iip2_difference_error_code16_db"] == pytest.approx(difference)
+    assert found["iip2_sum_error_code16_db"] == pytest.approx(total)
+    assert found["iip2_code16_transistors_dbm"] == pytest.approx(min(measured))
+
+
+@pytest.mark.parametrize("figures, transistors", [
+    ({"iip2_difference_code16_dbm": 30.0}, {"difference": 26.0, "sum": 27.0}),
+    ({"iip2_difference_code16_dbm": 30.0, "iip2_sum_code16_dbm": 28.0}, {"sum": 27.0}),
+    ({"iip2_difference_code16_dbm": 30.0, "iip2_sum_code16_dbm": math.nan},
+     {"difference": 26.0, "sum": 27.0}),
+])
+def test_iip2_against_incomplete_input_fails(figures, transistors):
+    with pytest.raises(model.ModelError):
+        model.iip2_against(figures, transistors)
+
+
+def test_two_tone_deck_is_the_iip3_bench():
+    deck, record = model_bench.two_tone_deck("/kit/header.spice", "/run/cells.spice")
+    lines = deck.splitlines()
+    bench = model_bench.TWO_TONE.read_text().splitlines()
+    assert lines[0] == bench[0]
+    assert lines[1:3] == [".include /kit/header.spice", ".include /run/cells.spice"]
+    assert "$ROOT" not in deck
+    assert record == "iip3.data"
+    assert [line for line in lines if line.startswith(("vs", "tran", ".param"))] == \
+        [line for line in bench if line.startswith(("vs", "tran", ".param"))]
+
+
+def test_two_tone_deck_with_two_records_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "iip3.sp"
+    deck.write_text("title\n.control\nwrdata a.data v(outp)\nwrdata b.data v(outn)\n.endc\n")
+    monkeypatch.setattr(model_bench, "TWO_TONE", deck)
+    with pytest.raises(model_bench.SimulationError, match="2 records"):
+        model_bench.two_tone_deck("h", "n")
