@@ -18,6 +18,8 @@ vnorton {source_end} 0 dc 0 ac 0
 iprx 0 xdut.s1   dc 0 ac 0
 ipra 0 xdut.a    dc 0 ac 0
 iprb 0 xdut.b    dc 0 ac 0
+iprdn 0 xdut.xcore.dn dc 0 ac 0
+iprdp 0 xdut.xcore.dp dc 0 ac 0
 iprp 0 xdut.vddp dc 0 ac 0
 iprop 0 outp     dc 0 ac 0
 iproon 0 outn    dc 0 ac 0
@@ -69,6 +71,18 @@ ac lin {points} {start} {stop}
 wrdata ac_b.data v(xdut.b) v(xdut.xbuf.gn) v(outn)
 destroy all
 alter @iprb[acmag] = 0
+
+* cascode nodes
+alter @iprdn[acmag] = 1
+ac lin {points} {start} {stop}
+wrdata ac_dn.data v(xdut.b) v(xdut.xcore.dn)
+destroy all
+alter @iprdn[acmag] = 0
+alter @iprdp[acmag] = 1
+ac lin {points} {start} {stop}
+wrdata ac_dp.data v(xdut.b) v(xdut.xcore.dp)
+destroy all
+alter @iprdp[acmag] = 0
 
 * M2P's rail
 alter @iprp[acmag] = 1

@@ -46,8 +46,10 @@ MEET  = 190
 SEED  = 1           # the model's own draws, the same at every corner
 
 # Local fits of the DC sweeps
-FIT_X = 0.05        # half width in the swept gate (or source) voltage, V
-FIT_Y = 0.075       # half width in the swept drain (or source) voltage, V
+FIT_X      = 0.02       # half width in the swept gate (or source) voltage, V
+FIT_Y      = 0.02       # half width in the swept drain (or source) voltage, V
+FIT_DEGREE = 4
+FIT_POINTS = 30
 
 GAIN_CHECKS = (400e6, 915e6)
 
@@ -105,6 +107,8 @@ class Chain:
     z_b: np.ndarray
     gate_n: np.ndarray
     follower_n: np.ndarray
+    dn_to_b: np.ndarray                  # current at B per current into DN
+    dp_to_b: np.ndarray
     z_vddp: np.ndarray
     z_outp: np.ndarray
     z_outn: np.ndarray
@@ -140,18 +144,24 @@ class Terms:
 # ---------------------------------------------------------------------------
 
 def local_terms(sweep, count, x0=0.0, y0=0.0):
-    """Terms of count fingers at (x0, y0) from a cubic fit of the nearby sweep."""
+    """Terms of count fingers at (x0, y0) from a quartic fit of the nearby sweep.
+
+    On a window symmetric about (x0, y0) the odd terms do not bias the
+    second-order ones, but the fourth-order terms do. A cubic fit is
+    therefore no better than a quadratic one there, and it missed the
+    followers' product, a small residue of large terms, by a factor of four.
+    """
     dx = sweep.x - x0
     dy = sweep.y - y0
     near = (np.abs(dx) <= FIT_X + 1e-9) & (np.abs(dy) <= FIT_Y + 1e-9)
-    if np.count_nonzero(near) < 30:
+    if np.count_nonzero(near) < FIT_POINTS:
         raise ModelError(f"({x0:.3f}, {y0:.3f}) V lies outside the device sweep")
     dx, dy, current = dx[near], dy[near], sweep.current[near]
-    basis = np.column_stack([np.ones_like(dx), dx, dy, dx ** 2, dx * dy, dy ** 2,
-                             dx ** 3, dx ** 2 * dy, dx * dy ** 2])
-    c, *_ = np.linalg.lstsq(basis, current, rcond=None)
-    return Terms(gx=count * c[1], gy=count * c[2], a20=count * c[3],
-                 a11=count * c[4], a02=count * c[5])
+    powers = [(i, total - i) for total in range(FIT_DEGREE + 1) for i in range(total, -1, -1)]
+    basis = np.column_stack([dx ** i * dy ** j for i, j in powers])
+    c = dict(zip(powers, np.linalg.lstsq(basis, current, rcond=None)[0]))
+    return Terms(gx=count * c[1, 0], gy=count * c[0, 1], a20=count * c[2, 0],
+                 a11=count * c[1, 1], a02=count * c[0, 2])
 
 
 def second_order(terms, first, second, kind):
@@ -179,10 +189,16 @@ def second_order(terms, first, second, kind):
 @dataclass
 class State:
     m1: Terms
+    m1_gate: Terms          # gate and source
+    m1_gate_drain: Terms    # gate and drain
     m2n: Terms
     m2p: Terms
     m2nc: Terms
     m2pc: Terms
+    m2nc_drain: Terms       # source and drain
+    m2nc_gate_drain: Terms
+    m2pc_drain: Terms
+    m2pc_gate_drain: Terms
     nominal_n: Terms        # M2N and M2P at code 16 without mismatch
     nominal_p: Terms
     fp: Terms
@@ -226,7 +242,9 @@ def state(parameters, code=16, draw=None):
     if m1_current <= 0:
         raise ModelError("M1 carries no current")
     r1 = (points[16]["vdd"] - points[16]["a"]) / m1_current
-    return State(m1=fixed("m1"), m2n=m2n, m2p=m2p, m2nc=fixed("m2nc"), m2pc=fixed("m2pc"),
+    return State(m1=fixed("m1"), m1_gate=fixed("m1g"), m1_gate_drain=fixed("m1gd"), m2n=m2n, m2p=m2p, m2nc=fixed("m2nc"), m2pc=fixed("m2pc"),
+                 m2nc_drain=fixed("m2ncd"), m2nc_gate_drain=fixed("m2ncg"),
+                 m2pc_drain=fixed("m2pcd"), m2pc_gate_drain=fixed("m2pcg"),
                  nominal_n=fixed("m2n"), nominal_p=fixed("m2p"),
                  fp=fixed("fp"), fn=fixed("fn"),
                  r1=r1, r2=r1 * parameters.r2_over_r1,
@@ -261,6 +279,14 @@ class Network:
     k_p: complex
     h_n: complex
     h_p: complex
+    dn_to_b: complex        # current at B per current into DN
+    dp_to_b: complex
+    gate_1: complex         # vG1 / vRFIN
+    vddp_swing: complex     # vVDDP / vRFIN
+    vc: complex             # vVC / vRFIN
+    vcp: complex            # vVCP - vVDDP over vRFIN
+    dn: complex             # vDN / vRFIN
+    dp: complex             # vDP - vVDDP over vRFIN
     drain_n: complex        # vDN / vG2N at code 16
     drain_p: complex        # vSD / vSG of M2P at code 16
     rail: complex           # 1 / (1 + gmP ZP)
@@ -332,7 +358,13 @@ def network(parameters, s, frequency):
     gm2 = s.m2n.gx * k_n * h_n + s.m2p.gx * k_p * rail * h_p
 
     return Network(ys=ys, drive=at(chain, chain.source_drive, frequency), yx=yx, ya=ya, yb=yb, g1=g1, gds1=gds1, gm2=gm2,
-                   k_n=k_n, k_p=k_p, h_n=h_n, h_p=h_p, drain_n=drain_n,
+                   k_n=k_n, k_p=k_p, h_n=h_n, h_p=h_p,
+                   dn_to_b=at(chain, chain.dn_to_b, frequency),
+                   dp_to_b=at(chain, chain.dp_to_b, frequency),
+                   gate_1=gate, vddp_swing=at(chain, chain.vddp, frequency),
+                   vc=at(chain, chain.vc, frequency),
+                   vcp=at(chain, chain.vcp, frequency), dn=at(chain, chain.dn, frequency),
+                   dp=at(chain, chain.dp, frequency), drain_n=drain_n,
                    drain_p=drain_p, rail=rail,
                    follower_p=at(chain, chain.follower_p, frequency),
                    follower_n=at(chain, chain.follower_n, frequency),
@@ -445,11 +477,11 @@ def noise_terms(parameters, frequency, s=None):
 
     m2_b = -1.0      # current drawn from B
     return {
-        "M2N":       share(density(devices["m2n"], frequency), solve(n, i_b=m2_b * n.h_n)),
+        "M2N":       share(density(devices["m2n"], frequency), solve(n, i_b=m2_b * n.dn_to_b)),
         "M2P":       share(density(devices["m2p"], frequency),
-                           solve(n, i_b=m2_b * n.h_p * n.rail)),
-        "cascodes":  share(density(devices["m2nc"], frequency), solve(n, i_b=1 - n.h_n))
-                     + share(density(devices["m2pc"], frequency), solve(n, i_b=1 - n.h_p)),
+                           solve(n, i_b=m2_b * n.dp_to_b * n.rail)),
+        "cascodes":  share(density(devices["m2nc"], frequency), solve(n, i_b=1 - n.dn_to_b))
+                     + share(density(devices["m2pc"], frequency), solve(n, i_b=1 - n.dp_to_b)),
         "M1":        share(density(devices["m1"], frequency), solve(n, i_rf=1.0, i_a=-1.0)),
         "R1":        share(4 * kt / s.r1, solve(n, i_a=1.0)),
         "R2":        share(4 * kt / s.r2, solve(n, i_b=1.0)),
@@ -475,17 +507,44 @@ def device_swings(s, n, nodes):
     gate_n = n.k_n * nodes.x
     # M2P's source follows its rail
     gate_p = n.k_p * nodes.x * n.rail
+    drain_n = gate_n * n.drain_n * s.m2n.gx / s.nominal_n.gx
+    drain_p = gate_p * n.drain_p * s.m2p.gx / s.nominal_p.gx
     return {
-        "m1":  (nodes.x, nodes.a),
-        "m2n": (gate_n, gate_n * n.drain_n * s.m2n.gx / s.nominal_n.gx),
-        "m2p": (gate_p, gate_p * n.drain_p * s.m2p.gx / s.nominal_p.gx),
-        "fp":  (n.gate_p * nodes.a, nodes.outp),
-        "fn":  (n.gate_n * nodes.b, nodes.outn),
+        "m1":   (nodes.x, nodes.a),
+        "m1g":  (n.gate_1 * nodes.x, nodes.x),
+        "m1gd": (n.gate_1 * nodes.x, nodes.a),
+        "m2n":  (gate_n, drain_n),
+        "m2p":  (gate_p, drain_p),
+        "m2nc": (n.vc * nodes.x, drain_n),
+        "m2ncd": (drain_n, nodes.b),
+        "m2ncg": (n.vc * nodes.x, nodes.b),
+        "m2pc": (n.vcp * nodes.x, drain_p),
+        "m2pcd": (drain_p, nodes.b - n.vddp_swing * nodes.x),
+        "m2pcg": (n.vcp * nodes.x, nodes.b - n.vddp_swing * nodes.x),
+        "fp":   (n.gate_p * nodes.a, nodes.outp),
+        "fn":   (n.gate_n * nodes.b, nodes.outn),
     }
+
+
+def pair_current(n, main_n, main_p, cascode_n, cascode_p):
+    """Current drawn from B by the second-order currents of the pair and its cascodes.
+
+    A product of M2N or M2P enters its cascode node and reaches B as a
+    current injected there does. A cascode's own product flows from B into
+    that node, and only the part that the node keeps is lost at B.
+    """
+    return (main_n * n.dn_to_b + main_p * n.dp_to_b * n.rail
+            + cascode_n * (1 - n.dn_to_b) + cascode_p * (1 - n.dp_to_b))
 
 
 def product_output(parameters, s, kind, tones=(TONE_LOW, TONE_HIGH)):
     """Differential output of the second-order product for 1 V per tone."""
+    n, injected = product_currents(parameters, s, kind, tones)
+    return solve(n, **injected).out
+
+
+def product_currents(parameters, s, kind, tones=(TONE_LOW, TONE_HIGH)):
+    """Network at the product and the product currents injected at each node."""
     f1, f2 = tones
     low = network(parameters, s, f1)
     high = network(parameters, s, f2)
@@ -494,14 +553,27 @@ def product_output(parameters, s, kind, tones=(TONE_LOW, TONE_HIGH)):
     first = device_swings(s, low, signal(low))
     second = device_swings(s, high, signal(high))
 
-    def current(key):
-        return second_order(getattr(s, key), first[key], second[key], kind)
+    def current(key, terms=None):
+        return second_order(terms or getattr(s, key), first[key], second[key], kind)
+
+    # M1's gate follows RFIN by a few percent, so its terms in the gate
+    # come from the sweeps that move it
+    gate = s.m1_gate
+    m1 = (current("m1") + current("m1g", Terms(0, 0, gate.a20, gate.a11, 0.0))
+          + current("m1gd", Terms(0, 0, 0.0, s.m1_gate_drain.a11, 0.0)))
+
+    # each cascode's terms in its drain come from the sweeps that move it
+    def cascode(key, drain, gate_drain):
+        return (current(key) + current(key + "d", Terms(0, 0, 0.0, drain.a11, drain.a02))
+                + current(key + "g", Terms(0, 0, 0.0, gate_drain.a11, 0.0)))
+
+    pair = pair_current(n, current("m2n"), current("m2p"),
+                        cascode("m2nc", s.m2nc_drain, s.m2nc_gate_drain),
+                        cascode("m2pc", s.m2pc_drain, s.m2pc_gate_drain))
 
     # each drain current injected where it flows
-    total = solve(n, i_rf=current("m1"), i_a=-current("m1"),
-                  i_b=-(current("m2n") * n.h_n + current("m2p") * n.h_p * n.rail),
-                  i_outp=current("fp"), i_outn=current("fn"))
-    return total.out
+    return n, {"i_rf": m1, "i_a": -m1, "i_b": -pair,
+               "i_outp": current("fp"), "i_outn": current("fn")}
 
 
 def intercept_dbm(fundamental, product):

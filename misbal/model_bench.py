@@ -37,8 +37,8 @@ NOISE_STOP   = 1e9
 NOISE_POINTS = 71
 
 # offsets of the swept terminals from the operating point
-X_SWEEP = (-0.25, 0.25, 0.01)
-Y_SWEEP = (-0.10, 0.10, 0.025)
+X_SWEEP = (-0.25, 0.25, 0.0025)
+Y_SWEEP = (-0.10, 0.10, 0.0025)
 
 CODES = (0, 16, 31)
 
@@ -80,10 +80,16 @@ NODES = {
 # the sweep moves (x, y), None for a device that is not swept
 DEVICES = {
     "m1":   ("misbal_core",  "xm1",   "a",    "g1",  "rfin", "0",    ("s", "d")),
+    "m1g":  ("misbal_core",  "xm1",   "a",    "g1",  "rfin", "0",    ("g", "s")),
+    "m1gd": ("misbal_core",  "xm1",   "a",    "g1",  "rfin", "0",    ("g", "d")),
     "m2n":  ("misbal_core",  "xm2n",  "dn",   "g2n", "0",    "0",    ("g", "d")),
     "m2nc": ("misbal_core",  "xm2nc", "b",    "vc",  "dn",   "0",    ("g", "s")),
+    "m2ncd": ("misbal_core", "xm2nc", "b",    "vc",  "dn",   "0",    ("s", "d")),
+    "m2ncg": ("misbal_core", "xm2nc", "b",    "vc",  "dn",   "0",    ("g", "d")),
     "m2p":  ("misbal_core",  "xm2p",  "dp",   "g2p", "vddp", "vddp", ("g", "d")),
     "m2pc": ("misbal_core",  "xm2pc", "b",    "vcp", "dp",   "vddp", ("g", "s")),
+    "m2pcd": ("misbal_core", "xm2pc", "b",    "vcp", "dp",   "vddp", ("s", "d")),
+    "m2pcg": ("misbal_core", "xm2pc", "b",    "vcp", "dp",   "vddp", ("g", "d")),
     "fp":   ("misbal_buf",   "xfp",   "vdd",  "gp",  "outp", "0",    ("g", "s")),
     "fn":   ("misbal_buf",   "xfn",   "vdd",  "gn",  "outn", "0",    ("g", "s")),
     "sp":   ("misbal_buf",   "xsp",   "outp", "vnf", "0",    "0",    None),
@@ -463,6 +469,10 @@ def chain_records(folder):
     grids["a"] = _
     _, b_run = ac_record(folder / "ac_b.data", ["v(xdut.b)", "v(xdut.xbuf.gn)", "v(outn)"])
     grids["b"] = _
+    _, (b_from_dn,) = ac_record(folder / "ac_dn.data", ["v(xdut.b)"])
+    grids["dn"] = _
+    _, (b_from_dp,) = ac_record(folder / "ac_dp.data", ["v(xdut.b)"])
+    grids["dp"] = _
     _, (vddp,) = ac_record(folder / "ac_vddp.data", ["v(xdut.vddp)"])
     grids["vddp"] = _
     _, (z_outp,) = ac_record(folder / "ac_outp.data", ["v(outp)"])
@@ -490,6 +500,7 @@ def chain_records(folder):
         vc=v_vc / z_rf, vcp=(v_vcp - v_vddp) / z_rf,
         z_a=z_a, gate_p=v_gp / z_a, follower_p=v_outp / z_a,
         z_b=z_b, gate_n=v_gn / z_b, follower_n=v_outn / z_b,
+        dn_to_b=b_from_dn / z_b, dp_to_b=b_from_dp / z_b,
         z_vddp=vddp, z_outp=z_outp, z_outn=z_outn,
         noise_frequency=np.real(noise_frequency), noise_figure=np.real(noise["nf"]))
 

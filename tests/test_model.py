@@ -25,7 +25,8 @@ def ideal(gm1=1.0 / RS, gm2=GM2, r1=R1, r2=None):
     r2 = r1 / (gm2 * RS) if r2 is None else r2
     return model.Network(
         ys=1.0 / RS, drive=1.0 / RS, yx=0.0, ya=1.0 / r1, yb=1.0 / r2, g1=gm1, gds1=0.0, gm2=gm2,
-        k_n=1.0, k_p=1.0, h_n=1.0, h_p=1.0, drain_n=0.0, drain_p=0.0, rail=1.0,
+        k_n=1.0, k_p=1.0, h_n=1.0, h_p=1.0, dn_to_b=1.0, dp_to_b=1.0, gate_1=0.0, vddp_swing=0.0,
+        vc=0.0, vcp=0.0, dn=0.0, dp=0.0, drain_n=0.0, drain_p=0.0, rail=1.0,
         follower_p=1.0, follower_n=1.0, gate_p=1.0, gate_n=1.0,
         z_outp=0.0, z_outn=0.0, z_vddp=0.0)
 
@@ -100,6 +101,18 @@ def test_second_order_matches_a_time_domain_product(terms):
         assert abs(got - expected) < 1e-3 * abs(expected)
 
 
+def test_pair_current_through_the_cascode_nodes():
+    n = ideal()
+    n.dn_to_b, n.dp_to_b, n.rail = 0.9, 0.8, 0.5
+    # M2N passes 0.9, its cascode the 0.1 that DN keeps
+    assert model.pair_current(n, 1.0, 0.0, 0.0, 0.0) == pytest.approx(0.9)
+    assert model.pair_current(n, 0.0, 0.0, 2.0, 0.0) == pytest.approx(0.2)
+    # M2P through its rail as well, its cascode without it
+    assert model.pair_current(n, 0.0, 1.0, 0.0, 0.0) == pytest.approx(0.4)
+    assert model.pair_current(n, 0.0, 0.0, 0.0, -3.0) == pytest.approx(-0.6)
+    assert model.pair_current(n, 1.0, 1.0, 2.0, -3.0) == pytest.approx(0.9)
+
+
 def test_second_order_rejects_an_unknown_product():
     terms = model.Terms(gx=0, gy=0, a20=1, a11=0, a02=0)
     with pytest.raises(model.ModelError):
@@ -141,18 +154,21 @@ def test_meet_value_rejects_short_or_bad_draws(values):
 # ---------------------------------------------------------------------------
 
 def test_local_terms_recover_a_polynomial():
-    x, y = np.meshgrid(np.arange(-0.25, 0.2501, 0.01), np.arange(-0.1, 0.1001, 0.025))
+    x, y = np.meshgrid(np.arange(-0.25, 0.2501, 0.0025), np.arange(-0.1, 0.1001, 0.0025))
     x, y = x.ravel(), y.ravel()
-    current = 1e-4 + 2e-3 * x + 1e-4 * y + 5e-3 * x ** 2 - 2e-3 * x * y + 3e-4 * y ** 2
+    # fourth-order terms, which a cubic fit would fold into the second-order ones
+    current = (1e-4 + 2e-3 * x + 1e-4 * y + 5e-3 * x ** 2 - 2e-3 * x * y + 3e-4 * y ** 2
+               + 40.0 * x ** 4 + 30.0 * x ** 2 * y ** 2 - 25.0 * y ** 4 + 0.3 * x ** 3)
     terms = model.local_terms(model.Sweep(x=x, y=y, current=current), 10)
     assert terms.gx == pytest.approx(2e-2, rel=1e-6)
     assert terms.gy == pytest.approx(1e-3, rel=1e-6)
     assert terms.a20 == pytest.approx(5e-2, rel=1e-6)
     assert terms.a11 == pytest.approx(-2e-2, rel=1e-6)
     assert terms.a02 == pytest.approx(3e-3, rel=1e-6)
-    # away from the origin the slope follows the square term
+    # away from the origin the slope follows the square and cube terms
     shifted = model.local_terms(model.Sweep(x=x, y=y, current=current), 10, x0=0.1)
-    assert shifted.gx == pytest.approx(10 * (2e-3 + 2 * 5e-3 * 0.1), rel=1e-6)
+    assert shifted.gx == pytest.approx(
+        10 * (2e-3 + 2 * 5e-3 * 0.1 + 4 * 40.0 * 0.1 ** 3 + 3 * 0.3 * 0.1 ** 2), rel=1e-6)
 
 
 def test_local_terms_outside_the_sweep_fail():
