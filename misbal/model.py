@@ -21,6 +21,11 @@ zero, gm1 + gmb1 = 1/RS and the paths balanced, the noise factor reduces to
     F = 1 + gamma / (gm2 RS) + RS / R1 + 1 / (gm2 R1)
 
 plus the sink and follower terms.
+
+Second-order products come from fourth-order local fits of each device's
+DC sweeps at its swings, with M1's gate and each cascode's drain moved as
+the chain's records move them. The pair's and cascodes' products reach B
+through the measured transfer of a current injected at DN or DP.
 """
 
 import math
