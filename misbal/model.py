@@ -11,8 +11,9 @@ The chain is three nodes and two followers. RFIN and A are joined by M1
     YB vb = i_b - Gm2 vx,   Gm2 = gmN kN hN + gmP kP hP / (1 + gmP ZP)
     out = FP va - FN vb
 
-G1 = gm1 + gmb1, g1 = gds1. Ys is the source through the board capacitor,
-Yx the rest of RFIN, YA and YB the nodes without M1, kN and kP the coupling
+G1 = gm1 + gmb1, g1 = gds1. RFIN is the devices' node S1. Ys and i_rf are
+the Norton admittance and drive of the source network (antenna, board
+capacitor, pad and input inductor) seen from S1, Yx the rest of S1, YA and YB the nodes without M1, kN and kP the coupling
 dividers, hN and hP the cascode transfers with their node poles, ZP the
 impedance of M2P's rail and FP, FN the followers. With every capacitance
 zero, gm1 + gmb1 = 1/RS and the paths balanced, the noise factor reduces to
@@ -20,6 +21,11 @@ zero, gm1 + gmb1 = 1/RS and the paths balanced, the noise factor reduces to
     F = 1 + gamma / (gm2 RS) + RS / R1 + 1 / (gm2 R1)
 
 plus the sink and follower terms.
+
+Second-order products come from fourth-order local fits of each device's
+DC sweeps at its swings, with M1's gate and each cascode's drain moved as
+the chain's records move them. The pair's and cascodes' products reach B
+through the measured transfer of a current injected at DN or DP.
 """
 
 import math
@@ -31,7 +37,6 @@ from misbal.trim import TrimError, search
 
 # Fixture
 RS      = 50.0
-C_BOARD = 1e-9
 T0      = 290.0
 BOLTZMANN = 1.380649e-23
 
@@ -46,8 +51,10 @@ MEET  = 190
 SEED  = 1           # the model's own draws, the same at every corner
 
 # Local fits of the DC sweeps
-FIT_X = 0.05        # half width in the swept gate (or source) voltage, V
-FIT_Y = 0.075       # half width in the swept drain (or source) voltage, V
+FIT_X      = 0.02       # half width in the swept gate (or source) voltage, V
+FIT_Y      = 0.02       # half width in the swept drain (or source) voltage, V
+FIT_DEGREE = 4
+FIT_POINTS = 30
 
 GAIN_CHECKS = (400e6, 915e6)
 
@@ -87,6 +94,8 @@ class Chain:
     frequency: np.ndarray
     points: dict
     gain: np.ndarray                     # transistors, differential over vs/2
+    source_drive: np.ndarray             # current into a short at S1 per volt of vs
+    source_admittance: np.ndarray        # source network seen from S1
     z_rfin: np.ndarray
     k_n: np.ndarray                      # vG2N / vRFIN, and so on
     k_p: np.ndarray
@@ -103,6 +112,8 @@ class Chain:
     z_b: np.ndarray
     gate_n: np.ndarray
     follower_n: np.ndarray
+    dn_to_b: np.ndarray                  # current at B per current into DN
+    dp_to_b: np.ndarray
     z_vddp: np.ndarray
     z_outp: np.ndarray
     z_outn: np.ndarray
@@ -138,18 +149,24 @@ class Terms:
 # ---------------------------------------------------------------------------
 
 def local_terms(sweep, count, x0=0.0, y0=0.0):
-    """Terms of count fingers at (x0, y0) from a cubic fit of the nearby sweep."""
+    """Terms of count fingers at (x0, y0) from a quartic fit of the nearby sweep.
+
+    On a window symmetric about (x0, y0) the odd terms do not bias the
+    second-order ones, but the fourth-order terms do. A cubic fit is
+    therefore no better than a quadratic one there, and it missed the
+    followers' product, a small residue of large terms, by a factor of four.
+    """
     dx = sweep.x - x0
     dy = sweep.y - y0
     near = (np.abs(dx) <= FIT_X + 1e-9) & (np.abs(dy) <= FIT_Y + 1e-9)
-    if np.count_nonzero(near) < 30:
+    if np.count_nonzero(near) < FIT_POINTS:
         raise ModelError(f"({x0:.3f}, {y0:.3f}) V lies outside the device sweep")
     dx, dy, current = dx[near], dy[near], sweep.current[near]
-    basis = np.column_stack([np.ones_like(dx), dx, dy, dx ** 2, dx * dy, dy ** 2,
-                             dx ** 3, dx ** 2 * dy, dx * dy ** 2])
-    c, *_ = np.linalg.lstsq(basis, current, rcond=None)
-    return Terms(gx=count * c[1], gy=count * c[2], a20=count * c[3],
-                 a11=count * c[4], a02=count * c[5])
+    powers = [(i, total - i) for total in range(FIT_DEGREE + 1) for i in range(total, -1, -1)]
+    basis = np.column_stack([dx ** i * dy ** j for i, j in powers])
+    c = dict(zip(powers, np.linalg.lstsq(basis, current, rcond=None)[0]))
+    return Terms(gx=count * c[1, 0], gy=count * c[0, 1], a20=count * c[2, 0],
+                 a11=count * c[1, 1], a02=count * c[0, 2])
 
 
 def second_order(terms, first, second, kind):
@@ -177,10 +194,16 @@ def second_order(terms, first, second, kind):
 @dataclass
 class State:
     m1: Terms
+    m1_gate: Terms          # gate and source
+    m1_gate_drain: Terms    # gate and drain
     m2n: Terms
     m2p: Terms
     m2nc: Terms
     m2pc: Terms
+    m2nc_drain: Terms       # source and drain
+    m2nc_gate_drain: Terms
+    m2pc_drain: Terms
+    m2pc_gate_drain: Terms
     nominal_n: Terms        # M2N and M2P at code 16 without mismatch
     nominal_p: Terms
     fp: Terms
@@ -224,7 +247,9 @@ def state(parameters, code=16, draw=None):
     if m1_current <= 0:
         raise ModelError("M1 carries no current")
     r1 = (points[16]["vdd"] - points[16]["a"]) / m1_current
-    return State(m1=fixed("m1"), m2n=m2n, m2p=m2p, m2nc=fixed("m2nc"), m2pc=fixed("m2pc"),
+    return State(m1=fixed("m1"), m1_gate=fixed("m1g"), m1_gate_drain=fixed("m1gd"), m2n=m2n, m2p=m2p, m2nc=fixed("m2nc"), m2pc=fixed("m2pc"),
+                 m2nc_drain=fixed("m2ncd"), m2nc_gate_drain=fixed("m2ncg"),
+                 m2pc_drain=fixed("m2pcd"), m2pc_gate_drain=fixed("m2pcg"),
                  nominal_n=fixed("m2n"), nominal_p=fixed("m2p"),
                  fp=fixed("fp"), fn=fixed("fn"),
                  r1=r1, r2=r1 * parameters.r2_over_r1,
@@ -244,14 +269,11 @@ def at(chain, values, frequency):
                    + 1j * np.interp(frequency, grid, np.imag(values)))
 
 
-def source_admittance(frequency):
-    return 1.0 / (RS + 1.0 / (2j * math.pi * frequency * C_BOARD))
-
-
 @dataclass
 class Network:
     """Every admittance and transfer of the node equations at one frequency."""
     ys: complex
+    drive: complex          # Norton current at S1 per volt of source
     yx: complex
     ya: complex
     yb: complex
@@ -262,6 +284,14 @@ class Network:
     k_p: complex
     h_n: complex
     h_p: complex
+    dn_to_b: complex        # current at B per current into DN
+    dp_to_b: complex
+    gate_1: complex         # vG1 / vRFIN
+    vddp_swing: complex     # vVDDP / vRFIN
+    vc: complex             # vVC / vRFIN
+    vcp: complex            # vVCP - vVDDP over vRFIN
+    dn: complex             # vDN / vRFIN
+    dp: complex             # vDP - vVDDP over vRFIN
     drain_n: complex        # vDN / vG2N at code 16
     drain_p: complex        # vSD / vSG of M2P at code 16
     rail: complex           # 1 / (1 + gmP ZP)
@@ -304,7 +334,7 @@ def halves(parameters, s, frequency):
 def network(parameters, s, frequency):
     chain = parameters.chain
     devices = parameters.devices
-    ys = source_admittance(frequency)
+    ys = at(chain, chain.source_admittance, frequency)
 
     # M1 at its operating point, which the trim does not move. Its gate
     # follows RFIN by a few percent through Cgs into the bypass.
@@ -332,8 +362,14 @@ def network(parameters, s, frequency):
     h_n, h_p, drain_n, drain_p = halves(parameters, s, frequency)
     gm2 = s.m2n.gx * k_n * h_n + s.m2p.gx * k_p * rail * h_p
 
-    return Network(ys=ys, yx=yx, ya=ya, yb=yb, g1=g1, gds1=gds1, gm2=gm2,
-                   k_n=k_n, k_p=k_p, h_n=h_n, h_p=h_p, drain_n=drain_n,
+    return Network(ys=ys, drive=at(chain, chain.source_drive, frequency), yx=yx, ya=ya, yb=yb, g1=g1, gds1=gds1, gm2=gm2,
+                   k_n=k_n, k_p=k_p, h_n=h_n, h_p=h_p,
+                   dn_to_b=at(chain, chain.dn_to_b, frequency),
+                   dp_to_b=at(chain, chain.dp_to_b, frequency),
+                   gate_1=gate, vddp_swing=at(chain, chain.vddp, frequency),
+                   vc=at(chain, chain.vc, frequency),
+                   vcp=at(chain, chain.vcp, frequency), dn=at(chain, chain.dn, frequency),
+                   dp=at(chain, chain.dp, frequency), drain_n=drain_n,
                    drain_p=drain_p, rail=rail,
                    follower_p=at(chain, chain.follower_p, frequency),
                    follower_n=at(chain, chain.follower_n, frequency),
@@ -370,8 +406,8 @@ def solve(n, i_rf=0.0, i_a=0.0, i_b=0.0, i_outp=0.0, i_outn=0.0):
 
 
 def signal(n):
-    """Nodes for a source of 1 V behind RS and the board capacitor."""
-    return solve(n, i_rf=n.ys)
+    """Nodes for 1 V at the source."""
+    return solve(n, i_rf=n.drive)
 
 
 def gain_db(parameters, s, frequency):
@@ -414,6 +450,20 @@ def sink_density(parameters, frequency):
     return sink.count * unit
 
 
+def source_loss_density(n, temp):
+    """Current noise at S1 of the source network's own losses, A^2/Hz.
+
+    At one temperature the network's whole Norton noise is 4kT Re(Ys), and
+    RS gives 4kT RS |drive|^2 of it. The rest is the pad's and the
+    inductor's, at the circuit temperature.
+    """
+    kt = BOLTZMANN * (temp + 273.15)
+    loss = n.ys.real - RS * abs(n.drive) ** 2
+    if loss < -1e-3 * abs(n.ys):
+        raise ModelError("the source network gives more power than RS delivers")
+    return 4 * kt * max(loss, 0.0)
+
+
 def excess(n, psd, nodes):
     """Share of the noise factor of a source of psd (A^2/Hz) whose unit current gives nodes."""
     source = abs(signal(n).out) ** 2 * 4 * BOLTZMANN * T0 * RS
@@ -432,15 +482,16 @@ def noise_terms(parameters, frequency, s=None):
 
     m2_b = -1.0      # current drawn from B
     return {
-        "M2N":       share(density(devices["m2n"], frequency), solve(n, i_b=m2_b * n.h_n)),
+        "M2N":       share(density(devices["m2n"], frequency), solve(n, i_b=m2_b * n.dn_to_b)),
         "M2P":       share(density(devices["m2p"], frequency),
-                           solve(n, i_b=m2_b * n.h_p * n.rail)),
-        "cascodes":  share(density(devices["m2nc"], frequency), solve(n, i_b=1 - n.h_n))
-                     + share(density(devices["m2pc"], frequency), solve(n, i_b=1 - n.h_p)),
+                           solve(n, i_b=m2_b * n.dp_to_b * n.rail)),
+        "cascodes":  share(density(devices["m2nc"], frequency), solve(n, i_b=1 - n.dn_to_b))
+                     + share(density(devices["m2pc"], frequency), solve(n, i_b=1 - n.dp_to_b)),
         "M1":        share(density(devices["m1"], frequency), solve(n, i_rf=1.0, i_a=-1.0)),
         "R1":        share(4 * kt / s.r1, solve(n, i_a=1.0)),
         "R2":        share(4 * kt / s.r2, solve(n, i_b=1.0)),
         "sink":      share(sink_density(parameters, frequency), solve(n, i_rf=1.0)),
+        "input":     share(source_loss_density(n, parameters.temp), solve(n, i_rf=1.0)),
         "followers": share(density(devices["fp"], frequency) + density(devices["sp"], frequency),
                            solve(n, i_outp=1.0))
                      + share(density(devices["fn"], frequency) + density(devices["sn"], frequency),
@@ -461,17 +512,44 @@ def device_swings(s, n, nodes):
     gate_n = n.k_n * nodes.x
     # M2P's source follows its rail
     gate_p = n.k_p * nodes.x * n.rail
+    drain_n = gate_n * n.drain_n * s.m2n.gx / s.nominal_n.gx
+    drain_p = gate_p * n.drain_p * s.m2p.gx / s.nominal_p.gx
     return {
-        "m1":  (nodes.x, nodes.a),
-        "m2n": (gate_n, gate_n * n.drain_n * s.m2n.gx / s.nominal_n.gx),
-        "m2p": (gate_p, gate_p * n.drain_p * s.m2p.gx / s.nominal_p.gx),
-        "fp":  (n.gate_p * nodes.a, nodes.outp),
-        "fn":  (n.gate_n * nodes.b, nodes.outn),
+        "m1":   (nodes.x, nodes.a),
+        "m1g":  (n.gate_1 * nodes.x, nodes.x),
+        "m1gd": (n.gate_1 * nodes.x, nodes.a),
+        "m2n":  (gate_n, drain_n),
+        "m2p":  (gate_p, drain_p),
+        "m2nc": (n.vc * nodes.x, drain_n),
+        "m2ncd": (drain_n, nodes.b),
+        "m2ncg": (n.vc * nodes.x, nodes.b),
+        "m2pc": (n.vcp * nodes.x, drain_p),
+        "m2pcd": (drain_p, nodes.b - n.vddp_swing * nodes.x),
+        "m2pcg": (n.vcp * nodes.x, nodes.b - n.vddp_swing * nodes.x),
+        "fp":   (n.gate_p * nodes.a, nodes.outp),
+        "fn":   (n.gate_n * nodes.b, nodes.outn),
     }
+
+
+def pair_current(n, main_n, main_p, cascode_n, cascode_p):
+    """Current drawn from B by the second-order currents of the pair and its cascodes.
+
+    A product of M2N or M2P enters its cascode node and reaches B as a
+    current injected there does. A cascode's own product flows from B into
+    that node, and only the part that the node keeps is lost at B.
+    """
+    return (main_n * n.dn_to_b + main_p * n.dp_to_b * n.rail
+            + cascode_n * (1 - n.dn_to_b) + cascode_p * (1 - n.dp_to_b))
 
 
 def product_output(parameters, s, kind, tones=(TONE_LOW, TONE_HIGH)):
     """Differential output of the second-order product for 1 V per tone."""
+    n, injected = product_currents(parameters, s, kind, tones)
+    return solve(n, **injected).out
+
+
+def product_currents(parameters, s, kind, tones=(TONE_LOW, TONE_HIGH)):
+    """Network at the product and the product currents injected at each node."""
     f1, f2 = tones
     low = network(parameters, s, f1)
     high = network(parameters, s, f2)
@@ -480,14 +558,27 @@ def product_output(parameters, s, kind, tones=(TONE_LOW, TONE_HIGH)):
     first = device_swings(s, low, signal(low))
     second = device_swings(s, high, signal(high))
 
-    def current(key):
-        return second_order(getattr(s, key), first[key], second[key], kind)
+    def current(key, terms=None):
+        return second_order(terms or getattr(s, key), first[key], second[key], kind)
+
+    # M1's gate follows RFIN by a few percent, so its terms in the gate
+    # come from the sweeps that move it
+    gate = s.m1_gate
+    m1 = (current("m1") + current("m1g", Terms(0, 0, gate.a20, gate.a11, 0.0))
+          + current("m1gd", Terms(0, 0, 0.0, s.m1_gate_drain.a11, 0.0)))
+
+    # each cascode's terms in its drain come from the sweeps that move it
+    def cascode(key, drain, gate_drain):
+        return (current(key) + current(key + "d", Terms(0, 0, 0.0, drain.a11, drain.a02))
+                + current(key + "g", Terms(0, 0, 0.0, gate_drain.a11, 0.0)))
+
+    pair = pair_current(n, current("m2n"), current("m2p"),
+                        cascode("m2nc", s.m2nc_drain, s.m2nc_gate_drain),
+                        cascode("m2pc", s.m2pc_drain, s.m2pc_gate_drain))
 
     # each drain current injected where it flows
-    total = solve(n, i_rf=current("m1"), i_a=-current("m1"),
-                  i_b=-(current("m2n") * n.h_n + current("m2p") * n.h_p * n.rail),
-                  i_outp=current("fp"), i_outn=current("fn"))
-    return total.out
+    return n, {"i_rf": m1, "i_a": -m1, "i_b": -pair,
+               "i_outp": current("fp"), "i_outn": current("fn")}
 
 
 def intercept_dbm(fundamental, product):
@@ -582,7 +673,7 @@ def figures(parameters, seed=SEED):
     nf = [noise_figure_db(parameters, f, nominal) for f in chain.noise_frequency]
     nf_error = np.max(np.abs(np.array(nf) - chain.noise_figure))
 
-    iip2_code16, _ = iip2_dbm(parameters, nominal)
+    iip2_code16, (difference_code16, sum_code16) = iip2_dbm(parameters, nominal)
 
     generator = np.random.default_rng(seed)
     iip2, difference, total, codes, residues = [], [], [], [], []
@@ -603,6 +694,8 @@ def figures(parameters, seed=SEED):
         "nf_max_db": max(nf),
         "nf_error_max_db": float(nf_error),
         "iip2_code16_dbm": iip2_code16,
+        "iip2_difference_code16_dbm": difference_code16,
+        "iip2_sum_code16_dbm": sum_code16,
         "iip2_p95_dbm": meet_value(iip2),
         "iip2_difference_p95_dbm": meet_value(difference),
         "iip2_sum_p95_dbm": meet_value(total),
@@ -610,6 +703,34 @@ def figures(parameters, seed=SEED):
         "imbalance_trimmed_max_db": max(residues),
         "code_min": min(codes),
         "code_max": max(codes),
+    }
+
+
+def iip2_against(figures, transistors):
+    """Model IIP2 at code 16 against the chain's own two-tone, in dB.
+
+    transistors holds the chain's IIP2 of each product. The error of the
+    lower of the two products is a magnitude, those of the products apart
+    are the model less the transistors.
+    """
+    values = {}
+    for kind in ("difference", "sum"):
+        modelled = figures.get(f"iip2_{kind}_code16_dbm")
+        measured = transistors.get(kind)
+        if modelled is None or measured is None:
+            raise ModelError(f"no IIP2 at {kind} from the model and the transistors both")
+        if not (math.isfinite(modelled) and math.isfinite(measured)):
+            raise ModelError(f"IIP2 at {kind} is not finite")
+        values[kind] = (float(modelled), float(measured))
+    lower_model = min(modelled for modelled, _ in values.values())
+    lower_transistors = min(measured for _, measured in values.values())
+    return {
+        "iip2_code16_transistors_dbm": lower_transistors,
+        "iip2_difference_code16_transistors_dbm": values["difference"][1],
+        "iip2_sum_code16_transistors_dbm": values["sum"][1],
+        "iip2_error_code16_db": abs(lower_model - lower_transistors),
+        "iip2_difference_error_code16_db": values["difference"][0] - values["difference"][1],
+        "iip2_sum_error_code16_db": values["sum"][0] - values["sum"][1],
     }
 
 
