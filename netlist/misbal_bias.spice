@@ -32,15 +32,19 @@ xm2r  D2X D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.18 m=1 mult=1
 * The M2P replica takes its current from a copy of the M2N replica, so both
 * halves of the pair are set from the one base-plus-DAC sum. Their difference
 * goes through R2 into the hold follower at M, never into a loop through B.
-xmcr2c D2P VC D2CX VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=1 mult=1
+* The copy and the M2P replica run at four times the replica sum, because
+* their mismatch moves B's DC level by about 4 mV per mV of Vth, and B's
+* level sets how well the pair's second-order terms cancel. Four times the
+* area halves that spread.
+xmcr2c D2P VC D2CX VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=4 mult=4
 + ad=0.725 as=0.74 pd=5.29 ps=5.396
-xm2rc  D2CX D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.18 m=1 mult=1
+xm2rc  D2CX D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.18 m=4 mult=4
 + ad=0.725 as=0.74 pd=5.29 ps=5.396
 
-* M2P replica, 4 of M2P's 104 fingers under 4 of its cascode's, on VDDP
-xmpcr2 D2P VCP D2PX VDDP sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=4 mult=4
+* M2P replica, 16 of M2P's 104 fingers under 16 of its cascode's, on VDDP
+xmpcr2 D2P VCP D2PX VDDP sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=16 mult=16
 + ad=0.725 as=0.74 pd=5.29 ps=5.396
-xm2pr  D2PX D2P VDDP VDDP sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=4 mult=4
+xm2pr  D2PX D2P VDDP VDDP sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=16 mult=16
 + ad=0.725 as=0.74 pd=5.29 ps=5.396
 
 * NMOS cascode gate
@@ -89,18 +93,21 @@ xcvcp  VCP   VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * ----------------------------------------------------------------------------
 * CG bias
 * ----------------------------------------------------------------------------
-* M1 replica, one of M1's 18 fingers at 84 uA, standing on RFR = 0.55 V,
+* M1 replica, one of M1's 18 fingers at 96 uA, standing on RFR = 0.55 V,
 * so that G1 - Vgs1 puts RFIN at RFR. A higher RFR leaves xpg1 in triode at
-* ss_cold.
-xpg1 G1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.2 m=21 mult=21
+* ss_cold. M1 runs at 96 uA a finger rather than 84 uA because its
+* second-order coefficient falls with current density, which the products
+* at f1 + f2 at the cold corners and at f2 - f1 at ss_hot need. The sink's
+* and G1's headroom at ss_hot set the limit.
+xpg1 G1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.2 m=24 mult=24
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm1r G1 G1 RFR VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.18
 + ad=0.725 as=0.806 pd=5.29 ps=5.878
-* 6.5 kohm
-xrfr RFR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=27.3
+* 5.7 kohm
+xrfr RFR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=23.89
 
 * sink reference, one 18th of the sink with 18 x its degeneration
-xpbs VBS PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.2 m=21 mult=21
+xpbs VBS PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.2 m=24 mult=24
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsr VBS VBS NSR VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2
 + ad=1.74 as=1.837 pd=12.58 ps=13.28

@@ -19,7 +19,7 @@ xlin RFIN LOPEN S1 VSS sky130_fd_pr__ind_05_125
 * ----------------------------------------------------------------------------
 * Common-gate sink
 * ----------------------------------------------------------------------------
-* 18 units of the reference in misbal_bias, so that I1 = 18 x 84 uA.
+* 18 units of the reference in misbal_bias, so that I1 = 18 x 96 uA.
 * L = 0.5 um and Vdsat near 0.15 V keep the sink out of triode with RFIN
 * near 0.55 V, and the degeneration makes I1 follow IREF rather than Vth.
 xsink S1 VBF NS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 m=18 mult=18
