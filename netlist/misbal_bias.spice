@@ -111,19 +111,19 @@ xpbs VBS PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.2 m=24 mult=24
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsr VBS VBS NSR VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2
 + ad=1.74 as=1.837 pd=12.58 ps=13.28
-* 12 units of 260 ohm in series (3.12 kohm)
-xrsr1  NSR  NSR1  VSS sky130_fd_pr__res_high_po w=5.73 l=3.3
-xrsr2  NSR1 NSR2  VSS sky130_fd_pr__res_high_po w=5.73 l=3.3
-xrsr3  NSR2 NSR3  VSS sky130_fd_pr__res_high_po w=5.73 l=3.3
-xrsr4  NSR3 NSR4  VSS sky130_fd_pr__res_high_po w=5.73 l=3.3
-xrsr5  NSR4 NSR5  VSS sky130_fd_pr__res_high_po w=5.73 l=3.3
-xrsr6  NSR5 NSR6  VSS sky130_fd_pr__res_high_po w=5.73 l=3.3
-xrsr7  NSR6 NSR7  VSS sky130_fd_pr__res_high_po w=5.73 l=3.3
-xrsr8  NSR7 NSR8  VSS sky130_fd_pr__res_high_po w=5.73 l=3.3
-xrsr9  NSR8 NSR9  VSS sky130_fd_pr__res_high_po w=5.73 l=3.3
-xrsr10 NSR9 NSR10 VSS sky130_fd_pr__res_high_po w=5.73 l=3.3
-xrsr11 NSR10 NSR11 VSS sky130_fd_pr__res_high_po w=5.73 l=3.3
-xrsr12 NSR11 VSS  VSS sky130_fd_pr__res_high_po w=5.73 l=3.3
+* 12 units of 225 ohm in series (2.7 kohm)
+xrsr1  NSR  NSR1  VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
+xrsr2  NSR1 NSR2  VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
+xrsr3  NSR2 NSR3  VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
+xrsr4  NSR3 NSR4  VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
+xrsr5  NSR4 NSR5  VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
+xrsr6  NSR5 NSR6  VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
+xrsr7  NSR6 NSR7  VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
+xrsr8  NSR7 NSR8  VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
+xrsr9  NSR8 NSR9  VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
+xrsr10 NSR9 NSR10 VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
+xrsr11 NSR10 NSR11 VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
+xrsr12 NSR11 VSS  VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
 
 * ----------------------------------------------------------------------------
 * Follower bias
