@@ -52,12 +52,12 @@ xcg1c G1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * ----------------------------------------------------------------------------
 * Top plate on S1, so that the bottom plate's substrate capacitance loads
 * the gates instead. The dividers also set each half's share of the drive.
-* M2P's second-order product outgrows M2N's at ss_hot, so M2N is driven
-* through the larger capacitor: CcN is 80 x M2N's gate capacitance at tt
-* (0.12 pF), CcP 16 x M2P's (0.49 pF).
-* CcN 10 pF, CcP 8 pF
-xccn S1 G2N sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=5
-xccp S1 G2P sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=4
+* The cold corners want more of M2P's drive at f1 + f2 and ss_hot less at
+* f2 - f1. CcN at 6 pF (50 x M2N's 0.12 pF gate at tt) and CcP at 12 pF
+* (24 x M2P's 0.49 pF) give the highest of the lowest IIP2 over the corners.
+* CcN 6 pF, CcP 12 pF
+xccn S1 G2N sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=3
+xccp S1 G2P sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=6
 * gate bias from the replicas, 10 kohm each
 xrb  D2  G2N VSS sky130_fd_pr__res_high_po w=0.69 l=21
 xrbp D2P G2P VSS sky130_fd_pr__res_high_po w=0.69 l=21
