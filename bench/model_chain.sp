@@ -43,6 +43,11 @@ op
 wrdata op_code16.data {op_vectors}
 destroy all
 
+* B's DC level against a test current into B
+dc iprb {b_start} {b_stop} {b_step}
+wrdata dc_b.data v(xdut.b) v(xdut.m)
+destroy all
+
 * transistor gain
 ac lin {points} {start} {stop}
 wrdata ac_source.data v(outp) v(outn) v(xdut.s1) v(xdut.a) v(xdut.b) {source_probe}

@@ -26,6 +26,13 @@ Second-order products come from fourth-order local fits of each device's
 DC sweeps at its swings, with M1's gate and each cascode's drain moved as
 the chain's records move them. The pair's and cascodes' products reach B
 through the measured transfer of a current injected at DN or DP.
+
+A mismatch draw sets M2N's and M2P's currents apart. The difference flows
+through R2 and the hold follower at M, and a DC test current into B gives
+the level that B takes for it. The replicas' gate nodes also feed the
+cascode gate strings, so VC and VCP move with them as they move with the
+code. The pair devices and the cascodes, which are swept on a grid of
+gate, source and drain, are then taken where each cascode node settles.
 """
 
 import math
@@ -53,8 +60,13 @@ SEED  = 1           # the model's own draws, the same at every corner
 # Local fits of the DC sweeps
 FIT_X      = 0.02       # half width in the swept gate (or source) voltage, V
 FIT_Y      = 0.02       # half width in the swept drain (or source) voltage, V
+FIT_Z      = 0.0375     # half width in the third offset of a cascode's grid, V
 FIT_DEGREE = 4
 FIT_POINTS = 30
+
+# Newton steps that bring a cascode to its pair device's current
+SOLVE_STEPS     = 4
+SOLVE_TOLERANCE = 1e-4      # of the device's current
 
 GAIN_CHECKS = (400e6, 915e6)
 
@@ -76,6 +88,15 @@ class Sweep:
 
 
 @dataclass
+class Grid:
+    """Drain current of one finger on a regular grid of three terminal offsets."""
+    x: np.ndarray
+    y: np.ndarray
+    z: np.ndarray
+    current: np.ndarray                  # indexed [z, y, x]
+
+
+@dataclass
 class Device:
     """One instance: its finger count, one finger's operating point and noise."""
     count: int
@@ -84,6 +105,7 @@ class Device:
     gmbs: float
     gds: float
     sweep: Sweep = None
+    grid: Grid = None                    # cascodes, gate, source and drain
     noise_frequency: np.ndarray = None
     noise_density: np.ndarray = None     # A^2/Hz of one finger's drain current
 
@@ -119,6 +141,9 @@ class Chain:
     z_outn: np.ndarray
     noise_frequency: np.ndarray
     noise_figure: np.ndarray             # transistors, dB
+    b_test: np.ndarray                   # DC current into B, code 16
+    b_level: np.ndarray                  # B and M at each test current
+    m_level: np.ndarray
 
 
 @dataclass
@@ -128,6 +153,8 @@ class Parameters:
     temp: float
     r2_over_r1: float
     sigmas: dict = field(default_factory=dict)
+    feeds: dict = field(default_factory=dict)   # cascode gate: pair gate setting its current
+    cache: dict = field(default_factory=dict, repr=False, compare=False)
 
 
 @dataclass
@@ -142,6 +169,7 @@ class Terms:
     a20: float
     a11: float
     a02: float
+    current: float = 0.0
 
 
 # ---------------------------------------------------------------------------
@@ -166,7 +194,38 @@ def local_terms(sweep, count, x0=0.0, y0=0.0):
     basis = np.column_stack([dx ** i * dy ** j for i, j in powers])
     c = dict(zip(powers, np.linalg.lstsq(basis, current, rcond=None)[0]))
     return Terms(gx=count * c[1, 0], gy=count * c[0, 1], a20=count * c[2, 0],
-                 a11=count * c[1, 1], a02=count * c[0, 2])
+                 a11=count * c[1, 1], a02=count * c[0, 2], current=count * c[0, 0])
+
+
+def grid_terms(grid, count, x0, y0, z0):
+    """Terms of count fingers at (x0, y0, z0) from a quartic fit of the nearby grid.
+
+    Returns the terms in (x, y), (y, z) and (x, z), each with the current.
+    """
+    picked = []
+    for axis, centre, half in ((grid.x, x0, FIT_X), (grid.y, y0, FIT_Y), (grid.z, z0, FIT_Z)):
+        if not axis[0] - 1e-9 <= centre - half <= centre + half <= axis[-1] + 1e-9:
+            raise ModelError(f"({x0:.3f}, {y0:.3f}, {z0:.3f}) V lies outside the device grid")
+        picked.append(np.nonzero(np.abs(axis - centre) <= half + 1e-9)[0])
+    ix, iy, iz = picked
+    if min(len(ix), len(iy), len(iz)) <= FIT_DEGREE:
+        raise ModelError("the device grid is too coarse for its fit")
+    current = grid.current[np.ix_(iz, iy, ix)]
+    powers = [(i, j, total - i - j) for total in range(FIT_DEGREE + 1)
+              for i in range(total, -1, -1) for j in range(total - i, -1, -1)]
+    exponents = np.arange(FIT_DEGREE + 1)
+    px, py, pz = ((axis[index] - centre)[:, None] ** exponents for axis, index, centre in
+                  ((grid.x, ix, x0), (grid.y, iy, y0), (grid.z, iz, z0)))
+    basis = np.column_stack([(pz[:, None, None, k] * py[None, :, None, j]
+                              * px[None, None, :, i]).ravel() for i, j, k in powers])
+    c = dict(zip(powers, count * np.linalg.lstsq(basis, current.ravel(), rcond=None)[0]))
+    current = c[0, 0, 0]
+    return (Terms(gx=c[1, 0, 0], gy=c[0, 1, 0], a20=c[2, 0, 0], a11=c[1, 1, 0], a02=c[0, 2, 0],
+                  current=current),
+            Terms(gx=c[0, 1, 0], gy=c[0, 0, 1], a20=c[0, 2, 0], a11=c[0, 1, 1], a02=c[0, 0, 2],
+                  current=current),
+            Terms(gx=c[1, 0, 0], gy=c[0, 0, 1], a20=c[2, 0, 0], a11=c[1, 0, 1], a02=c[0, 0, 2],
+                  current=current))
 
 
 def second_order(terms, first, second, kind):
@@ -212,48 +271,170 @@ class State:
     r2: float
     r1_error: float = 0.0
     r2_error: float = 0.0
+    b: float = 0.0          # DC offsets of B, DN and DP from code 16, DP from VDDP
+    dn: float = 0.0
+    dp: float = 0.0
 
 
-def node_level(points, node, code):
-    """Node voltage at code, quadratic through codes 0, 16 and 31."""
+def level_fit(points, node):
+    """Quadratic of a node voltage through the operating points at codes 0, 16 and 31."""
     codes = sorted(points)
     if len(codes) != 3:
         raise ModelError(f"operating points at codes {codes}, expected three")
-    levels = [points[c][node] for c in codes]
-    return float(np.polyval(np.polyfit(codes, levels, 2), code))
+    return np.polyfit(codes, [points[c][node] for c in codes], 2)
+
+
+def node_level(points, node, code):
+    """Node voltage at code."""
+    return float(np.polyval(level_fit(points, node), code))
+
+
+# nodes that the P devices see from VDDP
+FROM_VDDP = ("g2p", "dp", "vcp")
+
+
+def node_slope(points, node, code):
+    """Slope against code of node_level."""
+    return float(np.polyval(np.polyder(level_fit(points, node)), code))
+
+
+def tracking(points, follower, leader, code):
+    """Change of a cascode gate per volt of the pair gate that feeds its string.
+
+    Both move with the code alone, so the ratio of their slopes holds for a
+    draw that moves only the pair gate's node.
+    """
+    def slope(node):
+        value = node_slope(points, node, code)
+        return value - node_slope(points, "vddp", code) if node in FROM_VDDP else value
+    leading = slope(leader)
+    if abs(leading) < 1e-6:
+        raise ModelError(f"{leader.upper()} does not move with the code")
+    return slope(follower) / leading
+
+
+def b_shift(chain, injected, r2_error=0.0, r2_level=0.0):
+    """Shift of B's DC level for a current injected into B (A), from the test records.
+
+    r2_level is B less M before the shift. An error of R2 scales the drop
+    across it, which the test current sees at its nominal value.
+    """
+    test = chain.b_test
+    if not test[0] <= injected <= test[-1]:
+        raise ModelError(f"{injected * 1e6:.0f} uA into B lies outside the test currents")
+    b = np.interp(injected, test, chain.b_level) - np.interp(0.0, test, chain.b_level)
+    m = np.interp(injected, test, chain.m_level) - np.interp(0.0, test, chain.m_level)
+    return float(b + r2_error * (r2_level + b - m))
+
+
+def cascode_node(pair, gate, cascode, cascode_gate, drain, start, base):
+    """Cascode node offset at which the cascode carries the pair device's current.
+
+    The pair device has its gate offset gate and its drain on the node. The
+    cascode has its gate at cascode_gate and its drain at drain. base is the
+    pair's and the cascode's current without the draw, so the node returns
+    to its level when nothing is moved. Returns the node and the terms of
+    the pair device and of the cascode (as grid_terms) there.
+    """
+    node = start
+    for _ in range(SOLVE_STEPS):
+        lower = local_terms(pair.sweep, pair.count, gate, node)
+        upper = grid_terms(cascode.grid, cascode.count, cascode_gate, node, drain)
+        error = (upper[0].current - base[1]) - (lower.current - base[0])
+        if abs(error) <= SOLVE_TOLERANCE * abs(base[0]):
+            return node, lower, upper
+        node -= error / (upper[0].gy - lower.gy)
+    raise ModelError("the cascode node does not settle")
 
 
 def state(parameters, code=16, draw=None):
-    """Device terms at code, shifted by a mismatch draw {"n": V, "p": V, ...}."""
+    """Device terms at code, shifted by a mismatch draw {"n": V, "p": V, ...}.
+
+    The draw's gate offsets change the pair's currents. What M2N and M2P no
+    longer share flows through R2 into M and moves B by the test records at
+    B. Each cascode node then settles where its cascode carries its pair
+    device's current, and every device of the stack is taken there.
+    """
     draw = draw or {}
     devices = parameters.devices
-    points = parameters.chain.points
+    chain = parameters.chain
+    points = chain.points
+    m2n, m2p = devices["m2n"], devices["m2p"]
+    m2nc, m2pc = devices["m2nc"], devices["m2pc"]
+    for gate in ("vc", "vcp"):
+        if gate not in parameters.feeds:
+            raise ModelError(f"no record of what feeds {gate.upper()}")
 
-    def level(node):
-        return node_level(points, node, code) - points[16][node]
+    # Levels of the code without the draw, P devices from VDDP. They depend
+    # on the code alone and are kept.
+    key = ("levels", code)
+    if key not in parameters.cache:
+        def level(node):
+            value = node_level(points, node, code) - points[16][node]
+            if node in FROM_VDDP:
+                value -= node_level(points, "vddp", code) - points[16]["vddp"]
+            return value
+        at_code = {node: level(node) for node in
+                   ("g2n", "g2p", "dn", "dp", "vc", "vcp", "b", "m", "vddp")}
+        at_code["b_p"] = at_code["b"] - at_code["vddp"]
+        at_code["track_n"] = tracking(points, "vc", parameters.feeds["vc"], code)
+        at_code["track_p"] = tracking(points, "vcp", parameters.feeds["vcp"], code)
+        at_code["base_n"] = (
+            local_terms(m2n.sweep, m2n.count, at_code["g2n"], at_code["dn"]).current,
+            grid_terms(m2nc.grid, m2nc.count, at_code["vc"], at_code["dn"],
+                       at_code["b"])[0].current)
+        at_code["base_p"] = (
+            local_terms(m2p.sweep, m2p.count, at_code["g2p"], at_code["dp"]).current,
+            grid_terms(m2pc.grid, m2pc.count, at_code["vcp"], at_code["dp"],
+                       at_code["b_p"])[0].current)
+        parameters.cache[key] = at_code
+    at_code = parameters.cache[key]
 
-    # M2N and M2P at the code's gate and drain levels, each shifted by its
-    # mismatch offset (positive raises the current)
-    m2n = local_terms(devices["m2n"].sweep, devices["m2n"].count,
-                      level("g2n") + draw.get("n", 0.0), level("dn") + draw.get("dn", 0.0))
-    m2p = local_terms(devices["m2p"].sweep, devices["m2p"].count,
-                      level("g2p") - level("vddp") - draw.get("p", 0.0),
-                      level("dp") - level("vddp") + draw.get("dp", 0.0))
+    # gate offsets of the draw, a positive one raising the current, and the
+    # cascode gates, whose strings take their currents from a pair gate's
+    # node that the draw moves
+    n_gate = at_code["g2n"] + draw.get("n", 0.0)
+    p_gate = at_code["g2p"] - draw.get("p", 0.0)
+    n_cascode = at_code["vc"] + draw.get("dn", 0.0) \
+        + at_code["track_n"] * draw.get(parameters.feeds["vc"], 0.0)
+    p_cascode = at_code["vcp"] + draw.get("dp", 0.0) \
+        + at_code["track_p"] * draw.get(parameters.feeds["vcp"], 0.0)
 
-    def fixed(key):
-        return local_terms(devices[key].sweep, devices[key].count)
+    # current that the draw adds into B at the code's drain levels
+    injected = -(local_terms(m2n.sweep, m2n.count, n_gate, at_code["dn"]).current
+                 - at_code["base_n"][0]
+                 + local_terms(m2p.sweep, m2p.count, p_gate, at_code["dp"]).current
+                 - at_code["base_p"][0])
+    r2_level = points[16]["b"] - points[16]["m"] + at_code["b"] - at_code["m"]
+    b = at_code["b"] + b_shift(chain, injected, draw.get("r2", 0.0), r2_level)
+
+    # cascode nodes, starting from the move of the cascode gate
+    dn, m2n_terms, m2nc_terms = cascode_node(
+        m2n, n_gate, m2nc, n_cascode, b, at_code["dn"] + n_cascode - at_code["vc"],
+        at_code["base_n"])
+    dp, m2p_terms, m2pc_terms = cascode_node(
+        m2p, p_gate, m2pc, p_cascode, b - at_code["vddp"],
+        at_code["dp"] + p_cascode - at_code["vcp"], at_code["base_p"])
+
+    if "fixed" not in parameters.cache:
+        parameters.cache["fixed"] = {
+            key: local_terms(devices[key].sweep, devices[key].count)
+            for key in ("m1", "m1g", "m1gd", "m2n", "m2p", "fp", "fn")}
+    fixed = parameters.cache["fixed"]
 
     m1_current = devices["m1"].count * devices["m1"].current
     if m1_current <= 0:
         raise ModelError("M1 carries no current")
     r1 = (points[16]["vdd"] - points[16]["a"]) / m1_current
-    return State(m1=fixed("m1"), m1_gate=fixed("m1g"), m1_gate_drain=fixed("m1gd"), m2n=m2n, m2p=m2p, m2nc=fixed("m2nc"), m2pc=fixed("m2pc"),
-                 m2nc_drain=fixed("m2ncd"), m2nc_gate_drain=fixed("m2ncg"),
-                 m2pc_drain=fixed("m2pcd"), m2pc_gate_drain=fixed("m2pcg"),
-                 nominal_n=fixed("m2n"), nominal_p=fixed("m2p"),
-                 fp=fixed("fp"), fn=fixed("fn"),
+    return State(m1=fixed["m1"], m1_gate=fixed["m1g"], m1_gate_drain=fixed["m1gd"],
+                 m2n=m2n_terms, m2p=m2p_terms, m2nc=m2nc_terms[0], m2pc=m2pc_terms[0],
+                 m2nc_drain=m2nc_terms[1], m2nc_gate_drain=m2nc_terms[2],
+                 m2pc_drain=m2pc_terms[1], m2pc_gate_drain=m2pc_terms[2],
+                 nominal_n=fixed["m2n"], nominal_p=fixed["m2p"],
+                 fp=fixed["fp"], fn=fixed["fn"],
                  r1=r1, r2=r1 * parameters.r2_over_r1,
-                 r1_error=draw.get("r1", 0.0), r2_error=draw.get("r2", 0.0))
+                 r1_error=draw.get("r1", 0.0), r2_error=draw.get("r2", 0.0),
+                 b=b, dn=dn, dp=dp)
 
 
 # ---------------------------------------------------------------------------
@@ -313,15 +494,13 @@ def halves(parameters, s, frequency):
     cascode's gate (VC and VCP move by a tenth to a quarter of RFIN).
     """
     chain = parameters.chain
-    devices = parameters.devices
     b = at(chain, chain.b, frequency)
     total = -b / at(chain, chain.z_b, frequency)
     currents = []
-    for cascode, key, drain, gate in ((s.m2nc, "m2nc", chain.dn, chain.vc),
-                                      (s.m2pc, "m2pc", chain.dp, chain.vcp)):
-        gdsc = devices[key].count * abs(devices[key].gds)
+    for cascode, output, drain, gate in ((s.m2nc, s.m2nc_drain, chain.dn, chain.vc),
+                                         (s.m2pc, s.m2pc_drain, chain.dp, chain.vcp)):
         currents.append(cascode.gx * at(chain, gate, frequency)
-                        + cascode.gy * at(chain, drain, frequency) + gdsc * b)
+                        + cascode.gy * at(chain, drain, frequency) + output.gy * b)
     share = currents[0] / (currents[0] + currents[1])
     drive_n = s.nominal_n.gx * at(chain, chain.k_n, frequency)
     drive_p = s.nominal_p.gx * (at(chain, chain.k_p, frequency) - at(chain, chain.vddp, frequency))
@@ -612,9 +791,11 @@ def draw_offsets(parameters, generator):
     """One mismatch draw as offsets of M2N and M2P and errors of R1 and R2.
 
     A positive Vth step is an increase of |Vth|. M2N's gate comes from its
-    replica, M2P's current from a copy of that replica into its own. Each
-    drain sits a cascode's Vgs from a gate set by a one-finger replica, so
-    it moves by the difference of the two steps.
+    replica, M2P's current from a copy of that replica into its own. g2n
+    and g2p are the moves of the replicas' gate nodes (G2P from VDDP),
+    which also feed the cascode gate strings. Each drain sits a cascode's
+    Vgs from a gate set by a one-finger replica, so it moves by the
+    difference of the two steps.
     """
     sigma = parameters.sigmas
     step = {key: generator.normal(0.0, sigma[key])
@@ -622,9 +803,12 @@ def draw_offsets(parameters, generator):
     devices = parameters.devices
     density_n = devices["m2n"].gm / devices["m2n"].current
     density_p = abs(devices["m2p"].gm / devices["m2p"].current)
+    g2p = -(step["m2pr"] + density_n * (step["m2r"] - step["m2rc"]) / density_p)
     return {
         "n": step["m2r"] - step["m2n"],
-        "p": step["m2pr"] - step["m2p"] + density_n * (step["m2r"] - step["m2rc"]) / density_p,
+        "p": -g2p - step["m2p"],
+        "g2n": step["m2r"],
+        "g2p": g2p,
         "dn": step["mcr"] - step["m2nc"],
         "dp": step["m2pc"] - step["mpcr"],
         "r1": generator.normal(0.0, sigma["r1"]),

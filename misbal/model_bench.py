@@ -38,7 +38,19 @@ NOISE_POINTS = 71
 
 # offsets of the swept terminals from the operating point
 X_SWEEP = (-0.25, 0.25, 0.0025)
-Y_SWEEP = (-0.10, 0.10, 0.0025)
+Y_SWEEP = (-0.15, 0.15, 0.0025)
+
+# The cascodes' gate, source and drain all move with the code and B's DC
+# level, so they are swept on a grid of the three. Coarser steps keep the
+# grid short, and the fit's wider window in the drain makes up for its
+# coarser steps there.
+GRID_X = (-0.30, 0.30, 0.005)
+GRID_Y = (-0.15, 0.15, 0.005)
+GRID_Z = (-0.25, 0.25, 0.0125)
+
+# DC test current into B at code 16, which sets B's level against the
+# current that M2N and M2P no longer share
+B_TEST = (-2e-3, 2e-3, 1e-4)
 
 CODES = (0, 16, 31)
 
@@ -84,18 +96,18 @@ DEVICES = {
     "m1gd": ("misbal_core",  "xm1",   "a",    "g1",  "rfin", "0",    ("g", "d")),
     "m2n":  ("misbal_core",  "xm2n",  "dn",   "g2n", "0",    "0",    ("g", "d")),
     "m2nc": ("misbal_core",  "xm2nc", "b",    "vc",  "dn",   "0",    ("g", "s")),
-    "m2ncd": ("misbal_core", "xm2nc", "b",    "vc",  "dn",   "0",    ("s", "d")),
-    "m2ncg": ("misbal_core", "xm2nc", "b",    "vc",  "dn",   "0",    ("g", "d")),
     "m2p":  ("misbal_core",  "xm2p",  "dp",   "g2p", "vddp", "vddp", ("g", "d")),
     "m2pc": ("misbal_core",  "xm2pc", "b",    "vcp", "dp",   "vddp", ("g", "s")),
-    "m2pcd": ("misbal_core", "xm2pc", "b",    "vcp", "dp",   "vddp", ("s", "d")),
-    "m2pcg": ("misbal_core", "xm2pc", "b",    "vcp", "dp",   "vddp", ("g", "d")),
     "fp":   ("misbal_buf",   "xfp",   "vdd",  "gp",  "outp", "0",    ("g", "s")),
     "fn":   ("misbal_buf",   "xfn",   "vdd",  "gn",  "outn", "0",    ("g", "s")),
     "sp":   ("misbal_buf",   "xsp",   "outp", "vnf", "0",    "0",    None),
     "sn":   ("misbal_buf",   "xsn",   "outn", "vnf", "0",    "0",    None),
     "sink": ("misbal_input", "xsink", "rfin", "vbf", "ns",   "0",    None),
 }
+
+# devices swept on the grid of gate, source and drain
+GRID_DEVICES = ("m2nc", "m2pc")
+GRID_TERMINALS = ("g", "s", "d")
 
 # devices whose mismatch the model draws, with the resistor units of R1 and R2
 MATCHED = {
@@ -109,6 +121,14 @@ MATCHED = {
     "m2pc": ("misbal_core", "xm2pc"),
     "mpcr": ("misbal_bias", "xmpcr"),
 }
+# Each cascode gate string takes its current from a device whose gate is a
+# replica's node, G2N or G2P at DC: (cell, instance, string node, gate net,
+# pair gate)
+FEEDS = {
+    "vc":  ("misbal_bias", "xpvc",  "vc",  "d2p", "g2p"),
+    "vcp": ("misbal_bias", "xnvcp", "vcp", "d2",  "g2n"),
+}
+
 # resistor units, each between the two nets named
 R1_UNITS = ("misbal_core", "xr1", ("vdd", "a"))
 R2_UNITS = ("misbal_core", "xr2", ("b", "m"))
@@ -189,6 +209,19 @@ def resistor_units(cell, prefix, ends):
     if not units:
         raise SimulationError(f"no resistor {prefix}* in {cell}")
     return units
+
+
+def feeds():
+    """{cascode gate: pair gate} of FEEDS, checked against the schematic."""
+    found = {}
+    for gate, (cell, name, node, net, leader) in FEEDS.items():
+        nets = [net.lower() for net in instance(cell, name)[0]]
+        if nets[:2] != [node, net]:
+            raise SimulationError(f"{name} in {cell} runs from {nets[1].upper()} into "
+                                  f"{nets[0].upper()}, and the model takes it to feed "
+                                  f"{node.upper()} from {net.upper()}")
+        found[gate] = leader
+    return found
 
 
 # ---------------------------------------------------------------------------
@@ -366,19 +399,25 @@ def chain_deck(header, netlist, vdd):
         "noise_stop": f"{NOISE_STOP:g}",
         "source_block": source_block(NODES["rfin"][2:-1]),
         "source_end": SOURCE_END, "source_probe": SOURCE_PROBE,
+        "b_start": f"{B_TEST[0]:g}", "b_stop": f"{B_TEST[1]:g}", "b_step": f"{B_TEST[2]:g}",
     }
     for code in CODES:
         fields[f"pins_code{code}"] = pin_lines(code, vdd)
     return template.format(**fields)
 
 
-def device_lines(key, voltages):
-    """Unit finger of one device, with its bias, sweep and noise output."""
-    cell, name, *nets, swept = DEVICES[key]
+def device_lines(key, voltages, swept=None):
+    """Unit finger of one device, with its bias, sweep and noise output.
+
+    swept names the terminals that the sources x, y and z move, by default
+    the device's own pair.
+    """
+    cell, name, *nets, own = DEVICES[key]
+    swept = own if swept is None else swept
     device, values = unit_geometry(cell, name)
     parameters = " ".join(f"{k}={v}" for k, v in values.items())
     terminals = dict(zip("dgsb", nets))
-    moved = dict(zip(swept, "xy")) if swept else {}
+    moved = dict(zip(swept, "xyz")) if swept else {}
 
     lines = [f"* {key}, one finger of {name} in {cell}"]
     nodes = {}
@@ -419,6 +458,28 @@ def device_deck(header, voltages):
         x_start=X_SWEEP[0], x_stop=X_SWEEP[1], x_step=X_SWEEP[2],
         y_start=Y_SWEEP[0], y_stop=Y_SWEEP[1], y_step=Y_SWEEP[2],
         noise_commands="\n".join(noise))
+
+
+def grid_levels():
+    start, stop, step = GRID_Z
+    return [round(start + k * step, 6) for k in range(round((stop - start) / step) + 1)]
+
+
+def grid_deck(header, voltages):
+    """Cascodes swept in gate and source at each drain level of the grid."""
+    blocks, currents = [], []
+    for key in GRID_DEVICES:
+        lines, _ = device_lines(key, voltages, GRID_TERMINALS)
+        blocks.append(lines)
+        currents.append(f"i(vam_{key})")
+    sweeps = []
+    for index, level in enumerate(grid_levels()):
+        sweeps += [f"alter vz dc = {level:g}",
+                   f"dc vx {GRID_X[0]} {GRID_X[1]} {GRID_X[2]} vy {GRID_Y[0]} {GRID_Y[1]} {GRID_Y[2]}",
+                   f"wrdata grid_{index}.data v(x) v(y) v(z) {' '.join(currents)}",
+                   "destroy all"]
+    template = (ROOT / "bench" / "model_grid.sp").read_text()
+    return template.format(header=header, devices="\n\n".join(blocks), sweeps="\n".join(sweeps))
 
 
 def two_tone_deck(header, netlist):
@@ -485,6 +546,7 @@ def chain_records(folder):
     noise_frequency, noise = read_vectors(folder / "noise.data")
     if "nf" not in noise:
         raise MeasureError(f"{folder / 'noise.data'}: no nf")
+    b_test, (b_level, m_level) = b_records(folder / "dc_b.data")
 
     z_rf, v_g2n, v_g2p, v_dn, v_dp, v_vddp, v_b, v_g1, v_vc, v_vcp, i_source = rfin_run
     drive, admittance = norton(drive, i_source)
@@ -502,7 +564,22 @@ def chain_records(folder):
         z_b=z_b, gate_n=v_gn / z_b, follower_n=v_outn / z_b,
         dn_to_b=b_from_dn / z_b, dp_to_b=b_from_dp / z_b,
         z_vddp=vddp, z_outp=z_outp, z_outn=z_outn,
-        noise_frequency=np.real(noise_frequency), noise_figure=np.real(noise["nf"]))
+        noise_frequency=np.real(noise_frequency), noise_figure=np.real(noise["nf"]),
+        b_test=b_test, b_level=b_level, m_level=m_level)
+
+
+def b_records(path):
+    """Test current into B and the levels of B and M, the current rising."""
+    test, vectors = read_vectors(path)
+    missing = [probe for probe in ("v(xdut.b)", "v(xdut.m)") if probe not in vectors]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    levels = [np.real(vectors[probe]) for probe in ("v(xdut.b)", "v(xdut.m)")]
+    if not (test[0] < 0.0 < test[-1]):
+        raise MeasureError(f"{path}: the test current does not span zero")
+    if not np.all(np.diff(levels[0]) > 0):
+        raise MeasureError(f"{path}: B does not rise with the current into it")
+    return np.real(test), levels
 
 
 def norton(short_current, driven_current):
@@ -524,6 +601,33 @@ def two_tone_intercepts(path):
     t, (outp, outn) = read_wrdata(path, 2)
     pin, pairs = post.two_tone(t, outp - outn)
     return {kind: intercept_dbm(pin, *pairs[kind], 2) for kind in ("difference", "sum")}
+
+
+def grid_records(folder, key):
+    """The grid of one cascode, from the records of every drain level."""
+    folder = Path(folder)
+    probe = f"i(vam_{key})"
+    x_axis = np.arange(round((GRID_X[1] - GRID_X[0]) / GRID_X[2]) + 1) * GRID_X[2] + GRID_X[0]
+    y_axis = np.arange(round((GRID_Y[1] - GRID_Y[0]) / GRID_Y[2]) + 1) * GRID_Y[2] + GRID_Y[0]
+    z_axis = np.array(grid_levels())
+    current = np.full((z_axis.size, y_axis.size, x_axis.size), np.nan)
+    for index, level in enumerate(z_axis):
+        path = folder / f"grid_{index}.data"
+        _, vectors = read_vectors(path, increasing=False)
+        missing = [name for name in ("v(x)", "v(y)", "v(z)", probe) if name not in vectors]
+        if missing:
+            raise MeasureError(f"{path}: no {', '.join(missing)}")
+        if np.max(np.abs(np.real(vectors["v(z)"]) - level)) > 1e-6:
+            raise MeasureError(f"{path}: the drain is not at {level:g} V")
+        columns = np.rint((np.real(vectors["v(x)"]) - GRID_X[0]) / GRID_X[2]).astype(int)
+        rows = np.rint((np.real(vectors["v(y)"]) - GRID_Y[0]) / GRID_Y[2]).astype(int)
+        if (columns.min() < 0 or columns.max() >= x_axis.size
+                or rows.min() < 0 or rows.max() >= y_axis.size):
+            raise MeasureError(f"{path}: a point off the grid")
+        current[index, rows, columns] = np.real(vectors[probe])
+    if np.isnan(current).any():
+        raise MeasureError(f"the grid of {key} has missing points")
+    return model.Grid(x=x_axis, y=y_axis, z=z_axis, current=current)
 
 
 def device_records(folder):
@@ -554,7 +658,8 @@ def device_records(folder):
             raise MeasureError(f"noise_{key}.data: no onoise_spectrum")
         devices[key] = model.Device(
             count=unit_count(cell, name), current=current, gm=gm, gmbs=gmbs, gds=gds,
-            sweep=fit, noise_frequency=np.real(frequency),
+            sweep=fit, grid=grid_records(folder, key) if key in GRID_DEVICES else None,
+            noise_frequency=np.real(frequency),
             noise_density=np.real(noise["onoise_spectrum"]) ** 2)
     return devices
 
@@ -571,6 +676,8 @@ def simulate(folder, header, netlist, vdd):
     points = operating_point(folder / "op_code16.data")
     (folder / "model_device.sp").write_text(device_deck(header, points))
     spice.run_ngspice(folder, "model_device.sp", f"noise_{list(DEVICES)[-1]}.data")
+    (folder / "model_grid.sp").write_text(grid_deck(header, points))
+    spice.run_ngspice(folder, "model_grid.sp", f"grid_{len(grid_levels()) - 1}.data")
     deck, record = two_tone_deck(header, netlist)
     (folder / TWO_TONE_DECK).write_text(deck)
     return spice.run_ngspice(folder, TWO_TONE_DECK, record)
@@ -592,7 +699,7 @@ def load(folder, header=None):
         chain=chain_records(folder), devices=device_records(folder),
         temp=header_temperature(header),
         r2_over_r1=len(resistor_units(*R1_UNITS)) / len(resistor_units(*R2_UNITS)),
-        sigmas=mismatch_sigmas(header))
+        sigmas=mismatch_sigmas(header), feeds=feeds())
 
 
 def main():

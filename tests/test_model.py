@@ -406,3 +406,318 @@ def test_two_tone_deck_with_two_records_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(model_bench, "TWO_TONE", deck)
     with pytest.raises(model_bench.SimulationError, match="2 records"):
         model_bench.two_tone_deck("h", "n")
+
+
+# ---------------------------------------------------------------------------
+# Cascode grids
+# ---------------------------------------------------------------------------
+
+def polynomial_grid(function, x=(-0.1, 0.1, 0.005), y=(-0.1, 0.1, 0.005), z=(-0.1, 0.1, 0.0125)):
+    axes = [np.arange(round((stop - start) / step) + 1) * step + start for start, stop, step in (x, y, z)]
+    zz, yy, xx = np.meshgrid(axes[2], axes[1], axes[0], indexing="ij")
+    return model.Grid(x=axes[0], y=axes[1], z=axes[2], current=function(xx, yy, zz))
+
+
+def cubic(x, y, z):
+    # every second-order term different, so that a swap or a factor 2 shows
+    return (2e-4 + 1e-3 * x - 2e-3 * y + 3e-4 * z + 5e-3 * x ** 2 - 7e-3 * x * y
+            + 4e-3 * y ** 2 + 1.1e-3 * x * z - 1.3e-3 * y * z + 6e-4 * z ** 2
+            + 0.2 * x ** 3 - 0.1 * x * y * z + 0.05 * z ** 3)
+
+
+def test_grid_terms_recover_a_polynomial():
+    grid = polynomial_grid(cubic)
+    gs, sd, gd = model.grid_terms(grid, 4, 0.0, 0.0, 0.0)
+    assert (gs.gx, gs.gy, gs.a20, gs.a11, gs.a02) == pytest.approx(
+        (4e-3, -8e-3, 2e-2, -2.8e-2, 1.6e-2), rel=1e-6)
+    assert (sd.gx, sd.gy, sd.a20, sd.a11, sd.a02) == pytest.approx(
+        (-8e-3, 1.2e-3, 1.6e-2, -5.2e-3, 2.4e-3), rel=1e-6)
+    assert (gd.gx, gd.gy, gd.a20, gd.a11, gd.a02) == pytest.approx(
+        (4e-3, 1.2e-3, 2e-2, 4.4e-3, 2.4e-3), rel=1e-6)
+    assert gs.current == pytest.approx(8e-4, rel=1e-6)
+
+
+@pytest.mark.parametrize("z0", [-0.05, 0.05])
+def test_grid_terms_away_from_the_origin(z0):
+    # the third offset moves the cross terms of the other two
+    grid = polynomial_grid(cubic)
+    gs, sd, gd = model.grid_terms(grid, 1, 0.02, 0.0, z0)
+    assert gs.a11 == pytest.approx(-7e-3 - 0.1 * z0, rel=1e-6)
+    assert gd.a02 == pytest.approx(6e-4 + 3 * 0.05 * z0, rel=1e-6)
+    assert gs.current == pytest.approx(float(cubic(0.02, 0.0, z0)), rel=1e-6)
+
+
+@pytest.mark.parametrize("point", [(0.09, 0.0, 0.0), (0.0, -0.09, 0.0), (0.0, 0.0, 0.08)])
+def test_grid_terms_outside_the_grid_fail(point):
+    with pytest.raises(model.ModelError, match="outside"):
+        model.grid_terms(polynomial_grid(cubic), 1, *point)
+
+
+def test_grid_too_coarse_fails():
+    grid = polynomial_grid(cubic, z=(-0.1, 0.1, 0.05))
+    with pytest.raises(model.ModelError, match="coarse"):
+        model.grid_terms(grid, 1, 0.0, 0.0, 0.0)
+
+
+def write_grid(folder, function):
+    levels = model_bench.grid_levels()
+    x = np.arange(round((model_bench.GRID_X[1] - model_bench.GRID_X[0]) / model_bench.GRID_X[2]) + 1) \
+        * model_bench.GRID_X[2] + model_bench.GRID_X[0]
+    y = np.arange(round((model_bench.GRID_Y[1] - model_bench.GRID_Y[0]) / model_bench.GRID_Y[2]) + 1) \
+        * model_bench.GRID_Y[2] + model_bench.GRID_Y[0]
+    yy, xx = np.meshgrid(y, x, indexing="ij")
+    for index, level in enumerate(levels):
+        rows = np.column_stack([xx.ravel(), xx.ravel(), yy.ravel(), np.full(xx.size, level),
+                                function(xx, yy, level).ravel()])
+        np.savetxt(folder / f"grid_{index}.data", rows, fmt="%.10e",
+                   header=" v-sweep v(x) v(y) v(z) i(vam_m2nc)", comments="")
+
+
+@pytest.fixture
+def small_grid(monkeypatch):
+    monkeypatch.setattr(model_bench, "GRID_X", (-0.04, 0.04, 0.005))
+    monkeypatch.setattr(model_bench, "GRID_Y", (-0.03, 0.03, 0.005))
+    monkeypatch.setattr(model_bench, "GRID_Z", (-0.05, 0.05, 0.0125))
+
+
+def test_grid_records_read_back(tmp_path, small_grid):
+    write_grid(tmp_path, cubic)
+    grid = model_bench.grid_records(tmp_path, "m2nc")
+    assert grid.current.shape == (9, 13, 17)
+    assert grid.current[2, 4, 10] == pytest.approx(cubic(grid.x[10], grid.y[4], grid.z[2]))
+    gs, _, _ = model.grid_terms(grid, 1, 0.0, 0.0, 0.0)
+    assert gs.a11 == pytest.approx(-7e-3, rel=1e-5)
+
+
+@pytest.mark.parametrize("fault", ["missing", "garbled", "short", "level", "probe"])
+def test_bad_grid_records_fail(tmp_path, small_grid, fault):
+    write_grid(tmp_path, cubic)
+    path = tmp_path / "grid_3.data"
+    lines = path.read_text().splitlines()
+    if fault == "missing":
+        path.unlink()
+    elif fault == "garbled":
+        lines[7] = lines[7].replace("e", "x", 1)
+    elif fault == "short":
+        del lines[20]
+    elif fault == "level":
+        lines[1:] = [" ".join(line.split()[:3] + ["9.9e-01"] + line.split()[4:]) for line in lines[1:]]
+    elif fault == "probe":
+        lines[0] = lines[0].replace("m2nc", "m2pc")
+    if fault != "missing":
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        model_bench.grid_records(tmp_path, "m2nc")
+
+
+# ---------------------------------------------------------------------------
+# B's DC level
+# ---------------------------------------------------------------------------
+
+B_CASES = CASES / "model_b"
+
+
+def b_chain():
+    test, (b, m) = model_bench.b_records(B_CASES / "good.data")
+    return model.Chain(**{name: None for name in model.Chain.__dataclass_fields__}
+                       | {"b_test": test, "b_level": b, "m_level": m})
+
+
+def test_b_records_of_a_known_record():
+    test, (b, m) = model_bench.b_records(B_CASES / "good.data")
+    assert np.gradient(b, test) == pytest.approx(np.full(test.size, 150.0))
+    assert np.gradient(m, test) == pytest.approx(np.full(test.size, 60.0))
+
+
+@pytest.mark.parametrize("name, message", [
+    ("missing.data", "no such file"), ("no_m.data", "no v"), ("garbled.data", None),
+    ("one_side.data", "span zero"), ("falling.data", "does not rise")])
+def test_bad_b_records_fail(name, message):
+    with pytest.raises(MeasureError, match=message):
+        model_bench.b_records(B_CASES / name)
+
+
+@pytest.mark.parametrize("injected", [-3e-4, 2e-4])
+def test_b_shift_of_a_current_in_both_signs(injected):
+    assert model.b_shift(b_chain(), injected) == pytest.approx(150.0 * injected)
+
+
+def test_b_shift_with_an_error_of_r2():
+    # 10 mV across R2 at first, and the draw's 90 mV across it besides
+    shift = model.b_shift(b_chain(), 1e-3, r2_error=0.02, r2_level=0.01)
+    assert shift == pytest.approx(0.15 + 0.02 * (0.01 + 0.09))
+
+
+@pytest.mark.parametrize("injected", [-2.1e-3, 2.1e-3])
+def test_b_shift_outside_the_test_currents_fails(injected):
+    with pytest.raises(model.ModelError, match="outside"):
+        model.b_shift(b_chain(), injected)
+
+
+# ---------------------------------------------------------------------------
+# State under a draw
+# ---------------------------------------------------------------------------
+# Square-law fingers, drain offsets through lambda, and a body term in the
+# cascodes' source. P currents flow out of the drain.
+K, OVERDRIVE, LAMBDA, BODY, COUNT = 5e-3, 0.2, 0.3, 0.2, 10
+TRACK_N, TRACK_P = -1.5, -1.2
+
+
+def pair_n(x, y):
+    return K * (OVERDRIVE + x) ** 2 * (1 + LAMBDA * (0.4 + y))
+
+
+def pair_p(x, y):
+    return -K * (OVERDRIVE - x) ** 2 * (1 + LAMBDA * (0.4 - y))
+
+
+def cascode_n(g, s, d):
+    return K * (OVERDRIVE + g - (1 + BODY) * s) ** 2 * (1 + LAMBDA * (0.3 + d - s))
+
+
+def cascode_p(g, s, d):
+    return -K * (OVERDRIVE - g + (1 + BODY) * s) ** 2 * (1 + LAMBDA * (0.3 + s - d))
+
+
+def sweep_of(function):
+    x, y = np.meshgrid(np.arange(-0.25, 0.2501, 0.005), np.arange(-0.15, 0.1501, 0.005))
+    x, y = x.ravel(), y.ravel()
+    return model.Sweep(x=x, y=y, current=function(x, y))
+
+
+def toy_parameters(feeds=None):
+    grid = dict(x=(-0.2, 0.2, 0.005), y=(-0.15, 0.15, 0.005), z=(-0.25, 0.25, 0.0125))
+    devices = {key: model.Device(count=COUNT, current=2e-4, gm=2e-3, gmbs=0.0, gds=1e-5,
+                                 sweep=sweep_of(lambda x, y: 2e-4 + 2e-3 * x + x ** 2 + y ** 2))
+               for key in ("m1", "m1g", "m1gd", "fp", "fn")}
+    devices["m2n"] = model.Device(COUNT, 2e-4, 2e-3, 0.0, 1e-5, sweep=sweep_of(pair_n))
+    devices["m2p"] = model.Device(COUNT, -2e-4, 2e-3, 0.0, 1e-5, sweep=sweep_of(pair_p))
+    devices["m2nc"] = model.Device(COUNT, 2e-4, 2e-3, 0.0, 1e-5, grid=polynomial_grid(cascode_n, **grid))
+    devices["m2pc"] = model.Device(COUNT, -2e-4, 2e-3, 0.0, 1e-5, grid=polynomial_grid(cascode_p, **grid))
+    # G2P and G2N move with the code, and VC and VCP after them
+    points = {}
+    for code in (0, 16, 31):
+        step = (code - 16) * 1e-3
+        points[code] = {"vdd": 1.8, "a": 1.25, "g2n": 0.8 + step, "g2p": 0.7 - step,
+                        "dn": 0.4, "dp": 1.2, "vc": 1.25 + TRACK_N * (-step),
+                        "vcp": 0.2 + TRACK_P * step, "b": 0.75, "m": 0.76, "vddp": 1.6}
+    chain = b_chain()
+    chain.points = points
+    return model.Parameters(chain=chain, devices=devices, temp=27.0, r2_over_r1=0.3,
+                            feeds={"vc": "g2p", "vcp": "g2n"} if feeds is None else feeds)
+
+
+def settle(function, low=-0.1, high=0.1):
+    for _ in range(80):
+        middle = (low + high) / 2
+        if (function(low) > 0) == (function(middle) > 0):
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def test_state_without_a_draw_keeps_the_levels():
+    s = model.state(toy_parameters())
+    assert (s.b, s.dn, s.dp) == pytest.approx((0.0, 0.0, 0.0), abs=1e-7)
+
+
+@pytest.mark.parametrize("offset", [-0.004, 0.003])
+def test_m2p_offset_moves_b_by_its_current(offset):
+    s = model.state(toy_parameters(), draw={"p": offset})
+    # the P fingers' extra current flows into B
+    extra = COUNT * K * ((OVERDRIVE + offset) ** 2 - OVERDRIVE ** 2) * (1 + LAMBDA * 0.4)
+    assert s.b == pytest.approx(150.0 * extra, rel=1e-4)
+    assert np.sign(s.b) == np.sign(offset)
+
+
+@pytest.mark.parametrize("offset", [-0.004, 0.003])
+def test_m2n_offset_moves_b_against_its_current(offset):
+    s = model.state(toy_parameters(), draw={"n": offset})
+    extra = COUNT * K * ((OVERDRIVE + offset) ** 2 - OVERDRIVE ** 2) * (1 + LAMBDA * 0.4)
+    assert s.b == pytest.approx(-150.0 * extra, rel=1e-4)
+    # and M2N's node settles where its cascode carries that current
+    base = cascode_n(0, 0, 0) - pair_n(0, 0)
+    expected = settle(lambda node: cascode_n(0, node, s.b) - pair_n(offset, node) - base)
+    assert s.dn == pytest.approx(expected, abs=2e-6)
+
+
+@pytest.mark.parametrize("move", [-0.01, 0.008])
+def test_replica_nodes_move_the_cascode_gates(move):
+    s = model.state(toy_parameters(), draw={"g2p": move, "g2n": move})
+    assert s.b == pytest.approx(0.0, abs=1e-9)
+    base_n = cascode_n(0, 0, 0) - pair_n(0, 0)
+    expected_n = settle(lambda node: cascode_n(TRACK_N * move, node, 0) - pair_n(0, node) - base_n)
+    base_p = cascode_p(0, 0, 0) - pair_p(0, 0)
+    expected_p = settle(lambda node: cascode_p(TRACK_P * move, node, 0) - pair_p(0, node) - base_p)
+    assert s.dn == pytest.approx(expected_n, abs=2e-6)
+    assert s.dp == pytest.approx(expected_p, abs=2e-6)
+    assert np.sign(s.dn) == -np.sign(move) and np.sign(s.dp) == -np.sign(move)
+
+
+def test_tracking_of_a_known_pair_of_levels():
+    points = toy_parameters().chain.points
+    assert model.tracking(points, "vc", "g2p", 16) == pytest.approx(TRACK_N)
+    assert model.tracking(points, "vcp", "g2n", 16) == pytest.approx(TRACK_P)
+
+
+def test_tracking_of_a_still_node_fails():
+    points = toy_parameters().chain.points
+    with pytest.raises(model.ModelError, match="does not move"):
+        model.tracking(points, "vc", "dn", 16)
+
+
+def test_state_without_the_feeds_fails():
+    with pytest.raises(model.ModelError, match="feeds"):
+        model.state(toy_parameters(feeds={"vc": "g2p"}))
+
+
+def test_state_beyond_the_test_currents_fails():
+    with pytest.raises(model.ModelError, match="outside"):
+        model.state(toy_parameters(), draw={"p": 0.1})
+
+
+def test_cascode_node_that_does_not_settle_fails(monkeypatch):
+    monkeypatch.setattr(model, "SOLVE_STEPS", 1)
+    with pytest.raises(model.ModelError, match="settle"):
+        model.state(toy_parameters(), draw={"n": 0.004})
+
+
+def test_draw_offsets_of_one_replica():
+    parameters = toy_parameters()
+    parameters.devices["m2n"].gm, parameters.devices["m2p"].gm = 2e-3, 1e-3
+    parameters.sigmas = {key: 0.0 for key in ("m2n", "m2r", "m2p", "m2pr", "m2nc", "mcr",
+                                              "m2pc", "mpcr", "r1", "r2")}
+    parameters.sigmas["m2rc"] = 0.005
+    step = np.random.default_rng(7).normal(0.0, 0.005, 3)[2]
+    draw = model.draw_offsets(parameters, np.random.default_rng(7))
+    # a slower copy starves M2P's replica, whose node rises by twice the step
+    # (M2N's gm/I is twice M2P's), and M2P loses as much
+    assert draw["g2p"] == pytest.approx(2 * step)
+    assert draw["p"] == pytest.approx(-2 * step)
+    assert draw["n"] == draw["g2n"] == 0.0
+
+
+# ---------------------------------------------------------------------------
+# Cascode gate feeds in the schematic
+# ---------------------------------------------------------------------------
+
+def test_feeds_of_the_schematic():
+    assert model_bench.feeds() == {"vc": "g2p", "vcp": "g2n"}
+
+
+def test_renamed_feed_fails(monkeypatch):
+    found = dict(model_bench.instances("misbal_bias"))
+    found["xpvc2"] = found.pop("xpvc")
+    monkeypatch.setattr(model_bench, "instances", lambda cell: found)
+    with pytest.raises(model_bench.SimulationError, match="xpvc"):
+        model_bench.feeds()
+
+
+def test_feed_from_another_net_fails(monkeypatch):
+    found = dict(model_bench.instances("misbal_bias"))
+    nets, device, values = found["xnvcp"]
+    found["xnvcp"] = (["VCP", "D2P", "VSS", "VSS"], device, values)
+    monkeypatch.setattr(model_bench, "instances", lambda cell: found)
+    with pytest.raises(model_bench.SimulationError, match="D2P"):
+        model_bench.feeds()
