@@ -75,6 +75,10 @@ class ModelError(ValueError):
     """A block record is missing, inconsistent or out of the model's range."""
 
 
+class RangeError(ModelError):
+    """An operating point lies beyond the device sweeps or B's test currents."""
+
+
 # ---------------------------------------------------------------------------
 # Block records
 # ---------------------------------------------------------------------------
@@ -188,7 +192,7 @@ def local_terms(sweep, count, x0=0.0, y0=0.0):
     dy = sweep.y - y0
     near = (np.abs(dx) <= FIT_X + 1e-9) & (np.abs(dy) <= FIT_Y + 1e-9)
     if np.count_nonzero(near) < FIT_POINTS:
-        raise ModelError(f"({x0:.3f}, {y0:.3f}) V lies outside the device sweep")
+        raise RangeError(f"({x0:.3f}, {y0:.3f}) V lies outside the device sweep")
     dx, dy, current = dx[near], dy[near], sweep.current[near]
     powers = [(i, total - i) for total in range(FIT_DEGREE + 1) for i in range(total, -1, -1)]
     basis = np.column_stack([dx ** i * dy ** j for i, j in powers])
@@ -205,7 +209,7 @@ def grid_terms(grid, count, x0, y0, z0):
     picked = []
     for axis, centre, half in ((grid.x, x0, FIT_X), (grid.y, y0, FIT_Y), (grid.z, z0, FIT_Z)):
         if not axis[0] - 1e-9 <= centre - half <= centre + half <= axis[-1] + 1e-9:
-            raise ModelError(f"({x0:.3f}, {y0:.3f}, {z0:.3f}) V lies outside the device grid")
+            raise RangeError(f"({x0:.3f}, {y0:.3f}, {z0:.3f}) V lies outside the device grid")
         picked.append(np.nonzero(np.abs(axis - centre) <= half + 1e-9)[0])
     ix, iy, iz = picked
     if min(len(ix), len(iy), len(iz)) <= FIT_DEGREE:
@@ -321,7 +325,7 @@ def b_shift(chain, injected, r2_error=0.0, r2_level=0.0):
     """
     test = chain.b_test
     if not test[0] <= injected <= test[-1]:
-        raise ModelError(f"{injected * 1e6:.0f} uA into B lies outside the test currents")
+        raise RangeError(f"{injected * 1e6:.0f} uA into B lies outside the test currents")
     b = np.interp(injected, test, chain.b_level) - np.interp(0.0, test, chain.b_level)
     m = np.interp(injected, test, chain.m_level) - np.interp(0.0, test, chain.m_level)
     return float(b + r2_error * (r2_level + b - m))
@@ -831,19 +835,49 @@ def trimmed(parameters, draw):
     return result.code, states[result.code], result.imbalance_db
 
 
-def meet_value(values, meet=MEET, count=DRAWS):
-    """The value that meet of count draws reach or exceed."""
+def meet_value(values, meet=MEET, count=DRAWS, misses=0):
+    """The value that meet of count draws reach or exceed.
+
+    misses draws have no value and count below every other.
+    """
     values = np.asarray(values, dtype=float)
-    if values.shape != (count,):
-        raise ModelError(f"{values.size} values, expected {count}")
+    if misses < 0 or values.shape != (count - misses,):
+        raise ModelError(f"{values.size} values and {misses} misses, expected {count} draws")
     if not np.all(np.isfinite(values)):
         raise ModelError("a non-finite value among the draws")
-    return float(np.sort(values)[count - meet])
+    if misses > count - meet:
+        raise ModelError(f"{misses} of {count} draws leave the model's range, "
+                         f"more than the {count - meet} that may miss")
+    return float(np.sort(values)[count - meet - misses])
 
 
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
+
+def mismatch_draws(parameters, seed=SEED):
+    """IIP2 after trim of each draw, with the trim code and residue.
+
+    A draw that takes B or a cascode node beyond the records (the hold
+    follower cut off, for one) has no figures and is counted as a miss.
+    """
+    generator = np.random.default_rng(seed)
+    found = {"iip2": [], "difference": [], "sum": [], "codes": [], "residues": [], "misses": 0}
+    for _ in range(DRAWS):
+        draw = draw_offsets(parameters, generator)
+        try:
+            code, s, residue = trimmed(parameters, draw)
+            lower, (at_difference, at_sum) = iip2_dbm(parameters, s)
+        except RangeError:
+            found["misses"] += 1
+            continue
+        found["iip2"].append(lower)
+        found["difference"].append(at_difference)
+        found["sum"].append(at_sum)
+        found["codes"].append(code)
+        found["residues"].append(abs(residue))
+    return found
+
 
 def figures(parameters, seed=SEED):
     chain = parameters.chain
@@ -859,17 +893,9 @@ def figures(parameters, seed=SEED):
 
     iip2_code16, (difference_code16, sum_code16) = iip2_dbm(parameters, nominal)
 
-    generator = np.random.default_rng(seed)
-    iip2, difference, total, codes, residues = [], [], [], [], []
-    for _ in range(DRAWS):
-        draw = draw_offsets(parameters, generator)
-        code, s, residue = trimmed(parameters, draw)
-        lower, (at_difference, at_sum) = iip2_dbm(parameters, s)
-        iip2.append(lower)
-        difference.append(at_difference)
-        total.append(at_sum)
-        codes.append(code)
-        residues.append(abs(residue))
+    draws = mismatch_draws(parameters, seed)
+    iip2, difference, total = draws["iip2"], draws["difference"], draws["sum"]
+    codes, residues, misses = draws["codes"], draws["residues"], draws["misses"]
 
     return {
         "gain_error_400_db": errors[400e6],
@@ -880,10 +906,11 @@ def figures(parameters, seed=SEED):
         "iip2_code16_dbm": iip2_code16,
         "iip2_difference_code16_dbm": difference_code16,
         "iip2_sum_code16_dbm": sum_code16,
-        "iip2_p95_dbm": meet_value(iip2),
-        "iip2_difference_p95_dbm": meet_value(difference),
-        "iip2_sum_p95_dbm": meet_value(total),
-        "iip2_least_dbm": min(iip2),
+        "iip2_p95_dbm": meet_value(iip2, misses=misses),
+        "iip2_difference_p95_dbm": meet_value(difference, misses=misses),
+        "iip2_sum_p95_dbm": meet_value(total, misses=misses),
+        "iip2_least_dbm": min(iip2),                  # of the draws in range
+        "draws_out_of_range": misses,
         "imbalance_trimmed_max_db": max(residues),
         "code_min": min(codes),
         "code_max": max(codes),

@@ -149,6 +149,19 @@ def test_meet_value_rejects_short_or_bad_draws(values):
         model.meet_value(values)
 
 
+def test_meet_value_counts_misses_lowest():
+    values = np.arange(197, dtype=float) * 0.5 + 10.0
+    # three misses below every value move the pick down three places
+    assert model.meet_value(values, misses=3) == pytest.approx(13.5)
+    assert model.meet_value(values[::-1], misses=3) == pytest.approx(13.5)
+
+
+@pytest.mark.parametrize("size, misses", [(189, 11), (198, 3), (200, -1)])
+def test_meet_value_with_too_many_or_miscounted_misses_fails(size, misses):
+    with pytest.raises(model.ModelError):
+        model.meet_value(np.ones(size), misses=misses)
+
+
 # ---------------------------------------------------------------------------
 # Device fits
 # ---------------------------------------------------------------------------
@@ -449,7 +462,7 @@ def test_grid_terms_away_from_the_origin(z0):
 
 @pytest.mark.parametrize("point", [(0.09, 0.0, 0.0), (0.0, -0.09, 0.0), (0.0, 0.0, 0.08)])
 def test_grid_terms_outside_the_grid_fail(point):
-    with pytest.raises(model.ModelError, match="outside"):
+    with pytest.raises(model.RangeError, match="outside"):
         model.grid_terms(polynomial_grid(cubic), 1, *point)
 
 
@@ -550,7 +563,7 @@ def test_b_shift_with_an_error_of_r2():
 
 @pytest.mark.parametrize("injected", [-2.1e-3, 2.1e-3])
 def test_b_shift_outside_the_test_currents_fails(injected):
-    with pytest.raises(model.ModelError, match="outside"):
+    with pytest.raises(model.RangeError, match="outside"):
         model.b_shift(b_chain(), injected)
 
 
@@ -673,7 +686,7 @@ def test_state_without_the_feeds_fails():
 
 
 def test_state_beyond_the_test_currents_fails():
-    with pytest.raises(model.ModelError, match="outside"):
+    with pytest.raises(model.RangeError, match="outside"):
         model.state(toy_parameters(), draw={"p": 0.1})
 
 
@@ -721,3 +734,39 @@ def test_feed_from_another_net_fails(monkeypatch):
     monkeypatch.setattr(model_bench, "instances", lambda cell: found)
     with pytest.raises(model_bench.SimulationError, match="D2P"):
         model_bench.feeds()
+
+
+# ---------------------------------------------------------------------------
+# Draws beyond the records
+# ---------------------------------------------------------------------------
+
+@pytest.fixture
+def numbered_draws(monkeypatch):
+    counter = iter(range(model.DRAWS))
+    monkeypatch.setattr(model, "draw_offsets", lambda parameters, generator: next(counter))
+    monkeypatch.setattr(model, "iip2_dbm", lambda parameters, s: (s, (s, s + 1.0)))
+    return monkeypatch
+
+
+def test_draws_beyond_the_records_are_misses(numbered_draws):
+    def trimmed(parameters, draw):
+        if draw in (3, 7):
+            raise model.RangeError("outside")
+        return 16, float(draw), -0.1
+    numbered_draws.setattr(model, "trimmed", trimmed)
+    found = model.mismatch_draws(None)
+    assert found["misses"] == 2
+    assert len(found["iip2"]) == model.DRAWS - 2
+    assert 3.0 not in found["iip2"] and 8.0 in found["iip2"]
+    # the two misses take the two places below draw 0
+    assert model.meet_value(found["iip2"], misses=found["misses"]) == pytest.approx(10.0)
+
+
+def test_other_model_errors_in_a_draw_fail(numbered_draws):
+    def trimmed(parameters, draw):
+        if draw == 5:
+            raise model.ModelError("the cascode node does not settle")
+        return 16, float(draw), 0.0
+    numbered_draws.setattr(model, "trimmed", trimmed)
+    with pytest.raises(model.ModelError, match="settle"):
+        model.mismatch_draws(None)
