@@ -3,11 +3,13 @@
 # ---------------------------------------------------------------------------
 """Command bench ``model``: ``python3 -m misbal.model_bench``.
 
-The chain is simulated once for its operating points and node admittances,
-the source network alone as S1 sees it, and every gain and noise device
-once as a unit finger at the chain's own node voltages. misbal.model builds
-the model from these records alone. The chain's own two-tone at code 16
-(the iip3 bench's deck) is the check of the model's IIP2.
+The chain is simulated once for its operating points, node admittances
+and B's DC level against a test current, the source network alone as S1
+sees it, and every gain and noise device once as a unit finger at the
+chain's own node voltages, the cascodes also on a grid of their three
+terminals. misbal.model builds the model from these records alone. The
+chain's own two-tone at code 16 (the iip3 bench's deck) is the check of
+the model's IIP2.
 """
 
 import re
@@ -215,7 +217,7 @@ def feeds():
     """{cascode gate: pair gate} of FEEDS, checked against the schematic."""
     found = {}
     for gate, (cell, name, node, net, leader) in FEEDS.items():
-        nets = [net.lower() for net in instance(cell, name)[0]]
+        nets = [pin.lower() for pin in instance(cell, name)[0]]
         if nets[:2] != [node, net]:
             raise SimulationError(f"{name} in {cell} runs from {nets[1].upper()} into "
                                   f"{nets[0].upper()}, and the model takes it to feed "
