@@ -217,3 +217,75 @@ drawn core extracted, unless a row names another run.
        root of current, so the DAC unit is 8 uA, twice the bias unit,
        which still leaves code 31 only about 1.1 dB above code 16.
      - Rows ``amplitude_imbalance`` and ``power_code31``.
+
+4. Review of the second-order budget at f1 + f2
+===============================================
+
+With the complementary pair in place every binding row held on the
+extracted core except IIP2, set by M1's product at f1 + f2. The plan's
+budget for that product was rewritten from the measured input capacitance
+and a DC study of M1, and read by a reviewer with no part in it. The
+findings are below. Figures come from ``signoff sim`` runs of the named
+bench at the four locked corners with the drawn core extracted, unless a
+row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R14
+     - At ss_hot node A falls to 0.97 V at 2.0 mA and 0.81 V at 2.5 mA,
+       so a higher M1 current for a lower second-order coefficient leaves
+       M1 in triode at the two-tone swing. The DC study held the drain at
+       its 1.8 V level.
+     - high
+     - M1 was raised only to 1.73 mA (96 uA a finger), which the series
+       inductor made sufficient at tt and ss_hot. A cascode on M1 is known
+       not to fit (Design failures, section 1.12).
+     - Row ``sink_headroom`` (0.068 V at ss_hot) and ``iip2_code16`` at
+       every corner (iip3 bench).
+   * - R15
+     - A higher I1 lifts G1, which leaves the PMOS that feeds the M1
+       replica 0.04 to 0.13 V at ss_cold, while less sink degeneration
+       raises the sink's noise.
+     - high
+     - RFR was cut from 6.5 to 5.7 kohm with the current, so RFIN stays at
+       0.54 V at tt and G1 keeps 0.214 V at ss_hot. The degeneration is
+       unchanged.
+     - Rows ``g1_headroom`` and ``sink_headroom`` (tran) and
+       ``noise_figure`` (noise, 4.61 dB at ss_hot) at every corner.
+   * - R16
+     - The levers that fit M1 (density, Cin cuts) give at most 7.8 dB
+       against a gap of up to 9 dB at code 16.
+     - high
+     - The kit's series inductor (R18). The cold corners keep a gap,
+       recorded with five attempts (Design failures, section 1.19).
+     - Row ``iip2_code16`` (pending with its figure), the model's ``iip2``
+       row and ``make iip2-check``.
+   * - R17
+     - The pair's own product, budgeted 20 dB below a single NMOS, lies
+       near +25 dBm, under the +26 dBm row.
+     - medium
+     - The iip3 bench prints the products at f2 - f1 and f1 + f2 apart.
+       Balancing the pair in temperature by its drive split was tried and
+       not kept (Design failures, section 1.19).
+     - Figures ``iip2_difference_code16_dbm`` and ``iip2_sum_code16_dbm``
+       of the iip3 bench at every corner.
+   * - R18
+     - The series inductor had been dismissed on a miscomputed cutoff. An
+       inductance of 2 to 3 nH between the pad and the devices lowers M1's
+       residue at 1.9 GHz and improves S11.
+     - medium
+     - Half of the kit's ind_05_125 (2.9 nH, its loss and substrate network
+       from the kit's model) sits between RFIN and S1 in ``misbal_input``.
+       The product at f1 + f2 rose from +18.8 to +26.3 dBm at tt and from
+       +16.7 to +27.4 dBm at ss_hot, and S11 from -11.8 to -22.5 dB at tt.
+       The model takes the source network as S1 sees it from its own copy
+       in the chain deck.
+     - Rows ``s11``, ``noise_figure`` and ``gain`` at every corner;
+       ``iip2_code16``; the model's row ``model_iip2_code16``.

@@ -116,7 +116,8 @@ at tt with the code held at 16:
   term. Not kept (see also 1.12).
 
 Lower input capacitance is the remaining lever, and S11 already holds it
-near its floor. The row stays in ``signoff/pending`` with its figure.
+near its floor. The kit's series inductor between the pad and the devices
+later lifted the product at f1 + f2 at tt and ss_hot (section 1.18).
 
 1.10 S11 of -10.3 dB at ss_hot
 ------------------------------
@@ -187,8 +188,34 @@ raise NF to 5.16 and 5.04 dB. With the coupling capacitors of section
 1.17 the run reads 0.85 and 0.45 dB after trim and 5.15 and 5.02 dB. A triode MOS in place of each bias resistor
 (gate at VDD, or at VSS for the PMOS) was tried on the schematic. Its
 resistance swung so far over the locked corners that M2N's cascode lost
-its margin at ss_hot and M2N at ff_cold, so it was not kept. The case
-stands in ``signoff/pending``.
+its margin at ss_hot and M2N at ff_cold, so it was not kept.
+
+VC and VCP now come from strings of cascode fingers in series, fed from
+the replica sum, so both follow the pair's Vdsat over process,
+temperature and code. The sizing was stepped on an operating-point deck of
+the schematic at six corners and codes 0, 16 and 31 (made outside the
+project's commands and not kept):
+
+- Four NMOS fingers (a quarter of the W/L) and two PMOS fingers left M2N
+  0.039 to 0.043 V of margin at ss_hot and at ss, 85 C, 1.62 V with
+  resistors low, because a quarter of the W/L puts M2N at about its own
+  overdrive less the cascode's body effect.
+- Eight and two fingers left 0.077 V on M2NC at ss_hot and 0.073 V on M2P
+  at ss_cold, both at code 31.
+- Six and three fingers left 0.077 V on M2PC at the crossed hot corner.
+- Six and two and a half fingers held every margin at 0.093 V or more at
+  all six corners, but M2N's lower Vds moved the pair's balance, and the
+  transistor IIP2 at f2 - f1 at code 16 fell from +19.1 to +16.1 dBm at
+  ss_hot and from +26.8 to +23.6 dBm at tt (iip3 bench, core extracted).
+- Seven and eight NMOS fingers gave +18.0 and +19.0 dBm there. Eight NMOS
+  and two and a half PMOS fingers were kept.
+
+``make crossed`` with these strings reads every stack margin at 0.081 V or
+more at ss and ff, 85 C, 1.62 V with resistors low, and the balance after
+trim at 0.09 and 0.17 dB (document "misbal at crossed corners", made by
+``make crossed`` with the final netlist). The noise figure there stays above 5 dB, because the
+lower core gain with low resistors lets the followers' noise through, and
+the case stays in ``signoff/pending`` with that figure.
 
 1.15 Trim that stopped on the wrong code near the top
 -----------------------------------------------------
@@ -260,6 +287,95 @@ transistors with the core extracted every row still holds, the transistor
 IIP2 at code 16 rose by 0.1 to 0.7 dB, and the codes found at ff_cold fell
 from 19 to 27 to 18 to 25. The total MIM is unchanged at 18 pF.
 
+1.18 M1's product at f1 + f2 and the input inductor
+---------------------------------------------------
+
+Section 5.1 of the plan showed that no padding, gate drive or trim can
+restore the cancellation of M1's product that the capacitance at RFIN
+removes, and that only a series inductance between the pad and the devices
+can. Half of the kit's ind_05_125 (end to centre tap, 2.9 nH and 1.8 ohm,
+with its substrate network) now sits in ``misbal_input`` between RFIN and
+the devices' node S1. The end-to-end ind_03_90 (1.5 nH) had given +19.7 dBm
+at f1 + f2 at ss_hot against +27.5 dBm for the half of ind_05_125, on the
+landed design with the inductor in a copy of the fixture (plan, section
+5.1). On the chain (iip3 and ac benches, core extracted, code 16) the
+inductor took the product at f1 + f2 from +18.8 to +26.3 dBm at tt and from
++16.7 to +27.4 dBm at ss_hot, and S11 from -11.8 to -22.5 dB at tt and from
+-10.7 to -17.5 dB at ss_hot. NF rose by 0.13 dB at tt (noise bench, 4.02 dB).
+
+At the cold corners the same inductor moved the product at f1 + f2 only
+from +20.0 to +20.4 dBm (ss_cold) and from +19.1 to +20.9 dBm (ff_cold).
+There M1's conductance (gm1 + gmb1 of 22.9 and 24.5 mS, against 18.1 mS at
+ss_hot, operating point of the chain) stands well above the 16.6 mS that
+the source network presents at S1 at 1.9 GHz, so M1's product reaches B
+1.4 to 1.5 times as large as A (phasors of the two-tone at A and B), and
+M1's second-order coefficient is largest cold. Section 1.19 lists what
+was tried against it.
+
+1.19 IIP2 at code 16 below +26 dBm with the inductor in
+-------------------------------------------------------
+
+With the inductor in, the transistor IIP2 at code 16 read +26.3 dBm at tt,
++19.1 dBm at ss_hot (the product at f2 - f1), +20.4 dBm at ss_cold and
++20.9 dBm at ff_cold (the product at f1 + f2), against the +26 dBm of row
+``iip2_code16``. At ss_hot A carries M1's product at f2 - f1 at 0.75 mV and
+B only 0.44 mV, because M1's own share at B is short (gm1 + gmb1 below
+the 20 mS source) and the pair's own product opposes it there. The cold
+corners and ss_hot want the pair's balance, B's level and M1's conductance
+moved in opposite directions. Every attempt below ran the iip3 bench's deck
+with the core extracted at code 16 at the four corners, on scratch copies
+of the netlists made outside the project's commands and not kept, and
+reads (f2 - f1 / f1 + f2) in dBm.
+
+- Padding at M2N's cascode node DN (0.3, 0.6 and 1.0 pF), to match the
+  two cascode nodes' time constants at 1.9 GHz: f1 + f2 at ss_cold
+  +21.4, +21.8 and +21.4, but at tt +25.7, +24.5 and +22.8 and at ff_cold
+  +20.7, +20.4 and +19.9. Not kept.
+- The drive split CcN to CcP from 8 and 10 pF to 16 and 2 pF. Each half's
+  divider stays near unity until its capacitor nears ten times the gate's,
+  so the lever is weak until CcP falls to 2 to 4 pF. At 14 and 4 pF ss_hot
+  read +20.5 / +30.8 but ss_cold +34.4 / +19.7, and at 16 and 2 pF ss_hot
+  +22.9 / +42.4 but ss_cold +27.9 / +18.8. Not kept.
+- B's level moved through the hold follower's gate (+30 and +60 mV at
+  ss_hot, -30 and -60 mV cold). ss_hot gained 0.9 and 1.9 dB at f2 - f1,
+  ss_cold 0.7 and 1.4 dB and ff_cold 0.2 and 0.5 dB at f1 + f2, each in
+  the opposite direction, so one fixed level does not serve both ends.
+  Not kept.
+- M1 in 14 and 16 fingers at the same current (higher density, lower
+  gm1): ff_cold +26.6 / +20.6 and ss_hot +21.5 / +33.4 with 14 fingers,
+  no better, and G1's headroom fell to 0.19 V at ss_hot. Not kept.
+- M1's current set for gm1 + gmb1 near 20 mS at each corner (a diagnostic,
+  not a design): ss_hot rose to +26.0 / +29.8 with 23 % more current, but
+  ss_cold fell to +28.6 / +17.4 with 17 % less, so M1's density, not its
+  match, sets the product.
+- M1 at 96 uA a finger (24 units of the bias unit in its replica and the
+  sink reference, RFR at 5.7 kohm) instead of 84 uA. Kept: ss_hot +22.1 /
+  +34.1, ss_cold +39.3 / +21.7, ff_cold +26.8 / +20.4, tt +32.5 / +26.6
+  (``signoff sim`` iip3, core extracted). The sink keeps 0.068 V of
+  margin and G1 0.214 V at ss_hot (tran bench), and the imbalance after
+  trim at ff_cold stays at 0.18 dB on 20 samples (trim bench), because the
+  tracking cascode biases of section 1.14 removed the drift that had
+  stopped the same change in section 1.16.
+
+Row ``iip2_code16`` stays in ``signoff/pending`` at +20.4 dBm (ff_cold, at
+f1 + f2). A bias of M1 that holds gm1 + gmb1 near the source's admittance
+over temperature, or a pair whose balance does not drift with
+temperature, is the next lever.
+
+1.20 B's level under mismatch, and the hold follower cut off
+---------------------------------------------------------
+
+The replicas' split current moves B's DC level (section 2.6), with a sigma
+of about 28 mV when xm2rc was one finger and xm2pr four. At ss_cold the hold
+follower at M idles at 0.69 mA, and a split of more than that, M2P above
+M2N, cuts it off: with xm2pr's |Vth| raised by 27.6 mV (about 3 sigma of
+the split then) the follower carried 8 nA, B rose by 0.38 V and the IIP2
+at code 16 fell to +8.1 / +1.2 dBm (f2 - f1 / f1 + f2, ss_cold, core
+extracted, offset deck made outside the project's commands). The copy
+xm2rc and the M2P replica xm2pr now run at four times the replica sum in
+four and sixteen fingers, which halves the split's sigma for about 0.6 mA
+more at code 16.
+
 2. Benches
 ==========
 
@@ -320,23 +436,48 @@ cascode's equation with the measured gate swing. The gain error is now
 2.6 Model IIP2 above the transistors' at ss_hot
 -----------------------------------------------
 
-``make iip2-check`` reads the transistors' IIP2 at the trimmed code on five
+``make iip2-check`` read the transistors' IIP2 at the trimmed code on five
 samples at ss_hot at +12.4 to +18.7 dBm (mean +15.5 dBm), against the
-model's +17.3 dBm for 190 of 200 draws at the same corner, and +16.8 to
-+23.1 dBm at f2 - f1 alone against the model's +20.6 dBm. Without mismatch
-at code 16 the model reads +18.5 dBm against the transistors' +16.7 dBm.
-The model draws mismatch of M2N, M2P, their replicas, the cascodes and
-their bias replicas, and the R1 and R2 units, while the transistor samples
-also draw M1 and its replica, the sink, the followers and the DAC units. At
-code 16 without trim the transistors' IIP2 at ss_hot spread from +11.5 to
-+17.7 dBm over five samples before the coupling capacitors were changed
-(iip3 bench, signoff sim with --samples 5). OUTP's product stayed near
-0.45 mV at f2 - f1 in every sample, while OUTN's moved from 0.02 to
-0.11 mV and its phase from 2 to 142 degrees, so mismatch moves the products
-that meet at B. Which device does it was not isolated in the runs made so
-far. The model's IIP2 is therefore taken as optimistic by 2 to 4 dB. The
-row ``iip2`` is missed either way, and ``iip2_difference``, met in the
-model, is not met by two of the five transistor samples.
+model's +17.3 dBm for 190 of 200 draws at the same corner. Without mismatch
+at code 16 the model read +18.5 dBm against the transistors' +16.7 dBm.
+Two causes were found, one in the model's fits and one in its draws.
+
+The fits. A cubic fit on a symmetric window leaves its second-order terms
+no better than a quadratic fit's, so fourth-order curvature leaked into
+them. The followers' product is a small residue of large terms along their
+swing, and it came out four times too large and of the wrong sign. M1's
+gate, which follows RFIN by about 3 %, and the cascodes' own products were
+also missing, and the pair's products reached B through the signal-path
+share of each cascode rather than the transfer of a current injected at
+DN or DP. The model now fits each sweep to fourth order over 20 mV on a
+2.5 mV grid, sweeps M1's gate, solves the cascodes on a three-terminal
+grid, and carries the pair's products to B through the measured DN and DP
+transfers. The chain's own two-tone at code 16 is run by the ``model``
+bench as a check, and row ``model_iip2_code16`` holds the model within
+1 dB of it.
+
+The draws. A search on the transistors (iip3 bench at code 16 on five
+samples at ss_hot, core extracted, with scratch copies of the kit's models
+in which one group of mismatch draws was kept at a time, made outside the
+project's commands and not kept) found that the spread comes from the
+pair's current split. The M2N replica's current copy xm2rc and the M2P
+replica xm2pr set M2P's current against M2N's, the difference passes R2
+into the hold follower at M, and B's DC level moves by about 4 mV per mV
+of either Vth draw (a sigma of about 28 mV for B with one and four
+fingers). A lower B leaves the NMOS cascode stack less headroom, and the
+products that M2N and M2P should cancel at B part: on the nominal circuit
+a 9.6 mV offset at xm2rc's gate gave +16.4 / +17.4 dBm (f2 - f1 / f1 + f2)
+against +19.1 / +27.4 dBm, and the same split with B held +18.6 /
++26.5 dBm. Every other group of draws moved the figures by 1.1 dB or
+less. The model turned each draw into gate offsets of M2N and M2P only,
+so nothing moved B. It now takes B's shift from a DC test current swept
+into B in the chain deck (150 ohm at ss_hot, 138 ohm at ss_cold, R2, the
+hold follower and the stack together), moves the cascode gates with the
+replicas, and re-solves the cascode nodes at the shifted level. Checked
+against transistor decks with the same offsets at ss_hot, it reads
++16.9 / +22.4 dBm for the 9.6 mV offset against the transistors'
++16.6 / +23.7 dBm, and +15.3 / +19.1 dBm for 19.2 mV against +14.6 /
++18.4 dBm. The circuit answer is section 1.20.
 
 2.7 Band edge missing from the ac bench's grid
 ----------------------------------------------
