@@ -27,7 +27,7 @@ M2P_LENGTH       = 0.15
 M2PC_LENGTH      = 0.15
 
 R1_UNITS         = 4
-R2_UNITS         = 14
+R2_UNITS         = 13
 RES_ROWS         = 2
 RES_WIDTH        = 2.85
 RES_LENGTH       = 8.39

@@ -93,37 +93,37 @@ xcvcp  VCP   VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * ----------------------------------------------------------------------------
 * CG bias
 * ----------------------------------------------------------------------------
-* M1 replica, one of M1's 18 fingers at 96 uA, standing on RFR = 0.55 V,
+* M1 replica, one of M1's 18 fingers at 108 uA, standing on RFR = 0.55 V,
 * so that G1 - Vgs1 puts RFIN at RFR. A higher RFR leaves xpg1 in triode at
-* ss_cold. M1 runs at 96 uA a finger rather than 84 uA because its
+* ss_cold. M1 runs at 108 uA a finger rather than 84 uA because its
 * second-order coefficient falls with current density, which the products
 * at f1 + f2 at the cold corners and at f2 - f1 at ss_hot need. The sink's
 * and G1's headroom at ss_hot set the limit.
-xpg1 G1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.2 m=24 mult=24
+xpg1 G1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.2 m=27 mult=27
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm1r G1 G1 RFR VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.18
 + ad=0.725 as=0.806 pd=5.29 ps=5.878
-* 5.7 kohm
-xrfr RFR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=23.89
+* 5.1 kohm
+xrfr RFR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=21.23
 
 * sink reference, one 18th of the sink with 18 x its degeneration
-xpbs VBS PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.2 m=24 mult=24
+xpbs VBS PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.2 m=27 mult=27
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsr VBS VBS NSR VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2
 + ad=1.74 as=1.837 pd=12.58 ps=13.28
-* 12 units of 225 ohm in series (2.7 kohm)
-xrsr1  NSR  NSR1  VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
-xrsr2  NSR1 NSR2  VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
-xrsr3  NSR2 NSR3  VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
-xrsr4  NSR3 NSR4  VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
-xrsr5  NSR4 NSR5  VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
-xrsr6  NSR5 NSR6  VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
-xrsr7  NSR6 NSR7  VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
-xrsr8  NSR7 NSR8  VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
-xrsr9  NSR8 NSR9  VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
-xrsr10 NSR9 NSR10 VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
-xrsr11 NSR10 NSR11 VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
-xrsr12 NSR11 VSS  VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
+* 12 units of 195 ohm in series (2.34 kohm)
+xrsr1  NSR  NSR1  VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+xrsr2  NSR1 NSR2  VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+xrsr3  NSR2 NSR3  VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+xrsr4  NSR3 NSR4  VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+xrsr5  NSR4 NSR5  VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+xrsr6  NSR5 NSR6  VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+xrsr7  NSR6 NSR7  VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+xrsr8  NSR7 NSR8  VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+xrsr9  NSR8 NSR9  VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+xrsr10 NSR9 NSR10 VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+xrsr11 NSR10 NSR11 VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+xrsr12 NSR11 VSS  VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
 
 * ----------------------------------------------------------------------------
 * Follower bias

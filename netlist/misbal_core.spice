@@ -42,7 +42,7 @@ xr1a VDD A   VSS sky130_fd_pr__res_high_po w=2.85 l=8.39
 xr1b VDD A   VSS sky130_fd_pr__res_high_po w=2.85 l=8.39
 xr1c VDD A   VSS sky130_fd_pr__res_high_po w=2.85 l=8.39
 xr1d VDD A   VSS sky130_fd_pr__res_high_po w=2.85 l=8.39
-* R2, 14 units (79 ohm), balanced at code 16 at tt
+* R2, 13 units (85 ohm), balanced at code 16 at tt with M1 at 1.94 mA
 xr2a B M VSS sky130_fd_pr__res_high_po w=2.85 l=8.39
 xr2b B M VSS sky130_fd_pr__res_high_po w=2.85 l=8.39
 xr2c B M VSS sky130_fd_pr__res_high_po w=2.85 l=8.39
@@ -56,7 +56,6 @@ xr2j B M VSS sky130_fd_pr__res_high_po w=2.85 l=8.39
 xr2k B M VSS sky130_fd_pr__res_high_po w=2.85 l=8.39
 xr2l B M VSS sky130_fd_pr__res_high_po w=2.85 l=8.39
 xr2m B M VSS sky130_fd_pr__res_high_po w=2.85 l=8.39
-xr2n B M VSS sky130_fd_pr__res_high_po w=2.85 l=8.39
 
 * padding at A, about 45 fF against the drawn B's 210 fF of wiring
 xcpa  A   VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5

@@ -19,20 +19,20 @@ xlin RFIN LOPEN S1 VSS sky130_fd_pr__ind_05_125
 * ----------------------------------------------------------------------------
 * Common-gate sink
 * ----------------------------------------------------------------------------
-* 18 units of the reference in misbal_bias, so that I1 = 18 x 96 uA.
+* 18 units of the reference in misbal_bias, so that I1 = 18 x 108 uA.
 * L = 0.5 um and Vdsat near 0.15 V keep the sink out of triode with RFIN
 * near 0.55 V, and the degeneration makes I1 follow IREF rather than Vth.
 xsink S1 VBF NS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 m=18 mult=18
 + ad=1.74 as=1.837 pd=12.58 ps=13.28
-* degeneration, 3 strings of 2 units of 225 ohm (150 ohm)
-* 150 rather than 173 ohm keeps the sink 0.05 V out of triode at 85 C and
-* 1.62 V with resistors low, at M1's 1.73 mA, for 0.04 dB of NF at ss_hot.
-xrsa NS  NSA VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
-xrsb NSA VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
-xrsc NS  NSC VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
-xrsd NSC VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
-xrse NS  NSE VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
-xrsf NSE VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.86
+* degeneration, 3 strings of 2 units of 195 ohm (130 ohm)
+* 130 rather than 173 ohm keeps the sink out of triode at 85 C and 1.62 V
+* with resistors low at M1's 1.94 mA, at some cost in NF at ss_hot.
+xrsa NS  NSA VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+xrsb NSA VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+xrsc NS  NSC VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+xrsd NSC VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+xrse NS  NSE VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
+xrsf NSE VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
 
 * sink gate filter, 20 kohm and 2 pF (4 MHz)
 * The reference leg's noise would otherwise reach RFIN 18 times over.

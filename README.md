@@ -6,8 +6,10 @@ radio of a wearable patient monitor (MedRadio at 403 MHz, ISM at 433 MHz and
 differential passive mixer from 1.62 to 1.98 V and -40 to 85 C.
 
 A common-gate device (M1) terminates the antenna with gm1 + gmb1 near 20 mS.
-A complementary common-source pair (M2N and M2P, both cascoded) senses the
-same node through its own coupling capacitors and inverts it. The two
+A series inductor (half of the PDK's ind_05_125, 2.9 nH) joins the pin to
+M1's source node S1, so that S1 looks less capacitive at the second-order
+sum frequency. A complementary common-source pair (M2N and M2P, both
+cascoded) senses S1 through its own coupling capacitors and inverts it. The two
 devices share one current (4.2 mA at code 16 at tt, from the `model` bench's operating point), so their signal currents add at B while
 their square-law terms subtract. Because (gm2N + gm2P) k R2 equals
 (gm1 + gmb1) R1, M1's noise and distortion reach A and B in phase and leave
@@ -24,15 +26,16 @@ mismatch. AC-coupled source followers drive the mixer.
           VDD (bond wire; 100 pF MOS decoupling behind 3 ohm on chip)
            |                  |__ 3 ohm __ VDDP (0.5 nF)
           R1                                |
-           |                 M2P <- CcP 8 pF           misbal_buf
+           |                 M2P <- CcP 12 pF          misbal_buf
            |                 M2PC (VCP)                2 pF --> SF --> OUTP  300 fF
- RFIN --+-- M1 (CG) -- A     B -- R2 -- M (0.6 nF, follower to VNM)
-   |    |   G1 bypassed |    M2NC (VC)                 2 pF --> SF --> OUTN  300 fF
- pad    |          45 fF     M2N <- CcN 10 pF
- 200 fF +-- CcN, CcP         |
-        |                   VSS
-        sink (I1)      misbal_bias <-- IREF 20 uA: replicas D2 (M2N) and D2P (M2P),
-                                       both fed with 8 x 8 uA + DAC (TRIM[4:0]) x 8 uA
+ RFIN -L- S1 -- M1 (CG) -- A B -- R2 -- M (0.6 nF, follower to VNM)
+   |  2.9nH |   G1 bypassed |M2NC (VC)                 2 pF --> SF --> OUTN  300 fF
+ pad        |          45 fF M2N <- CcN 6 pF
+ 200 fF     +-- CcN, CcP     |
+            |               VSS
+            sink (I1)  misbal_bias <-- IREF 20 uA: replicas D2 (M2N) and D2P (M2P),
+                                       both fed with 8 x 8 uA + DAC (TRIM[4:0]) x 8 uA;
+                                       VC and VCP from diode strings at the replica sum
 ```
 
 The cells are hand-written SPICE, one a file under `netlist/`. The core is
@@ -43,8 +46,8 @@ layout.
 | Cell | Contents |
 |---|---|
 | misbal_core | M1 (18 fingers), M2N and M2NC (26 each), M2P and M2PC (104 each), R1 (4 units) and R2 (14 units) of res_high_po, 45 fF padding at A, trim DAC with pin inverters |
-| misbal_input | CG sink over 173 ohm with a filtered gate, G1 bypass, CcN and CcP, the two gate resistors |
-| misbal_bias | IREF mirror, M1 replica for G1, M2N replica D2 and M2P replica D2P from one base-plus-DAC sum, both cascode biases, the references for M and the followers |
+| misbal_input | input inductor (half of ind_05_125), CG sink over 130 ohm with a filtered gate, G1 bypass, CcN and CcP, the two gate resistors |
+| misbal_bias | IREF mirror, M1 replica for G1, M2N replica D2 and M2P replica D2P from one base-plus-DAC sum, VC and VCP from strings of cascode fingers at the replica sum, the references for M and the followers |
 | misbal_hold | follower and sink that hold M, M's capacitance, VDDP's feed and decoupling |
 | misbal_buf | coupling capacitors, source followers and their sinks |
 | misbal | the five cells, supply decoupling and wire-load estimates between cells |
