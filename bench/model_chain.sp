@@ -23,6 +23,7 @@ iprdp 0 xdut.xcore.dp dc 0 ac 0
 iprp 0 xdut.vddp dc 0 ac 0
 iprop 0 outp     dc 0 ac 0
 iproon 0 outn    dc 0 ac 0
+{side_sources}
 
 .control
 set num_threads=1
@@ -107,6 +108,9 @@ ac lin {points} {start} {stop}
 wrdata ac_outn.data v(outn)
 destroy all
 alter @iproon[acmag] = 0
+
+* nodes outside the model's node equations
+{side_runs}
 
 * transistor noise figure, with the source held at 290 K as in the noise bench
 alter @vs[acmag] = 1

@@ -148,6 +148,22 @@ class Chain:
     b_test: np.ndarray                   # DC current into B, code 16
     b_level: np.ndarray                  # B and M at each test current
     m_level: np.ndarray
+    side_response: dict = None           # side node: S1, A, B, OUTP, OUTN per current into it
+
+
+@dataclass
+class Charge:
+    """Terminal capacitances of one finger against the terminals that move.
+
+    capacitance[t, i] is dQt/dVi at the operating point for terminal t and
+    axis i, and slope[t, i, j] is its derivative in Vj.
+    """
+    count: int
+    axes: tuple                          # moving terminals, "g", "d" or "s"
+    terminals: tuple                     # terminals whose charge is recorded
+    nets: tuple                          # the net of each recorded terminal
+    capacitance: np.ndarray
+    slope: np.ndarray
 
 
 @dataclass
@@ -158,6 +174,7 @@ class Parameters:
     r2_over_r1: float
     sigmas: dict = field(default_factory=dict)
     feeds: dict = field(default_factory=dict)   # cascode gate: pair gate setting its current
+    charges: dict = field(default_factory=dict)  # device: Charge
     cache: dict = field(default_factory=dict, repr=False, compare=False)
 
 
@@ -250,6 +267,36 @@ def second_order(terms, first, second, kind):
     return terms.a20 * xx + terms.a11 * xy + terms.a02 * yy
 
 
+def charge_form(charge, row):
+    """Quadratic form B of one recorded terminal's charge, Q2 = sum B[i, j] v_i v_j.
+
+    A diagonal entry is half the slope of the terminal's capacitance to
+    that axis, and an entry off it a quarter of the two cross slopes, which
+    are equal for a charge. The form is of the whole device.
+    """
+    slope = np.asarray(charge.slope[row], dtype=float)
+    if slope.shape != (len(charge.axes), len(charge.axes)):
+        raise ModelError(f"charge slopes of shape {slope.shape} for axes {charge.axes}")
+    return charge.count * (slope + slope.T) / 4.0
+
+
+def charge_product(form, first, second, kind):
+    """Second-order charge at f1 + f2 ("sum") or f2 - f1 ("difference").
+
+    first and second are the axes' phasors at f1 and f2, and the products
+    pair them as second_order does.
+    """
+    first = np.asarray(first, dtype=complex)
+    second = np.asarray(second, dtype=complex)
+    if first.shape != second.shape or form.shape != (first.size, first.size):
+        raise ModelError("charge form and swings of different sizes")
+    if kind == "sum":
+        return complex(first @ form @ second)
+    if kind == "difference":
+        return complex(np.conj(first) @ form @ second)
+    raise ModelError(f"unknown product {kind!r}")
+
+
 # ---------------------------------------------------------------------------
 # State of the chain at one code and mismatch draw
 # ---------------------------------------------------------------------------
@@ -271,6 +318,9 @@ class State:
     nominal_p: Terms
     fp: Terms
     fn: Terms
+    sink: Terms
+    sp: Terms
+    sn: Terms
     r1: float
     r2: float
     r1_error: float = 0.0
@@ -423,7 +473,7 @@ def state(parameters, code=16, draw=None):
     if "fixed" not in parameters.cache:
         parameters.cache["fixed"] = {
             key: local_terms(devices[key].sweep, devices[key].count)
-            for key in ("m1", "m1g", "m1gd", "m2n", "m2p", "fp", "fn")}
+            for key in ("m1", "m1g", "m1gd", "m2n", "m2p", "fp", "fn", "sink", "sp", "sn")}
     fixed = parameters.cache["fixed"]
 
     m1_current = devices["m1"].count * devices["m1"].current
@@ -436,6 +486,7 @@ def state(parameters, code=16, draw=None):
                  m2pc_drain=m2pc_terms[1], m2pc_gate_drain=m2pc_terms[2],
                  nominal_n=fixed["m2n"], nominal_p=fixed["m2p"],
                  fp=fixed["fp"], fn=fixed["fn"],
+                 sink=fixed["sink"], sp=fixed["sp"], sn=fixed["sn"],
                  r1=r1, r2=r1 * parameters.r2_over_r1,
                  r1_error=draw.get("r1", 0.0), r2_error=draw.get("r2", 0.0),
                  b=b, dn=dn, dp=dp)
@@ -618,15 +669,21 @@ def density(device, frequency):
     return device.count * float(np.interp(frequency, grid, device.noise_density))
 
 
-def sink_density(parameters, frequency):
-    """The CG sink's drain current noise under its source degeneration."""
+def sink_loop(parameters):
+    """One finger's share of the CG sink's degeneration, and its loop gain."""
     sink = parameters.devices["sink"]
     points = parameters.chain.points[16]
     total = sink.count * sink.current
     if total <= 0:
         raise ModelError("the sink carries no current")
-    degeneration = points["ns"] / total * sink.count      # one finger's share
-    loop = (sink.gm + sink.gmbs) * degeneration
+    degeneration = points["ns"] / total * sink.count
+    return degeneration, (sink.gm + sink.gmbs) * degeneration
+
+
+def sink_density(parameters, frequency):
+    """The CG sink's drain current noise under its source degeneration."""
+    sink = parameters.devices["sink"]
+    degeneration, loop = sink_loop(parameters)
     kt = BOLTZMANN * (parameters.temp + 273.15)
     unit = (density(sink, frequency) / sink.count) / (1 + loop) ** 2 \
         + 4 * kt / degeneration * (loop / (1 + loop)) ** 2
@@ -711,7 +768,100 @@ def device_swings(s, n, nodes):
         "m2pcg": (n.vcp * nodes.x, nodes.b - n.vddp_swing * nodes.x),
         "fp":   (n.gate_p * nodes.a, nodes.outp),
         "fn":   (n.gate_n * nodes.b, nodes.outn),
+        "sink": (0.0, nodes.x),
+        "sp":   (0.0, nodes.outp),
+        "sn":   (0.0, nodes.outn),
     }
+
+
+def terminal_swings(swings, n, nodes):
+    """Swing of each charge device's terminals for one tone, P devices from VDDP."""
+    return {
+        "m1":   {"s": nodes.x, "d": nodes.a, "g": n.gate_1 * nodes.x},
+        "m2n":  dict(zip("gd", swings["m2n"])),
+        "m2p":  dict(zip("gd", swings["m2p"])),
+        "m2nc": {"g": swings["m2nc"][0], "s": swings["m2ncd"][0], "d": swings["m2ncd"][1]},
+        "m2pc": {"g": swings["m2pc"][0], "s": swings["m2pcd"][0], "d": swings["m2pcd"][1]},
+        "fp":   dict(zip("gs", swings["fp"])),
+        "fn":   dict(zip("gs", swings["fn"])),
+        "sink": {"d": nodes.x},
+        "sp":   {"d": nodes.outp},
+        "sn":   {"d": nodes.outn},
+    }
+
+
+# nets of the node equations, the cascode nodes and the nodes outside them
+NODE_CURRENTS = {"rfin": "i_rf", "a": "i_a", "b": "i_b", "outp": "i_outp", "outn": "i_outn"}
+CASCODE_NODES = ("dn", "dp")
+SIDE_NODES = ("g1", "g2n", "g2p", "gp", "gn", "vc", "vcp", "vddp", "vdd")
+INJECTIONS = ("i_rf", "i_a", "i_b", "i_outp", "i_outn")
+
+
+def nominal_state(parameters):
+    if "nominal" not in parameters.cache:
+        parameters.cache["nominal"] = state(parameters)
+    return parameters.cache["nominal"]
+
+
+def side_injections(parameters, node, frequency):
+    """Currents into the model's nodes that stand for 1 A into a node outside them.
+
+    The chain's test current into the node gives the nodes' response, and
+    the nominal network at code 16 turns it back into the currents that
+    give the same response.
+    """
+    key = ("side", node, frequency)
+    if key in parameters.cache:
+        return parameters.cache[key]
+    chain = parameters.chain
+    response = (chain.side_response or {}).get(node)
+    if response is None:
+        raise ModelError(f"no record of a test current into {node.upper()}")
+    response = np.asarray(response)
+    if response.shape != (chain.frequency.size, 5):
+        raise ModelError(f"the record of {node.upper()} has shape {response.shape}")
+    x, a, b, outp, outn = (at(chain, response[:, k], frequency) for k in range(5))
+    n = network(parameters, nominal_state(parameters), frequency)
+    found = {"i_rf": (n.ys + n.yx + n.g1 + n.gds1) * x - n.gds1 * a,
+             "i_a": -(n.g1 + n.gds1) * x + (n.ya + n.gds1) * a,
+             "i_b": n.yb * b + n.gm2 * x,
+             "i_outp": (outp - n.follower_p * a) / n.z_outp,
+             "i_outn": (outn - n.follower_n * b) / n.z_outn}
+    parameters.cache[key] = found
+    return found
+
+
+def charge_parts(parameters, n, first, second, kind, frequency):
+    """[(device, terminal, {injection: current})] of every recorded terminal charge.
+
+    first and second are terminal_swings at f1 and f2, and n the network
+    at the product. A terminal draws j omega Q2 from its net.
+    """
+    if not parameters.charges:
+        raise ModelError("no charge records")
+    parts = []
+    for key, charge in parameters.charges.items():
+        if key not in first or key not in second:
+            raise ModelError(f"no terminal swings of {key}")
+        missing = [axis for axis in charge.axes if axis not in first[key]]
+        if missing:
+            raise ModelError(f"{key} has no swing of {', '.join(missing)}")
+        x1 = [first[key][axis] for axis in charge.axes]
+        x2 = [second[key][axis] for axis in charge.axes]
+        for row, (terminal, net) in enumerate(zip(charge.terminals, charge.nets)):
+            drawn = 2j * math.pi * frequency * charge_product(
+                charge_form(charge, row), x1, x2, kind)
+            if net in NODE_CURRENTS:
+                into = {NODE_CURRENTS[net]: -drawn}
+            elif net in CASCODE_NODES:
+                into = {"i_b": -drawn * (n.dn_to_b if net == "dn" else n.dp_to_b)}
+            elif net in SIDE_NODES:
+                into = {name: -drawn * value for name, value in
+                        side_injections(parameters, net, frequency).items()}
+            else:
+                raise ModelError(f"{key}'s {terminal} on {net.upper()}, which the model has no node for")
+            parts.append((key, terminal, into))
+    return parts
 
 
 def pair_current(n, main_n, main_p, cascode_n, cascode_p):
@@ -759,9 +909,22 @@ def product_currents(parameters, s, kind, tones=(TONE_LOW, TONE_HIGH)):
                         cascode("m2nc", s.m2nc_drain, s.m2nc_gate_drain),
                         cascode("m2pc", s.m2pc_drain, s.m2pc_gate_drain))
 
+    # The sinks' products come from their drains alone. The CG sink's own
+    # degeneration returns part of its product.
+    sink = current("sink") / (1.0 + sink_loop(parameters)[1])
+
     # each drain current injected where it flows
-    return n, {"i_rf": m1, "i_a": -m1, "i_b": -pair,
-               "i_outp": current("fp"), "i_outn": current("fn")}
+    injected = {"i_rf": m1 - sink, "i_a": -m1, "i_b": -pair,
+                "i_outp": current("fp") - current("sp"),
+                "i_outn": current("fn") - current("sn")}
+
+    # and each terminal's nonlinear charge
+    low_nodes, high_nodes = signal(low), signal(high)
+    for _, _, into in charge_parts(parameters, n, terminal_swings(first, low, low_nodes),
+                                   terminal_swings(second, high, high_nodes), kind, frequency):
+        for name, value in into.items():
+            injected[name] += value
+    return n, injected
 
 
 def intercept_dbm(fundamental, product):

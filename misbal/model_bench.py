@@ -91,7 +91,8 @@ NODES = {
 # Devices
 # ---------------------------------------------------------------------------
 # cell, instance, drain, gate, source and body nets, and the terminals that
-# the sweep moves (x, y), None for a device that is not swept
+# the sweep moves (x, y), None for a device that is not swept. The sinks'
+# gates are still, and their sweeps are for the drain.
 DEVICES = {
     "m1":   ("misbal_core",  "xm1",   "a",    "g1",  "rfin", "0",    ("s", "d")),
     "m1g":  ("misbal_core",  "xm1",   "a",    "g1",  "rfin", "0",    ("g", "s")),
@@ -102,14 +103,52 @@ DEVICES = {
     "m2pc": ("misbal_core",  "xm2pc", "b",    "vcp", "dp",   "vddp", ("g", "s")),
     "fp":   ("misbal_buf",   "xfp",   "vdd",  "gp",  "outp", "0",    ("g", "s")),
     "fn":   ("misbal_buf",   "xfn",   "vdd",  "gn",  "outn", "0",    ("g", "s")),
-    "sp":   ("misbal_buf",   "xsp",   "outp", "vnf", "0",    "0",    None),
-    "sn":   ("misbal_buf",   "xsn",   "outn", "vnf", "0",    "0",    None),
-    "sink": ("misbal_input", "xsink", "rfin", "vbf", "ns",   "0",    None),
+    "sp":   ("misbal_buf",   "xsp",   "outp", "vnf", "0",    "0",    ("g", "d")),
+    "sn":   ("misbal_buf",   "xsn",   "outn", "vnf", "0",    "0",    ("g", "d")),
+    "sink": ("misbal_input", "xsink", "rfin", "vbf", "ns",   "0",    ("g", "d")),
 }
 
 # devices swept on the grid of gate, source and drain
 GRID_DEVICES = ("m2nc", "m2pc")
 GRID_TERMINALS = ("g", "s", "d")
+
+# Terminals of each device whose charges the model takes, as the chain
+# moves them. A terminal's charge is recorded only where its net is one of
+# CHARGE_NETS.
+CHARGE_AXES = {
+    "m1":   ("s", "d", "g"),
+    "m2n":  ("g", "d"),
+    "m2p":  ("g", "d"),
+    "m2nc": ("g", "s", "d"),
+    "m2pc": ("g", "s", "d"),
+    "fp":   ("g", "s"),
+    "fn":   ("g", "s"),
+    "sink": ("d",),
+    "sp":   ("d",),
+    "sn":   ("d",),
+}
+CHARGE_NETS = ("rfin", "a", "b", "outp", "outn", "dn", "dp",
+               "g1", "g2n", "g2p", "gp", "gn", "vc", "vcp", "vddp", "vdd")
+
+# Capacitances are read at the operating point and one step either side on
+# each axis, at a frequency low enough to be quasi-static.
+CHARGE_STEP      = 0.01
+CHARGE_FREQUENCY = 100e6
+CHARGE_AXIS_NAMES = "xyz"
+
+# nodes outside the model's node equations, each with a test current
+SIDE_NODES = {
+    "g1":   "xdut.g1",
+    "g2n":  "xdut.g2n",
+    "g2p":  "xdut.g2p",
+    "gp":   "xdut.xbuf.gp",
+    "gn":   "xdut.xbuf.gn",
+    "vc":   "xdut.vc",
+    "vcp":  "xdut.vcp",
+    "vddp": "xdut.vddp",
+    "vdd":  "vdd",
+}
+SIDE_PROBES = ("v(xdut.s1)", "v(xdut.a)", "v(xdut.b)", "v(outp)", "v(outn)")
 
 # devices whose mismatch the model draws, with the resistor units of R1 and R2
 MATCHED = {
@@ -402,10 +441,21 @@ def chain_deck(header, netlist, vdd):
         "source_block": source_block(NODES["rfin"][2:-1]),
         "source_end": SOURCE_END, "source_probe": SOURCE_PROBE,
         "b_start": f"{B_TEST[0]:g}", "b_stop": f"{B_TEST[1]:g}", "b_step": f"{B_TEST[2]:g}",
+        "side_sources": "\n".join(f"iprs_{name} 0 {net} dc 0 ac 0" for name, net in SIDE_NODES.items()),
+        "side_runs": "\n".join(side_run(name) for name in SIDE_NODES),
     }
     for code in CODES:
         fields[f"pins_code{code}"] = pin_lines(code, vdd)
     return template.format(**fields)
+
+
+def side_run(name):
+    source = f"@iprs_{name}[acmag]"
+    return "\n".join([f"alter {source} = 1",
+                      f"ac lin {AC_POINTS} {AC_START:g} {AC_STOP:g}",
+                      f"wrdata ac_side_{name}.data {' '.join(SIDE_PROBES)}",
+                      "destroy all",
+                      f"alter {source} = 0"])
 
 
 def device_lines(key, voltages, swept=None):
@@ -460,6 +510,68 @@ def device_deck(header, voltages):
         x_start=X_SWEEP[0], x_stop=X_SWEEP[1], x_step=X_SWEEP[2],
         y_start=Y_SWEEP[0], y_stop=Y_SWEEP[1], y_step=Y_SWEEP[2],
         noise_commands="\n".join(noise))
+
+
+def charge_points():
+    """Offsets (x, y, z) of the operating point and a step either side on each axis."""
+    points = [(0.0, 0.0, 0.0)]
+    for axis in range(len(CHARGE_AXIS_NAMES)):
+        for sign in (1, -1):
+            offset = [0.0, 0.0, 0.0]
+            offset[axis] = sign * CHARGE_STEP
+            points.append(tuple(offset))
+    return points
+
+
+def charge_terminals(key):
+    """Terminals of a device whose charges are recorded, and their nets."""
+    cell, name, *nets, _ = DEVICES[key]
+    return [(terminal, net) for terminal, net in zip("dgsb", nets) if net in CHARGE_NETS]
+
+
+def charge_lines(key, voltages):
+    """Unit finger with an ammeter on each recorded terminal, its axes on x, y and z."""
+    cell, name, *nets, _ = DEVICES[key]
+    device, values = unit_geometry(cell, name)
+    parameters = " ".join(f"{k}={v}" for k, v in values.items())
+    moved = dict(zip(CHARGE_AXES[key], CHARGE_AXIS_NAMES))
+    recorded = dict(charge_terminals(key))
+
+    lines = [f"* {key}, one finger of {name} in {cell}"]
+    pins = {}
+    for terminal, net in zip("dgsb", nets):
+        if net == "0":
+            pins[terminal] = "0"
+            continue
+        node = f"q{terminal}_{key}"
+        level = voltages[net]
+        if terminal in moved:
+            lines.append(f"b{terminal}_{key} {node} 0 v = {level:.6f} + v({moved[terminal]})")
+        else:
+            lines.append(f"v{terminal}_{key} {node} 0 dc {level:.6f}")
+        if terminal in recorded:
+            lines.append(f"vq{terminal}_{key} {node} p{terminal}_{key} 0")
+            node = f"p{terminal}_{key}"
+        pins[terminal] = node
+    lines.append(f"x_{key} {pins['d']} {pins['g']} {pins['s']} {pins['b']} {device} {parameters}")
+    return "\n".join(lines)
+
+
+def charge_deck(header, voltages):
+    """Terminal currents of every charge device, each axis driven in turn at each point."""
+    blocks = [charge_lines(key, voltages) for key in CHARGE_AXES]
+    currents = " ".join(f"i(vq{terminal}_{key})" for key in CHARGE_AXES
+                        for terminal, _ in charge_terminals(key))
+    runs = []
+    for index, point in enumerate(charge_points()):
+        runs += [f"alter v{axis} dc = {offset:g}" for axis, offset in zip(CHARGE_AXIS_NAMES, point)]
+        for driven in CHARGE_AXIS_NAMES:
+            runs += [f"alter v{axis} acmag = {int(axis == driven)}" for axis in CHARGE_AXIS_NAMES]
+            runs += [f"ac lin 1 {CHARGE_FREQUENCY:g} {CHARGE_FREQUENCY:g}",
+                     f"wrdata charge_{index}_{driven}.data {currents}",
+                     "destroy all"]
+    template = (ROOT / "bench" / "model_charge.sp").read_text()
+    return template.format(header=header, devices="\n\n".join(blocks), runs="\n".join(runs))
 
 
 def grid_levels():
@@ -542,6 +654,10 @@ def chain_records(folder):
     grids["outp"] = _
     _, (z_outn,) = ac_record(folder / "ac_outn.data", ["v(outn)"])
     grids["outn"] = _
+    sides = {}
+    for name in SIDE_NODES:
+        grids[name], responses = ac_record(folder / f"ac_side_{name}.data", list(SIDE_PROBES))
+        sides[name] = np.column_stack(responses)
     for name, grid in grids.items():
         if grid.shape != frequency.shape or np.max(np.abs(grid - frequency)) > 1.0:
             raise MeasureError(f"the {name} run has another frequency grid")
@@ -567,7 +683,7 @@ def chain_records(folder):
         dn_to_b=b_from_dn / z_b, dp_to_b=b_from_dp / z_b,
         z_vddp=vddp, z_outp=z_outp, z_outn=z_outn,
         noise_frequency=np.real(noise_frequency), noise_figure=np.real(noise["nf"]),
-        b_test=b_test, b_level=b_level, m_level=m_level)
+        b_test=b_test, b_level=b_level, m_level=m_level, side_response=sides)
 
 
 def b_records(path):
@@ -632,6 +748,45 @@ def grid_records(folder, key):
     return model.Grid(x=x_axis, y=y_axis, z=z_axis, current=current)
 
 
+def charge_records(folder):
+    """{device: model.Charge} from the capacitances at each point of the stencil."""
+    folder = Path(folder)
+    points = charge_points()
+    omega = 2 * np.pi * CHARGE_FREQUENCY
+    read = {}
+    for index in range(len(points)):
+        for axis in CHARGE_AXIS_NAMES:
+            path = folder / f"charge_{index}_{axis}.data"
+            frequency, vectors = read_vectors(path, increasing=False)
+            if frequency.size != 1 or abs(np.real(frequency[0]) - CHARGE_FREQUENCY) > 1.0:
+                raise MeasureError(f"{path}: not one point at {CHARGE_FREQUENCY:g} Hz")
+            read[index, axis] = vectors
+    charges = {}
+    for key, axes in CHARGE_AXES.items():
+        cell, name, *_ = DEVICES[key]
+        terminals = charge_terminals(key)
+        # capacitance[point, terminal, axis]
+        capacitance = np.zeros((len(points), len(terminals), len(axes)))
+        for index in range(len(points)):
+            for row, (terminal, _) in enumerate(terminals):
+                probe = f"i(vq{terminal}_{key})"
+                for column, axis in enumerate(CHARGE_AXIS_NAMES[:len(axes)]):
+                    vectors = read[index, axis]
+                    if probe not in vectors:
+                        raise MeasureError(f"charge_{index}_{axis}.data: no {probe}")
+                    capacitance[index, row, column] = np.imag(vectors[probe][0]) / omega
+        slope = np.zeros((len(terminals), len(axes), len(axes)))
+        for moved in range(len(axes)):
+            up, down = 1 + 2 * moved, 2 + 2 * moved
+            slope[:, :, moved] = (capacitance[up] - capacitance[down]) / (2 * CHARGE_STEP)
+        charges[key] = model.Charge(
+            count=unit_count(cell, name), axes=axes,
+            terminals=tuple(terminal for terminal, _ in terminals),
+            nets=tuple(net for _, net in terminals),
+            capacitance=capacitance[0], slope=slope)
+    return charges
+
+
 def device_records(folder):
     folder = Path(folder)
     _, op = read_vectors(folder / "device_op.data", increasing=False)
@@ -680,6 +835,9 @@ def simulate(folder, header, netlist, vdd):
     spice.run_ngspice(folder, "model_device.sp", f"noise_{list(DEVICES)[-1]}.data")
     (folder / "model_grid.sp").write_text(grid_deck(header, points))
     spice.run_ngspice(folder, "model_grid.sp", f"grid_{len(grid_levels()) - 1}.data")
+    (folder / "model_charge.sp").write_text(charge_deck(header, points))
+    spice.run_ngspice(folder, "model_charge.sp",
+                      f"charge_{len(charge_points()) - 1}_{CHARGE_AXIS_NAMES[-1]}.data")
     deck, record = two_tone_deck(header, netlist)
     (folder / TWO_TONE_DECK).write_text(deck)
     return spice.run_ngspice(folder, TWO_TONE_DECK, record)
@@ -699,6 +857,7 @@ def load(folder, header=None):
     header = Path(header) if header else folder / "header.spice"
     return model.Parameters(
         chain=chain_records(folder), devices=device_records(folder),
+        charges=charge_records(folder),
         temp=header_temperature(header),
         r2_over_r1=len(resistor_units(*R1_UNITS)) / len(resistor_units(*R2_UNITS)),
         sigmas=mismatch_sigmas(header), feeds=feeds())

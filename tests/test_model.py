@@ -602,7 +602,7 @@ def toy_parameters(feeds=None):
     grid = dict(x=(-0.2, 0.2, 0.005), y=(-0.15, 0.15, 0.005), z=(-0.25, 0.25, 0.0125))
     devices = {key: model.Device(count=COUNT, current=2e-4, gm=2e-3, gmbs=0.0, gds=1e-5,
                                  sweep=sweep_of(lambda x, y: 2e-4 + 2e-3 * x + x ** 2 + y ** 2))
-               for key in ("m1", "m1g", "m1gd", "fp", "fn")}
+               for key in ("m1", "m1g", "m1gd", "fp", "fn", "sink", "sp", "sn")}
     devices["m2n"] = model.Device(COUNT, 2e-4, 2e-3, 0.0, 1e-5, sweep=sweep_of(pair_n))
     devices["m2p"] = model.Device(COUNT, -2e-4, 2e-3, 0.0, 1e-5, sweep=sweep_of(pair_p))
     devices["m2nc"] = model.Device(COUNT, 2e-4, 2e-3, 0.0, 1e-5, grid=polynomial_grid(cascode_n, **grid))
@@ -770,3 +770,190 @@ def test_other_model_errors_in_a_draw_fail(numbered_draws):
     numbered_draws.setattr(model, "trimmed", trimmed)
     with pytest.raises(model.ModelError, match="settle"):
         model.mismatch_draws(None)
+
+
+# ---------------------------------------------------------------------------
+# Nonlinear charge
+# ---------------------------------------------------------------------------
+
+def charge_of(slope, count=1, nets=("rfin",)):
+    slope = np.asarray(slope, dtype=float)
+    size = slope.shape[-1]
+    return model.Charge(count=count, axes=("g", "d", "s")[:size], terminals=("d",) * len(nets),
+                        nets=nets, capacitance=np.zeros((len(nets), size)),
+                        slope=slope.reshape(len(nets), size, size))
+
+
+@pytest.mark.parametrize("c20, c11, c02", [(2e-15, 0.0, 0.0), (0.0, -3e-15, 0.0),
+                                           (1e-15, 4e-15, -2e-15), (-1e-15, -4e-15, 2e-15)])
+def test_charge_product_matches_a_time_domain_charge(c20, c11, c02):
+    # Q = c20 x^2 + c11 x y + c02 y^2, so dQ/dx = 2 c20 x + c11 y and so on
+    charge = charge_of([[2 * c20, c11], [c11, 2 * c02]], count=3)
+    x1, x2 = 0.01 * np.exp(0.3j), 0.02 * np.exp(-1.1j)
+    y1, y2 = 0.03 * np.exp(2.0j), 0.015 * np.exp(0.7j)
+    t = np.arange(0, 100.5e-9, 1e-12)
+    x = waveform(x1, F1, t) + waveform(x2, F2, t)
+    y = waveform(y1, F1, t) + waveform(y2, F2, t)
+    q = 3 * (c20 * x ** 2 + c11 * x * y + c02 * y ** 2)
+    form = model.charge_form(charge, 0)
+    for kind, frequency in (("sum", F1 + F2), ("difference", F2 - F1)):
+        expected = phasor(t, q, frequency, round(frequency * 100e-9))
+        got = model.charge_product(form, (x1, y1), (x2, y2), kind)
+        assert abs(got - expected) < 1e-3 * abs(expected)
+
+
+def test_charge_form_of_unequal_cross_slopes_is_their_mean():
+    form = model.charge_form(charge_of([[0.0, 1.0], [3.0, 0.0]], count=2), 0)
+    assert form == pytest.approx(np.array([[0.0, 2.0], [2.0, 0.0]]))
+
+
+def test_charge_product_rejects_bad_input():
+    form = model.charge_form(charge_of([[1.0, 0.0], [0.0, 1.0]]), 0)
+    with pytest.raises(model.ModelError):
+        model.charge_product(form, (1.0, 0.0), (1.0, 0.0), "third")
+    with pytest.raises(model.ModelError):
+        model.charge_product(form, (1.0, 0.0, 0.0), (1.0, 0.0, 0.0), "sum")
+    with pytest.raises(model.ModelError):
+        model.charge_form(model.Charge(count=1, axes=("g", "d"), terminals=("d",), nets=("rfin",),
+                                       capacitance=np.zeros((1, 2)), slope=np.zeros((1, 3, 3))), 0)
+
+
+def side_network():
+    """Node equations with every entry set apart, for the side injections."""
+    n = ideal()
+    n.yx, n.ya, n.yb, n.gds1 = 0.004 + 0.002j, 0.003 - 0.001j, 0.01 + 0.005j, 0.002
+    n.follower_p, n.follower_n = 0.8 + 0.1j, 0.7 - 0.2j
+    n.z_outp, n.z_outn = 30 - 10j, 25 + 5j
+    return n
+
+
+def side_parameters(monkeypatch, response):
+    chain = model.Chain(**{name: None for name in model.Chain.__dataclass_fields__})
+    chain.frequency = np.array([1e8, 2e9, 3e9])
+    chain.side_response = response
+    parameters = model.Parameters(chain=chain, devices={}, temp=27.0, r2_over_r1=0.3)
+    parameters.cache["nominal"] = None
+    monkeypatch.setattr(model, "network", lambda parameters, s, frequency: side_network())
+    return parameters
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_side_injections_give_back_the_recorded_nodes(monkeypatch, sign):
+    nodes = sign * np.array([1.0 + 2.0j, -3.0 + 0.5j, 0.7 - 1.1j, 2.0 + 0.0j, -0.4 + 0.9j])
+    parameters = side_parameters(monkeypatch, {"g2n": np.tile(nodes, (3, 1))})
+    injected = model.side_injections(parameters, "g2n", 1.9e9)
+    solved = model.solve(side_network(), **injected)
+    assert [solved.x, solved.a, solved.b, solved.outp, solved.outn] == pytest.approx(list(nodes))
+
+
+def test_side_injections_without_the_record_fail(monkeypatch):
+    parameters = side_parameters(monkeypatch, {"g2n": np.ones((3, 5))})
+    with pytest.raises(model.ModelError, match="G2P"):
+        model.side_injections(parameters, "g2p", 1.9e9)
+    parameters = side_parameters(monkeypatch, {"g2n": np.ones((3, 4))})
+    with pytest.raises(model.ModelError, match="shape"):
+        model.side_injections(parameters, "g2n", 1.9e9)
+
+
+def charge_swings(value=0.01):
+    return {"m1": {"g": value, "d": 2 * value}}
+
+
+@pytest.mark.parametrize("net, injection, factor", [
+    ("rfin", "i_rf", 1.0), ("outn", "i_outn", 1.0), ("dn", "i_b", 0.9), ("dp", "i_b", 0.8)])
+def test_charge_parts_draw_from_the_terminal_net(net, injection, factor):
+    n = ideal()
+    n.dn_to_b, n.dp_to_b = 0.9, 0.8
+    charge = charge_of([[2e-15, 1e-15], [1e-15, -4e-15]], nets=(net,))
+    parameters = model.Parameters(chain=None, devices={}, temp=27.0, r2_over_r1=0.3,
+                                  charges={"m1": charge})
+    first, second = charge_swings(0.01), charge_swings(-0.02j)
+    [(key, terminal, into)] = model.charge_parts(parameters, n, first, second, "sum", 1.9e9)
+    q = model.charge_product(model.charge_form(charge, 0), (0.01, 0.02), (-0.02j, -0.04j), "sum")
+    assert (key, terminal, list(into)) == ("m1", "d", [injection])
+    assert into[injection] == pytest.approx(-2j * math.pi * 1.9e9 * q * factor)
+
+
+def test_charge_parts_fail_without_records_swings_or_a_node():
+    n = ideal()
+    charge = charge_of([[1e-15, 0.0], [0.0, 1e-15]])
+    bare = model.Parameters(chain=None, devices={}, temp=27.0, r2_over_r1=0.3)
+    with pytest.raises(model.ModelError, match="no charge"):
+        model.charge_parts(bare, n, charge_swings(), charge_swings(), "sum", 1.9e9)
+    parameters = model.Parameters(chain=None, devices={}, temp=27.0, r2_over_r1=0.3,
+                                  charges={"m1": charge})
+    with pytest.raises(model.ModelError, match="no swing"):
+        model.charge_parts(parameters, n, {"m1": {"g": 0.01}}, charge_swings(), "sum", 1.9e9)
+    with pytest.raises(model.ModelError, match="no terminal swings"):
+        model.charge_parts(parameters, n, {}, charge_swings(), "sum", 1.9e9)
+    charge.nets = ("vbf",)
+    with pytest.raises(model.ModelError, match="no node"):
+        model.charge_parts(parameters, n, charge_swings(), charge_swings(), "sum", 1.9e9)
+
+
+# charge records of M1 alone, its source and drain driven
+CHARGE_SLOPES = np.array([[[1e-15, -2e-15], [-2e-15, 3e-15]],      # d
+                          [[-4e-15, 5e-16], [5e-16, 2e-15]],       # g
+                          [[2e-15, 1e-15], [1e-15, -1e-15]]])      # s
+CHARGE_BASE = np.array([[1e-15, 2e-15], [3e-15, 4e-15], [5e-15, 6e-15]])
+
+
+@pytest.fixture
+def m1_charges(monkeypatch):
+    monkeypatch.setattr(model_bench, "CHARGE_AXES", {"m1": ("s", "d")})
+
+
+def write_charges(folder, sign=1, frequency=model_bench.CHARGE_FREQUENCY, skip=None):
+    omega = 2 * np.pi * model_bench.CHARGE_FREQUENCY
+    for index, point in enumerate(model_bench.charge_points()):
+        offsets = np.array(point[:2])
+        for driven, axis in enumerate("xyz"):
+            names, values = [], []
+            for row, terminal in enumerate("dgs"):
+                c = 0.0
+                if driven < 2:
+                    c = CHARGE_BASE[row, driven] + sign * CHARGE_SLOPES[row, driven] @ offsets
+                names += [f"i(vq{terminal}_m1)"] * 2
+                values += [0.0, omega * c]
+            path = folder / f"charge_{index}_{axis}.data"
+            if path.name == skip:
+                continue
+            path.write_text(" frequency " + " ".join(names) + "\n "
+                            + " ".join(f"{v:.12e}" for v in [frequency] + values) + "\n")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_charge_records_recover_the_slopes(tmp_path, m1_charges, sign):
+    write_charges(tmp_path, sign)
+    charge = model_bench.charge_records(tmp_path)["m1"]
+    assert charge.count == 18
+    assert (charge.terminals, charge.nets) == (("d", "g", "s"), ("a", "g1", "rfin"))
+    assert charge.capacitance == pytest.approx(CHARGE_BASE, rel=1e-6)
+    assert charge.slope == pytest.approx(sign * CHARGE_SLOPES, rel=1e-6, abs=1e-22)
+
+
+@pytest.mark.parametrize("fault", ["missing", "garbled", "frequency"])
+def test_bad_charge_records_fail(tmp_path, m1_charges, fault):
+    if fault == "missing":
+        write_charges(tmp_path, skip="charge_3_y.data")
+    elif fault == "frequency":
+        write_charges(tmp_path, frequency=2e8)
+    else:
+        write_charges(tmp_path)
+        path = tmp_path / "charge_0_x.data"
+        path.write_text(path.read_text().replace("e-", "x-", 1))
+    with pytest.raises(MeasureError):
+        model_bench.charge_records(tmp_path)
+
+
+def test_charge_deck_drives_each_axis_at_each_point():
+    voltages = {net: 0.5 for net in ("a", "g1", "rfin", "dn", "g2n", "dp", "g2p", "vddp",
+                                     "b", "vc", "vcp", "vdd", "gp", "gn", "outp", "outn",
+                                     "vnf", "vbf", "ns")}
+    deck = model_bench.charge_deck("header.spice", voltages)
+    points = len(model_bench.charge_points())
+    assert deck.count("ac lin 1") == 3 * points
+    assert "bs_m1 qs_m1 0 v = 0.500000 + v(x)" in deck
+    assert "vqs_m1 qs_m1 ps_m1 0" in deck
+    # a terminal on a bias net is driven but not recorded
+    assert "vqd_sink" in deck and "vqg_sink" not in deck
