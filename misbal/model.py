@@ -25,7 +25,16 @@ plus the sink and follower terms.
 Second-order products come from fourth-order local fits of each device's
 DC sweeps at its swings, with M1's gate and each cascode's drain moved as
 the chain's records move them. The pair's and cascodes' products reach B
-through the measured transfer of a current injected at DN or DP.
+through the measured transfer of a current injected at DN or DP. The CG
+sink's and the follower sinks' products come from sweeps of their drains.
+
+Each device's terminal charges are nonlinear as well (junctions, overlaps
+and the channel), and at f1 + f2 their currents are as large as the drain
+currents' residue. Each terminal's capacitance to every moving terminal is
+read at the operating point and one step either side, and its slopes give
+the second-order charge, whose current j omega Q2 is drawn from the
+terminal's net. A net outside the node equations (a gate, a cascode gate
+or a rail) is taken through the chain's response to a test current there.
 
 A mismatch draw sets M2N's and M2P's currents apart. The difference flows
 through R2 and the hold follower at M, and a DC test current into B gives

@@ -7,7 +7,8 @@ The chain is simulated once for its operating points, node admittances
 and B's DC level against a test current, the source network alone as S1
 sees it, and every gain and noise device once as a unit finger at the
 chain's own node voltages, the cascodes also on a grid of their three
-terminals. misbal.model builds the model from these records alone. The
+terminals, and once more for the capacitances of their terminals about
+the operating point. misbal.model builds the model from these records alone. The
 chain's own two-tone at code 16 (the iip3 bench's deck) is the check of
 the model's IIP2.
 """
