@@ -349,18 +349,32 @@ reads (f2 - f1 / f1 + f2) in dBm.
   ss_cold fell to +28.6 / +17.4 with 17 % less, so M1's density, not its
   match, sets the product.
 - M1 at 96 uA a finger (24 units of the bias unit in its replica and the
-  sink reference, RFR at 5.7 kohm) instead of 84 uA. Kept: ss_hot +22.1 /
+  sink reference, RFR at 5.7 kohm) instead of 84 uA: ss_hot +22.1 /
   +34.1, ss_cold +39.3 / +21.7, ff_cold +26.8 / +20.4, tt +32.5 / +26.6
-  (``signoff sim`` iip3, core extracted). The sink keeps 0.068 V of
-  margin and G1 0.214 V at ss_hot (tran bench), and the imbalance after
-  trim at ff_cold stays at 0.18 dB on 20 samples (trim bench), because the
-  tracking cascode biases of section 1.14 removed the drift that had
-  stopped the same change in section 1.16.
+  (``signoff sim`` iip3). The imbalance after trim at ff_cold stayed at
+  0.18 dB on 20 samples, because the tracking cascode biases of section
+  1.14 removed the drift that had stopped the same change in section 1.16.
+  ``make crossed`` then found the sink at 0.030 V of margin at ss, 85 C,
+  1.62 V with resistors low.
+- The drive split moved to CcN 6 pF and CcP 12 pF on that design: ss_hot
+  +20.8 / +40.8, ss_cold +35.8 / +23.3, ff_cold +29.4 / +21.7, tt +29.3 /
+  +29.3, so the lowest figure rose from +20.4 to +20.8 dBm.
+- M1 at 108 uA a finger (27 units, RFR 5.1 kohm) over 130 ohm of sink
+  degeneration instead of 173 ohm: ss_hot +24.1 / +31.2, ss_cold +40.9 /
+  +23.9, ff_cold +28.5 / +22.7, tt +33.0 / +30.9. The higher gm1 left A
+  1.05 dB above B at code 16 at ff_cold, which row ``output_common_mode``
+  reads as -24.4 dB against -25 dB, and the trim found codes 25 to 29
+  there. R2 went from 14 to 13 units (85 ohm) to bring code 16 back near
+  balance, which gives -31.0 dB at ff_cold and codes 16 to 24 in the
+  model, at the cost of the product at f1 + f2 at the cold corners, which
+  rises with B's share.
 
-Row ``iip2_code16`` stays in ``signoff/pending`` at +20.4 dBm (ff_cold, at
-f1 + f2). A bias of M1 that holds gm1 + gmb1 near the source's admittance
-over temperature, or a pair whose balance does not drift with
-temperature, is the next lever.
+The design keeps the last two steps. The transistor IIP2 at code 16 reads
++28.4 dBm at tt, +23.2 at ss_hot (f2 - f1), +22.7 at ss_cold and +21.4 at
+ff_cold (f1 + f2) (``model`` bench's two-tone, core extracted), so row
+``iip2_code16`` stays in ``signoff/pending``. A bias of M1 that holds
+gm1 + gmb1 near the source's admittance over temperature, or a pair
+whose balance does not drift with temperature, is the next lever.
 
 1.20 B's level under mismatch, and the hold follower cut off
 ---------------------------------------------------------
@@ -498,6 +512,24 @@ products 80 dB below the tones: the IM3 slope against input power read
 about 1.9 instead of 3 at low power (``make sweeps``), and IIP3 read 0.5 dB
 low at -30 dBm. The tones and products are now read through a Hann window
 over whole cycles of every frequency analysed.
+
+2.9 Model IIP2 at f1 + f2 without nonlinear charge
+--------------------------------------------------
+
+The model took its second-order products from DC sweeps of drain current
+alone, so at f1 + f2 it read +27.1 dBm against the transistors' +23.3 dBm
+at ss_cold, and 1.5 dB off at tt (``model`` bench, core extracted, before
+the last bias change). The kit's BSIM4 instance charges leave out the
+overlap and junction charge, so the bench now reads each terminal's
+capacitance at 100 MHz at the operating point and 10 mV either side of it
+on every terminal that the chain moves, one finger of each device at the
+chain's node voltages, and injects j omega Q2 at each terminal's net. Nets
+outside the model's node equations (the gates, the cascode gates and the
+rails) reach the outputs through the chain's measured response to a test
+current there. The sinks' drain products were added as well. At code 16
+the charges of the CG sink's drain, M2PC's drain at B, M2P's gate and M1's
+drain carry most of the product at f1 + f2. With them the model's IIP2 at
+code 16 lies within 1.2 dB of the chain's two-tone at every corner.
 
 3. Layout
 =========
