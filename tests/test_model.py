@@ -235,14 +235,14 @@ def test_ac_record_without_its_vector_fails(tmp_path):
 def test_resistor_units_of_the_core():
     r1 = model_bench.resistor_units(*model_bench.R1_UNITS)
     r2 = model_bench.resistor_units(*model_bench.R2_UNITS)
-    assert len(r1) == 4 and len(r2) == 14
+    assert len(r1) == 4 and len(r2) == 13
     assert r1[0] == pytest.approx((2.85, 8.39))
 
 
 def test_resistor_unit_in_series_fails(monkeypatch):
     found = model_bench.instances("misbal_core")
-    nets, device, values = found["xr2n"]
-    found["xr2n"] = (["R2M", "M", "VSS"], device, values)
+    nets, device, values = found["xr2m"]
+    found["xr2m"] = (["R2M", "M", "VSS"], device, values)
     monkeypatch.setattr(model_bench, "instances", lambda cell: found)
     with pytest.raises(model_bench.SimulationError, match="parallel"):
         model_bench.resistor_units(*model_bench.R2_UNITS)
