@@ -15,8 +15,11 @@ through source followers, for the MedRadio band at 403 MHz and the ISM bands
 at 433 MHz and 868 to 915 MHz, from 1.62 to 1.98 V and -40 to 85 C.
 
 A common-gate device M1 matches the antenna (gm1 + gmb1 near 20 mS) and
-drives load R1 at node A. A complementary common-source pair, M2N and M2P,
-both cascoded and sharing one current, senses RFIN through its own coupling
+drives load R1 at node A. Half of the PDK's ind_05_125 (2.9 nH) joins the
+pin RFIN to M1's source node S1, so that the source seen from M1 is less
+capacitive at the second-order sum frequency and M1's distortion is
+cancelled there as well. A complementary common-source pair, M2N and M2P,
+both cascoded and sharing one current, senses S1 through its own coupling
 capacitors and drives R2 at node B. With (gm2N + gm2P) k R2 equal to
 (gm1 + gmb1) R1, the noise and distortion of M1 reach A and B in phase and
 leave the differential output, while the signal reaches them in antiphase.
@@ -30,17 +33,18 @@ The signal path and the bias are drawn below.
 ::
 
           VDD (bond wire; 100 pF MOS decoupling behind 3 ohm on chip)
-           |                  |__ 3 ohm __ VDDP (0.5 nF)
-          R1                                |
-           |                 M2P <- CcP 8 pF           misbal_buf
-           |                 M2PC (VCP)                2 pF --> SF --> OUTP  300 fF
-   RFIN --+-- M1 (CG) -- A   B -- R2 -- M (0.6 nF, follower to VNM)
-     |    |   G1 bypassed |  M2NC (VC)                 2 pF --> SF --> OUTN  300 fF
-    pad   |         45 fF    M2N <- CcN 10 pF
-   200 fF +-- CcN, CcP       |
-          |                 VSS
-          sink (I1)    misbal_bias <-- IREF 20 uA: replicas D2 (M2N) and D2P (M2P),
-                                       both fed with 8 x 8 uA + DAC (TRIM[4:0]) x 8 uA
+           |                    |__ 3 ohm __ VDDP (0.5 nF)
+          R1                                  |
+           |                   M2P <- CcP 12 pF          misbal_buf
+           |                   M2PC (VCP)                2 pF --> SF --> OUTP  300 fF
+   RFIN -L- S1 -- M1 (CG) -- A B -- R2 -- M (0.6 nF, follower to VNM)
+     | 2.9 nH |   G1 bypassed |M2NC (VC)                 2 pF --> SF --> OUTN  300 fF
+    pad       |          45 fF M2N <- CcN 6 pF
+   200 fF     +-- CcN, CcP     |
+              |               VSS
+              sink (I1)  misbal_bias <-- IREF 20 uA: replicas D2 (M2N) and D2P (M2P),
+                                         both fed with 8 x 8 uA + DAC (TRIM[4:0]) x 8 uA;
+                                         VC and VCP from strings of cascode fingers
 
 The macro is built from five leaf cells, each one hand-written SPICE file.
 
@@ -48,11 +52,12 @@ The macro is built from five leaf cells, each one hand-written SPICE file.
 Cell          Contents
 ============  ==========================================================================
 misbal_core   M1 (18 fingers), M2N and M2NC (26 each), M2P and M2PC (104 each), R1 (4
-              units) and R2 (14 units) of res_high_po, 45 fF padding at A, trim DAC
-misbal_input  CG sink over 173 ohm with a filtered gate, G1 bypass, CcN and CcP, gate
-              resistors
+              units) and R2 (13 units) of res_high_po, 45 fF padding at A, trim DAC
+misbal_input  input inductor (half of ind_05_125), CG sink over 130 ohm with a filtered
+              gate, G1 bypass, CcN and CcP, gate resistors
 misbal_bias   IREF mirror, M1 replica for G1, M2N and M2P replicas from one base-plus-DAC
-              sum, cascode biases, references for M and the followers
+              sum, VC and VCP from strings of cascode fingers at the replica sum,
+              references for M and the followers
 misbal_hold   follower and sink holding M, M's capacitance, VDDP's feed and decoupling
 misbal_buf    coupling capacitors, source followers and their sinks
 misbal        the five cells, supply decoupling and wire-load estimates between cells
@@ -193,34 +198,42 @@ percentile.
 7. Error model
 ==============
 
-``misbal/model.py`` writes the chain as two coupled nodes (RFIN and A,
-joined by M1 with its gate nearly at AC ground), node B driven from RFIN by
-the pair's transconductance, and the followers. Gain, noise figure,
-imbalance against code and IIP2 follow from these node equations. With no
-capacitance, a matched input and balanced paths, its noise factor reduces
-to F = 1 + gamma/(gm2 RS) + RS/R1 + 1/(gm2 R1), plus the sink and
-follower terms (a pytest checks this).
+``misbal/model.py`` writes the chain as two coupled nodes (S1 and A,
+joined by M1 with its gate nearly at AC ground), node B driven from S1 by
+the pair's transconductance through the cascode nodes, and the followers.
+Gain, noise figure, imbalance against code and IIP2 follow from these node
+equations. With no capacitance, a matched input and balanced paths, its
+noise factor reduces to F = 1 + gamma/(gm2 RS) + RS/R1 + 1/(gm2 R1), plus
+the sink and follower terms (a pytest checks this).
 
 The command bench ``model`` takes every parameter from block simulations at
-the same corner and never from a typed-in figure. The chain, with its
-bond wire, VDDP and M in place, gives its operating points at codes 0, 16
-and 31 and the admittances and swings of RFIN, A, B, VDDP and the outputs,
-each driven by a test current. Each gain device is simulated as one finger
-at the chain's node voltages, with a two-dimensional DC sweep fitted by a
-local cubic (so that the gate-drain cross term is seen) and a .noise of its
-drain current. Finger counts are read from the schematic netlists, which
-LVS holds to the drawn core. Mismatch sigmas come from the kit's matching
-constants in its global model file. The pair's whole transconductance at
-code 16 is taken from B's swing in the RFIN run, shared between the halves
-by each cascode's own equation, and moved with code and mismatch by the
-device fits.
+the same corner and never from a typed-in figure. The chain, with its bond
+wire, VDDP and M in place, gives its operating points at codes 0, 16 and
+31, the admittances and swings of S1, A, B, DN, DP, VDDP, the outputs and
+the gate and rail nets, each driven by a test current, and B's DC level
+against a test current into B. The source network between the fixture's
+source and S1 (the board capacitor, the pad and the input inductor with its
+substrate network) is copied into the chain deck and gives the drive and
+admittance that S1 sees. Each gain device is simulated as one finger at the
+chain's node voltages: DC sweeps of its drain current fitted to fourth
+order over 20 mV (the cascodes on a grid of gate, source and drain), its
+terminal capacitances at the operating point and 10 mV either side, whose
+slopes give the nonlinear charge, and a .noise of its drain current. Finger
+counts are read from the schematic netlists, which LVS holds to the drawn
+core. Mismatch sigmas come from the kit's matching constants in its global
+model file.
 
-The model draws 200 mismatch samples of M2N, M2P, their replicas, the
-cascodes and their bias replicas, and the R1 and R2 units (seed 1), trims
-each with the production search on the model's imbalance at 1 GHz (at the
-corner's own supply and temperature, so the drift of a held code, at most
-0.3 dB in the ``trim`` bench, is left out), and takes the lower IIP2 of the products at
-f2 - f1 and f1 + f2 for the tones at 900 and 1000 MHz. The agreement with
+The model draws 200 mismatch samples of M2N, M2P, their replicas and the
+replica's current copy, the cascodes and their bias strings, and the R1 and
+R2 units (seed 1). Each draw moves the pair's currents, B's DC level
+through the split between the halves, and the cascode gates, and the
+devices are evaluated again at the moved levels. Each draw is trimmed with
+the production search on the model's imbalance at 1 GHz (at the corner's
+own supply and temperature, so the drift of a held code is left out), and
+the lower IIP2 of the products at f2 - f1 and f1 + f2 for the tones at 900
+and 1000 MHz is taken. The bench also runs the chain's own two-tone at code
+16 without mismatch (the ``iip3`` bench's deck) and prints the model's
+error there, held to 1 dB by the project's row ``model_iip2_code16``. The agreement with
 the transistors and the IIP2 figures at each corner are given below, from
 ``make model-report`` (the same bench as the sign-off run).
 
