@@ -44,6 +44,7 @@ BUDGETS = {
     "R1":                       0.20,
     "R2":                       0.05,
     "CG sink and degeneration": 0.33,
+    "input inductor":           None,
     "followers and sinks":      0.28,
     "bias network":             0.02,
     "hold and VDDP":            None,
@@ -122,6 +123,8 @@ def group_of(fields):
     if block == "xinput":
         if device == "xsink" or fnmatchcase(device, "xrs*"):
             return "CG sink and degeneration"
+        if device == "xlin":
+            return "input inductor"
         return "bias network"
     if block == "xbias":
         return "bias network"

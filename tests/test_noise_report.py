@@ -29,6 +29,7 @@ R1B = "onoise_r.xdut.xcore.xr1b.rhead"
 R2A = "onoise_r.xdut.xcore.xr2a.rbody"
 RS = "onoise_r.xdut.xinput.xrsa.rbody"
 RB = "onoise_r.xdut.xinput.xrb.rbody"
+INDUCTOR = "onoise_r.xdut.xinput.xlin.r9"
 
 # excess noise factor of each part at 300, 600 and 915 MHz
 PARTS = {
@@ -44,6 +45,7 @@ PARTS = {
     R2A + "_thermal":    (0.05, 0.05, 0.05),
     SINK + ".id":        (0.25, 0.27, 0.30),
     RS + "_thermal":     (0.04, 0.04, 0.04),
+    INDUCTOR + "_thermal": (0.03, 0.025, 0.02),
     FOLLOWER + ".id":    (0.20, 0.22, 0.26),
     MIRROR + ".id":      (0.01, 0.005, 0.002),
     RB + "_thermal":     (0.01, 0.01, 0.01),
@@ -60,6 +62,7 @@ EXPECTED = {
     "R1":                       (0.25, 0.25),
     "R2":                       (0.05, 0.05),
     "CG sink and degeneration": (0.29, 0.34),
+    "input inductor":           (0.03, 0.02),
     "followers and sinks":      (0.20, 0.26),
     "bias network":             (0.02, 0.012),
     "hold and VDDP":            (0.003, 0.002),
@@ -129,6 +132,7 @@ def test_noise_sources_leave_device_totals_out():
     ("onoise.m.xdut.xinput.xsink.msky130_fd_pr__nfet_01v8.igs",
      "CG sink and degeneration"),
     ("onoise_r.xdut.xinput.xrsf.rbody_thermal", "CG sink and degeneration"),
+    ("onoise_r.xdut.xinput.xlin.r13_thermal", "input inductor"),
     ("onoise_r.xdut.xinput.xrbf.rbody_thermal", "bias network"),
     ("onoise_r.xdut.xinput.xrb.rhead_thermal", "bias network"),
     ("onoise_r.xdut.xbias.xrsr10.rbody_thermal", "bias network"),
@@ -193,7 +197,7 @@ def test_breakdown_known_answer():
     high = 1.0 + sum(value[1] for value in EXPECTED.values()) + 1e-8
     assert factor[0] == pytest.approx(low, rel=1e-6)
     assert factor[2] == pytest.approx(high, rel=1e-6)
-    assert factor[0] == pytest.approx(2.2759, rel=1e-6)
+    assert factor[0] == pytest.approx(2.3059, rel=1e-6)
 
 
 def test_breakdown_counts_no_device_total_twice():
