@@ -86,7 +86,7 @@ CROSSED          := signoff/crossed/misbal_crossed.toml
 CROSSED_CORNERS  := sf_room,sf_cold,fs_room,fs_cold,ff_hot_low,ss_rc_low,ff_rc_high
 CROSSED_BENCHES  := tran ac noise iip3 trim
 CROSSED_SAMPLES  := 5
-CORNER           ?= ff_cold
+CORNER           ?= ss_cold
 MISMATCH_SAMPLES := 100
 SHARED_CORES     := 4
 
@@ -178,7 +178,7 @@ sweeps-report: setup
 .PHONY: iip2-check
 
 IIP2CHECK    := signoff/iip2check/misbal_iip2check.toml
-IIP2_CORNER  ?= ss_hot
+IIP2_CORNER  ?= ff_cold
 IIP2_SAMPLES := 5
 
 # No row reads the iip2check bench, so signoff sim exits 1 only when a run

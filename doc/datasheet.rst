@@ -105,36 +105,33 @@ Trim                     code 0 to 31 on the TRIM pins, searched at test
 
 The table holds every row of the specification at tt and at the worst of
 the four locked corners. Transistor figures come from one
-``signoff run signoff/misbal.toml`` (``make test``), with the drawn core
-extracted (Magic, capacitance only) and the other cells from their
-schematics. Model figures come from that run's ``model`` bench. The balance
-rows take 20 mismatch samples at each corner, the IIP2 row 200 draws of the
-model.
+``signoff run signoff/misbal.toml`` (``make test`` at commit 4f6980d), with
+the drawn core extracted (Magic, capacitance only) and the other cells from
+their schematics. Model figures come from that run's ``model`` bench. The
+balance rows take 20 mismatch samples at each corner, the IIP2 row 200
+draws of the model.
 
 ====================================  ==========  ==========  ====================  =========  ===========
 Row                                   Limit       tt          Worst corner          Source     Status
 ====================================  ==========  ==========  ====================  =========  ===========
-Gain, tran at 915 MHz, code 16        >= 10 dB    17.5 dB     16.6 dB (ff_cold)     extracted  met
-Gain, 0.3 to 1.0 GHz                  >= 10 dB    17.4 dB     16.5 dB (ff_cold)     extracted  met
-Noise figure, 0.3 to 1.0 GHz          <= 5 dB     3.88 dB     4.52 dB (ss_hot)      extracted  met
-S11 with 200 fF pad, 0.3 to 1.0 GHz   <= -10 dB   -11.8 dB    -10.7 dB (ss_hot)     extracted  met
-Amplitude imbalance after trim        <= 0.5 dB   0.07 dB     0.29 dB (ff_cold)     extracted  met
-Phase error after trim                <= 5 deg    1.95 deg    2.49 deg (ss_cold)    extracted  met
-IIP3, 900 and 1000 MHz                >= -12 dBm  +3.1 dBm    -0.4 dBm (ss_hot)     extracted  met
-IIP2 after trim, 190 of 200 draws     >= +20 dBm  +16.6 dBm   +16.6 dBm (tt)        model      missed
-Power at code 16                      <= 35 mW    20.1 mW     (tt only)             extracted  met
-Model gain error at 400 MHz           <= 0.5 dB   0.13 dB     0.14 dB (ff_cold)     model      met
+Gain, tran at 915 MHz, code 16        >= 10 dB    17.8 dB     16.8 dB (ff_cold)     extracted  met
+Gain, 0.3 to 1.0 GHz                  >= 10 dB    17.6 dB     16.7 dB (ff_cold)     extracted  met
+Noise figure, 0.3 to 1.0 GHz          <= 5 dB     4.13 dB     4.69 dB (ss_hot)      extracted  met
+S11 with 200 fF pad, 0.3 to 1.0 GHz   <= -10 dB   -21.0 dB    -18.7 dB (ff_cold)    extracted  met
+Amplitude imbalance after trim        <= 0.5 dB   0.07 dB     0.25 dB (ss_cold)     extracted  met
+Phase error after trim                <= 5 deg    0.59 deg    1.04 deg (ss_hot)     extracted  met
+IIP3, 900 and 1000 MHz                >= -12 dBm  +4.4 dBm    +0.5 dBm (ss_hot)     extracted  met
+IIP2 after trim, 190 of 200 draws     >= +20 dBm  +25.3 dBm   +20.7 dBm (ff_cold)   model      met
+Power at code 16                      <= 35 mW    22.2 mW     (tt only)             extracted  met
+Model gain error at 400 MHz           <= 0.5 dB   0.12 dB     0.13 dB (ff_cold)     model      met
 Model gain error at 915 MHz           <= 0.5 dB   0.11 dB     0.13 dB (ff_cold)     model      met
-Noise figure at 915 MHz (stretch)     <= 3.0 dB   3.81 dB     (tt only)             extracted  missed
-IIP2 after trim (stretch)             >= +30 dBm  +16.6 dBm   +16.6 dBm (tt)        model      missed
+Noise figure at 915 MHz (stretch)     <= 3.0 dB   4.08 dB     (tt only)             extracted  missed
+IIP2 after trim (stretch)             >= +30 dBm  +25.3 dBm   +20.7 dBm (ff_cold)   model      missed
 ====================================  ==========  ==========  ====================  =========  ===========
 
-The IIP2 row is missed at every corner (+16.6 to +19.99 dBm). Its lower
-product is the one at f1 + f2 = 1.9 GHz, made by M1, which the 1.3 to
-1.5 pF at RFIN leaves uncancelled at that frequency. The product at
-f2 - f1, which lands near the mixer's baseband, reads +24.9 dBm at tt and
-+20.6 dBm at ss_hot (section 7). The noise figure at 915 MHz misses its
-stretch goal, which gates nothing.
+The IIP2 row is met at every corner, with 0.7 dB to spare at ff_cold,
+where the product at f1 + f2 is the lower. The noise figure at 915 MHz and
+the IIP2 stretch goal are missed and gate nothing.
 
 The project holds the design to further rows of its own in the same run,
 listed below.
@@ -142,23 +139,34 @@ listed below.
 =======================================  ==========  ==============  ==========================  ======
 Row                                      Limit       tt              Worst corner                Status
 =======================================  ==========  ==============  ==========================  ======
-CG sink Vds less Vdsat                   >= 0.05 V   0.140 V         0.120 V (ss_hot)            met
-VDD less G1                              >= 0.2 V    0.488 V         0.225 V (ss_hot)            met
-M2N margin, codes 0 and 31               >= 0.05 V   0.352, 0.138 V  0.135 V (ff_cold, code 31)  met
-M2NC margin, codes 0 and 31              >= 0.05 V   0.209, 0.270 V  0.086 V (ss_hot, code 0)    met
-M2P margin, codes 0 and 31               >= 0.05 V   0.406, 0.157 V  0.073 V (ss_cold, code 31)  met
-M2PC margin, codes 0 and 31              >= 0.05 V   0.340, 0.356 V  0.183 V (ss_hot, code 0)    met
-M less VNM, codes 0 and 31               <= 0.05 V   0.020, 0.017 V  0.040 V (ff_cold, code 0)   met
-Power at code 31                         <= 35 mW    25.2 mW         (tt only)                   met
+CG sink Vds less Vdsat                   >= 0.05 V   0.112 V         0.080 V (ss_hot)            met
+VDD less G1                              >= 0.2 V    0.462 V         0.205 V (ss_hot)            met
+M2N margin, codes 0 and 31               >= 0.05 V   0.214, 0.247 V  0.162 V (ss_cold, code 0)   met
+M2NC margin, codes 0 and 31              >= 0.05 V   0.346, 0.162 V  0.080 V (ss_hot, code 31)   met
+M2P margin, codes 0 and 31               >= 0.05 V   0.184, 0.241 V  0.092 V (ss_cold, code 31)  met
+M2PC margin, codes 0 and 31              >= 0.05 V   0.562, 0.267 V  0.179 V (ss_hot, code 31)   met
+M less VNM, codes 0 and 31               <= 0.05 V   0.020, 0.017 V  0.039 V (ff_cold, code 0)   met
+Power at code 31                         <= 35 mW    28.1 mW         (tt only)                   met
 Output DC level                          0.5-0.9 V   0.785 V         0.757 to 0.810 V            met
-Output common mode at 1 GHz              <= -25 dB   -34.5 dB        -28.4 dB (ss_cold)          met
-Transistor IIP2 at code 16               >= +26 dBm  +18.8 dBm       +16.7 dBm (ss_hot)          missed
-Model IIP2 at f2 - f1, 190 of 200 draws  >= +20 dBm  +24.9 dBm       +20.6 dBm (ss_hot)          met
+Output common mode at 1 GHz              <= -25 dB   -40.7 dB        -31.0 dB (ff_cold)          met
+Transistor IIP2 at code 16               >= +26 dBm  +28.4 dBm       +21.4 dBm (ff_cold)         missed
+Model IIP2 at f2 - f1, 190 of 200 draws  >= +20 dBm  +29.8 dBm       +22.8 dBm (ss_hot)          met
+Model less transistor IIP2 at code 16    <= 1 dB     0.81 dB         0.81 dB (tt)                met
 =======================================  ==========  ==============  ==========================  ======
 
-The pair carries 4.2 mA at code 16 at tt (``model`` bench operating point),
-and the DAC adds 8 uA a code to the 192 uA of the replicas at code 16. The
-output common mode is the ratio of the outputs' sum to their difference.
+The replicas carry 192 uA at code 16 and the DAC adds 8 uA a code. The
+output common mode is the ratio of the outputs' sum to their
+difference. The transistor IIP2 at code 16 is read by the ``iip3`` bench
+for each product apart, as below.
+
+=======  ============  ============
+Corner   f2 - f1       f1 + f2
+=======  ============  ============
+tt       +35.0 dBm     +28.4 dBm
+ss_hot   +23.2 dBm     +33.6 dBm
+ss_cold  +41.7 dBm     +22.7 dBm
+ff_cold  +26.6 dBm     +21.4 dBm
+=======  ============  ============
 
 5. Typical curves
 =================
@@ -190,10 +198,8 @@ path's gain.
 The ``trim`` bench runs this search on the transistors at 1.8 V and 27 C on
 each corner's process and mismatch draw, then holds the code at the
 corner's own supply and temperature. In the sign-off run the imbalance at
-code 16 before trim spans -0.94 to +0.77 dB over 80 samples and the codes
-found span 9 to 25. On 100 samples at ff_cold (``make mismatch``) the
-imbalance after trim is 0.385 dB at worst and 0.296 dB at the 95th
-percentile.
+code 16 before trim spans -0.76 to +0.96 dB over 80 samples and the codes
+found span 11 to 24. MISMATCH_SENTENCE
 
 7. Error model
 ==============
@@ -264,11 +270,16 @@ failures, section 2.6). The row ``iip2_difference`` is met in the model
 
 The planted fault ``tests/faults/follower_sink_half.patch`` enters the OUTN
 follower's sink at half its fingers. The two followers then carry unequal
-second-order products, and the model's IIP2 at f2 - f1 falls to +14.5,
-+9.7, +7.8 and +18.4 dBm at tt, ss_hot, ss_cold and ff_cold (``model``
-bench on a patched copy) against the +20 dBm of the project's row
-``iip2_difference``, which the design meets at every corner. Sign-off
-expects that row to fail under the fault.
+second-order products, and the model's IIP2 at f2 - f1 falls to +20.3,
++14.3, +14.2 and +33.3 dBm at tt, ss_hot, ss_cold and ff_cold (the fault's
+``model`` run in the same ``signoff run``) against the +20 dBm of the
+project's row ``iip2_difference``, which the design meets at every corner.
+Sign-off expects that row to fail under the fault, and it does. The fault
+``tests/faults/g1_bypass_scale.patch`` leaves G1 without its bypass, and
+the output common mode at 1 GHz rises to -12.4 to -10.9 dB against
+-25 dB (row ``output_common_mode``). The input inductor keeps S11 inside
+its limit under that fault (-10.1 dB at ss_hot, ``ac`` bench on a patched
+copy), so the fault is aimed at the common mode.
 
 8. Layout
 =========
@@ -279,19 +290,21 @@ M2P in its own row with its replica's fingers, the cascodes beside their
 devices, R1 and R2 units common-centroid, and the 31 DAC units with one
 dummy in a common-centroid array, with guard rings and labelled ports.
 ``signoff run signoff/misbal_core.toml`` passes (DRC in KLayout and Magic,
-LVS in netgen, the gain row on the chain with the core extracted, 17.4 dB
-at tt and 16.5 dB at ff_cold). The core's area is 7230.5 um2
-(``misbal_core.area_um2``). The other four cells are not drawn, so the
-macro's area is not given. Their MOS and MIM capacitance (M's 0.6 nF,
-VDDP's 0.5 nF, the 100 pF supply decoupling and about 40 pF of MIM) would
-take most of it.
+LVS in netgen, the gain row on the chain with the core extracted, 17.6 dB
+at tt and 16.7 dB at ff_cold). The core's area is 7230.5 um2
+(``misbal_core.area_um2``), with R2 at 13 units and a dummy in the
+resistor array. The other four cells are not drawn, so the macro's area is
+not given. Their MOS and MIM capacitance (M's 0.6 nF, VDDP's 0.5 nF, the
+100 pF supply decoupling and about 40 pF of MIM) and the input inductor
+(half of ind_05_125, whose whole outline the kit draws) would take most of
+it.
 
 9. Open items
 =============
 
 ``signoff/pending`` lists every row not met, with its reason and best
-figure. These are the model's IIP2 (+16.6 dBm against +20 dBm), the
-project's row for the transistor IIP2 at code 16, and two crossed corners (ss and ff at 85 C, 1.62 V
-with resistors low), where the stack margins at code 31, the balance after
-trim and the noise figure miss (``doc/crossed.rst``). The attempts made on
-each are recorded in Design failures.
+figure. These are the project's row for the transistor IIP2 at code 16
+(+21.4 dBm at ff_cold against +26 dBm) and the crossed corners at 85 C and
+1.62 V with resistors low (CROSSED_SENTENCE). The attempts made on each are
+recorded in Design failures. The rest of the macro (input network, hold,
+bias and followers) is not drawn yet, so the macro's area is not given.

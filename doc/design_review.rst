@@ -244,27 +244,30 @@ row names another run.
        M1 in triode at the two-tone swing. The DC study held the drain at
        its 1.8 V level.
      - high
-     - M1 was raised only to 1.73 mA (96 uA a finger), which the series
-       inductor made sufficient at tt and ss_hot. A cascode on M1 is known
-       not to fit (Design failures, section 1.12).
-     - Row ``sink_headroom`` (0.068 V at ss_hot) and ``iip2_code16`` at
+     - M1 was raised only to 1.94 mA (108 uA a finger), with the series
+       inductor carrying most of the gain at tt and ss_hot. A cascode on M1
+       is known not to fit (Design failures, section 1.12).
+     - Row ``sink_headroom`` (0.080 V at ss_hot) and ``iip2_code16`` at
        every corner (iip3 bench).
    * - R15
      - A higher I1 lifts G1, which leaves the PMOS that feeds the M1
        replica 0.04 to 0.13 V at ss_cold, while less sink degeneration
        raises the sink's noise.
      - high
-     - RFR was cut from 6.5 to 5.7 kohm with the current, so RFIN stays at
-       0.54 V at tt and G1 keeps 0.214 V at ss_hot. The degeneration is
-       unchanged.
+     - RFR was cut from 6.5 to 5.1 kohm with the current, so RFIN stays at
+       0.54 V at tt and G1 keeps 0.205 V at ss_hot. The sink's
+       degeneration went from 173 to 130 ohm to hold its margin, which
+       raised NF at ss_hot from 4.60 to 4.69 dB.
      - Rows ``g1_headroom`` and ``sink_headroom`` (tran) and
-       ``noise_figure`` (noise, 4.61 dB at ss_hot) at every corner.
+       ``noise_figure`` (noise) at every corner.
    * - R16
      - The levers that fit M1 (density, Cin cuts) give at most 7.8 dB
        against a gap of up to 9 dB at code 16.
      - high
-     - The kit's series inductor (R18). The cold corners keep a gap,
-       recorded with five attempts (Design failures, section 1.19).
+     - The kit's series inductor (R18), and M1 at 108 uA a finger. The
+       cold corners keep a gap (+21.4 dBm at ff_cold against +26 dBm),
+       recorded with the attempts of Design failures, section 1.19. The
+       model's row ``iip2`` after trim is met at every corner.
      - Row ``iip2_code16`` (pending with its figure), the model's ``iip2``
        row and ``make iip2-check``.
    * - R17
@@ -272,8 +275,10 @@ row names another run.
        near +25 dBm, under the +26 dBm row.
      - medium
      - The iip3 bench prints the products at f2 - f1 and f1 + f2 apart.
-       Balancing the pair in temperature by its drive split was tried and
-       not kept (Design failures, section 1.19).
+       The drive split moved to CcN 6 pF and CcP 12 pF, the best balance
+       found over the corners, and the product at f2 - f1 reads +23.2 dBm
+       at ss_hot. The pair's balance still drifts with temperature, so the
+       split alone cannot centre it (Design failures, section 1.19).
      - Figures ``iip2_difference_code16_dbm`` and ``iip2_sum_code16_dbm``
        of the iip3 bench at every corner.
    * - R18

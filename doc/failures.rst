@@ -212,7 +212,7 @@ project's commands and not kept):
 
 ``make crossed`` with these strings reads every stack margin at 0.081 V or
 more at ss and ff, 85 C, 1.62 V with resistors low, and the balance after
-trim at 0.09 and 0.17 dB (document "misbal at crossed corners", made by
+trim at 0.14 and 0.21 dB (document "misbal at crossed corners", made by
 ``make crossed`` with the final netlist). The noise figure there stays above 5 dB, because the
 lower core gain with low resistors lets the followers' noise through, and
 the case stays in ``signoff/pending`` with that figure.
@@ -367,7 +367,10 @@ reads (f2 - f1 / f1 + f2) in dBm.
   there. R2 went from 14 to 13 units (85 ohm) to bring code 16 back near
   balance, which gives -31.0 dB at ff_cold and codes 16 to 24 in the
   model, at the cost of the product at f1 + f2 at the cold corners, which
-  rises with B's share.
+  rises with B's share. With the lower degeneration the sink keeps
+  0.040 V of margin at ss, 85 C, 1.62 V with resistors low (``make
+  crossed``), against the project's 0.05 V, which stays in
+  ``signoff/pending`` as a crossed-corner finding.
 
 The design keeps the last two steps. The transistor IIP2 at code 16 reads
 +28.4 dBm at tt, +23.2 at ss_hot (f2 - f1), +22.7 at ss_cold and +21.4 at

@@ -10,7 +10,7 @@ A series inductor (half of the PDK's ind_05_125, 2.9 nH) joins the pin to
 M1's source node S1, so that S1 looks less capacitive at the second-order
 sum frequency. A complementary common-source pair (M2N and M2P, both
 cascoded) senses S1 through its own coupling capacitors and inverts it. The two
-devices share one current (4.2 mA at code 16 at tt, from the `model` bench's operating point), so their signal currents add at B while
+devices share one current, so their signal currents add at B while
 their square-law terms subtract. Because (gm2N + gm2P) k R2 equals
 (gm1 + gmb1) R1, M1's noise and distortion reach A and B in phase and leave
 the differential output, and A and B carry equal and opposite signal. R1
@@ -67,50 +67,50 @@ The top cell `misbal` has these ports, in this order.
 ## 3. Results
 
 The table below holds every row of the specification. All figures come from
-one `signoff run signoff/misbal.toml` with the drawn core extracted (Magic,
-capacitance only) and the other cells from their schematics, at the four
-locked corners tt, ss_hot, ss_cold and ff_cold, with 20 mismatch samples a
-corner on the balance rows.
+one `signoff run signoff/misbal.toml` (`make test` at commit 4f6980d) with
+the drawn core extracted (Magic, capacitance only) and the other cells from
+their schematics, at the four locked corners tt, ss_hot, ss_cold and
+ff_cold, with 20 mismatch samples a corner on the balance rows.
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| function_typical, tran gain at 915 MHz | >= 10 dB | 17.5 dB | (tt only) | extracted core | met |
-| function, tran gain at 915 MHz | >= 10 dB | 17.5 dB | 16.6 dB (ff_cold) | extracted core | met |
-| gain, 0.3 to 1.0 GHz | >= 10 dB | 17.4 dB | 16.5 dB (ff_cold) | extracted core | met |
-| noise_figure, 0.3 to 1.0 GHz | <= 5 dB | 3.88 dB | 4.52 dB (ss_hot) | extracted core | met |
-| s11, 0.3 to 1.0 GHz | <= -10 dB | -11.8 dB | -10.7 dB (ss_hot) | extracted core | met |
-| amplitude_imbalance after trim | <= 0.5 dB | 0.07 dB | 0.29 dB (ff_cold) | extracted core | met |
-| phase_error after trim | <= 5 deg | 1.95 deg | 2.49 deg (ss_cold) | extracted core | met |
-| iip3, 900 and 1000 MHz | >= -12 dBm | +3.1 dBm | -0.4 dBm (ss_hot) | extracted core | met |
-| iip2 after trim, 190 of 200 draws | >= +20 dBm | +16.6 dBm | +16.6 dBm (tt) | model | missed, in `signoff/pending` |
-| power at code 16 | <= 35 mW | 20.1 mW | (tt only) | extracted core | met |
-| model_gain_400 | <= 0.5 dB | 0.13 dB | 0.14 dB (ff_cold) | model | met |
+| function_typical, tran gain at 915 MHz | >= 10 dB | 17.8 dB | (tt only) | extracted core | met |
+| function, tran gain at 915 MHz | >= 10 dB | 17.8 dB | 16.8 dB (ff_cold) | extracted core | met |
+| gain, 0.3 to 1.0 GHz | >= 10 dB | 17.6 dB | 16.7 dB (ff_cold) | extracted core | met |
+| noise_figure, 0.3 to 1.0 GHz | <= 5 dB | 4.13 dB | 4.69 dB (ss_hot) | extracted core | met |
+| s11, 0.3 to 1.0 GHz | <= -10 dB | -21.0 dB | -18.7 dB (ff_cold) | extracted core | met |
+| amplitude_imbalance after trim | <= 0.5 dB | 0.07 dB | 0.25 dB (ss_cold) | extracted core | met |
+| phase_error after trim | <= 5 deg | 0.59 deg | 1.04 deg (ss_hot) | extracted core | met |
+| iip3, 900 and 1000 MHz | >= -12 dBm | +4.4 dBm | +0.5 dBm (ss_hot) | extracted core | met |
+| iip2 after trim, 190 of 200 draws | >= +20 dBm | +25.3 dBm | +20.7 dBm (ff_cold) | model | met |
+| power at code 16 | <= 35 mW | 22.2 mW | (tt only) | extracted core | met |
+| model_gain_400 | <= 0.5 dB | 0.12 dB | 0.13 dB (ff_cold) | model | met |
 | model_gain_915 | <= 0.5 dB | 0.11 dB | 0.13 dB (ff_cold) | model | met |
-| noise_figure_915 (stretch) | <= 3.0 dB | 3.81 dB | (tt only) | extracted core | missed, gates nothing |
-| iip2_stretch (stretch) | >= +30 dBm | +16.6 dBm | +16.6 dBm (tt) | model | missed, gates nothing |
+| noise_figure_915 (stretch) | <= 3.0 dB | 4.08 dB | (tt only) | extracted core | missed, gates nothing |
+| iip2_stretch (stretch) | >= +30 dBm | +25.3 dBm | +20.7 dBm (ff_cold) | model | missed, gates nothing |
 
 The drawn core passes `signoff run signoff/misbal_core.toml` (DRC in
 KLayout's deck and Magic, LVS in netgen, the gain row on the chain with the
-core extracted) at 7230 um2 (`misbal_core.area_um2`). Its gain row reads
-17.4 dB at tt and 16.5 dB at ff_cold, the worst corner, in that run.
+core extracted) at 7230 um2 (`misbal_core.area_um2`).
 
-The configuration adds rows of its own for headroom, the CS stack and
-common mode, listed below from the same run.
+The configuration adds rows of its own for headroom, the CS stack, common
+mode and second-order linearity, listed below from the same run.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| sink_headroom, CG sink Vds less Vdsat | >= 0.05 V | 0.140 V | 0.120 V (ss_hot) | met |
-| g1_headroom, VDD less G1 | >= 0.2 V | 0.488 V | 0.225 V (ss_hot) | met |
-| m2n_margin, code 0 and code 31 | >= 0.05 V | 0.352, 0.138 V | 0.135 V (ff_cold, code 31) | met |
-| m2nc_margin, code 0 and code 31 | >= 0.05 V | 0.209, 0.270 V | 0.086 V (ss_hot, code 0) | met |
-| m2p_margin, code 0 and code 31 | >= 0.05 V | 0.406, 0.157 V | 0.073 V (ss_cold, code 31) | met |
-| m2pc_margin, code 0 and code 31 | >= 0.05 V | 0.340, 0.356 V | 0.183 V (ss_hot, code 0) | met |
-| m_offset, M less VNM, code 0 and code 31 | <= 0.05 V | 0.020, 0.017 V | 0.040 V (ff_cold, code 0) | met |
-| power_code31 | <= 35 mW | 25.2 mW | (tt only) | met |
+| sink_headroom, CG sink Vds less Vdsat | >= 0.05 V | 0.112 V | 0.080 V (ss_hot) | met |
+| g1_headroom, VDD less G1 | >= 0.2 V | 0.462 V | 0.205 V (ss_hot) | met |
+| m2n_margin, code 0 and code 31 | >= 0.05 V | 0.214, 0.247 V | 0.162 V (ss_cold, code 0) | met |
+| m2nc_margin, code 0 and code 31 | >= 0.05 V | 0.346, 0.162 V | 0.080 V (ss_hot, code 31) | met |
+| m2p_margin, code 0 and code 31 | >= 0.05 V | 0.184, 0.241 V | 0.092 V (ss_cold, code 31) | met |
+| m2pc_margin, code 0 and code 31 | >= 0.05 V | 0.562, 0.267 V | 0.179 V (ss_hot, code 31) | met |
+| m_offset, M less VNM, code 0 and code 31 | <= 0.05 V | 0.020, 0.017 V | 0.039 V (ff_cold, code 0) | met |
+| power_code31 | <= 35 mW | 28.1 mW | (tt only) | met |
 | output_level, OUTP and OUTN DC | 0.5 to 0.9 V | 0.785 V | 0.757 to 0.810 V (ss_hot, ff_cold) | met |
-| output_common_mode at 1 GHz, code 16 | <= -25 dB | -34.5 dB | -28.4 dB (ss_cold) | met |
-| iip2_code16, transistor IIP2 at code 16 | >= +26 dBm | +18.8 dBm | +16.7 dBm (ss_hot) | missed, in `signoff/pending` |
-| iip2_difference, model IIP2 at f2 - f1 after trim, 190 of 200 draws | >= +20 dBm | +24.9 dBm | +20.6 dBm (ss_hot) | met |
+| output_common_mode at 1 GHz, code 16 | <= -25 dB | -40.7 dB | -31.0 dB (ff_cold) | met |
+| iip2_code16, transistor IIP2 at code 16 | >= +26 dBm | +28.4 dBm | +21.4 dBm (ff_cold) | missed, in `signoff/pending` |
+| iip2_difference, model IIP2 at f2 - f1 after trim, 190 of 200 draws | >= +20 dBm | +29.8 dBm | +22.8 dBm (ss_hot) | met |
+| model_iip2_code16, model less transistor IIP2 at code 16 | <= 1 dB | 0.81 dB | 0.81 dB (tt) | met |
 
 The stack margins are the Vds of each device, read at its drain in the
 extracted core, less the Vdsat of its replica in `misbal_bias`, which runs
@@ -121,18 +121,27 @@ The trim searches the code at 1.8 V and 27 C on each corner's process and
 mismatch draw, by successive approximation on the sign of the imbalance and
 a look at the result's neighbours, and keeps the code of least imbalance
 among all that it measured. It then holds that code at the corner's own
-supply and temperature, as a trimmed part is used. The balance rows are taken at the held code. In the
-same run the imbalance at code 16 before trim spans -0.94 to +0.77 dB over
-the 80 samples, and the codes found span 9 to 25 (tt 12 to 18, ss_hot and
-ss_cold 9 to 15, ff_cold 18 to 25). Most of the worst case at ff_cold is
-drift of the held code from 27 C and 1.8 V to -40 C and 1.98 V, caused by
-M1's own output conductance (Design failures, section 1.12).
+supply and temperature, as a trimmed part is used. The balance rows are
+taken at the held code. In the same run the imbalance at code 16 before
+trim spans -0.76 to +0.96 dB over the 80 samples, and the codes found span
+11 to 24 (tt 14 to 20, ss_hot and ss_cold 11 to 17, ff_cold 18 to 24).
 
-The `iip3` bench also prints `iip2_code16_dbm`, the transistor IIP2 at code
-16 without trim or mismatch, held by the project's row `iip2_code16`. The
-product at f2 - f1 is cancelled by the pair and by the balance at 100 MHz.
-The lower product is the one at f1 + f2, which M1 makes and which the input
-capacitance leaves uncancelled at 1.9 GHz (Design failures, section 1.9).
+The `iip3` bench prints the transistor IIP2 at code 16 without trim or
+mismatch for each product apart, and the lower of the two is held by the
+project's row `iip2_code16`. In the same run they read as follows.
+
+| Corner | f2 - f1 | f1 + f2 |
+|---|---|---|
+| tt | +35.0 dBm | +28.4 dBm |
+| ss_hot | +23.2 dBm | +33.6 dBm |
+| ss_cold | +41.7 dBm | +22.7 dBm |
+| ff_cold | +26.6 dBm | +21.4 dBm |
+
+The input inductor cancels M1's product at f1 + f2 at tt and ss_hot. At
+the cold corners M1's conductance stands above the source admittance that
+S1 sees at 1.9 GHz, so part of M1's product remains, and at ss_hot the
+pair's own product at f2 - f1 is the lower (Design failures, sections 1.18
+and 1.19).
 
 A trim search runs each supply and temperature in one ngspice start, setting
 the code through the pin sources, so every code of a sample sees one
@@ -146,10 +155,12 @@ The response at tt is shown in `doc/plots/response_tt.png`, made by
 ## 4. Noise breakdown
 
 The breakdown below was made on the schematic at tt and code 16, with each
-group's share of excess noise set against its budget. M2N and M2P together
-run at their share, R1, R2 and the bias network slightly over it, and the
-CG sink, the followers and M1's residue under, so the total stays within
-budget.
+group's share of excess noise set against its budget. The CG sink, M2N and
+M2P, R2 and the bias network run over their shares, because M1's current
+and the sink's lower degeneration were raised for second-order linearity
+and the cascode biases now draw their own current. The input inductor's
+loss adds about 0.065. The followers and M1's residue stay under, and the
+total (3.89 dB at 0.3 GHz) stays within the 4.0 dB budget at tt.
 
 <!-- noise-breakdown begin -->
 The table was generated by `make noise-breakdown` (misbal/noise_report.py) from .noise on the schematic at tt, code 16. Each entry is the group's excess noise factor, its output noise power divided by that of the 50 ohm source at 290 K, and F is one plus the sum of a column.
