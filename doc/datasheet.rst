@@ -14,7 +14,8 @@ SKY130. It takes a 50 ohm antenna and drives a differential passive mixer
 through source followers, for the MedRadio band at 403 MHz and the ISM bands
 at 433 MHz and 868 to 915 MHz, from 1.62 to 1.98 V and -40 to 85 C.
 
-A common-gate device M1 matches the antenna (gm1 + gmb1 near 20 mS) and
+A common-gate device M1 matches the antenna (gm1 + gmb1 of 20 to 28 mS over
+the corners, operating point of the chain with the core extracted) and
 drives load R1 at node A. Half of the PDK's ind_05_125 (2.9 nH) joins the
 pin RFIN to M1's source node S1, so that the source seen from M1 is less
 capacitive at the second-order sum frequency and M1's distortion is
@@ -199,7 +200,9 @@ The ``trim`` bench runs this search on the transistors at 1.8 V and 27 C on
 each corner's process and mismatch draw, then holds the code at the
 corner's own supply and temperature. In the sign-off run the imbalance at
 code 16 before trim spans -0.76 to +0.96 dB over 80 samples and the codes
-found span 11 to 24. MISMATCH_SENTENCE
+found span 11 to 24. On 100 samples at ss_cold (``make mismatch``), the
+worst corner of that run, the imbalance after trim is 0.252 dB at worst and
+0.233 dB at the 95th percentile.
 
 7. Error model
 ==============
@@ -241,32 +244,35 @@ and 1000 MHz is taken. The bench also runs the chain's own two-tone at code
 16 without mismatch (the ``iip3`` bench's deck) and prints the model's
 error there, held to 1 dB by the project's row ``model_iip2_code16``. The agreement with
 the transistors and the IIP2 figures at each corner are given below, from
-``make model-report`` (the same bench as the sign-off run).
+the sign-off run's ``model`` bench (``make model-report`` gives the same
+figures).
 
-=======  =================  =================  ===============  =============  ==============  ==============
-Corner   Gain error 400     Gain error 915     NF error (max)   IIP2 code 16   IIP2 f2 - f1    IIP2 f1 + f2
-=======  =================  =================  ===============  =============  ==============  ==============
-tt       0.13 dB            0.11 dB            0.12 dB          +17.2 dBm      +24.9 dBm       +16.6 dBm
-ss_hot   0.12 dB            0.10 dB            0.14 dB          +18.5 dBm      +20.6 dBm       +17.3 dBm
-ss_cold  0.12 dB            0.11 dB            0.11 dB          +21.1 dBm      +27.6 dBm       +19.99 dBm
-ff_cold  0.14 dB            0.13 dB            0.08 dB          +16.7 dBm      +26.9 dBm       +16.6 dBm
-=======  =================  =================  ===============  =============  ==============  ==============
+=======  ==============  ==============  ==============  ==============  =============  ============  ============
+Corner   Gain error 400  Gain error 915  NF error (max)  IIP2 code 16    Error code 16  IIP2 f2 - f1  IIP2 f1 + f2
+=======  ==============  ==============  ==============  ==============  =============  ============  ============
+tt       0.12 dB         0.11 dB         0.13 dB         +27.6 dBm       0.81 dB        +29.8 dBm     +25.3 dBm
+ss_hot   0.12 dB         0.10 dB         0.14 dB         +23.1 dBm       0.07 dB        +22.8 dBm     +26.6 dBm
+ss_cold  0.12 dB         0.11 dB         0.11 dB         +22.7 dBm       0.04 dB        +33.5 dBm     +21.1 dBm
+ff_cold  0.13 dB         0.13 dB         0.13 dB         +21.2 dBm       0.20 dB        +27.6 dBm     +20.7 dBm
+=======  ==============  ==============  ==============  ==============  =============  ============  ============
 
+The error at code 16 is the model less the chain's own two-tone, on the
+lower of the two products, without mismatch (row ``model_iip2_code16``).
 The IIP2 columns for f2 - f1 and f1 + f2 are the values that 190 of 200
 draws meet. ``doc/model.rst`` adds the codes found and the IIP2 for tone
 pairs of the target bands (403 and 433 MHz, 433 and 868 MHz, 868 and
 915 MHz).
 
-The transistors' two-tone at the trimmed code on five mismatch samples at
-ss_hot (``make iip2-check``, ``doc/iip2_check.rst``) reads +12.4 to
-+18.7 dBm, mean +15.5 dBm, with the product at f1 + f2 the lower in every
-sample, and +16.8 to +23.1 dBm (mean +19.8 dBm) at f2 - f1 alone. The model
-reads +18.5 dBm at code 16 without mismatch at ss_hot against the
-transistors' +16.7 dBm, and its draws spread less than the transistors'
-samples, so the model's IIP2 is optimistic by about 2 to 4 dB (Design
-failures, section 2.6). The row ``iip2_difference`` is met in the model
-(+20.6 dBm at ss_hot), while two of the five transistor samples read below
-+20 dBm at f2 - f1.
+The transistors' two-tone at the trimmed code on five mismatch samples
+(``make iip2-check``, report "misbal transistor IIP2 at the trimmed code")
+reads +21.7 to +23.0 dBm at ff_cold, the worst corner of the IIP2 row, with
+the product at f1 + f2 the lower in every sample, against the model's
++20.7 dBm met by 190 of 200 draws and +20.0 dBm at its least. At ss_hot the
+same check reads +22.5 to +26.6 dBm, mostly at f2 - f1, against the
+model's +22.8 dBm (190 of 200) and +20.8 dBm (least). The spread of the
+transistor samples comes mostly from B's DC level, which the replicas'
+current split moves and which the model now carries (Design failures,
+section 2.6).
 
 The planted fault ``tests/faults/follower_sink_half.patch`` enters the OUTN
 follower's sink at half its fingers. The two followers then carry unequal
@@ -305,6 +311,8 @@ it.
 ``signoff/pending`` lists every row not met, with its reason and best
 figure. These are the project's row for the transistor IIP2 at code 16
 (+21.4 dBm at ff_cold against +26 dBm) and the crossed corners at 85 C and
-1.62 V with resistors low (CROSSED_SENTENCE). The attempts made on each are
+1.62 V with resistors low (noise figure 5.24 and 5.16 dB on the
+schematic, and the sink's margin 0.040 V at ss, in the report "misbal at
+crossed corners"). The attempts made on each are
 recorded in Design failures. The rest of the macro (input network, hold,
 bias and followers) is not drawn yet, so the macro's area is not given.

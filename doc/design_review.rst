@@ -43,12 +43,13 @@ run of the schematic at tt where a device figure is quoted.
        the CS path is 2 to 3.9 dB low at code 16 and code 31 cannot reach
        balance.
      - high
-     - R2 (14 units of the R1 unit) and the base current (8 units of the
-       DAC's 8 uA) were set by simulation so that codes 12 to 19 are found
-       at tt, body effect and dividers included. CcN (10 pF) and CcP (8 pF)
-       are 80 and 16 times their devices' gate capacitance at tt (operating
+     - R2 (13 units of the R1 unit) and the base current (8 units of the
+       DAC's 8 uA) were set by simulation so that codes 14 to 20 are found
+       at tt, body effect and dividers included. CcN (6 pF) and CcP (12 pF)
+       are 50 and 24 times their devices' gate capacitance at tt (operating
        point of the schematic, made outside the project's commands); their
-       ratio shares the drive between the halves (Design failures, 1.17).
+       ratio shares the drive between the halves (Design failures,
+       sections 1.17 and 1.19).
      - ``trim`` prints ``code`` and ``imbalance_pre_db`` at every corner.
        pytest covers the search at codes 0 and 31 and with a
        non-monotonic step (``tests/test_trim.py``).
@@ -83,8 +84,8 @@ run of the schematic at tt where a device figure is quoted.
      - A 200 ohm sink degeneration leaves the sink about 0.1 V at ss_hot,
        in triode.
      - medium
-     - 173 ohm at 1.5 mA (0.26 V). RFIN is set to 0.54 V by the M1
-       replica standing on 6.5 kohm.
+     - 130 ohm at 1.94 mA (0.25 V). RFIN is set to 0.54 V by the M1
+       replica standing on 5.1 kohm.
      - Rows ``sink_headroom`` and ``g1_headroom`` of
        ``signoff/misbal.toml`` at every corner. ``tran`` also prints
        ``rfin_dc_v``.
@@ -101,7 +102,9 @@ run of the schematic at tt where a device figure is quoted.
        1.7 mA.
      - medium
      - M1 is sized by its input conductance. 18 fingers of 5 um at
-       1.5 mA give gm1 + gmb1 of 21 mS at tt.
+       1.94 mA give gm1 + gmb1 of 24 mS at tt (operating point of the chain
+       with the core extracted, made outside the project's commands), and
+       the input inductor holds S11 at -18.7 dB or better.
      - Row ``s11`` at every corner.
 
 2. Second review

@@ -11,7 +11,7 @@
 * Every ratioed device is m units of one finger, because the PDK scales its
 * corner Vth shift with the instance width, not the finger width.
 * low threshold, so that G1 stays 0.2 V below VDD at ss_cold
-* gm1 + gmb1 = 21 mS at 1.5 mA
+* gm1 + gmb1 = 24 mS at 1.94 mA at tt (20 to 28 mS over the corners)
 xm1   A   G1  RFIN VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.18 m=18 mult=18
 + ad=0.725 as=0.806 pd=5.29 ps=5.878
 

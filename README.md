@@ -5,7 +5,9 @@ radio of a wearable patient monitor (MedRadio at 403 MHz, ISM at 433 MHz and
 868 to 915 MHz). It takes a single-ended 50 ohm antenna and drives a
 differential passive mixer from 1.62 to 1.98 V and -40 to 85 C.
 
-A common-gate device (M1) terminates the antenna with gm1 + gmb1 near 20 mS.
+A common-gate device (M1) terminates the antenna with gm1 + gmb1 of 24 mS at
+tt and 20 to 28 mS over the corners (operating point of the chain with the
+core extracted).
 A series inductor (half of the PDK's ind_05_125, 2.9 nH) joins the pin to
 M1's source node S1, so that S1 looks less capacitive at the second-order
 sum frequency. A complementary common-source pair (M2N and M2P, both
@@ -45,7 +47,7 @@ layout.
 
 | Cell | Contents |
 |---|---|
-| misbal_core | M1 (18 fingers), M2N and M2NC (26 each), M2P and M2PC (104 each), R1 (4 units) and R2 (14 units) of res_high_po, 45 fF padding at A, trim DAC with pin inverters |
+| misbal_core | M1 (18 fingers), M2N and M2NC (26 each), M2P and M2PC (104 each), R1 (4 units) and R2 (13 units) of res_high_po, 45 fF padding at A, trim DAC with pin inverters |
 | misbal_input | input inductor (half of ind_05_125), CG sink over 130 ohm with a filtered gate, G1 bypass, CcN and CcP, the two gate resistors |
 | misbal_bias | IREF mirror, M1 replica for G1, M2N replica D2 and M2P replica D2P from one base-plus-DAC sum, VC and VCP from strings of cascode fingers at the replica sum, the references for M and the followers |
 | misbal_hold | follower and sink that hold M, M's capacitance, VDDP's feed and decoupling |
@@ -216,28 +218,30 @@ These runs are make targets whose results are kept here and in `doc/`.
 
 | Command | Result |
 |---|---|
-| `make crossed` | each bench at seven crossed corners, on the schematic, written to `doc/crossed.rst` |
-| `make mismatch` | the trim on 100 mismatch samples at ff_cold, the worst corner of the 20-sample run, with the core extracted: imbalance after trim 0.385 dB worst and 0.296 dB at the 95th percentile, phase error 2.40 and 2.31 degrees, imbalance at code 16 before trim -0.07 to +0.88 dB, codes found 17 to 26 |
+| `make crossed` | each bench at seven crossed corners, on the schematic, written to the report "misbal at crossed corners" (`doc/crossed.rst`) |
+| `make mismatch` | the trim on 100 mismatch samples at ss_cold, the worst corner of the 20-sample run, with the core extracted: imbalance after trim 0.252 dB worst and 0.233 dB at the 95th percentile, phase error 1.03 and 0.90 degrees, imbalance at code 16 before trim -0.57 to +0.42 dB, codes found 11 to 17 |
 | `make repeat-check` | two ngspice starts of tt sample 1 give the same balance at code 16, 0 dB and 0 degrees apart |
-| `make model-report` | the model bench at the four corners, written to `doc/model.rst` and `doc/plots/model_agreement.png`: gain error 0.14 dB and NF error 0.14 dB at worst, IIP2 after trim +16.6 to +19.99 dBm, and at f2 - f1 alone +20.6 to +27.6 dBm |
-| `make iip2-check` | the transistor two-tone at the trimmed code on five mismatch samples at ss_hot, core extracted, written to `doc/iip2_check.rst`: +12.4 to +18.7 dBm, mean +15.5 dBm (at f2 - f1 alone +16.8 to +23.1 dBm), beside the model's +17.3 dBm (+20.6 dBm at f2 - f1) for 190 of 200 draws at the same corner |
+| `make model-report` | the model bench at the four corners, written to `doc/model.rst` and `doc/plots/model_agreement.png`: gain error 0.13 dB and NF error 0.14 dB at worst, IIP2 after trim +20.7 to +25.3 dBm (190 of 200 draws), at f2 - f1 alone +22.8 to +33.5 dBm, the same figures as the sign-off run |
+| `make iip2-check` | the transistor two-tone at the trimmed code on five mismatch samples at ff_cold, the worst corner of the model's IIP2 row, core extracted, written to `doc/iip2_check.rst`: +21.7 to +23.0 dBm, the product at f1 + f2 the lower in every sample, beside the model's +20.7 dBm for 190 of 200 draws (+20.0 dBm least). The same target at ss_hot (`IIP2_CORNER=ss_hot`) reads +22.5 to +26.6 dBm against the model's +22.8 dBm |
 | `make sweeps` | gain, NF and S11 against frequency, imbalance and phase against code, IIP3 against input power, written to `doc/sweeps.rst` |
 
 The crossed corners cross process, supply and temperature, and the
 resistors and capacitors against the transistors, in ways that the locked
-corners do not. Every bench ran at every crossed corner. Two corners, ss
-and ff at 85 C and 1.62 V with resistors low, miss rows. There the cascode
-biases (a fixed current through res_high_po) drop with the resistors while
-M2N's and M2P's Vdsat rise with temperature, so the stack loses its margin
-at code 31 (0.011 to 0.026 V), the trim cannot reach balance at ss (0.85 dB
-after trim, 0.45 dB at ff), and the lower core gain lets the followers'
-noise push NF to 5.15 and 5.02 dB. These cases stand in `signoff/pending`. `iip2_code16` misses at
-every crossed corner, as at the locked ones.
+corners do not. Every bench ran at every crossed corner. At ss and ff,
+85 C, 1.62 V with resistors low, the stack margins (0.081 V or more) and
+the balance after trim (0.14 and 0.21 dB) hold, because VC and VCP follow
+the pair's Vdsat, but the lower core gain lets the followers' and the
+sink's noise push NF to 5.24 and 5.16 dB, and the sink keeps only 0.040 V
+of margin at ss, since M1's current was raised for second-order
+linearity. These cases stand in `signoff/pending`. `iip2_code16` misses at
+five of the seven crossed corners (+20.1 to +25.5 dBm), as at the locked
+ones.
 
 ## 7. Open items
 
 `signoff/pending` lists every row not met, each with its reason and best
-figure: the model's IIP2 after trim (+16.6 dBm against +20 dBm, set by M1's
-product at f1 + f2), the project's row `iip2_code16`, and the crossed-corner
-findings above. The attempts made on each are in
-`doc/failures.rst`.
+figure: the project's row `iip2_code16` (+21.4 dBm at ff_cold against
++26 dBm) and the crossed-corner findings above. The attempts made on each
+are in the design failures document (`doc/failures.rst`). The input
+network, hold, bias and follower cells are not drawn yet, so the macro's
+area is not given.
