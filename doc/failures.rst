@@ -298,7 +298,11 @@ with its substrate network) now sits in ``misbal_input`` between RFIN and
 the devices' node S1. The end-to-end ind_03_90 (1.5 nH) had given +19.7 dBm
 at f1 + f2 at ss_hot against +27.5 dBm for the half of ind_05_125, on the
 landed design with the inductor in a copy of the fixture (plan, section
-5.1). On the chain (iip3 and ac benches, core extracted, code 16) the
+5.1). On the final design, half of ind_05_220 (4.96 nH) in its place
+overshoots, and the product at f1 + f2 falls from +28.4 to +18.8 dBm at tt
+and from +21.4 to +15.7 dBm at ff_cold (iip3 deck at the four corners,
+core extracted, on a scratch copy made outside the project's commands).
+On the chain (iip3 and ac benches, core extracted, code 16) the
 inductor took the product at f1 + f2 from +18.8 to +26.3 dBm at tt and from
 +16.7 to +27.4 dBm at ss_hot, and S11 from -11.8 to -22.5 dB at tt and from
 -10.7 to -17.5 dB at ss_hot. NF rose by 0.13 dB at tt (noise bench, 4.02 dB).

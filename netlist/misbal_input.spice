@@ -9,11 +9,11 @@
 * ----------------------------------------------------------------------------
 * Half of ind_05_125, end a to the centre tap (2.9 nH, 1.8 ohm). M1's
 * second-order current is cancelled only where the admittance outside M1
-* equals gm1, and the 1.5 pF at the devices' node breaks that at f1 + f2.
-* Seen from S1 the inductor tunes that capacitance out toward 1.9 GHz, and
-* it matches S11 better across the band. The end-to-end ind_03_90 (1.5 nH)
-* leaves too much of the capacitance, and half of ind_05_220 (5 nH) adds
-* 0.22 pF of substrate capacitance at each end for no more IIP2.
+* equals gm1, and the capacitance at the devices' node breaks that at
+* f1 + f2. The inductor makes the source seen from S1 less capacitive there
+* and improves S11 across the band. The end-to-end ind_03_90 (1.5 nH) gave
+* 8 dB less at f1 + f2 at ss_hot, and half of ind_05_220 (5 nH) overshoots
+* and gives 6 to 12 dB less at every corner.
 xlin RFIN LOPEN S1 VSS sky130_fd_pr__ind_05_125
 
 * ----------------------------------------------------------------------------
