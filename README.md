@@ -204,7 +204,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 | Command | Does |
 |---|---|
 | `make run` | set-up, then the whole chain at tt: gain and power (tran), gain and S11 (ac), NF (noise) |
-| `make test` | set-up, pytest, then `signoff run` on every configuration in `signoff/` (487 s on 8 cores, `.ci/run` on a fresh clone) |
+| `make test` | set-up, pytest, then `signoff run` on every configuration in `signoff/` (716 s on 8 cores at commit 4f6980d, in a working tree with the venv in place) |
 | `make layout` | `build/gds/misbal_core.gds`, which `make test` builds first |
 | `make layout-plot` | `doc/plots/misbal_core_layout.png` |
 | `make noise-breakdown` | the device table of section 4 |
