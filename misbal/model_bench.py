@@ -15,6 +15,7 @@ the model's IIP2.
 
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -827,8 +828,22 @@ def device_records(folder):
 # ---------------------------------------------------------------------------
 
 def simulate(folder, header, netlist, vdd):
-    """Run the chain, device and two-tone decks, and return the two-tone record."""
+    """Run the chain, device and two-tone decks, and return the two-tone record.
+
+    The two-tone transient is the longest deck and needs nothing from the
+    others, so it runs in its own ngspice beside them.
+    """
     folder = Path(folder)
+    deck, record = two_tone_deck(header, netlist)
+    (folder / TWO_TONE_DECK).write_text(deck)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        two_tone = pool.submit(spice.run_ngspice, folder, TWO_TONE_DECK, record)
+        simulate_blocks(folder, header, netlist, vdd)
+        return two_tone.result()
+
+
+def simulate_blocks(folder, header, netlist, vdd):
+    """Run the chain deck, then the device, grid and charge decks at its operating point."""
     (folder / "model_chain.sp").write_text(chain_deck(header, netlist, vdd))
     spice.run_ngspice(folder, "model_chain.sp", "noise.data")
     points = operating_point(folder / "op_code16.data")
@@ -839,9 +854,6 @@ def simulate(folder, header, netlist, vdd):
     (folder / "model_charge.sp").write_text(charge_deck(header, points))
     spice.run_ngspice(folder, "model_charge.sp",
                       f"charge_{len(charge_points()) - 1}_{CHARGE_AXIS_NAMES[-1]}.data")
-    deck, record = two_tone_deck(header, netlist)
-    (folder / TWO_TONE_DECK).write_text(deck)
-    return spice.run_ngspice(folder, TWO_TONE_DECK, record)
 
 
 def header_temperature(header):
