@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from misbal import post, spice
-from misbal.measure import MeasureError, balance, iip2_worst, phasor, read_wrdata
+from misbal.measure import MeasureError, balance, phasor, read_wrdata
 from misbal.spice import SimulationError
 from misbal.trim import TrimError, search
 from misbal.trim_bench import (CHAIN, CYCLES, FREQ, ROOT, SETTLE, SOURCE_PEAK, STEP, TESTER_TEMP,
@@ -103,11 +103,11 @@ def same_draw(trimmed, two_tone):
 
 def intercepts(t, vout):
     """IIP2 of each second-order product and the lower of the two, in dBm."""
-    pin, pairs = post.two_tone(t, vout)
+    products = post.iip2_products(t, vout)
     return {
-        "iip2_dbm":            iip2_worst(pin, [pairs["difference"], pairs["sum"]]),
-        "iip2_difference_dbm": iip2_worst(pin, [pairs["difference"]]),
-        "iip2_sum_dbm":        iip2_worst(pin, [pairs["sum"]]),
+        "iip2_dbm":            min(products.values()),
+        "iip2_difference_dbm": products["difference"],
+        "iip2_sum_dbm":        products["sum"],
     }
 
 

@@ -21,7 +21,7 @@ from pathlib import Path
 import numpy as np
 
 from misbal import model, post, spice
-from misbal.measure import MeasureError, intercept_dbm, read_vectors, read_wrdata
+from misbal.measure import MeasureError, read_vectors, read_wrdata
 from misbal.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -719,8 +719,7 @@ def two_tone_intercepts(path):
     referred to the tone nearer to it.
     """
     t, (outp, outn) = read_wrdata(path, 2)
-    pin, pairs = post.two_tone(t, outp - outn)
-    return {kind: intercept_dbm(pin, *pairs[kind], 2) for kind in ("difference", "sum")}
+    return post.iip2_products(t, outp - outn)
 
 
 def grid_records(folder, key):

@@ -9,8 +9,7 @@ import sys
 import numpy as np
 
 from misbal.measure import (MeasureError, db20, dbm_peak, intercept_dbm,
-                            iip2_worst, iip3_worst, phasor, read_wrdata,
-                            windowed_phasor)
+                            iip3_worst, phasor, read_wrdata, windowed_phasor)
 
 # Tran bench
 TRAN_FREQ        = 915e6
@@ -68,16 +67,23 @@ def two_tone(t, vout):
     return pin, pairs
 
 
+def iip2_products(t, vout):
+    """IIP2 of each second-order product, {"difference": dBm, "sum": dBm}."""
+    pin, pairs = two_tone(t, vout)
+    return {kind: intercept_dbm(pin, *pairs[kind], 2) for kind in ("difference", "sum")}
+
+
 def iip3(path="iip3.data"):
     """Lower IIP3 and IIP2 of the two products of each order."""
     t, (outp, outn) = record(path, 2)
     pin, pairs = two_tone(t, outp - outn)
+    products = iip2_products(t, outp - outn)
 
     # IIP2 untrimmed and at code 16, so only a guide to the model's row
     return {"iip3_dbm": iip3_worst(pin, [pairs["im3_low"], pairs["im3_high"]]),
-            "iip2_code16_dbm": iip2_worst(pin, [pairs["difference"], pairs["sum"]]),
-            "iip2_difference_code16_dbm": intercept_dbm(pin, *pairs["difference"], 2),
-            "iip2_sum_code16_dbm": intercept_dbm(pin, *pairs["sum"], 2)}
+            "iip2_code16_dbm": min(products.values()),
+            "iip2_difference_code16_dbm": products["difference"],
+            "iip2_sum_code16_dbm": products["sum"]}
 
 
 BENCHES = {"tran": tran, "iip3": iip3}
