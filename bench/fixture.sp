@@ -1,15 +1,24 @@
 * ----------------------------------------------------------------------------
 * fixture.sp : board, package and load around misbal
 * ----------------------------------------------------------------------------
-* Include after setting the parameters code, vsig, freq and vtone2.
+* Include after setting the parameters code, supply_ramp and enable_at.
+* supply_ramp = 0 holds the supply at vdd from the start, and enable_at = 0
+* holds EN high.
 
 * supply through the bond wire
-vsup   vsup 0 {vdd}
+vsup   vsup 0 pwl(0 {supply_ramp > 0 ? 0 : vdd} {supply_ramp + 1p} {vdd})
 lbond  vsup vbond 1n
 rbond  vbond vdd 0.2
 
 * 20 uA bench reference into IREF
-iref   vsup iref 20u
+* Fed from its own supply, so that i(vsup) is the macro's current alone.
+vref   vref 0 pwl(0 {supply_ramp > 0 ? 0 : vdd} {supply_ramp + 1p} {vdd})
+iref   vref iref pwl(0 {supply_ramp > 0 ? 0 : 20u} {supply_ramp + 1p} 20u)
+
+* enable pin from a CMOS driver, 100 ps edge
+ven    den 0 pwl(0 {enable_at > 0 ? 0 : vdd} {enable_at + 1p} {enable_at > 0 ? 0 : vdd}
++                {enable_at + 101p} {vdd})
+ren    den en 100
 
 * trim pins from CMOS drivers
 vtrim0 dtrim0 0 {vdd*(floor(code/1)  - 2*floor(code/2))}
@@ -28,7 +37,7 @@ rsrc   src  port 50
 cboard port rfin 1n
 cpad   rfin 0 200f
 
-xdut vdd 0 rfin outp outn iref trim0 trim1 trim2 trim3 trim4 misbal
+xdut vdd 0 rfin outp outn iref trim0 trim1 trim2 trim3 trim4 en misbal
 
 * mixer input
 cloadp outp 0 300f

@@ -3,7 +3,7 @@ misbal iip3: two tones at 900 and 1000 MHz, -30 dBm each
 * iip3.sp : third-order intercept from a two-tone transient
 * ----------------------------------------------------------------------------
 * -30 dBm available from 50 ohm is 20 mV peak open circuit
-.param code=16
+.param code=16 supply_ramp=0 enable_at=0
 .include $ROOT/netlist/misbal.spice
 .include $ROOT/bench/fixture.sp
 vs   src mid dc 0 sin(0 20m 900meg)

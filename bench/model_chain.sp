@@ -6,7 +6,7 @@ misbal model: operating points and node admittances of the chain
 .include {header}
 .include {netlist}
 .include {root}/netlist/misbal.spice
-.param code=16
+.param code=16 supply_ramp=0 enable_at=0
 .include {root}/bench/fixture.sp
 vs src 0 dc 0 ac 1
 

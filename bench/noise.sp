@@ -2,7 +2,7 @@ misbal noise: noise figure with the source at 290 K
 * ----------------------------------------------------------------------------
 * noise.sp : noise figure from .noise
 * ----------------------------------------------------------------------------
-.param code=16
+.param code=16 supply_ramp=0 enable_at=0
 .include $ROOT/netlist/misbal.spice
 .include $ROOT/bench/fixture.sp
 vs src 0 dc 0 ac 1

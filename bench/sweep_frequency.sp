@@ -2,7 +2,7 @@ misbal sweep_frequency: gain, S11 and noise figure from 0.1 to 3 GHz
 * ----------------------------------------------------------------------------
 * sweep_frequency.sp : gain, S11 and noise figure against frequency
 * ----------------------------------------------------------------------------
-.param code=16
+.param code=16 supply_ramp=0 enable_at=0
 .include $ROOT/netlist/misbal.spice
 .include $ROOT/bench/fixture.sp
 vs src 0 dc 0 ac 1

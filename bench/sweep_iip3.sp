@@ -5,7 +5,7 @@ misbal sweep_iip3: two tones at 900 and 1000 MHz, tone_dbm each
 * tone_dbm is the power available from 50 ohm in each tone, set with
 * --at tone_dbm=... The open-circuit peak is 2 sqrt(2 x 50 ohm x 1 mW)
 * 10^(tone_dbm/20), twice the peak into a matched load.
-.param code=16
+.param code=16 supply_ramp=0 enable_at=0
 .param tone_dbm=-30
 .include $ROOT/netlist/misbal.spice
 .include $ROOT/bench/fixture.sp

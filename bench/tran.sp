@@ -3,7 +3,7 @@ misbal tran: a -40 dBm tone at 915 MHz through the whole chain
 * tran.sp : transient gain, supply power and bias headroom
 * ----------------------------------------------------------------------------
 * -40 dBm available from 50 ohm is 6.325 mV peak open circuit
-.param code=16
+.param code=16 supply_ramp=0 enable_at=0
 .include $ROOT/netlist/misbal.spice
 .include $ROOT/bench/fixture.sp
 vs src 0 dc 0 sin(0 6.325m 915meg)

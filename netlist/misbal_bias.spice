@@ -2,7 +2,7 @@
 * misbal_bias.spice : reference mirrors and replica bias network
 * ----------------------------------------------------------------------------
 
-.subckt misbal_bias VDD VDDP VSS IREF PB D2 D2P G1 VC VCP VBS VGF VNF VGM VNM
+.subckt misbal_bias VDD VDDP VSS IREF PB D2 D2P G1 VC VCP VBS VGF VNF VGM VNM EN
 
 * ----------------------------------------------------------------------------
 * Reference
@@ -156,5 +156,44 @@ xnmr VNM VNM VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5
 + ad=0.87 as=0.905 pd=6.29 ps=6.54
 xcgm VGM VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcnm VNM VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* ----------------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------------
+* pin buffer, minimum size because EN is static during reception
+xen1p ENB EN  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xen1n ENB EN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xen2p ENI ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xen2n ENI ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+
+* reference clamp
+* The bench reference may keep flowing while EN is low. The clamp gives it
+* a path and holds the pin near 10 mV at 20 uA, so no junction is forward
+* biased, and it turns off xn1 with IREF.
+xpdir IREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PB to VDD stops the DAC, the replica feed and every PMOS mirror
+xpdpb PB   ENI VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* replicas, cascode gates and references to their off levels
+xpdd2  D2  ENB VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdvc  VC  ENB VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdd2p D2P ENI VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdvcp VCP ENI VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdg1  G1  ENB VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdvbs VBS ENB VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdvgf VGF ENB VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdvnf VNF ENB VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdvgm VGM ENB VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdvnm VNM ENB VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
+* Start-up
+* ----------------------------------------------------------------------------
+* VC and the replica cascodes form a loop with a zero-current state. With VC
+* low, no replica current flows, D2 rises to VDD and D2P to VDDP, and xpvc
+* stays off. This follower then drives VC from D2 until the replicas carry
+* current. In operation D2 sits 0.4 V below VC and the follower is off.
+xsu    VDD D2  VC   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends misbal_bias
