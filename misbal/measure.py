@@ -21,9 +21,13 @@ __all__ = [
     "balance",
     "iip3_dbm",
     "iip3_worst",
+    "rising_edge",
+    "cycle_amplitudes",
+    "settling_time",
 ]
 
 POINTS_PER_PERIOD = 128     # resampling density of phasor(), at least 64
+SAMPLES_PER_CYCLE = 16      # least record density of cycle_amplitudes()
 
 
 class MeasureError(ValueError):
@@ -339,3 +343,108 @@ def iip3_worst(pin_dbm, pairs):
 
 def iip2_worst(pin_dbm, pairs):
     return intercept_worst(pin_dbm, pairs, 2)
+
+
+# ---------------------------------------------------------------------------
+# Edges and settling
+# ---------------------------------------------------------------------------
+
+def rising_edge(t, v):
+    """Time at which v first rises through half of its final level."""
+    t, v = samples_of(t, v)
+    final = v[-1]
+    if final <= 0:
+        raise MeasureError(f"no rising edge: the record ends at {final:.6g}")
+    threshold = 0.5 * final
+    if v[0] >= threshold:
+        raise MeasureError(
+            f"no rising edge: the record starts at {v[0]:.6g}, above half "
+            f"of its final level {final:.6g}")
+
+    # v[0] lies below the threshold and v[-1] above it
+    k = int(np.flatnonzero(v >= threshold)[0])
+    fraction = (threshold - v[k - 1]) / (v[k] - v[k - 1])
+    return float(t[k - 1] + fraction * (t[k] - t[k - 1]))
+
+
+def cycle_amplitudes(t, v, freq, start):
+    """Peak amplitude of the tone at freq in each whole cycle from start.
+
+    Each cycle is fitted with an offset, a slope, a cosine and a sine by
+    least squares, so that a drifting DC level stays out of the amplitude.
+    """
+    t, v = samples_of(t, v)
+    freq, start = float(freq), float(start)
+    if not math.isfinite(freq) or freq <= 0:
+        raise MeasureError(f"freq must be finite and positive, got {freq!r}")
+    if not math.isfinite(start) or start < t[0] or start >= t[-1]:
+        raise MeasureError(
+            f"start {start!r} s lies outside the record "
+            f"({t[0]:.6g} to {t[-1]:.6g} s)")
+
+    count = int(math.floor((t[-1] - start) * freq * (1.0 + 1e-9)))
+    if count < 1:
+        raise MeasureError(
+            f"record holds no whole cycle of {freq:.6g} Hz after {start:.6g} s")
+    inside = int(np.count_nonzero(t >= start))
+    if inside < SAMPLES_PER_CYCLE * count:
+        raise MeasureError(
+            f"{inside} samples over {count} cycles, fewer than "
+            f"{SAMPLES_PER_CYCLE} a cycle")
+
+    # Uniform grid in each cycle, end point left out
+    phase = np.arange(POINTS_PER_PERIOD) / POINTS_PER_PERIOD
+    grid = start + (np.arange(count)[:, None] + phase) / freq
+    samples = np.interp(grid.ravel(), t, v).reshape(count, POINTS_PER_PERIOD)
+
+    # Least squares, one column of samples a cycle
+    basis = np.column_stack([np.ones_like(phase), phase - 0.5,
+                             np.cos(2 * np.pi * phase), np.sin(2 * np.pi * phase)])
+    fit, *_ = np.linalg.lstsq(basis, samples.T, rcond=None)
+    return np.hypot(fit[2], fit[3])
+
+
+def settling_time(t, v, freq, start, tolerance_db, settled_cycles=32, spread=0.2):
+    """Time after start until the tone's amplitude stays within tolerance_db.
+
+    Cycles are counted from start, and the time returned is the end of the
+    first cycle from which every later one lies within tolerance_db of the
+    settled amplitude, the phasor() of the last settled_cycles periods. The
+    cycles of that window must themselves spread over no more than spread
+    times the tolerance, otherwise the record ends too early to tell.
+    """
+    tolerance_db, spread = float(tolerance_db), float(spread)
+    if not math.isfinite(tolerance_db) or tolerance_db <= 0:
+        raise MeasureError(f"tolerance must be finite and positive, got {tolerance_db!r}")
+    if not 0 < spread < 1:
+        raise MeasureError(f"spread must lie between 0 and 1, got {spread!r}")
+    if isinstance(settled_cycles, bool) or not isinstance(settled_cycles, int) \
+            or settled_cycles < 1:
+        raise MeasureError(f"settled_cycles must be an integer >= 1, got {settled_cycles!r}")
+
+    amplitudes = cycle_amplitudes(t, v, freq, start)
+    if amplitudes.size <= settled_cycles:
+        raise MeasureError(
+            f"{amplitudes.size} whole cycles after {float(start):.6g} s, but the "
+            f"settled value alone takes {settled_cycles}")
+
+    # Settled value
+    t, v = samples_of(t, v)
+    after = t >= start
+    settled = abs(phasor(t[after], v[after], freq, settled_cycles))
+    last = amplitudes[-settled_cycles:]
+    if settled == 0 or last.min() == 0:
+        raise MeasureError("no tone at the end of the record")
+    width = db20(last.max() / last.min())
+    if width > spread * tolerance_db:
+        raise MeasureError(
+            f"the last {settled_cycles} cycles spread over {width:.3g} dB, more "
+            f"than {spread * tolerance_db:.3g} dB, so the record ends before "
+            "the amplitude settles")
+
+    # Last cycle outside the tolerance
+    low = settled * 10 ** (-tolerance_db / 20)
+    high = settled * 10 ** (tolerance_db / 20)
+    outside = np.flatnonzero((amplitudes < low) | (amplitudes > high))
+    first = int(outside[-1]) + 1 if outside.size else 0
+    return (first + 1) / float(freq)

@@ -7,9 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from misbal.measure import (MeasureError, balance, db20, dbm_peak, iip2_worst,
-                            iip3_dbm, iip3_worst, parse_vectors, phasor,
-                            read_vectors, read_wrdata)
+from misbal.measure import (MeasureError, balance, cycle_amplitudes, db20,
+                            dbm_peak, iip2_worst, iip3_dbm, iip3_worst,
+                            parse_vectors, phasor, read_vectors, read_wrdata,
+                            rising_edge, settling_time)
 
 CASES = Path(__file__).parent / "cases"
 F0 = 1.0e9
@@ -223,3 +224,132 @@ def test_garbled_vectors_raise(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasureError):
         read_vectors(path)
+
+
+# ---------------------------------------------------------------------------
+# Edges and settling
+# ---------------------------------------------------------------------------
+
+WAKE_FREQ = 915e6
+PERIOD = 1 / WAKE_FREQ
+EDGE = 100e-9
+
+
+def enable_pin(t, edge=EDGE, high=1.8):
+    """EN rising over 100 ps, through half its level at edge."""
+    return high * np.clip((t - edge) / 100e-12 + 0.5, 0.0, 1.0)
+
+
+def waking_tone(ratio, tau=20e-9, stop=400e-9, step=20e-12, edge=EDGE, final=0.03):
+    """Tone whose amplitude goes from ratio times final to final after edge."""
+    t = np.arange(round(stop / step) + 1) * step
+    after = np.clip(t - edge, 0.0, None)
+    envelope = final * (1 - (1 - ratio) * np.exp(-after / tau))
+    return t, envelope * np.cos(2 * np.pi * WAKE_FREQ * t + 0.5)
+
+
+def test_rising_edge_at_half_of_final_level():
+    t = np.arange(10001) * 20e-12
+    assert rising_edge(t, enable_pin(t)) == pytest.approx(EDGE, abs=1e-15)
+    assert rising_edge(t, enable_pin(t, edge=150e-9, high=1.62)) == pytest.approx(150e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("level", [
+    lambda t: np.zeros_like(t),                     # never rises
+    lambda t: 1.8 - enable_pin(t),                  # falls
+    lambda t: enable_pin(t, edge=-1e-9),            # high from the start
+    lambda t: enable_pin(t) * (t < 150e-9),         # rises, then falls again
+    lambda t: np.where(t > 50e-9, np.nan, enable_pin(t)),
+], ids=["low", "falling", "high", "pulse", "nan"])
+def test_rising_edge_missing_raises(level):
+    t = np.arange(10001) * 20e-12
+    with pytest.raises(MeasureError):
+        rising_edge(t, level(t))
+
+
+def test_cycle_amplitudes_of_steps_on_uneven_grid():
+    t = uneven_grid(30, seed=5)
+    amplitude = np.select([t < 10 / F0, t < 20 / F0], [0.2, 0.05], 0.4)
+    v = amplitude * np.sin(2 * np.pi * F0 * t + 1.0) + 0.7
+    found = cycle_amplitudes(t, v, F0, 0.0)
+    assert found.size in (29, 30)
+
+    # Leave out the cycles beside each step, which interpolation blurs
+    np.testing.assert_allclose(found[:9], 0.2, rtol=0.005)
+    np.testing.assert_allclose(found[11:19], 0.05, rtol=0.005)
+    np.testing.assert_allclose(found[21:29], 0.4, rtol=0.005)
+
+
+def test_cycle_amplitudes_ignore_a_dc_ramp():
+    t = uneven_grid(20, seed=6)
+    v = 0.01 * np.cos(2 * np.pi * F0 * t)
+    ramp = 3.0 * t * F0 / 20                        # 150 mV a cycle
+    np.testing.assert_allclose(cycle_amplitudes(t, v + ramp, F0, 2e-9),
+                               cycle_amplitudes(t, v, F0, 2e-9), rtol=1e-6)
+
+
+# The amplitude lies within 0.5 dB of its final value x after the edge:
+#   rising from 0.1:  0.9 exp(-x/tau) = 1 - 10**(-0.5/20) = 0.0559, x = tau ln 16.09
+#   falling from 3:   2.0 exp(-x/tau) = 10**(0.5/20) - 1  = 0.0593, x = tau ln 33.75
+# A cycle's amplitude is the envelope near the cycle's middle, so the end of
+# the first cycle inside the tolerance falls 0.5 to 1.5 periods after x.
+@pytest.mark.parametrize("ratio, tau, stop, step, edge, expected", [
+    (0.1, 20e-9,  400e-9, 20e-12, EDGE,   55.56e-9),
+    (3.0, 20e-9,  400e-9, 20e-12, EDGE,   70.38e-9),
+    (0.1, 150e-9, 2.6e-6, 10e-12, 150e-9, 416.7e-9),
+], ids=["rising", "falling", "microseconds"])
+def test_settling_time_known_answer(ratio, tau, stop, step, edge, expected):
+    t, v = waking_tone(ratio, tau, stop, step, edge)
+    wake = settling_time(t, v, WAKE_FREQ, edge, 0.5)
+    assert expected + 0.4 * PERIOD <= wake <= expected + 1.5 * PERIOD
+
+
+def test_settling_time_ignores_a_dc_ramp_during_wake():
+    t, v = waking_tone(0.1)
+    after = np.clip(t - EDGE, 0.0, None)
+
+    # A 1 V ramp over the first 150 ns moves a plain DFT of each cycle by
+    # about 16 cycles.
+    ramp = 1.0 * np.clip(after / 150e-9, 0.0, 1.0)
+    assert settling_time(t, v + ramp, WAKE_FREQ, EDGE, 0.5) == \
+        settling_time(t, v, WAKE_FREQ, EDGE, 0.5)
+
+
+def test_settling_time_scales_with_tolerance():
+    t, v = waking_tone(0.1)
+    tight = settling_time(t, v, WAKE_FREQ, EDGE, 0.1)
+    loose = settling_time(t, v, WAKE_FREQ, EDGE, 0.5)
+    # 0.9 exp(-x/tau) = 1 - 10**(-0.1/20) = 0.01145, x = tau ln 78.62
+    assert 87.29e-9 + 0.4 * PERIOD <= tight <= 87.29e-9 + 1.5 * PERIOD
+    assert tight > loose
+
+
+def ringing(t, v):
+    """Amplitude beating at 20 MHz by 5 % to the end."""
+    return v * (1 + 0.05 * np.sin(2 * np.pi * 20e6 * t))
+
+
+@pytest.mark.parametrize("case", [
+    lambda: waking_tone(0.1, stop=EDGE + 30e-9),            # 27 cycles
+    lambda: waking_tone(0.1, stop=EDGE + 36e-9),            # 32 cycles, no wake
+    lambda: waking_tone(0.1, tau=200e-9),                   # still rising
+    lambda: (lambda t, v: (t, ringing(t, v)))(*waking_tone(0.1)),
+    lambda: waking_tone(0.1, final=0.0),                    # no tone
+    lambda: waking_tone(0.1, step=200e-12),                 # 5.5 samples a cycle
+    lambda: (lambda t, v: (t, np.where(t > 200e-9, np.nan, v)))(*waking_tone(0.1)),
+], ids=["short", "window only", "unsettled", "ringing", "silent", "coarse", "nan"])
+def test_settling_time_bad_record_raises(case):
+    t, v = case()
+    with pytest.raises(MeasureError):
+        settling_time(t, v, WAKE_FREQ, EDGE, 0.5)
+
+
+@pytest.mark.parametrize("start, tolerance, freq", [
+    (-1e-9, 0.5, WAKE_FREQ), (400e-9, 0.5, WAKE_FREQ), (float("nan"), 0.5, WAKE_FREQ),
+    (EDGE, 0.0, WAKE_FREQ), (EDGE, -0.5, WAKE_FREQ), (EDGE, float("nan"), WAKE_FREQ),
+    (EDGE, 0.5, 0.0), (EDGE, 0.5, float("inf")),
+])
+def test_settling_time_bad_arguments_raise(start, tolerance, freq):
+    t, v = waking_tone(0.1)
+    with pytest.raises(MeasureError):
+        settling_time(t, v, freq, start, tolerance)
