@@ -9,12 +9,16 @@ import sys
 import numpy as np
 
 from misbal.measure import (MeasureError, db20, dbm_peak, intercept_dbm,
-                            iip3_worst, phasor, read_wrdata, windowed_phasor)
+                            iip3_worst, phasor, read_wrdata, rising_edge,
+                            settling_time, windowed_phasor)
 
 # Tran bench
 TRAN_FREQ        = 915e6
 TRAN_CYCLES      = 32
 TRAN_SOURCE_PEAK = 6.325e-3
+
+# Enable bench
+WAKE_TOLERANCE   = 0.5          # dB
 
 # Two-tone bench
 TONE_LOW         = 900e6
@@ -29,13 +33,18 @@ def record(name, columns):
     return read_wrdata(os.path.join(folder, name), columns)
 
 
+def tone_gain(t, vout):
+    """Gain in dB of the 915 MHz tone over the record's last cycles."""
+    tone = phasor(t, vout, TRAN_FREQ, TRAN_CYCLES)
+
+    # Refer the gain to vs/2, the voltage at a matched input.
+    return db20(abs(tone) / (TRAN_SOURCE_PEAK / 2))
+
+
 def tran(path="tran.data"):
     """Gain and supply power at 915 MHz."""
     t, (outp, outn, isup, vsup) = record(path, 4)
-    vout = phasor(t, outp - outn, TRAN_FREQ, TRAN_CYCLES)
-
-    # Refer the gain to vs/2, the voltage at a matched input.
-    gain = db20(abs(vout) / (TRAN_SOURCE_PEAK / 2))
+    gain = tone_gain(t, outp - outn)
 
     # Mean supply power over the same window. The product is negated
     # because ngspice counts i(vsup) into the positive node.
@@ -86,7 +95,32 @@ def iip3(path="iip3.data"):
             "iip2_sum_code16_dbm": products["sum"]}
 
 
-BENCHES = {"tran": tran, "iip3": iip3}
+def enable(path="enable.data", reference="enable_ref.data"):
+    """Wake time after EN rises, and the settled gain against EN held high."""
+    t, (outp, outn, en) = record(path, 3)
+    t_reference, (reference_p, reference_n) = record(reference, 2)
+
+    edge = rising_edge(t, en)
+    wake = settling_time(t, outp - outn, TRAN_FREQ, edge, WAKE_TOLERANCE, TRAN_CYCLES)
+    error = tone_gain(t, outp - outn) - tone_gain(t_reference, reference_p - reference_n)
+
+    # Report the error as a magnitude, because a row with a lone maximum
+    # would pass any error below the reference.
+    return {"wake_time_us": 1e6 * wake, "enable_gain_error_db": abs(error)}
+
+
+def startup(path="startup.data", reference="startup_ref.data"):
+    """Gain after the supply ramp against the gain from the operating point."""
+    t, (outp, outn) = record(path, 2)
+    t_reference, (reference_p, reference_n) = record(reference, 2)
+
+    ramped = tone_gain(t, outp - outn)
+    settled = tone_gain(t_reference, reference_p - reference_n)
+    return {"startup_gain_db": ramped, "reference_gain_db": settled,
+            "gain_change_db": abs(ramped - settled)}
+
+
+BENCHES = {"tran": tran, "iip3": iip3, "enable": enable, "startup": startup}
 
 
 def main(argv):
