@@ -13,7 +13,7 @@ vs src 0 dc 0 sin(0 6.325m 915meg)
 set num_threads=1
 
 * EN low, then raised
-tran 20p 3.1u 0 20p
+tran 20p 2.3u 0 20p
 meas tran idle_current avg i(vsup) from=45.36n to=100n
 meas tran iref_level avg v(iref) from=45.36n to=100n
 let pd_current = -idle_current*1e6
