@@ -41,7 +41,8 @@ PINS = [f"vtrim{bit}" for bit in range(5)]
 CHAIN = """.include {header}
 .temp {temp}
 .param vdd={vdd}
-.param code={code} supply_ramp=0 enable_at=0
+.param code={code}
+.param supply_ramp=0 enable_at=0
 .include {netlist}
 .include {root}/netlist/misbal.spice
 .include {root}/bench/fixture.sp
