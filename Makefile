@@ -84,7 +84,7 @@ clean:
 
 CROSSED          := signoff/crossed/misbal_crossed.toml
 CROSSED_CORNERS  := sf_room,sf_cold,fs_room,fs_cold,ff_hot_low,ss_rc_low,ff_rc_high
-CROSSED_BENCHES  := tran ac noise iip3 trim
+CROSSED_BENCHES  := tran ac noise iip3 trim enable startup
 CROSSED_SAMPLES  := 5
 CORNER           ?= ss_cold
 MISMATCH_SAMPLES := 100

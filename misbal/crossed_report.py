@@ -18,7 +18,7 @@ CONFIG = "signoff/crossed/misbal_crossed.toml"
 RUN = "build/crossed"
 DOC = "doc/crossed.rst"
 
-BENCHES = ("tran", "ac", "noise", "iip3", "trim")
+BENCHES = ("tran", "ac", "noise", "iip3", "trim", "enable", "startup")
 
 
 # ---------------------------------------------------------------------------
