@@ -397,6 +397,28 @@ xm2rc and the M2P replica xm2pr now run at four times the replica sum in
 four and sixteen fingers, which halves the split's sigma for about 0.6 mA
 more at code 16.
 
+1.22 Bias loop left dead by a power-down
+---------------------------------------
+
+The tracking cascode bias is a loop with a zero-current state. xpvc, gated
+from D2P, feeds the VC string, and VC gates the cascodes that carry the
+replica currents into D2 and D2P. The power-down pulls VC to VSS, so that
+M2N's cascode is off with the rest. Without a start-up path, raising EN
+left VC at 0 V, D2 at VDD and D2P at VDDP, and the CS path stayed dead:
+the enable bench read 12.7 mV at the output against 25.2 mV with EN held
+high, an error of 5.92 dB after wake (``enable`` bench at tt on the
+schematic, with the start-up device removed from a working copy of
+``misbal_bias.spice``). A supply ramp of 100 us with EN high started the
+same loop at tt (``startup`` bench, gain change 0.00002 dB), because the
+loop is only stuck once VC has been pulled low.
+
+An NMOS follower (xsu) from VDD, gated by D2, now drives VC while D2 sits
+near VDD, which happens only when the replica cascodes carry no current.
+In operation D2 sits about 0.4 V below VC (0.79 V against 1.24 V at tt,
+operating point of the schematic) and the follower is off. With it the
+gain after wake agrees with EN held high within 0.011 dB at every locked
+corner (``enable`` bench, core extracted).
+
 2. Benches
 ==========
 
@@ -537,6 +559,18 @@ current there. The sinks' drain products were added as well. At code 16
 the charges of the CG sink's drain, M2PC's drain at B, M2P's gate and M1's
 drain carry most of the product at f1 + f2. With them the model's IIP2 at
 code 16 lies within 1.2 dB of the chain's two-tone at every corner.
+
+2.10 Start-up gain read 0.5 dB low with long steps
+--------------------------------------------------
+
+The startup bench ramps the supply before it reads the tone. A maximum step
+of 20 ps over a 100 us ramp would take millions of steps, but a maximum
+step of 1 ns with the tone left to the simulator's truncation-error
+control read the gain 0.54 dB low (17.48 against 18.02 dB at tt on the
+schematic, from the operating point). A pulse source on a node of its own
+now places a time point every 10 ps from the tone's start, so the ramp
+takes long steps and the tone is read as on a 20 ps grid (both transients
+of the deck agree within 0.0001 dB at tt).
 
 3. Layout
 =========
