@@ -120,6 +120,21 @@ mismatch: setup layout
 	    --summary build/mismatch/$(CORNER).txt --samples $(MISMATCH_SAMPLES)
 
 # ----------------------------------------------------------------------------
+# Start-up from a slow supply ramp, outside CI
+# ----------------------------------------------------------------------------
+.PHONY: startup-ramp
+
+SLOW_RAMP := 100u
+
+startup-ramp: setup layout
+	@mkdir -p build/startup
+	@start=$$(date +%s); \
+	$(SIM) startup --corner tt,ss_hot,ss_cold,ff_cold --at supply_ramp=$(SLOW_RAMP) -j $(SHARED_CORES) \
+	    --out build/startup/ramp_$(SLOW_RAMP) > build/startup/ramp_$(SLOW_RAMP).txt 2>&1; \
+	status=$$?; cat build/startup/ramp_$(SLOW_RAMP).txt; \
+	echo "signoff sim: exit $$status, $$(( $$(date +%s) - start )) s"; exit $$status
+
+# ----------------------------------------------------------------------------
 # Model against transistors, outside CI
 # ----------------------------------------------------------------------------
 .PHONY: model-report
