@@ -193,3 +193,37 @@ iip2-check: setup layout
 	python3 -m misbal.iip2_check_report build/iip2check/$(IIP2_CORNER) \
 	    --summary build/iip2check/$(IIP2_CORNER).txt --samples $(IIP2_SAMPLES) \
 	    --doc doc/iip2_check.rst
+
+# ----------------------------------------------------------------------------
+# Load of the power-down devices, outside CI
+# ----------------------------------------------------------------------------
+.PHONY: enable-load
+
+ENABLELOAD         := signoff/enableload/misbal_enableload.toml
+ENABLELOAD_BARE    := signoff/enableload/misbal_enableload_bare.toml
+ENABLELOAD_CORNERS := tt,ss_hot,ss_cold,ff_cold
+ENABLELOAD_CELLS   := misbal_core misbal_input misbal_bias misbal_hold misbal_buf
+
+# The bare copies leave out every power-down and start-up instance of
+# misbal_bias (xen1p to xen2n, xpd*, xsu) with its continuation lines. No row
+# reads the bench, so signoff sim exits 1 only when a run fails, and the
+# report, which checks both runs and the copies, decides.
+define enable_load_run
+	@start=$$(date +%s); \
+	signoff sim $(1) enable_load --corner $(ENABLELOAD_CORNERS) --schematic -j 2 \
+	    --out build/enableload/$(2) > build/enableload/$(2).txt 2>&1; \
+	status=$$?; cat build/enableload/$(2).txt; \
+	echo "enable_load: exit $$status, $$(( $$(date +%s) - start )) s" | tee build/enableload/$(2).time
+endef
+
+enable-load: setup
+	@rm -rf build/enableload; mkdir -p build/enableload/netlist
+	@for cell in $(ENABLELOAD_CELLS); do cp netlist/$$cell.spice build/enableload/netlist/; done
+	@awk '{ name = tolower($$1) } \
+	    name ~ /^\+/ { if (!drop) print; next } \
+	    { drop = name ~ /^x(en[12][pn]|pd.*|su)$$/ } !drop' \
+	    netlist/misbal_bias.spice > build/enableload/netlist/misbal_bias.spice
+	$(call enable_load_run,$(ENABLELOAD),full)
+	$(call enable_load_run,$(ENABLELOAD_BARE),bare)
+	python3 -m misbal.enable_load_report build/enableload \
+	    --corners $(ENABLELOAD_CORNERS) --doc doc/enable_load.rst
