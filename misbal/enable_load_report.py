@@ -11,7 +11,7 @@ from pathlib import Path
 
 from misbal.crossed_report import paragraph, table, title
 from misbal.measure import MeasureError, read_vectors
-from misbal.spec_results import netlist_digest, netlist_sources, read_text
+from misbal.spec_results import netlist_digest, netlist_sources, read_condition, read_text
 
 BENCH = "enable_load"
 CONFIGS = {"full": "signoff/enableload/misbal_enableload.toml",
@@ -43,9 +43,6 @@ INVERTER_NODES = ("xdut.xbias.enb", "xdut.xbias.eni")
 BIAS_CELL = "misbal_bias"
 
 RUN_TIME = re.compile(r"(?P<bench>\w+): exit (?P<status>\d+), (?P<seconds>\d+) s")
-RUN_TEMP = re.compile(r"(?m)^\.temp\s+(\S+)\s*$")
-RUN_VDD = re.compile(r"(?m)^\.param\s+vdd\s*=\s*(\S+)\s*$")
-RUN_PROCESS = re.compile(r"parameters_fet_(\w+)\.spice")
 
 
 def record_name(rf_node):
@@ -90,18 +87,6 @@ def read_admittance(path, node, frequency=FREQUENCY):
         raise MeasureError(f"{path}: {name} is zero")
     return 1 / voltage
 
-
-def read_condition(path):
-    """(process, vdd, temp) that signoff's deck for one corner sets."""
-    text = read_text(path)
-    found = [pattern.findall(text) for pattern in (RUN_PROCESS, RUN_VDD, RUN_TEMP)]
-    if any(len(set(values)) != 1 for values in found):
-        raise MeasureError(f"{path}: no single process, vdd and temperature")
-    process, vdd, temp = (values[0] for values in found)
-    try:
-        return process, float(vdd), float(temp)
-    except ValueError:
-        raise MeasureError(f"{path}: vdd {vdd!r} or temperature {temp!r} is not a number") from None
 
 
 def read_time(path):

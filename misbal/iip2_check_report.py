@@ -13,7 +13,8 @@ from misbal import post
 from misbal.crossed_report import paragraph, table, title
 from misbal.iip2_check import DRAW_TOLERANCE_DB, DRAW_TOLERANCE_DEG
 from misbal.measure import MeasureError, dbm_peak
-from misbal.spec_results import netlist_digest, netlist_sources, read_summaries, read_text
+from misbal.spec_results import (netlist_digest, netlist_sources, read_condition, read_summaries,
+                                 read_text)
 from misbal.trim import CODE_MAX, CODE_MIN
 from misbal.trim_bench import TESTER_TEMP, TESTER_VDD
 
@@ -24,9 +25,6 @@ INTERCEPTS = ("iip2_difference_dbm", "iip2_sum_dbm", "iip2_dbm")
 
 PRINTED = re.compile(r"^(?P<name>\w+) = (?P<value>\S+)$")
 FOLDER = re.compile(r"^(?P<corner>\w+)_sample_(?P<sample>\d+)$")
-HEADER_TEMP = re.compile(r"(?m)^\.temp\s+(\S+)\s*$")
-HEADER_VDD = re.compile(r"(?m)^\.param\s+vdd\s*=\s*(\S+)\s*$")
-HEADER_PROCESS = re.compile(r"parameters_fet_(\w+)\.spice")
 
 # signoff prints its summary to five significant figures
 SUMMARY_DIGITS = 5
@@ -62,18 +60,6 @@ def read_printed(path):
         figures[match["name"]] = value
     return figures
 
-
-def read_condition(path):
-    """(process, vdd, temp) that signoff's header for a sample sets."""
-    text = read_text(path)
-    found = [pattern.findall(text) for pattern in (HEADER_PROCESS, HEADER_VDD, HEADER_TEMP)]
-    if any(len(set(values)) != 1 for values in found):
-        raise MeasureError(f"{path}: no single process, vdd and temperature")
-    process, vdd, temp = (values[0] for values in found)
-    try:
-        return process, float(vdd), float(temp)
-    except ValueError:
-        raise MeasureError(f"{path}: vdd {vdd!r} or temperature {temp!r} is not a number") from None
 
 
 def read_samples(folder, samples):

@@ -20,6 +20,9 @@ SUMMARY_FIGURE = re.compile(
     rf"(?P<name>\w+)=(?P<low>{NUMBER})(?:\.\.(?P<high>{NUMBER}))?"
     rf"(?:\(sigma (?P<sigma>{NUMBER})\))?$")
 SAMPLE = re.compile(r"^(?P<corner>\S+) sample (?P<sample>\d+)$")
+RUN_TEMP = re.compile(r"(?m)^\.temp\s+(\S+)\s*$")
+RUN_VDD = re.compile(r"(?m)^\.param\s+vdd\s*=\s*(\S+)\s*$")
+RUN_PROCESS = re.compile(r"parameters_fet_(\w+)\.spice")
 
 
 # ---------------------------------------------------------------------------
@@ -47,6 +50,18 @@ def read_text(path):
         raise MeasureError(f"{path}: no such file") from None
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path}: cannot read: {error}") from None
+
+def read_condition(path):
+    """(process, vdd, temp) that signoff's deck or header for one run sets."""
+    text = read_text(path)
+    found = [pattern.findall(text) for pattern in (RUN_PROCESS, RUN_VDD, RUN_TEMP)]
+    if any(len(set(values)) != 1 for values in found):
+        raise MeasureError(f"{path}: no single process, vdd and temperature")
+    process, vdd, temp = (values[0] for values in found)
+    try:
+        return process, float(vdd), float(temp)
+    except ValueError:
+        raise MeasureError(f"{path}: vdd {vdd!r} or temperature {temp!r} is not a number") from None
 
 
 def read_values(path):
