@@ -678,21 +678,25 @@ def density(device, frequency):
     return device.count * float(np.interp(frequency, grid, device.noise_density))
 
 
-def sink_loop(parameters):
-    """One finger's share of the CG sink's degeneration, and its loop gain."""
-    sink = parameters.devices["sink"]
+# source node of each degenerated sink in the chain's operating point
+DEGENERATED = {"sink": "ns", "sp": "nsp", "sn": "nsn"}
+
+
+def sink_loop(parameters, key="sink"):
+    """One finger's share of a sink's degeneration, and its loop gain."""
+    sink = parameters.devices[key]
     points = parameters.chain.points[16]
     total = sink.count * sink.current
     if total <= 0:
-        raise ModelError("the sink carries no current")
-    degeneration = points["ns"] / total * sink.count
+        raise ModelError(f"the sink {key} carries no current")
+    degeneration = points[DEGENERATED[key]] / total * sink.count
     return degeneration, (sink.gm + sink.gmbs) * degeneration
 
 
-def sink_density(parameters, frequency):
-    """The CG sink's drain current noise under its source degeneration."""
-    sink = parameters.devices["sink"]
-    degeneration, loop = sink_loop(parameters)
+def sink_density(parameters, frequency, key="sink"):
+    """A sink's drain current noise under its source degeneration."""
+    sink = parameters.devices[key]
+    degeneration, loop = sink_loop(parameters, key)
     kt = BOLTZMANN * (parameters.temp + 273.15)
     unit = (density(sink, frequency) / sink.count) / (1 + loop) ** 2 \
         + 4 * kt / degeneration * (loop / (1 + loop)) ** 2
@@ -741,10 +745,10 @@ def noise_terms(parameters, frequency, s=None):
         "R2":        share(4 * kt / s.r2, solve(n, i_b=1.0)),
         "sink":      share(sink_density(parameters, frequency), solve(n, i_rf=1.0)),
         "input":     share(source_loss_density(n, parameters.temp), solve(n, i_rf=1.0)),
-        "followers": share(density(devices["fp"], frequency) + density(devices["sp"], frequency),
-                           solve(n, i_outp=1.0))
-                     + share(density(devices["fn"], frequency) + density(devices["sn"], frequency),
-                             solve(n, i_outn=1.0)),
+        "followers": share(density(devices["fp"], frequency)
+                           + sink_density(parameters, frequency, "sp"), solve(n, i_outp=1.0))
+                     + share(density(devices["fn"], frequency)
+                             + sink_density(parameters, frequency, "sn"), solve(n, i_outn=1.0)),
     }
 
 
@@ -918,14 +922,15 @@ def product_currents(parameters, s, kind, tones=(TONE_LOW, TONE_HIGH)):
                         cascode("m2nc", s.m2nc_drain, s.m2nc_gate_drain),
                         cascode("m2pc", s.m2pc_drain, s.m2pc_gate_drain))
 
-    # The sinks' products come from their drains alone. The CG sink's own
+    # The sinks' products come from their drains alone. Each sink's own
     # degeneration returns part of its product.
-    sink = current("sink") / (1.0 + sink_loop(parameters)[1])
+    sink, sink_p, sink_n = (current(key) / (1.0 + sink_loop(parameters, key)[1])
+                            for key in ("sink", "sp", "sn"))
 
     # each drain current injected where it flows
     injected = {"i_rf": m1 - sink, "i_a": -m1, "i_b": -pair,
-                "i_outp": current("fp") - current("sp"),
-                "i_outn": current("fn") - current("sn")}
+                "i_outp": current("fp") - sink_p,
+                "i_outn": current("fn") - sink_n}
 
     # and each terminal's nonlinear charge
     low_nodes, high_nodes = signal(low), signal(high)

@@ -87,6 +87,8 @@ NODES = {
     "vnf":  "v(xdut.vnf)",
     "vbf":  "v(xdut.xinput.vbf)",
     "ns":   "v(xdut.xinput.ns)",
+    "nsp":  "v(xdut.xbuf.nsp)",
+    "nsn":  "v(xdut.xbuf.nsn)",
 }
 
 # ---------------------------------------------------------------------------
@@ -105,8 +107,8 @@ DEVICES = {
     "m2pc": ("misbal_core",  "xm2pc", "b",    "vcp", "dp",   "vddp", ("g", "s")),
     "fp":   ("misbal_buf",   "xfp",   "vdd",  "gp",  "outp", "0",    ("g", "s")),
     "fn":   ("misbal_buf",   "xfn",   "vdd",  "gn",  "outn", "0",    ("g", "s")),
-    "sp":   ("misbal_buf",   "xsp",   "outp", "vnf", "0",    "0",    ("g", "d")),
-    "sn":   ("misbal_buf",   "xsn",   "outn", "vnf", "0",    "0",    ("g", "d")),
+    "sp":   ("misbal_buf",   "xsp",   "outp", "vnf", "nsp",  "0",    ("g", "d")),
+    "sn":   ("misbal_buf",   "xsn",   "outn", "vnf", "nsn",  "0",    ("g", "d")),
     "sink": ("misbal_input", "xsink", "rfin", "vbf", "ns",   "0",    ("g", "d")),
 }
 

@@ -109,8 +109,8 @@ xrfr RFR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=21.23
 * sink reference, one 18th of the sink with 18 x its degeneration
 xpbs VBS PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.2 m=27 mult=27
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsr VBS VBS NSR VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2
-+ ad=1.74 as=1.837 pd=12.58 ps=13.28
+xsr VBS VBS NSR VSS sky130_fd_pr__nfet_01v8 w=14.4 l=0.5 nf=2
++ ad=2.088 as=2.204 pd=14.98 ps=15.68
 * 12 units of 195 ohm in series (2.34 kohm)
 xrsr1  NSR  NSR1  VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
 xrsr2  NSR1 NSR2  VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
@@ -128,15 +128,30 @@ xrsr12 NSR11 VSS  VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
 * ----------------------------------------------------------------------------
 * Follower bias
 * ----------------------------------------------------------------------------
-* One 50th of a follower over one 50th of its sink at 40 uA. VNF is the sink
-* gate and VGF - Vgs(follower) = VNF, so the outputs sit at VNF with every
-* sink at the replica's own Vds.
-xpgf VGF PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.2 m=10 mult=10
+* One 50th of a follower's sink at 44 uA, over 50 x the sink's degeneration.
+* VNF is the sink gate, so every sink carries 50 x the replica current.
+* The follower replica spreads the same current over 32 fingers, which puts
+* VGF 0.09 to 0.16 V below VNF plus a follower's Vgs, and the outputs sit
+* that much below VNF. This leaves xpgf about the Vsd that it had before the
+* sinks were degenerated. It still runs short of saturation at 1.62 V, where
+* the followers get about 1.8 mA at 85 C and 1.2 mA at -40 C.
+xpgf VGF PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1.2 m=11 mult=11
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfr VGF VGF VNF VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+xfr VGF VGF VNF VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=32 mult=32
 + ad=0.725 as=0.754 pd=5.29 ps=5.5
-xnfr VNF VNF VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5
+xnfr VNF VNF NNF VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5
 + ad=0.87 as=0.905 pd=6.29 ps=6.54
+* 10 units of 340 ohm in series (3.4 kohm)
+xrnf1  NNF  NNF1 VSS sky130_fd_pr__res_high_po w=5.73 l=4.7
+xrnf2  NNF1 NNF2 VSS sky130_fd_pr__res_high_po w=5.73 l=4.7
+xrnf3  NNF2 NNF3 VSS sky130_fd_pr__res_high_po w=5.73 l=4.7
+xrnf4  NNF3 NNF4 VSS sky130_fd_pr__res_high_po w=5.73 l=4.7
+xrnf5  NNF4 NNF5 VSS sky130_fd_pr__res_high_po w=5.73 l=4.7
+xrnf6  NNF5 NNF6 VSS sky130_fd_pr__res_high_po w=5.73 l=4.7
+xrnf7  NNF6 NNF7 VSS sky130_fd_pr__res_high_po w=5.73 l=4.7
+xrnf8  NNF7 NNF8 VSS sky130_fd_pr__res_high_po w=5.73 l=4.7
+xrnf9  NNF8 NNF9 VSS sky130_fd_pr__res_high_po w=5.73 l=4.7
+xrnf10 NNF9 VSS  VSS sky130_fd_pr__res_high_po w=5.73 l=4.7
 * bypass, 2 pF each
 xcgf VGF VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcnf VNF VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5

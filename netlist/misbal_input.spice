@@ -22,8 +22,11 @@ xlin RFIN LOPEN S1 VSS sky130_fd_pr__ind_05_125
 * 18 units of the reference in misbal_bias, so that I1 = 18 x 108 uA.
 * L = 0.5 um and Vdsat near 0.15 V keep the sink out of triode with RFIN
 * near 0.55 V, and the degeneration makes I1 follow IREF rather than Vth.
-xsink S1 VBF NS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 m=18 mult=18
-+ ad=1.74 as=1.837 pd=12.58 ps=13.28
+* W = 14.4 um rather than 12 um lowers Vdsat by 11 to 14 mV, which the
+* crossing of 85 C and 1.62 V with resistors low needs. It adds about
+* 10 fF at S1.
+xsink S1 VBF NS VSS sky130_fd_pr__nfet_01v8 w=14.4 l=0.5 nf=2 m=18 mult=18
++ ad=2.088 as=2.204 pd=14.98 ps=15.68
 * degeneration, 3 strings of 2 units of 195 ohm (130 ohm)
 * 130 rather than 173 ohm keeps the sink out of triode at 85 C and 1.62 V
 * with resistors low at M1's 1.94 mA, at some cost in NF at ss_hot.

@@ -949,7 +949,7 @@ def test_bad_charge_records_fail(tmp_path, m1_charges, fault):
 def test_charge_deck_drives_each_axis_at_each_point():
     voltages = {net: 0.5 for net in ("a", "g1", "rfin", "dn", "g2n", "dp", "g2p", "vddp",
                                      "b", "vc", "vcp", "vdd", "gp", "gn", "outp", "outn",
-                                     "vnf", "vbf", "ns")}
+                                     "vnf", "vbf", "ns", "nsp", "nsn")}
     deck = model_bench.charge_deck("header.spice", voltages)
     points = len(model_bench.charge_points())
     assert deck.count("ac lin 1") == 3 * points
