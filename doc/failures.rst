@@ -397,6 +397,161 @@ xm2rc and the M2P replica xm2pr now run at four times the replica sum in
 four and sixteen fingers, which halves the split's sigma for about 0.6 mA
 more at code 16.
 
+1.21 Noise at the low-resistor hot crossing
+-------------------------------------------
+
+``make crossed`` read NF at 5.24 dB at ss, 85 C, 1.62 V with resistors
+low (ss_rc_low) and 5.16 dB at the same crossing on the ff process
+(ff_hot_low), against the specification's 5 dB and the plan's 4.8 dB
+budget there, and the CG sink's margin at 0.040 V at ss_rc_low against
+0.05 V. With resistors low R1 falls, so the gain ahead of the followers
+falls, and the noise of the followers, R1 and the sinks weighs more. The
+followers were also starved. xpgf, which feeds the follower replica,
+had 0.134 V of Vsd against a Vdsat of 0.196 V at 1.62 V and 85 C, and the
+followers carried 1.59 mA instead of 2 mA (0.063 V and 1.11 mA at
+ss_cold), because VGF stood at VNF plus a follower's Vgs.
+
+Every figure below comes from ``signoff sim`` on working copies of the
+netlists, with the crossing (noise and tran benches) on the schematic and
+the locked corners on the drawn core extracted unless the entry says
+schematic. The IIP2 figures are the transistors' at code 16 from the iip3
+bench, core extracted, unless marked as the model's. The base for the
+IIP2 comparisons is the product at f1 + f2 at ff_cold (+21.38 dBm) and
+ss_cold (+22.74 dBm) and the one at f2 - f1 at ss_hot (+23.21 dBm).
+Attempts are listed in the order made.
+
+- The CG sink and its reference from 12 to 14.4 um (nf = 2), as the plan
+  proposed. The sink's margin rose to 0.054 V at ss_rc_low (0.094 V at
+  ss_hot) and NF rose by 0.04 dB everywhere (5.28 and 5.20 dB at the
+  crossing, 4.73 dB at ss_hot, 3.32 dB at ss_cold). The product at
+  f1 + f2 rose by 0.1 dB at the cold corners and the one at f2 - f1 at
+  ss_hot fell by 0.2 dB, and the model's IIP2 followed (+20.81 dBm at
+  ff_cold). Widths of 13.8, 15 and 16.8 um gave 0.051, 0.057 and 0.064 V.
+  Kept at 14.4 um.
+- Followers and their sinks at 75 fingers (3 mA), replicas unchanged. NF
+  5.15 and 5.10 dB at the crossing, 4.67 dB at ss_hot, but the gain fell
+  by 0.35 dB with the added capacitance and the power at tt rose to
+  25.7 mW. Followers of 35, 65 and 83 fingers, or of L = 0.18 and 0.25 um,
+  at the same current did no better than 50 fingers (within 0.01 dB).
+  Not kept.
+- Low-threshold sinks and replica (nfet_01v8_lvt). VNF fell by 0.09 V,
+  xpgf left triode at ss_rc_low and NF fell to 5.17 dB at both crossings,
+  but the cold corners' follower current rose with it and the product at
+  f1 + f2 at ss_cold fell by 0.77 dB. Not kept.
+- Degenerated sinks with the replica degenerated the same way. With
+  low-threshold sinks over 39 ohm, NF read 5.04 and 5.01 dB (4.55 dB at
+  ss_hot, 3.17 dB at ss_cold). Over 97 ohm the drop put xpgf back in
+  triode (1.39 mA at ss_rc_low) and NF read 5.07 and 4.97 dB, with the
+  output level at 0.89 V at tt. With the follower replica spread over
+  three fingers (5.01 dB at both crossings) the model's IIP2 at ss_cold
+  fell from +21.08 to +20.57 dBm. Not kept.
+- The followers' current against IIP2, on the 14.4 um sink without
+  degeneration: xpgf at 8, 10 and 12 units gave the product at f1 + f2 at
+  ff_cold at +21.93, +21.47 and +21.22 dBm, with NF at ss_rc_low of 5.38,
+  5.28 and 5.22 dB. The cold corners' product falls as the followers'
+  current rises, so the follower current is limited by the IIP2 row at
+  ff_cold, where it has 0.7 dB.
+- More current with degeneration (low-threshold sinks over 39 ohm, replica
+  over eight fingers): 3 mA a follower gave 4.88 and 4.87 dB (schematic)
+  with the product at f1 + f2 at ff_cold 0.4 dB down (schematic), and
+  4 mA over 19.5 ohm gave 4.83 and 4.82 dB for about 7 mW more, which by
+  estimate takes the power at code 31 past 35 mW. Not kept.
+- The R1 lever, as one longer resistor unit for R1 and R2 so that their
+  ratio and code 16 stay put (l = 9.355 and 9.84 um, R1 of 302 and
+  316 ohm, layout redrawn), with degenerated sinks. NF fell to 4.84 and
+  4.78 dB (+10 %, xpgf 15 units) and 4.79 and 4.73 dB (+15 %). With
+  xpgf at 10 units the product at f1 + f2 at ss_cold fell from +22.93 to
+  +21.27 and +20.46 dBm and at ss_hot from +34.0 to +27.1 and +23.8 dBm.
+  The model's IIP2 at ss_cold sits about 1.7 dB below the transistors'
+  code-16 figure, so both steps would fail the IIP2 row there. At +20 %
+  (schematic) M1 kept only 0.151 V of Vds over Vdsat at ss_hot. Not kept.
+- The CG sink at 162.5 ohm (six strings of five units) and 20 or 24 um:
+  the margin fell to 0.003 and 0.012 V and NF rose. Not kept.
+- The CG sink at L = 0.2 to 0.4 um and W/L of 24 to 30 (28.8 now), on
+  the design below. NF fell to 4.81 to 4.92 dB at ss_rc_low and 4.78 to
+  4.89 dB at ff_hot_low with 0.051 to 0.080 V of margin, because the
+  smaller gate lets the degeneration work at 1 GHz (the sink's channel
+  noise fell from 0.31 to 0.20 of F at L = 0.25 um). At L = 0.7 and 1 um
+  NF rose to 5.23 and 5.78 dB. The product at f2 - f1 at ss_hot fell by
+  0.2 to 1.1 dB. The plan holds the sink at L >= 0.5 um, so this is left
+  for a review of the plan. Even at L = 0.25 um with xpgf at 12 units NF
+  read 4.81 and 4.78 dB. Not kept.
+
+The design keeps the 14.4 um sink and standard-threshold follower sinks
+over 68 ohm (five units of 340 ohm in parallel on each side), with VNF's
+replica over 3.4 kohm and xpgf at 11 units (44 uA, 2.2 mA a follower).
+The follower replica spreads its current over 32 fingers, which puts VGF
+0.09 to 0.16 V below VNF plus a follower's Vgs, so the degeneration's
+drop does not starve xpgf further. The standard-threshold sinks keep the
+cold corners' follower current near its old value, which holds the IIP2
+row, while the degeneration cuts the sinks' noise to about a third.
+Without the degeneration, at the same bias, NF reads 5.15 dB at both
+crossings.
+
+The breakdown at ss_rc_low at 0.915 GHz is given below before and after,
+as excess noise factors in the groups of ``misbal.noise_report``, from the
+noise bench at that corner on the schematic.
+
+========================  =======  =======
+Group                     Before   After
+========================  =======  =======
+M2 channel                0.624    0.622
+CG sink and degeneration  0.529    0.561
+followers and sinks       0.594    0.377
+R1                        0.332    0.332
+R2                        0.102    0.102
+input inductor            0.082    0.082
+other groups              0.044    0.045
+F (NF)                    5.20 dB  4.94 dB
+========================  =======  =======
+
+The crossing reads 4.99 dB (ss_rc_low) and 4.95 dB (ff_hot_low), which
+meets the specification's 5 dB but not the plan's 4.8 dB. Of what is
+left, the followers' own channel noise is 0.30 of F, and it falls only
+with their transconductance. More current costs the product at f1 + f2
+at ff_cold, the R1 lever costs it at ss_cold, and the shorter sink is
+outside the plan. The figures of the design are given below from the
+runs named (schematic at the crossing, core extracted at the locked
+corners).
+
+==========================  =========  ==========  ======  ======  =======  =======
+Figure                      ss_rc_low  ff_hot_low  tt      ss_hot  ss_cold  ff_cold
+==========================  =========  ==========  ======  ======  =======  =======
+NF max (dB)                 4.99       4.95        4.00    4.52    3.18     3.45
+sink margin (V)             0.054      0.069       0.124   0.094   0.145    0.134
+G1 headroom (V)             0.343      0.407       0.462   0.205   0.206    0.743
+output level (V)            0.737      0.737       0.817   0.761   0.778    0.838
+gain, ac (dB)               16.23      16.22       17.69   18.20   18.76    16.73
+S11 worst (dB)              -23.8      -23.8       -20.6   -19.5   -18.7    -18.5
+IIP3 (dBm)                  +3.1       +4.1        +4.6    +0.6    +1.5     +7.2
+model IIP2, 190 of 200      -          -           +25.41  +22.59  +21.15   +20.72
+==========================  =========  ==========  ======  ======  =======  =======
+
+NF, sink margin, G1 headroom and output level come from ``signoff sim``
+noise and tran, gain and S11 from ac, IIP3 from iip3, all with ``--corner``
+the four locked corners and, with ``--schematic``, the two crossings of
+signoff/crossed/misbal_crossed.toml. The model's IIP2 comes from
+``signoff sim signoff/misbal.toml model``, which read +20.71, +22.77,
++21.08 and +25.32 dBm at ff_cold, ss_hot, ss_cold and tt before. The
+drop at ss_hot comes from the wider CG sink. Power at tt is 22.8 mW
+(22.2 mW before) and 28.7 mW at code 31. The trim on four samples
+(``signoff sim signoff/misbal.toml trim --samples 4``) reads 0.18 dB after
+trim at ss_hot and at ff_cold, with phase errors of 1.1 and 0.8 degrees,
+against 0.07 and 0.18 dB before. The draws differ from those before,
+because the netlists' devices are no longer in the same order. The
+benches of ``make crossed``, run by its ``signoff sim`` commands on the
+same netlists, meet every row at the seven crossed corners that they met
+before, and also NF at both crossings and the sink's margin at
+ss_rc_low. The output level at ff_rc_high rose to 0.881 V against 0.9 V,
+and S11 lost 0.2 to 0.6 dB at every crossed corner.
+
+The planted half-width sink of ``tests/faults/follower_sink_half.patch``
+now moves the model's IIP2 at f2 - f1 to +20.8 dBm at worst, which the
+degeneration keeps above the +20 dBm of row ``iip2_difference``, so the
+fault now fails row ``iip2`` (+19.6 dBm at ss_cold, ``signoff run
+signoff/misbal.toml --only faults``). The model takes the follower sinks'
+degeneration as it takes the CG sink's.
+
 2. Benches
 ==========
 
