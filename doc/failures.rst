@@ -505,8 +505,11 @@ other groups              0.044    0.045
 F (NF)                    5.20 dB  4.94 dB
 ========================  =======  =======
 
-The crossing reads 4.99 dB (ss_rc_low) and 4.95 dB (ff_hot_low), which
-meets the specification's 5 dB but not the plan's 4.8 dB. Of what is
+The crossing reads 4.99 dB (ss_rc_low) and 4.95 dB (ff_hot_low) on the
+schematic, which meets the specification's 5 dB but not the plan's
+4.8 dB. With the drawn core extracted (the same noise bench without
+``--schematic``) it reads 5.07 and 5.02 dB, against 5.34 and 5.24 dB
+before, so the 5 dB row holds there on the schematic only. Of what is
 left, the followers' own channel noise is 0.30 of F, and it falls only
 with their transconductance. More current costs the product at f1 + f2
 at ff_cold, the R1 lever costs it at ss_cold, and the shorter sink is
