@@ -384,7 +384,7 @@ gm1 + gmb1 near the source's admittance over temperature, or a pair
 whose balance does not drift with temperature, is the next lever.
 
 1.20 B's level under mismatch, and the hold follower cut off
----------------------------------------------------------
+------------------------------------------------------------
 
 The replicas' split current moves B's DC level (section 2.6), with a sigma
 of about 28 mV when xm2rc was one finger and xm2pr four. At ss_cold the hold
@@ -556,7 +556,7 @@ signoff/misbal.toml --only faults``). The model takes the follower sinks'
 degeneration as it takes the CG sink's.
 
 1.22 Bias loop left dead by a power-down
----------------------------------------
+----------------------------------------
 
 The tracking cascode bias is a loop with a zero-current state. xpvc, gated
 from D2P, feeds the VC string, and VC gates the cascodes that carry the
