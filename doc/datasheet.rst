@@ -58,9 +58,10 @@ misbal_input  input inductor (half of ind_05_125), CG sink over 130 ohm with a f
               gate, G1 bypass, CcN and CcP, gate resistors
 misbal_bias   IREF mirror, M1 replica for G1, M2N and M2P replicas from one base-plus-DAC
               sum, VC and VCP from strings of cascode fingers at the replica sum,
-              references for M and the followers
+              references for M and the followers, EN buffer and power-down
+              switches, start-up follower of VC
 misbal_hold   follower and sink holding M, M's capacitance, VDDP's feed and decoupling
-misbal_buf    coupling capacitors, source followers and their sinks
+misbal_buf    coupling capacitors, source followers and their sinks over 68 ohm
 misbal        the five cells, supply decoupling and wire-load estimates between cells
 ============  ==========================================================================
 
@@ -76,9 +77,10 @@ Port            Direction  Function
 ==============  =========  =================================================================
 VDD, VSS        supply     1.62 to 1.98 V, ground
 RFIN            input      50 ohm RF input, 0.54 V DC at tt, AC coupled on the board
-OUTP, OUTN      output     buffered CG and CS outputs into 300 fF each, 0.785 V DC at tt
+OUTP, OUTN      output     buffered CG and CS outputs into 300 fF each, 0.817 V DC at tt
 IREF            input      20 uA sunk from the pin into an NMOS diode
 TRIM0 .. TRIM4  input      CMOS levels, TRIM4 the MSB, code 16 nominal
+EN              input      CMOS level, high to amplify, low to power down (section 5)
 ==============  =========  =================================================================
 
 3. Operating conditions
@@ -95,7 +97,8 @@ Temperature              -40 to 85 C
 Process corners          tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C, R and C high),
                          ss_cold (1.62 V, -40 C, R and C high), ff_cold (1.98 V,
                          -40 C, R and C low)
-Reference                20 uA into IREF
+Reference                20 uA into IREF, from a supply of its own
+Enable                   EN high, except on the enable bench
 Source                   50 ohm through 1 nF, with a 200 fF pad at RFIN
 Load                     300 fF on each output (passive mixer)
 Trim                     code 0 to 31 on the TRIM pins, searched at test
@@ -106,28 +109,31 @@ Trim                     code 0 to 31 on the TRIM pins, searched at test
 
 The table holds every row of the specification at tt and at the worst of
 the four locked corners. Transistor figures come from one
-``signoff run signoff/misbal.toml`` (``make test`` at commit 4f6980d), with
-the drawn core extracted (Magic, capacitance only) and the other cells from
-their schematics. Model figures come from that run's ``model`` bench. The
-balance rows take 20 mismatch samples at each corner, the IIP2 row 200
-draws of the model.
+``signoff run signoff/misbal.toml`` (``make test`` in ``.ci/run`` on a fresh
+clone at commit ea0e3de), with the drawn core extracted (Magic,
+capacitance only) and the other cells from their schematics. Model figures
+come from that run's ``model`` bench. The balance rows take 20 mismatch
+samples at each corner, the IIP2 row 200 draws of the model. Supply power
+is the VDD pin's alone, because the benches feed the 20 uA reference from
+a supply of its own (36 uW at 1.8 V, which earlier runs counted).
 
 ====================================  ==========  ==========  ====================  =========  ===========
 Row                                   Limit       tt          Worst corner          Source     Status
 ====================================  ==========  ==========  ====================  =========  ===========
 Gain, tran at 915 MHz, code 16        >= 10 dB    17.8 dB     16.8 dB (ff_cold)     extracted  met
-Gain, 0.3 to 1.0 GHz                  >= 10 dB    17.6 dB     16.7 dB (ff_cold)     extracted  met
-Noise figure, 0.3 to 1.0 GHz          <= 5 dB     4.13 dB     4.69 dB (ss_hot)      extracted  met
-S11 with 200 fF pad, 0.3 to 1.0 GHz   <= -10 dB   -21.0 dB    -18.7 dB (ff_cold)    extracted  met
-Amplitude imbalance after trim        <= 0.5 dB   0.07 dB     0.25 dB (ss_cold)     extracted  met
-Phase error after trim                <= 5 deg    0.59 deg    1.04 deg (ss_hot)     extracted  met
-IIP3, 900 and 1000 MHz                >= -12 dBm  +4.4 dBm    +0.5 dBm (ss_hot)     extracted  met
-IIP2 after trim, 190 of 200 draws     >= +20 dBm  +25.3 dBm   +20.7 dBm (ff_cold)   model      met
-Power at code 16                      <= 35 mW    22.2 mW     (tt only)             extracted  met
-Model gain error at 400 MHz           <= 0.5 dB   0.12 dB     0.13 dB (ff_cold)     model      met
-Model gain error at 915 MHz           <= 0.5 dB   0.11 dB     0.13 dB (ff_cold)     model      met
-Noise figure at 915 MHz (stretch)     <= 3.0 dB   4.08 dB     (tt only)             extracted  missed
-IIP2 after trim (stretch)             >= +30 dBm  +25.3 dBm   +20.7 dBm (ff_cold)   model      missed
+Gain, 0.3 to 1.0 GHz                  >= 10 dB    17.7 dB     16.7 dB (ff_cold)     extracted  met
+Noise figure, 0.3 to 1.0 GHz          <= 5 dB     4.00 dB     4.52 dB (ss_hot)      extracted  met
+S11 with 200 fF pad, 0.3 to 1.0 GHz   <= -10 dB   -20.6 dB    -18.5 dB (ff_cold)    extracted  met
+Amplitude imbalance after trim        <= 0.5 dB   0.07 dB     0.26 dB (ss_cold)     extracted  met
+Phase error after trim                <= 5 deg    0.54 deg    1.09 deg (ss_hot)     extracted  met
+IIP3, 900 and 1000 MHz                >= -12 dBm  +4.6 dBm    +0.6 dBm (ss_hot)     extracted  met
+IIP2 after trim, 190 of 200 draws     >= +20 dBm  +25.4 dBm   +20.7 dBm (ff_cold)   model      met
+Power at code 16                      <= 35 mW    22.8 mW     (tt only)             extracted  met
+Start-up gain change, 1 us ramp       <= 0.2 dB   0.00003 dB  0.00007 dB (ss_hot)   extracted  met
+Model gain error at 400 MHz           <= 0.5 dB   0.07 dB     0.07 dB (ff_cold)     model      met
+Model gain error at 915 MHz           <= 0.5 dB   0.06 dB     0.07 dB (ff_cold)     model      met
+Noise figure at 915 MHz (stretch)     <= 3.0 dB   3.95 dB     (tt only)             extracted  missed
+IIP2 after trim (stretch)             >= +30 dBm  +25.4 dBm   +20.7 dBm (ff_cold)   model      missed
 ====================================  ==========  ==========  ====================  =========  ===========
 
 The IIP2 row is met at every corner, with 0.7 dB to spare at ff_cold,
@@ -140,19 +146,22 @@ listed below.
 =======================================  ==========  ==============  ==========================  ======
 Row                                      Limit       tt              Worst corner                Status
 =======================================  ==========  ==============  ==========================  ======
-CG sink Vds less Vdsat                   >= 0.05 V   0.112 V         0.080 V (ss_hot)            met
+CG sink Vds less Vdsat                   >= 0.05 V   0.124 V         0.094 V (ss_hot)            met
 VDD less G1                              >= 0.2 V    0.462 V         0.205 V (ss_hot)            met
 M2N margin, codes 0 and 31               >= 0.05 V   0.214, 0.247 V  0.162 V (ss_cold, code 0)   met
 M2NC margin, codes 0 and 31              >= 0.05 V   0.346, 0.162 V  0.080 V (ss_hot, code 31)   met
 M2P margin, codes 0 and 31               >= 0.05 V   0.184, 0.241 V  0.092 V (ss_cold, code 31)  met
 M2PC margin, codes 0 and 31              >= 0.05 V   0.562, 0.267 V  0.179 V (ss_hot, code 31)   met
 M less VNM, codes 0 and 31               <= 0.05 V   0.020, 0.017 V  0.039 V (ff_cold, code 0)   met
-Power at code 31                         <= 35 mW    28.1 mW         (tt only)                   met
-Output DC level                          0.5-0.9 V   0.785 V         0.757 to 0.810 V            met
-Output common mode at 1 GHz              <= -25 dB   -40.7 dB        -31.0 dB (ff_cold)          met
-Transistor IIP2 at code 16               >= +26 dBm  +28.4 dBm       +21.4 dBm (ff_cold)         missed
-Model IIP2 at f2 - f1, 190 of 200 draws  >= +20 dBm  +29.8 dBm       +22.8 dBm (ss_hot)          met
-Model less transistor IIP2 at code 16    <= 1 dB     0.81 dB         0.81 dB (tt)                met
+Power at code 31                         <= 35 mW    28.7 mW         (tt only)                   met
+Output DC level                          0.5-0.9 V   0.817 V         0.761 to 0.838 V            met
+Output common mode at 1 GHz              <= -25 dB   -40.5 dB        -30.9 dB (ff_cold)          met
+Idle current with EN low                 <= 1 uA     0.004 uA        0.009 uA (ss_hot)           met
+Wake time                                <= 2 us     0.66 us         0.88 us (ss_hot)            met
+Gain after wake less gain with EN high   <= 0.1 dB   0.002 dB        0.002 dB (tt)               met
+Transistor IIP2 at code 16               >= +26 dBm  +28.6 dBm       +21.5 dBm (ff_cold)         missed
+Model IIP2 at f2 - f1, 190 of 200 draws  >= +20 dBm  +29.3 dBm       +22.6 dBm (ss_hot)          met
+Model less transistor IIP2 at code 16    <= 1 dB     0.84 dB         0.84 dB (tt)                met
 =======================================  ==========  ==============  ==========================  ======
 
 The replicas carry 192 uA at code 16 and the DAC adds 8 uA a code. The
@@ -163,16 +172,100 @@ for each product apart, as below.
 =======  ============  ============
 Corner   f2 - f1       f1 + f2
 =======  ============  ============
-tt       +35.0 dBm     +28.4 dBm
-ss_hot   +23.2 dBm     +33.6 dBm
-ss_cold  +41.7 dBm     +22.7 dBm
-ff_cold  +26.6 dBm     +21.4 dBm
+tt       +34.5 dBm     +28.6 dBm
+ss_hot   +23.0 dBm     +34.0 dBm
+ss_cold  +41.4 dBm     +22.9 dBm
+ff_cold  +26.9 dBm     +21.5 dBm
 =======  ============  ============
 
-5. Typical curves
+The crossed corners of ``make crossed`` (report "misbal at crossed
+corners", schematic) cross process, supply, temperature and the resistors
+in ways that the locked corners do not. Every binding row and every
+power-down row holds at all seven. The figures below are those that come
+nearest their limits.
+
+==========  =======  ===========  ============  =========  ==================
+Corner      NF max   Sink margin  Idle, EN low  Wake time  IIP2 at code 16
+==========  =======  ===========  ============  =========  ==================
+sf_room     3.94 dB  0.126 V      0.002 uA      0.67 us    +31.0 dBm
+sf_cold     3.22 dB  0.135 V      0.002 uA      0.66 us    +21.6 dBm (missed)
+fs_room     3.97 dB  0.121 V      0.013 uA      0.63 us    +26.1 dBm
+fs_cold     3.31 dB  0.128 V      0.002 uA      0.67 us    +23.7 dBm (missed)
+ff_hot_low  4.95 dB  0.069 V      0.374 uA      0.50 us    +24.5 dBm (missed)
+ss_rc_low   4.99 dB  0.054 V      0.009 uA      0.56 us    +26.6 dBm
+ff_rc_high  3.03 dB  0.194 V      0.002 uA      0.77 us    +20.4 dBm (missed)
+==========  =======  ===========  ============  =========  ==================
+
+At 85 C and 1.62 V with resistors low (ss_rc_low and ff_hot_low) the noise
+figure meets the specification's 5 dB on the schematic but not the 4.8 dB
+that the plan budgets there, and with the core extracted the noise bench
+reads 5.07 and 5.02 dB (Design failures, section 1.21). The hot fast
+crossing holds the largest leakage with EN low, 0.37 uA.
+
+5. Power-down and start-up
+==========================
+
+EN high is normal operation. With EN low, every branch current of the
+macro stops. A minimum-size inverter pair in misbal_bias buffers the pin,
+and small switches act on bias nodes only: PB is pulled to VDD, which stops
+the DAC, the replica feed and every PMOS mirror, and D2, VC, G1, VBS, VGF,
+VNF, VGM and VNM are pulled to VSS, D2P and VCP to VDDP. No switch sits on
+an RF node. The reference may keep flowing into IREF while EN is low. An
+NMOS switch then clamps the pin to VSS, so the reference has a path and no
+junction is forward biased. The TRIM pins may sit at either level, because
+they drive gates only, and the trim code needs no reload after a wake.
+M floats while EN is low and is pulled back by the hold follower on wake.
+
+The cascode bias VC and the replica cascodes form a loop with a
+zero-current state, which the power-down enters by pulling VC low. An NMOS
+follower from VDD, gated by D2, drives VC while D2 sits near VDD, which
+happens only when the replicas carry no current, so the loop restarts on
+every wake and from every supply ramp. In operation D2 sits about 0.4 V
+below VC and the follower is off.
+
+To power down, EN is taken low. To wake, EN is raised. The wake is set
+first by PB, whose PMOS gates (about 6 pF by their area) the reference
+pulls down from VDD in about 0.15 us, then by G2P, which settles from VDDP
+through its 10 kohm gate resistor against CcP (node voltages of the
+``enable`` deck at ss_hot on the schematic, a run outside the project's
+commands). The table below gives the figures of the
+``enable`` and ``startup`` benches in the sign-off run of section 4 (commit
+ea0e3de), with the core extracted. The
+idle current is the VDD pin's current, read from a transient with EN low
+after the bias has settled, with the reference fed from its own source.
+The wake time runs from EN's rising edge (100 ps) until the output
+amplitude of a -40 dBm tone at 915 MHz, read cycle by cycle, stays within
+0.5 dB of its settled value, from the state that a long power-down leaves.
+The gain error is the settled gain after wake less the gain with EN held
+high. The start-up gain change is the gain after a 1 us supply ramp from
+every node at 0 V less the gain from the operating point.
+
+=======  ============  ============  =========  ==========  ===============
+Corner   Idle current  IREF, EN low  Wake time  Gain error  Start-up change
+=======  ============  ============  =========  ==========  ===============
+tt       0.004 uA      16 mV         0.66 us    0.002 dB    0.00003 dB
+ss_hot   0.009 uA      25 mV         0.88 us    0.0002 dB   0.00007 dB
+ss_cold  0.002 uA      17 mV         0.84 us    0.00004 dB  0.00006 dB
+ff_cold  0.003 uA      11 mV         0.52 us    0.001 dB    0.00002 dB
+=======  ============  ============  =========  ==========  ===============
+
+With a 100 us supply ramp the start-up gain change is 0.00003 dB or less
+at every corner (``make startup-ramp``, core extracted).
+
+With EN high the power-down and start-up devices move no node of the
+operating point by more than 0.011 mV and add at most 0.014 fF to any RF node
+(RFIN, S1, A, B, G2N, G2P, OUTP, OUTN), against 1 mV and 5 fF. These
+figures come from ``make enable-load``, which runs the schematics with and
+without these devices at the four locked corners (report "misbal
+power-down devices at the bias and RF nodes", ``doc/enable_load.rst``).
+
+6. Typical curves
 =================
 
-The curves below come from the runs named with each.
+The curves below come from the runs named with each. The sweeps were made
+before the power-down devices, the wider CG sink and the degenerated
+follower sinks were added, and were not run again on the final netlists.
+The response and the model's agreement plots were.
 
 - ``doc/plots/model_agreement.png``: gain and noise figure against frequency
   at the four corners, model lines over extracted-core transistor points
@@ -185,7 +278,7 @@ The curves below come from the runs named with each.
   (``make sweeps``).
 - ``doc/plots/misbal_core_layout.png``: the drawn core (``make layout-plot``).
 
-6. Trim and production test
+7. Trim and production test
 ===========================
 
 The tester applies -40 dBm at 1 GHz to RFIN, reads the amplitudes of OUTP
@@ -199,12 +292,13 @@ path's gain.
 The ``trim`` bench runs this search on the transistors at 1.8 V and 27 C on
 each corner's process and mismatch draw, then holds the code at the
 corner's own supply and temperature. In the sign-off run the imbalance at
-code 16 before trim spans -0.76 to +0.96 dB over 80 samples and the codes
-found span 11 to 24. On 100 samples at ss_cold (``make mismatch``), the
-worst corner of that run, the imbalance after trim is 0.252 dB at worst and
-0.233 dB at the 95th percentile.
+code 16 before trim spans -0.76 to +0.98 dB over 80 samples and the codes
+found span 11 to 24. On 100 samples at ss_cold (``make mismatch``, made
+before the wider CG sink and the degenerated follower sinks and not run
+again), the worst corner of the 20-sample run, the imbalance after trim is
+0.252 dB at worst and 0.233 dB at the 95th percentile.
 
-7. Error model
+8. Error model
 ==============
 
 ``misbal/model.py`` writes the chain as two coupled nodes (S1 and A,
@@ -250,10 +344,10 @@ figures).
 =======  ==============  ==============  ==============  ==============  =============  ============  ============
 Corner   Gain error 400  Gain error 915  NF error (max)  IIP2 code 16    Error code 16  IIP2 f2 - f1  IIP2 f1 + f2
 =======  ==============  ==============  ==============  ==============  =============  ============  ============
-tt       0.12 dB         0.11 dB         0.13 dB         +27.6 dBm       0.81 dB        +29.8 dBm     +25.3 dBm
-ss_hot   0.12 dB         0.10 dB         0.14 dB         +23.1 dBm       0.07 dB        +22.8 dBm     +26.6 dBm
-ss_cold  0.12 dB         0.11 dB         0.11 dB         +22.7 dBm       0.04 dB        +33.5 dBm     +21.1 dBm
-ff_cold  0.13 dB         0.13 dB         0.13 dB         +21.2 dBm       0.20 dB        +27.6 dBm     +20.7 dBm
+tt       0.07 dB         0.06 dB         0.17 dB         +27.7 dBm       0.84 dB        +29.3 dBm     +25.4 dBm
+ss_hot   0.07 dB         0.05 dB         0.19 dB         +23.0 dBm       0.03 dB        +22.6 dBm     +26.8 dBm
+ss_cold  0.07 dB         0.05 dB         0.15 dB         +22.8 dBm       0.11 dB        +33.7 dBm     +21.2 dBm
+ff_cold  0.07 dB         0.07 dB         0.15 dB         +21.2 dBm       0.25 dB        +27.8 dBm     +20.7 dBm
 =======  ==============  ==============  ==============  ==============  =============  ============  ============
 
 The error at code 16 is the model less the chain's own two-tone, on the
@@ -264,8 +358,9 @@ pairs of the target bands (403 and 433 MHz, 433 and 868 MHz, 868 and
 915 MHz).
 
 The transistors' two-tone at the trimmed code on five mismatch samples
-(``make iip2-check``, report "misbal transistor IIP2 at the trimmed code")
-reads +21.7 to +23.0 dBm at ff_cold, the worst corner of the IIP2 row, with
+(``make iip2-check``, report "misbal transistor IIP2 at the trimmed code",
+made before the wider CG sink and the degenerated follower sinks and not
+run again) reads +21.7 to +23.0 dBm at ff_cold, the worst corner of the IIP2 row, with
 the product at f1 + f2 the lower in every sample, against the model's
 +20.7 dBm met by 190 of 200 draws and +20.0 dBm at its least. At ss_hot the
 same check reads +22.5 to +26.6 dBm, mostly at f2 - f1, against the
@@ -276,18 +371,20 @@ section 2.6).
 
 The planted fault ``tests/faults/follower_sink_half.patch`` enters the OUTN
 follower's sink at half its fingers. The two followers then carry unequal
-second-order products, and the model's IIP2 at f2 - f1 falls to +20.3,
-+14.3, +14.2 and +33.3 dBm at tt, ss_hot, ss_cold and ff_cold (the fault's
-``model`` run in the same ``signoff run``) against the +20 dBm of the
-project's row ``iip2_difference``, which the design meets at every corner.
-Sign-off expects that row to fail under the fault, and it does. The fault
+second-order products, and the model's IIP2 after trim (190 of 200 draws)
+falls to +24.2, +20.8, +19.6 and +20.2 dBm at tt, ss_hot, ss_cold and
+ff_cold (the fault's ``model`` run in the same ``signoff run``) against
+the +20 dBm of the binding row ``iip2``. Sign-off expects that row to fail
+under the fault, and it does at ss_cold. The follower sinks' degeneration
+keeps the two followers' products closer than before, so the fault no
+longer takes the product at f2 - f1 alone below +20 dBm. The fault
 ``tests/faults/g1_bypass_scale.patch`` leaves G1 without its bypass, and
-the output common mode at 1 GHz rises to -12.4 to -10.9 dB against
+the output common mode at 1 GHz rises to -12.3 to -10.8 dB against
 -25 dB (row ``output_common_mode``). The input inductor keeps S11 inside
 its limit under that fault (-10.1 dB at ss_hot, ``ac`` bench on a patched
 copy), so the fault is aimed at the common mode.
 
-8. Layout
+9. Layout
 =========
 
 The core (``misbal_core``) is drawn by ``layout/misbal_core.py`` with
@@ -305,14 +402,16 @@ not given. Their MOS and MIM capacitance (M's 0.6 nF, VDDP's 0.5 nF, the
 (half of ind_05_125, whose whole outline the kit draws) would take most of
 it.
 
-9. Open items
-=============
+10. Open items
+==============
 
 ``signoff/pending`` lists every row not met, with its reason and best
 figure. These are the project's row for the transistor IIP2 at code 16
-(+21.4 dBm at ff_cold against +26 dBm) and the crossed corners at 85 C and
-1.62 V with resistors low (noise figure 5.24 and 5.16 dB on the
-schematic, and the sink's margin 0.040 V at ss, in the report "misbal at
-crossed corners"). The attempts made on each are
-recorded in Design failures. The rest of the macro (input network, hold,
-bias and followers) is not drawn yet, so the macro's area is not given.
+(+21.5 dBm at ff_cold against +26 dBm) and the crossing at 85 C and
+1.62 V with resistors low, where the noise figure reads 4.99 and 4.95 dB
+on the schematic against the 4.8 dB that the plan budgets there (5.07 and
+5.02 dB with the core extracted). The attempts made on each are recorded
+in Design failures. The rest of the macro (input network, hold, bias and
+followers) is not drawn yet, so the macro's area is not given, and the
+two hazards of that drawing found by the design review (the input
+inductor's extraction and VDDP's strap) stand in the list as not built.

@@ -297,3 +297,98 @@ row names another run.
        in the chain deck.
      - Rows ``s11``, ``noise_figure`` and ``gain`` at every corner;
        ``iip2_code16``; the model's row ``model_iip2_code16``.
+
+5. Review of power-down, the crossed corners and the remaining cells
+====================================================================
+
+Every binding row held at the four locked corners with the core
+extracted. The plan then added a power-down mode, a noise budget for the
+crossing at 85 C and 1.62 V with resistors low, and the drawing of the
+input, bias, hold and follower cells. A reviewer with no part in these
+sections read them with the specification and the landed netlists. The
+findings are below, with the run that shows each. R22 and R23 concern
+cells that are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R19
+     - The tracking cascode bias is a loop with a zero-current state
+       (xpvc feeds the VC string, and VC gates the cascodes that carry the
+       replica currents into D2 and D2P). A power-down that leaves VC low
+       leaves the CS path dead after wake, with the chain's gain still
+       near 11 dB.
+     - high
+     - Shown on the enable bench at tt without a start-up path: the gain
+       after wake stayed 5.92 dB below the gain with EN held high (Design
+       failures, section 1.22). A 100 us supply ramp with EN high started
+       the same loop. An NMOS follower from VDD, gated by D2, now drives VC
+       while D2 sits near VDD, and is off in operation. The power-down
+       pulls VC to VSS, so every wake passes through the start-up path.
+       The gain after wake now agrees with EN held high within 0.003 dB,
+       the wake takes 0.52 to 0.88 us, and the gain after a 1 us supply
+       ramp agrees with the operating point within 0.0001 dB at every
+       locked corner (sign-off run, core extracted), and within 0.00003 dB
+       after a 100 us ramp.
+     - Locked row ``startup`` (bench ``startup``, 1 us ramp, every corner),
+       ``make startup-ramp`` (100 us ramp), rows ``wake_time`` and
+       ``enable_gain_error`` (bench ``enable``, every corner).
+   * - R20
+     - Grounding IREF's diode with EN low grounds the pin, so a reference
+       fed from the supply source adds at least 20 uA to the idle
+       current, while splitting the diode leaves the reference no path.
+     - high
+     - The fixture feeds the reference from a supply of its own, so the
+       supply's current is the macro's alone. An NMOS switch clamps IREF
+       to VSS while EN is low. The VDD pin then carries 0.002 to
+       0.009 uA and IREF sits at 11 to 25 mV at the locked corners
+       (sign-off run), and 0.37 uA at the hot fast crossing
+       (``make crossed``).
+     - Row ``pd_current`` and the printed ``iref_off_v`` (bench
+       ``enable``, every corner).
+   * - R21
+     - The levers for noise at the low-resistor hot crossing collide with
+       the headroom rows: a fifth R1 unit lowers R1, three units leave M1
+       no room at ss_hot, more sink degeneration costs the sink's margin,
+       and a higher RFIN costs G1's headroom.
+     - medium
+     - The CG sink and its reference were widened from 12 to 14.4 um for
+       a lower Vdsat, and the follower sinks stand on 68 ohm with the VNF
+       replica degenerated the same way and xpgf raised to 11 units so it
+       keeps its headroom at 1.62 V. The crossing now reads 4.99 and
+       4.95 dB (schematic) with 0.054 V of sink margin at ss, which meets
+       the specification's 5 dB and the sink's margin but not the plan's
+       4.8 dB. A finer R1 unit (+10 and +15 %) reached 4.84 and 4.79 dB but
+       costs the IIP2 row at ss_cold, more follower current costs it at
+       ff_cold, and a sink shorter than the plan's 0.5 um reached 4.81 dB.
+       The case stays in ``signoff/pending`` with its attempts (Design
+       failures, section 1.21).
+     - ``make crossed`` (report "misbal at crossed corners"), rows
+       ``noise_figure``, ``sink_headroom`` and ``g1_headroom`` at every
+       locked corner.
+   * - R22
+     - Magic extracts a drawn spiral as plain metal, which merges RFIN and
+       S1 and removes the input inductor from the extracted chain.
+     - high
+     - Not built yet. The inductor is to leave ``misbal_input`` for a leaf
+       cell of its own that never gets a layout key in a simulated
+       configuration, and the macro's extraction is to call the kit's
+       subcircuit as a black box with RFIN and S1 labelled on both sides.
+     - Not built yet. Listed in ``signoff/pending``.
+   * - R23
+     - VDDP's 0.5 ohm at 1 GHz is shown only on the schematic.
+       Capacitance-only extraction leaves out the strap between the hold
+       cell's capacitance and M2P's sources, whose resistance and
+       inductance can raise the pair's product at f1 + f2 by up to 3 dB.
+     - high
+     - Not built yet. VDDP's capacitance is to be drawn against M2P's
+       source bus, and the top schematic is to carry lumped estimates of
+       the straps between cells (VDDP, M, S1) until the macro is
+       assembled.
+     - Not built yet. Listed in ``signoff/pending``.

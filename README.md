@@ -49,9 +49,9 @@ layout.
 |---|---|
 | misbal_core | M1 (18 fingers), M2N and M2NC (26 each), M2P and M2PC (104 each), R1 (4 units) and R2 (13 units) of res_high_po, 45 fF padding at A, trim DAC with pin inverters |
 | misbal_input | input inductor (half of ind_05_125), CG sink over 130 ohm with a filtered gate, G1 bypass, CcN and CcP, the two gate resistors |
-| misbal_bias | IREF mirror, M1 replica for G1, M2N replica D2 and M2P replica D2P from one base-plus-DAC sum, VC and VCP from strings of cascode fingers at the replica sum, the references for M and the followers |
+| misbal_bias | IREF mirror, M1 replica for G1, M2N replica D2 and M2P replica D2P from one base-plus-DAC sum, VC and VCP from strings of cascode fingers at the replica sum, the references for M and the followers, the EN buffer and power-down switches, the start-up follower of VC |
 | misbal_hold | follower and sink that hold M, M's capacitance, VDDP's feed and decoupling |
-| misbal_buf | coupling capacitors, source followers and their sinks |
+| misbal_buf | coupling capacitors, source followers and their sinks over 68 ohm |
 | misbal | the five cells, supply decoupling and wire-load estimates between cells |
 
 ## 2. Ports
@@ -62,57 +62,69 @@ The top cell `misbal` has these ports, in this order.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, ground |
 | RFIN | input | 50 ohm RF input, 0.54 V DC at tt (`tran` bench in `signoff run`, core extracted), AC coupled on the board |
-| OUTP, OUTN | output | buffered CG and CS outputs, each into 300 fF, 0.785 V DC at tt (`tran` bench in `signoff run`, core extracted) |
+| OUTP, OUTN | output | buffered CG and CS outputs, each into 300 fF, 0.817 V DC at tt (`tran` bench in `signoff run`, core extracted) |
 | IREF | input | 20 uA sunk from the pin into an NMOS diode |
 | TRIM0 .. TRIM4 | input | CMOS levels, TRIM4 the MSB, code 16 nominal |
+| EN | input | CMOS level, high to amplify; low stops every branch current of the macro |
 
 ## 3. Results
 
 The table below holds every row of the specification. All figures come from
-one `signoff run signoff/misbal.toml` (`make test` at commit 4f6980d) with
-the drawn core extracted (Magic, capacitance only) and the other cells from
-their schematics, at the four locked corners tt, ss_hot, ss_cold and
-ff_cold, with 20 mismatch samples a corner on the balance rows.
+one `signoff run signoff/misbal.toml` (`make test` in `.ci/run` on a fresh
+clone at commit ea0e3de) with the drawn core extracted (Magic, capacitance
+only) and the other cells from their schematics, at the four locked
+corners tt, ss_hot, ss_cold and ff_cold, with 20 mismatch samples a corner
+on the balance rows. The benches feed the 20 uA reference from a supply of
+its own, so the power rows count the VDD pin alone and lost the
+reference's 36 uW that earlier runs included.
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
 | function_typical, tran gain at 915 MHz | >= 10 dB | 17.8 dB | (tt only) | extracted core | met |
 | function, tran gain at 915 MHz | >= 10 dB | 17.8 dB | 16.8 dB (ff_cold) | extracted core | met |
-| gain, 0.3 to 1.0 GHz | >= 10 dB | 17.6 dB | 16.7 dB (ff_cold) | extracted core | met |
-| noise_figure, 0.3 to 1.0 GHz | <= 5 dB | 4.13 dB | 4.69 dB (ss_hot) | extracted core | met |
-| s11, 0.3 to 1.0 GHz | <= -10 dB | -21.0 dB | -18.7 dB (ff_cold) | extracted core | met |
-| amplitude_imbalance after trim | <= 0.5 dB | 0.07 dB | 0.25 dB (ss_cold) | extracted core | met |
-| phase_error after trim | <= 5 deg | 0.59 deg | 1.04 deg (ss_hot) | extracted core | met |
-| iip3, 900 and 1000 MHz | >= -12 dBm | +4.4 dBm | +0.5 dBm (ss_hot) | extracted core | met |
-| iip2 after trim, 190 of 200 draws | >= +20 dBm | +25.3 dBm | +20.7 dBm (ff_cold) | model | met |
-| power at code 16 | <= 35 mW | 22.2 mW | (tt only) | extracted core | met |
-| model_gain_400 | <= 0.5 dB | 0.12 dB | 0.13 dB (ff_cold) | model | met |
-| model_gain_915 | <= 0.5 dB | 0.11 dB | 0.13 dB (ff_cold) | model | met |
-| noise_figure_915 (stretch) | <= 3.0 dB | 4.08 dB | (tt only) | extracted core | missed, gates nothing |
-| iip2_stretch (stretch) | >= +30 dBm | +25.3 dBm | +20.7 dBm (ff_cold) | model | missed, gates nothing |
+| startup, gain after a 1 us supply ramp less gain from the operating point | <= 0.2 dB | 0.00003 dB | 0.00007 dB (ss_hot) | extracted core | met |
+| gain, 0.3 to 1.0 GHz | >= 10 dB | 17.7 dB | 16.7 dB (ff_cold) | extracted core | met |
+| noise_figure, 0.3 to 1.0 GHz | <= 5 dB | 4.00 dB | 4.52 dB (ss_hot) | extracted core | met |
+| s11, 0.3 to 1.0 GHz | <= -10 dB | -20.6 dB | -18.5 dB (ff_cold) | extracted core | met |
+| amplitude_imbalance after trim | <= 0.5 dB | 0.07 dB | 0.26 dB (ss_cold) | extracted core | met |
+| phase_error after trim | <= 5 deg | 0.54 deg | 1.09 deg (ss_hot) | extracted core | met |
+| iip3, 900 and 1000 MHz | >= -12 dBm | +4.6 dBm | +0.6 dBm (ss_hot) | extracted core | met |
+| iip2 after trim, 190 of 200 draws | >= +20 dBm | +25.4 dBm | +20.7 dBm (ff_cold) | model | met |
+| power at code 16 | <= 35 mW | 22.8 mW | (tt only) | extracted core | met |
+| model_gain_400 | <= 0.5 dB | 0.07 dB | 0.07 dB (ff_cold) | model | met |
+| model_gain_915 | <= 0.5 dB | 0.06 dB | 0.07 dB (ff_cold) | model | met |
+| noise_figure_915 (stretch) | <= 3.0 dB | 3.95 dB | (tt only) | extracted core | missed, gates nothing |
+| iip2_stretch (stretch) | >= +30 dBm | +25.4 dBm | +20.7 dBm (ff_cold) | model | missed, gates nothing |
 
 The drawn core passes `signoff run signoff/misbal_core.toml` (DRC in
 KLayout's deck and Magic, LVS in netgen, the gain row on the chain with the
-core extracted) at 7230 um2 (`misbal_core.area_um2`).
+core extracted) at 7230 um2 (`misbal_core.area_um2`) in the same `make test`.
 
 The configuration adds rows of its own for headroom, the CS stack, common
-mode and second-order linearity, listed below from the same run.
+mode, power-down and second-order linearity, listed below from the same run.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| sink_headroom, CG sink Vds less Vdsat | >= 0.05 V | 0.112 V | 0.080 V (ss_hot) | met |
+| sink_headroom, CG sink Vds less Vdsat | >= 0.05 V | 0.124 V | 0.094 V (ss_hot) | met |
 | g1_headroom, VDD less G1 | >= 0.2 V | 0.462 V | 0.205 V (ss_hot) | met |
 | m2n_margin, code 0 and code 31 | >= 0.05 V | 0.214, 0.247 V | 0.162 V (ss_cold, code 0) | met |
 | m2nc_margin, code 0 and code 31 | >= 0.05 V | 0.346, 0.162 V | 0.080 V (ss_hot, code 31) | met |
 | m2p_margin, code 0 and code 31 | >= 0.05 V | 0.184, 0.241 V | 0.092 V (ss_cold, code 31) | met |
 | m2pc_margin, code 0 and code 31 | >= 0.05 V | 0.562, 0.267 V | 0.179 V (ss_hot, code 31) | met |
 | m_offset, M less VNM, code 0 and code 31 | <= 0.05 V | 0.020, 0.017 V | 0.039 V (ff_cold, code 0) | met |
-| power_code31 | <= 35 mW | 28.1 mW | (tt only) | met |
-| output_level, OUTP and OUTN DC | 0.5 to 0.9 V | 0.785 V | 0.757 to 0.810 V (ss_hot, ff_cold) | met |
-| output_common_mode at 1 GHz, code 16 | <= -25 dB | -40.7 dB | -31.0 dB (ff_cold) | met |
-| iip2_code16, transistor IIP2 at code 16 | >= +26 dBm | +28.4 dBm | +21.4 dBm (ff_cold) | missed, in `signoff/pending` |
-| iip2_difference, model IIP2 at f2 - f1 after trim, 190 of 200 draws | >= +20 dBm | +29.8 dBm | +22.8 dBm (ss_hot) | met |
-| model_iip2_code16, model less transistor IIP2 at code 16 | <= 1 dB | 0.81 dB | 0.81 dB (tt) | met |
+| power_code31 | <= 35 mW | 28.7 mW | (tt only) | met |
+| output_level, OUTP and OUTN DC | 0.5 to 0.9 V | 0.817 V | 0.761 to 0.838 V (ss_hot, ff_cold) | met |
+| output_common_mode at 1 GHz, code 16 | <= -25 dB | -40.5 dB | -30.9 dB (ff_cold) | met |
+| pd_current, VDD pin with EN low | <= 1 uA | 0.004 uA | 0.009 uA (ss_hot) | met |
+| wake_time, EN's edge to within 0.5 dB of the settled amplitude | <= 2 us | 0.66 us | 0.88 us (ss_hot) | met |
+| enable_gain_error, gain after wake less gain with EN high | <= 0.1 dB | 0.002 dB | 0.002 dB (tt) | met |
+| iip2_code16, transistor IIP2 at code 16 | >= +26 dBm | +28.6 dBm | +21.5 dBm (ff_cold) | missed, in `signoff/pending` |
+| iip2_difference, model IIP2 at f2 - f1 after trim, 190 of 200 draws | >= +20 dBm | +29.3 dBm | +22.6 dBm (ss_hot) | met |
+| model_iip2_code16, model less transistor IIP2 at code 16 | <= 1 dB | 0.84 dB | 0.84 dB (tt) | met |
+
+The IREF pin sits at 11 to 25 mV while EN is low (`iref_off_v`, printed by
+the `enable` bench beside `pd_current_ua`). The datasheet gives the
+power-down sequence and the figures at each corner.
 
 The stack margins are the Vds of each device, read at its drain in the
 extracted core, less the Vdsat of its replica in `misbal_bias`, which runs
@@ -125,8 +137,8 @@ a look at the result's neighbours, and keeps the code of least imbalance
 among all that it measured. It then holds that code at the corner's own
 supply and temperature, as a trimmed part is used. The balance rows are
 taken at the held code. In the same run the imbalance at code 16 before
-trim spans -0.76 to +0.96 dB over the 80 samples, and the codes found span
-11 to 24 (tt 14 to 20, ss_hot and ss_cold 11 to 17, ff_cold 18 to 24).
+trim spans -0.76 to +0.98 dB over the 80 samples, and the codes found span
+11 to 24 (tt 14 to 20, ss_hot and ss_cold 11 to 17, ff_cold 19 to 24).
 
 The `iip3` bench prints the transistor IIP2 at code 16 without trim or
 mismatch for each product apart, and the lower of the two is held by the
@@ -134,10 +146,10 @@ project's row `iip2_code16`. In the same run they read as follows.
 
 | Corner | f2 - f1 | f1 + f2 |
 |---|---|---|
-| tt | +35.0 dBm | +28.4 dBm |
-| ss_hot | +23.2 dBm | +33.6 dBm |
-| ss_cold | +41.7 dBm | +22.7 dBm |
-| ff_cold | +26.6 dBm | +21.4 dBm |
+| tt | +34.5 dBm | +28.6 dBm |
+| ss_hot | +23.0 dBm | +34.0 dBm |
+| ss_cold | +41.4 dBm | +22.9 dBm |
+| ff_cold | +26.9 dBm | +21.5 dBm |
 
 The input inductor cancels M1's product at f1 + f2 at tt and ss_hot. At
 the cold corners M1's conductance stands above the source admittance that
@@ -161,27 +173,28 @@ group's share of excess noise set against its budget. The CG sink, M2N and
 M2P, R2 and the bias network run over their shares, because M1's current
 and the sink's lower degeneration were raised for second-order linearity
 and the cascode biases now draw their own current. The input inductor's
-loss adds about 0.065. The followers and M1's residue stay under, and the
-total (3.89 dB at 0.3 GHz) stays within the 4.0 dB budget at tt.
+loss adds about 0.065. The followers, whose sinks stand on 68 ohm of
+degeneration, and M1's residue stay under, and the total (3.77 dB at
+0.3 GHz) stays within the 4.0 dB budget at tt.
 
 <!-- noise-breakdown begin -->
 The table was generated by `make noise-breakdown` (misbal/noise_report.py) from .noise on the schematic at tt, code 16. Each entry is the group's excess noise factor, its output noise power divided by that of the 50 ohm source at 290 K, and F is one plus the sum of a column.
 
 | group                    | budget |         0.3 GHz |       0.915 GHz |
 | ------------------------ | -----: | --------------: | --------------: |
-| M2 channel               |   0.45 |          0.4855 |          0.5035 |
+| M2 channel               |   0.45 |          0.4855 |          0.5027 |
 | M2 flicker               |   0.15 |          0.0008 |          0.0003 |
 | M2 cascodes              |      - |          0.0033 |          0.0060 |
-| R1                       |   0.20 |          0.2186 |          0.2159 |
-| R2                       |   0.05 |          0.0622 |          0.0647 |
-| CG sink and degeneration |   0.33 |          0.3681 |          0.4128 |
+| R1                       |   0.20 |          0.2187 |          0.2163 |
+| R2                       |   0.05 |          0.0622 |          0.0646 |
+| CG sink and degeneration |   0.33 |          0.3769 |          0.4334 |
 | input inductor           |      - |          0.0629 |          0.0685 |
-| followers and sinks      |   0.28 |          0.2113 |          0.2377 |
-| bias network             |   0.02 |          0.0327 |          0.0137 |
+| followers and sinks      |   0.28 |          0.1318 |          0.1502 |
+| bias network             |   0.02 |          0.0323 |          0.0136 |
 | hold and VDDP            |      - |          0.0002 |          0.0008 |
-| M1 residue               |   0.07 |          0.0032 |          0.0001 |
+| M1 residue               |   0.07 |          0.0033 |          0.0001 |
 | other on-chip            |      - |          0.0015 |          0.0019 |
-| F (NF)                   |      - | 2.451 (3.89 dB) | 2.526 (4.02 dB) |
+| F (NF)                   |      - | 2.380 (3.77 dB) | 2.458 (3.91 dB) |
 <!-- noise-breakdown end -->
 
 ## 5. Use
@@ -204,12 +217,13 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 | Command | Does |
 |---|---|
 | `make run` | set-up, then the whole chain at tt: gain and power (tran), gain and S11 (ac), NF (noise) |
-| `make test` | set-up, pytest, then `signoff run` on every configuration in `signoff/` (716 s on 8 cores at commit 4f6980d, in a working tree with the venv in place) |
+| `make test` | set-up, pytest, then `signoff run` on every configuration in `signoff/` (1205 s on 8 cores in `.ci/run` on a fresh clone at commit ea0e3de, while other recorded runs shared the machine) |
 | `make layout` | `build/gds/misbal_core.gds`, which `make test` builds first |
 | `make layout-plot` | `doc/plots/misbal_core_layout.png` |
 | `make noise-breakdown` | the device table of section 4 |
 | `make plots` | `doc/plots/response_tt.png` |
 | `make crossed`, `make mismatch`, `make repeat-check` | the recorded runs of section 6 |
+| `make enable-load`, `make startup-ramp` | the power-down devices' load with EN high, and the start-up bench at a 100 us supply ramp (section 6) |
 | `make model-report`, `make iip2-check`, `make sweeps` | the model's agreement and IIP2, the transistor IIP2 at the trimmed code, the longer sweeps (section 6) |
 
 ## 6. Recorded runs outside CI
@@ -219,29 +233,34 @@ These runs are make targets whose results are kept here and in `doc/`.
 | Command | Result |
 |---|---|
 | `make crossed` | each bench at seven crossed corners, on the schematic, written to the report "misbal at crossed corners" (`doc/crossed.rst`) |
-| `make mismatch` | the trim on 100 mismatch samples at ss_cold, the worst corner of the 20-sample run, with the core extracted: imbalance after trim 0.252 dB worst and 0.233 dB at the 95th percentile, phase error 1.03 and 0.90 degrees, imbalance at code 16 before trim -0.57 to +0.42 dB, codes found 11 to 17 |
-| `make repeat-check` | two ngspice starts of tt sample 1 give the same balance at code 16, 0 dB and 0 degrees apart |
-| `make model-report` | the model bench at the four corners, written to `doc/model.rst` and `doc/plots/model_agreement.png`: gain error 0.13 dB and NF error 0.14 dB at worst, IIP2 after trim +20.7 to +25.3 dBm (190 of 200 draws), at f2 - f1 alone +22.8 to +33.5 dBm, the same figures as the sign-off run |
-| `make iip2-check` | the transistor two-tone at the trimmed code on five mismatch samples at ff_cold, the worst corner of the model's IIP2 row, core extracted, written to `doc/iip2_check.rst`: +21.7 to +23.0 dBm, the product at f1 + f2 the lower in every sample, beside the model's +20.7 dBm for 190 of 200 draws (+20.0 dBm least). The same target at ss_hot (`IIP2_CORNER=ss_hot`) reads +22.5 to +26.6 dBm against the model's +22.8 dBm |
-| `make sweeps` | gain, NF and S11 against frequency, imbalance and phase against code, IIP3 against input power, written to `doc/sweeps.rst` |
+| `make mismatch` | made before the wider CG sink and the degenerated follower sinks, and not run again: the trim on 100 mismatch samples at ss_cold, with the core extracted: imbalance after trim 0.252 dB worst and 0.233 dB at the 95th percentile, phase error 1.03 and 0.90 degrees, imbalance at code 16 before trim -0.57 to +0.42 dB, codes found 11 to 17 |
+| `make repeat-check` | made before this change and not run again: two ngspice starts of tt sample 1 give the same balance at code 16, 0 dB and 0 degrees apart |
+| `make model-report` | the model bench at the four corners on the final netlists, written to `doc/model.rst` and `doc/plots/model_agreement.png`: gain error 0.07 dB and NF error 0.19 dB at worst, IIP2 after trim +20.7 to +25.4 dBm (190 of 200 draws), at f2 - f1 alone +22.6 to +33.7 dBm, the same figures as the sign-off run |
+| `make iip2-check` | made before the wider CG sink and the degenerated follower sinks, and not run again: the transistor two-tone at the trimmed code on five mismatch samples at ff_cold, the worst corner of the model's IIP2 row, core extracted, written to `doc/iip2_check.rst`: +21.7 to +23.0 dBm, the product at f1 + f2 the lower in every sample, beside the model's +20.7 dBm for 190 of 200 draws (+20.0 dBm least). The same target at ss_hot (`IIP2_CORNER=ss_hot`) reads +22.5 to +26.6 dBm against the model's +22.8 dBm |
+| `make sweeps` | made before the power-down devices, the wider CG sink and the degenerated follower sinks, and not run again: gain, NF and S11 against frequency, imbalance and phase against code, IIP3 against input power, written to `doc/sweeps.rst` |
+| `make enable-load` | the bias levels and the RF nodes' admittance at 915 MHz with EN high, on the schematics with and without the power-down and start-up devices at the four locked corners, written to the report "misbal power-down devices at the bias and RF nodes" (`doc/enable_load.rst`): no node moves by more than 0.011 mV and no RF node gains more than 0.014 fF, against 1 mV and 5 fF |
+| `make startup-ramp` | the startup bench with a 100 us supply ramp at the four locked corners, core extracted: the gain after the ramp agrees with the gain from the operating point within 0.00003 dB at every corner (17.79, 18.35, 18.90 and 16.80 dB at tt, ss_hot, ss_cold and ff_cold), 832 s with four runs at once |
 
 The crossed corners cross process, supply and temperature, and the
 resistors and capacitors against the transistors, in ways that the locked
-corners do not. Every bench ran at every crossed corner. At ss and ff,
-85 C, 1.62 V with resistors low, the stack margins (0.081 V or more) and
-the balance after trim (0.14 and 0.21 dB) hold, because VC and VCP follow
-the pair's Vdsat, but the lower core gain lets the followers' and the
-sink's noise push NF to 5.24 and 5.16 dB, and the sink keeps only 0.040 V
-of margin at ss, since M1's current was raised for second-order
-linearity. These cases stand in `signoff/pending`. `iip2_code16` misses at
-five of the seven crossed corners (+20.1 to +25.5 dBm), as at the locked
-ones.
+corners do not. Every bench, the enable and startup benches included, ran
+at every crossed corner on the final netlists. Every binding row and every
+power-down row holds at all seven. At ss and ff, 85 C, 1.62 V with
+resistors low, NF reads 4.99 and 4.95 dB, which meets the specification's
+5 dB but not the 4.8 dB that the plan budgets there, and the sink keeps
+0.054 and 0.069 V of margin. With the core extracted the noise bench reads
+5.07 and 5.02 dB there (Design failures, section 1.21). The hot fast
+crossing holds the largest idle current with EN low, 0.37 uA, and every
+crossing wakes within 0.77 us. `iip2_code16` misses at four of the seven
+crossed corners (+20.4 to +24.5 dBm), as at the locked ones.
 
 ## 7. Open items
 
 `signoff/pending` lists every row not met, each with its reason and best
-figure: the project's row `iip2_code16` (+21.4 dBm at ff_cold against
-+26 dBm) and the crossed-corner findings above. The attempts made on each
-are in the design failures document (`doc/failures.rst`). The input
-network, hold, bias and follower cells are not drawn yet, so the macro's
-area is not given.
+figure: the project's row `iip2_code16` (+21.5 dBm at ff_cold against
++26 dBm) and the crossing at 85 C and 1.62 V with resistors low (NF 4.99 dB
+against the plan's 4.8 dB). The attempts made on each are in the design
+failures document (`doc/failures.rst`). The input network, hold, bias and
+follower cells are not drawn yet, so the macro's area is not given, and
+the list holds them, the two hazards of their drawing that the design
+review found, and the macro's assembly.
