@@ -574,8 +574,9 @@ An NMOS follower (xsu) from VDD, gated by D2, now drives VC while D2 sits
 near VDD, which happens only when the replica cascodes carry no current.
 In operation D2 sits about 0.4 V below VC (0.79 V against 1.24 V at tt,
 operating point of the schematic) and the follower is off. With it the
-gain after wake agrees with EN held high within 0.011 dB at every locked
-corner (``enable`` bench, core extracted).
+gain after wake agrees with EN held high within 0.003 dB at every locked
+corner (``enable`` bench in the sign-off run at commit ea0e3de, core
+extracted).
 
 2. Benches
 ==========
