@@ -358,13 +358,15 @@ pairs of the target bands (403 and 433 MHz, 433 and 868 MHz, 868 and
 915 MHz).
 
 The transistors' two-tone at the trimmed code on five mismatch samples
-(``make iip2-check``, report "misbal transistor IIP2 at the trimmed code",
-made before the wider CG sink and the degenerated follower sinks and not
-run again) reads +21.7 to +23.0 dBm at ff_cold, the worst corner of the IIP2 row, with
+(``make iip2-check``, report "misbal transistor IIP2 at the trimmed code")
+reads +21.9 to +23.5 dBm at ff_cold, the worst corner of the IIP2 row, with
 the product at f1 + f2 the lower in every sample, against the model's
 +20.7 dBm met by 190 of 200 draws and +20.0 dBm at its least. At ss_hot the
-same check reads +22.5 to +26.6 dBm, mostly at f2 - f1, against the
-model's +22.8 dBm (190 of 200) and +20.8 dBm (least). The spread of the
+same check reads +21.9 to +27.0 dBm, mostly at f2 - f1, against the
+model's +22.6 dBm (190 of 200) and +20.6 dBm (least). Two of those five
+samples (+21.9 and +22.3 dBm) lie below the model's figure for 190 of 200
+draws, so at ss_hot the model's spread reads somewhat narrower than the
+transistors', while every sample stays above the row's +20 dBm. The spread of the
 transistor samples comes mostly from B's DC level, which the replicas'
 current split moves and which the model now carries (Design failures,
 section 2.6).
