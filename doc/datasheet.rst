@@ -293,10 +293,9 @@ The ``trim`` bench runs this search on the transistors at 1.8 V and 27 C on
 each corner's process and mismatch draw, then holds the code at the
 corner's own supply and temperature. In the sign-off run the imbalance at
 code 16 before trim spans -0.76 to +0.98 dB over 80 samples and the codes
-found span 11 to 24. On 100 samples at ss_cold (``make mismatch``, made
-before the wider CG sink and the degenerated follower sinks and not run
-again), the worst corner of the 20-sample run, the imbalance after trim is
-0.252 dB at worst and 0.233 dB at the 95th percentile.
+found span 11 to 24. On 100 samples at ss_cold (``make mismatch``), the
+worst corner of that run, the imbalance after trim is 0.257 dB at worst and
+0.227 dB at the 95th percentile.
 
 8. Error model
 ==============
