@@ -234,7 +234,7 @@ These runs are make targets whose results are kept here and in `doc/`.
 |---|---|
 | `make crossed` | each bench at seven crossed corners, on the schematic, written to the report "misbal at crossed corners" (`doc/crossed.rst`) |
 | `make mismatch` | the trim on 100 mismatch samples at ss_cold, the worst corner of the 20-sample run, with the core extracted: imbalance after trim 0.257 dB worst and 0.227 dB at the 95th percentile, phase error 0.95 and 0.85 degrees, imbalance at code 16 before trim -0.58 to +0.43 dB, codes found 11 to 17 |
-| `make repeat-check` | made before this change and not run again: two ngspice starts of tt sample 1 give the same balance at code 16, 0 dB and 0 degrees apart |
+| `make repeat-check` | two ngspice starts of tt sample 1 give the same balance at code 16, 0 dB and 0 degrees apart |
 | `make model-report` | the model bench at the four corners on the final netlists, written to `doc/model.rst` and `doc/plots/model_agreement.png`: gain error 0.07 dB and NF error 0.19 dB at worst, IIP2 after trim +20.7 to +25.4 dBm (190 of 200 draws), at f2 - f1 alone +22.6 to +33.7 dBm, the same figures as the sign-off run |
 | `make iip2-check` | the transistor two-tone at the trimmed code on five mismatch samples at ff_cold, the worst corner of the model's IIP2 row, core extracted, written to `doc/iip2_check.rst`: +21.9 to +23.5 dBm, the product at f1 + f2 the lower in every sample, beside the model's +20.7 dBm for 190 of 200 draws (+20.0 dBm least). The same target at ss_hot (`IIP2_CORNER=ss_hot`) reads +21.9 to +27.0 dBm, mostly at f2 - f1, against the model's +22.6 dBm (+20.6 dBm least), with two of the five samples below the model's +22.6 dBm |
 | `make sweeps` | made before the power-down devices, the wider CG sink and the degenerated follower sinks, and not run again: gain, NF and S11 against frequency, imbalance and phase against code, IIP3 against input power, written to `doc/sweeps.rst` |
