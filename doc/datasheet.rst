@@ -262,10 +262,8 @@ power-down devices at the bias and RF nodes", ``doc/enable_load.rst``).
 6. Typical curves
 =================
 
-The curves below come from the runs named with each. The sweeps were made
-before the power-down devices, the wider CG sink and the degenerated
-follower sinks were added, and were not run again on the final netlists.
-The response and the model's agreement plots were.
+The curves below come from the runs named with each, all on the final
+netlists.
 
 - ``doc/plots/model_agreement.png``: gain and noise figure against frequency
   at the four corners, model lines over extracted-core transistor points

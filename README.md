@@ -237,7 +237,7 @@ These runs are make targets whose results are kept here and in `doc/`.
 | `make repeat-check` | two ngspice starts of tt sample 1 give the same balance at code 16, 0 dB and 0 degrees apart |
 | `make model-report` | the model bench at the four corners on the final netlists, written to `doc/model.rst` and `doc/plots/model_agreement.png`: gain error 0.07 dB and NF error 0.19 dB at worst, IIP2 after trim +20.7 to +25.4 dBm (190 of 200 draws), at f2 - f1 alone +22.6 to +33.7 dBm, the same figures as the sign-off run |
 | `make iip2-check` | the transistor two-tone at the trimmed code on five mismatch samples at ff_cold, the worst corner of the model's IIP2 row, core extracted, written to `doc/iip2_check.rst`: +21.9 to +23.5 dBm, the product at f1 + f2 the lower in every sample, beside the model's +20.7 dBm for 190 of 200 draws (+20.0 dBm least). The same target at ss_hot (`IIP2_CORNER=ss_hot`) reads +21.9 to +27.0 dBm, mostly at f2 - f1, against the model's +22.6 dBm (+20.6 dBm least), with two of the five samples below the model's +22.6 dBm |
-| `make sweeps` | made before the power-down devices, the wider CG sink and the degenerated follower sinks, and not run again: gain, NF and S11 against frequency, imbalance and phase against code, IIP3 against input power, written to `doc/sweeps.rst` |
+| `make sweeps` | gain, NF and S11 against frequency, imbalance and phase against code, IIP3 against input power, written to `doc/sweeps.rst`: slopes 1.00, 2.99 and 2.99, 1.82 and 1.97 |
 | `make enable-load` | the bias levels and the RF nodes' admittance at 915 MHz with EN high, on the schematics with and without the power-down and start-up devices at the four locked corners, written to the report "misbal power-down devices at the bias and RF nodes" (`doc/enable_load.rst`): no node moves by more than 0.011 mV and no RF node gains more than 0.014 fF, against 1 mV and 5 fF |
 | `make startup-ramp` | the startup bench with a 100 us supply ramp at the four locked corners, core extracted: the gain after the ramp agrees with the gain from the operating point within 0.00003 dB at every corner (17.79, 18.35, 18.90 and 16.80 dB at tt, ss_hot, ss_cold and ff_cold), 832 s with four runs at once |
 
