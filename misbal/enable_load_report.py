@@ -11,7 +11,8 @@ from pathlib import Path
 
 from misbal.crossed_report import opening, paragraph, table, title
 from misbal.measure import MeasureError, read_vectors
-from misbal.spec_results import netlist_digest, netlist_sources, read_condition, read_text
+from misbal.spec_results import (netlist_digest, netlist_sources, read_condition, read_text,
+                                 read_time)
 
 BENCH = "enable_load"
 CONFIGS = {"full": "signoff/enableload/misbal_enableload.toml",
@@ -42,7 +43,6 @@ POWER_DOWN = re.compile(r"x(en[12][pn]|pd\w*|su)", re.IGNORECASE)
 INVERTER_NODES = ("xdut.xbias.enb", "xdut.xbias.eni")
 BIAS_CELL = "misbal_bias"
 
-RUN_TIME = re.compile(r"(?P<bench>\w+): exit (?P<status>\d+), (?P<seconds>\d+) s")
 
 
 def record_name(rf_node):
@@ -88,16 +88,6 @@ def read_admittance(path, node, frequency=FREQUENCY):
     return 1 / voltage
 
 
-
-def read_time(path):
-    """Seconds of one signoff sim from the line that make wrote, which must show exit 0."""
-    text = read_text(path).strip()
-    match = RUN_TIME.fullmatch(text)
-    if match is None or match["bench"] != BENCH:
-        raise MeasureError(f"{path}: {text!r} is not the time of an {BENCH} run")
-    if match["status"] != "0":
-        raise MeasureError(f"{path}: signoff sim exited {match['status']}")
-    return int(match["seconds"])
 
 
 # ---------------------------------------------------------------------------
@@ -240,7 +230,7 @@ def gather(run, corners):
         if ran != sorted(corners):
             raise MeasureError(f"{folder}: runs at {', '.join(ran) or 'no corner'}, "
                                f"expected {', '.join(corners)}")
-        runs[kind] = (sources, netlist_digest(folder), read_time(run / f"{kind}.time"))
+        runs[kind] = (sources, netlist_digest(folder), read_time(run / f"{kind}.time", BENCH))
     removed = removed_instances(full, bare)
     return [read_corner(full, bare, corner, removed) for corner in corners], removed, runs
 

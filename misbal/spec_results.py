@@ -23,6 +23,7 @@ SAMPLE = re.compile(r"^(?P<corner>\S+) sample (?P<sample>\d+)$")
 RUN_TEMP = re.compile(r"(?m)^\.temp\s+(\S+)\s*$")
 RUN_VDD = re.compile(r"(?m)^\.param\s+vdd\s*=\s*(\S+)\s*$")
 RUN_PROCESS = re.compile(r"parameters_fet_(\w+)\.spice")
+RUN_TIME = re.compile(r"(?P<bench>\w+): exit (?P<status>\d+), (?P<seconds>\d+) s")
 
 
 # ---------------------------------------------------------------------------
@@ -62,6 +63,16 @@ def read_condition(path):
         return process, float(vdd), float(temp)
     except ValueError:
         raise MeasureError(f"{path}: vdd {vdd!r} or temperature {temp!r} is not a number") from None
+
+def read_time(path, bench):
+    """Seconds of a run from the line that its make target wrote, which must show exit 0."""
+    text = read_text(path).strip()
+    match = RUN_TIME.fullmatch(text)
+    if match is None or match["bench"] != bench:
+        raise MeasureError(f"{path}: {text!r} is not the time of a {bench} run")
+    if match["status"] != "0":
+        raise MeasureError(f"{path}: {bench} exited {match['status']}")
+    return int(match["seconds"])
 
 
 def read_values(path):

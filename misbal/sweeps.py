@@ -21,7 +21,7 @@ from misbal.measure import (MeasureError, dbm_peak, iip2_worst, iip3_worst, phas
                             read_wrdata, windowed_phasor)
 from misbal import crossed_report
 from misbal.post import TONE_HIGH, TONE_LOW, TONE_WINDOW
-from misbal.spec_results import netlist_digest, netlist_sources
+from misbal.spec_results import netlist_digest, netlist_sources, read_time
 from misbal.trim import CODE_MAX, CODE_MIN, TrimError, search
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -77,7 +77,6 @@ PRODUCTS = [
 ]
 
 # Line that each make target writes to build/sweeps/NAME.time
-RUN_TIME = re.compile(r"(?P<bench>\w+): exit (?P<status>\d+), (?P<seconds>\d+) s")
 
 # Plots
 PNG_DPI     = 80
@@ -319,20 +318,6 @@ def slopes(tones):
     return {name: fit_slope(pins, [tone.levels[name] for tone in low])[0]
             for name, _, _, _ in PRODUCTS}, len(low)
 
-
-def read_time(path, bench):
-    """Seconds of a run from the line that its make target wrote, which must show exit 0."""
-    path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8").strip()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read: {error}") from None
-    match = RUN_TIME.fullmatch(text)
-    if match is None or match["bench"] != bench:
-        raise MeasureError(f"{path}: {text!r} is not the time of a {bench} run")
-    if match["status"] != "0":
-        raise MeasureError(f"{path}: {bench} exited {match['status']}")
-    return int(match["seconds"])
 
 
 def extracted(run):
