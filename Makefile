@@ -217,7 +217,7 @@ iip2-check: setup layout
 ENABLELOAD         := signoff/enableload/misbal_enableload.toml
 ENABLELOAD_BARE    := signoff/enableload/misbal_enableload_bare.toml
 ENABLELOAD_CORNERS := tt,ss_hot,ss_cold,ff_cold
-ENABLELOAD_CELLS   := misbal_core misbal_input misbal_bias misbal_hold misbal_buf
+ENABLELOAD_CELLS   := misbal_core misbal_ind misbal_input misbal_bias misbal_hold misbal_buf
 
 # The bare copies leave out every power-down and start-up instance of
 # misbal_bias (xen1p to xen2n, xpd*, xsu) with its continuation lines. No row

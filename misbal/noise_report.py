@@ -120,11 +120,11 @@ def group_of(fields):
             return "other on-chip"
         return None
 
+    if block == "xind":
+        return "input inductor"
     if block == "xinput":
         if device == "xsink" or fnmatchcase(device, "xrs*"):
             return "CG sink and degeneration"
-        if device == "xlin":
-            return "input inductor"
         return "bias network"
     if block == "xbias":
         return "bias network"

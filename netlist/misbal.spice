@@ -6,7 +6,8 @@
 
 xcore  VDD VDDP VSS S1 G1 G2N G2P VC VCP A B M PB D2
 +      TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 misbal_core
-xinput VSS RFIN S1 G1 G2N G2P D2 D2P VBS misbal_input
+xind   VSS RFIN S1 misbal_ind
+xinput VSS S1 G1 G2N G2P D2 D2P VBS misbal_input
 xbias  VDD VDDP VSS IREF PB D2 D2P G1 VC VCP VBS VGF VNF VGM VNM EN misbal_bias
 xhold  VDD VDDP VSS M VGM VNM misbal_hold
 xbuf   VDD VSS A B VGF VNF OUTP OUTN misbal_buf

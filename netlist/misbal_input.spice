@@ -2,19 +2,7 @@
 * misbal_input.spice : CG sink, CS coupling and gate networks
 * ----------------------------------------------------------------------------
 
-.subckt misbal_input VSS RFIN S1 G1 G2N G2P D2 D2P VBS
-
-* ----------------------------------------------------------------------------
-* Series inductor
-* ----------------------------------------------------------------------------
-* Half of ind_05_125, end a to the centre tap (2.9 nH, 1.8 ohm). M1's
-* second-order current is cancelled only where the admittance outside M1
-* equals gm1, and the capacitance at the devices' node breaks that at
-* f1 + f2. The inductor makes the source seen from S1 less capacitive there
-* and improves S11 across the band. The end-to-end ind_03_90 (1.5 nH) gave
-* 8 dB less at f1 + f2 at ss_hot, and half of ind_05_220 (5 nH) overshoots
-* and gives 6 to 12 dB less at every corner.
-xlin RFIN LOPEN S1 VSS sky130_fd_pr__ind_05_125
+.subckt misbal_input VSS S1 G1 G2N G2P D2 D2P VBS
 
 * ----------------------------------------------------------------------------
 * Common-gate sink

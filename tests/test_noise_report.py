@@ -29,7 +29,7 @@ R1B = "onoise_r.xdut.xcore.xr1b.rhead"
 R2A = "onoise_r.xdut.xcore.xr2a.rbody"
 RS = "onoise_r.xdut.xinput.xrsa.rbody"
 RB = "onoise_r.xdut.xinput.xrb.rbody"
-INDUCTOR = "onoise_r.xdut.xinput.xlin.r9"
+INDUCTOR = "onoise_r.xdut.xind.xlin.r9"
 
 # excess noise factor of each part at 300, 600 and 915 MHz
 PARTS = {
@@ -132,7 +132,7 @@ def test_noise_sources_leave_device_totals_out():
     ("onoise.m.xdut.xinput.xsink.msky130_fd_pr__nfet_01v8.igs",
      "CG sink and degeneration"),
     ("onoise_r.xdut.xinput.xrsf.rbody_thermal", "CG sink and degeneration"),
-    ("onoise_r.xdut.xinput.xlin.r13_thermal", "input inductor"),
+    ("onoise_r.xdut.xind.xlin.r13_thermal", "input inductor"),
     ("onoise_r.xdut.xinput.xrbf.rbody_thermal", "bias network"),
     ("onoise_r.xdut.xinput.xrb.rhead_thermal", "bias network"),
     ("onoise_r.xdut.xbias.xrsr10.rbody_thermal", "bias network"),
