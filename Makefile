@@ -47,16 +47,19 @@ signoff: setup layout
 	exit $$status
 
 # ----------------------------------------------------------------------------
-# Drawn core
+# Drawn cells
 # ----------------------------------------------------------------------------
 .PHONY: layout layout-plot layout-python
 
+# one klayout.db script a cell; shapes.py holds their shared steps
+CELL_SCRIPTS := $(filter-out layout/shapes.py layout/plot.py,$(wildcard layout/*.py))
+
 layout: layout-python
-	$(LAYOUT_PYTHON) layout/misbal_core.py
+	@for script in $(CELL_SCRIPTS); do $(LAYOUT_PYTHON) $$script || exit 1; done
 
 layout-python:
 	@$(LAYOUT_PYTHON) -c 'import klayout.db' 2>/dev/null || { \
-	    echo "$(LAYOUT_PYTHON) has no klayout module, so the core cannot be drawn" >&2; exit 1; }
+	    echo "$(LAYOUT_PYTHON) has no klayout module, so no cell can be drawn" >&2; exit 1; }
 
 layout-plot: layout
 	klayout -zz -r layout/plot.py -rd gds=build/gds/misbal_core.gds -rd png=doc/plots/misbal_core_layout.png

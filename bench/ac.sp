@@ -4,6 +4,7 @@ misbal ac: gain, S11 and output common mode
 * ----------------------------------------------------------------------------
 .param code=16 supply_ramp=0 enable_at=0
 .include $ROOT/netlist/misbal.spice
+.include $ROOT/netlist/misbal_core.spice
 .include $ROOT/netlist/misbal_ind.spice
 .include $ROOT/netlist/misbal_input.spice
 .include $ROOT/netlist/misbal_bias.spice
