@@ -51,6 +51,9 @@ signoff: setup layout
 # ----------------------------------------------------------------------------
 .PHONY: layout layout-plot layout-python
 
+comma := ,
+space := $(empty) $(empty)
+
 # one klayout.db script a cell; shapes.py holds their shared steps
 CELL_SCRIPTS := $(filter-out layout/shapes.py layout/plot.py,$(wildcard layout/*.py))
 
@@ -61,8 +64,11 @@ layout-python:
 	@$(LAYOUT_PYTHON) -c 'import klayout.db' 2>/dev/null || { \
 	    echo "$(LAYOUT_PYTHON) has no klayout module, so no cell can be drawn" >&2; exit 1; }
 
+DRAWN_GDS := $(patsubst layout/%.py,build/gds/%.gds,$(CELL_SCRIPTS))
+
 layout-plot: layout
-	klayout -zz -r layout/plot.py -rd gds=build/gds/misbal_core.gds -rd png=doc/plots/misbal_core_layout.png
+	klayout -zz -r layout/plot.py -rd gds=$(subst $(space),$(comma),$(strip $(DRAWN_GDS))) \
+	    -rd png=doc/plots/drawn_cells.png -rd work=build/drawn_cells.gds
 
 # ----------------------------------------------------------------------------
 # Recorded runs outside CI
@@ -98,7 +104,6 @@ SHARED_CORES     := 4
 # corner runs alone, so that signoff's table gives its verdict at that corner.
 # The crossed corners take the schematic, and the mismatch run the drawn core
 # as the balance rows do.
-comma := ,
 crossed: setup
 	@rm -rf build/crossed; mkdir -p build/crossed
 	@for bench in $(CROSSED_BENCHES); do \
