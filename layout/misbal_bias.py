@@ -6,7 +6,7 @@ import sys
 
 from shapes import (BAR_GAP, BAR_HEIGHT, END_DIFF, INNER_DIFF, ISLAND_GAP, RES_HEAD, RING_CLEAR, RING_EXIT,
                     RING_WIDTH, ROW_SPACE, Block, Canvas, Tie, bus_levels, column, draw_mim, draw_resistor,
-                    draw_ring, draw_row, draw_trunks, gate_exit, mirrored_row, nm, plain_row, ring_tie,
+                    draw_ring, draw_row, draw_trunks, mirrored_row, nm, plain_row, ring_tie, row_exits,
                     symmetric_pairs, write)
 
 # ----------------------------------------------------------------------------
@@ -116,11 +116,7 @@ def line_block(canvas, x0, y0, well, lines):
         y = row.box[3] + bar + nm(ROW_SPACE)
 
     right = max(row.box[2] for row in drawn) + nm(RING_EXIT) - 400
-    for row in drawn:
-        for net in row.strips:
-            block.exits.append((net, "met2", right - 400, *gate_exit(canvas, row, net, right)))
-        for net, bus in row.buses.items():
-            block.exits.append((net, "met2", bus[2] - 100, bus[1], bus[3]))
+    row_exits(canvas, block, drawn, right)
     top = drawn[-1].box[3] + bar + nm(RING_CLEAR)
     block.box = draw_ring(canvas, inner_x, inner_y, right + 400, top, well)
     for low in taps:

@@ -397,11 +397,7 @@ def transistor_block(canvas, x0, y0, rows, well, width):
                               "p" if well == "n" else "n", sides, buses, lvt))
         y += nm(width) + ROW_PITCH
     right = max(row.box[2] for row in drawn) + nm(RING_EXIT) - 400
-    for row in drawn:
-        for net in row.strips:
-            block.exits.append((net, "met2", right - 400, *gate_exit(canvas, row, net, right)))
-        for net, bus in row.buses.items():
-            block.exits.append((net, "met2", bus[2] - 100, bus[1], bus[3]))
+    row_exits(canvas, block, drawn, right)
     top = drawn[-1].box[3] + nm(BAR_GAP + BAR_HEIGHT) + nm(RING_CLEAR)
     block.box = draw_ring(canvas, inner_x, inner_y, right + 400, top, well)
     return block
@@ -480,3 +476,15 @@ def write(draw):
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
     print(f"wrote {path.relative_to(ROOT)}")
+
+
+# ----------------------------------------------------------------------------
+# Exits of transistor rows
+# ----------------------------------------------------------------------------
+def row_exits(canvas, block, rows, right):
+    """Each row's gate strips, carried on to met2 stubs ending at right, and its buses, as exits of the block."""
+    for row in rows:
+        for net in row.strips:
+            block.exits.append((net, "met2", right - 400, *gate_exit(canvas, row, net, right)))
+        for net, bus in row.buses.items():
+            block.exits.append((net, "met2", bus[2] - 100, bus[1], bus[3]))
