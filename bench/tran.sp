@@ -8,6 +8,26 @@ misbal tran: a -40 dBm tone at 915 MHz through the whole chain
 .include $ROOT/bench/fixture.sp
 vs src 0 dc 0 sin(0 6.325m 915meg)
 
+* Vdsat probes
+* Copies of the replicas in misbal_bias, each terminal held at its replica's
+* node by an ideal source, so that they load nothing. Extraction renumbers
+* the drawn bias cell's devices, so the replicas cannot be read by name.
+ed2    pd2   0 xdut.d2         0 1
+ed2x   pd2x  0 xdut.xbias.d2x  0 1
+evc    pvc   0 xdut.vc         0 1
+ed2p   pd2p  0 xdut.d2p        0 1
+ed2px  pd2px 0 xdut.xbias.d2px 0 1
+evcp   pvcp  0 xdut.vcp        0 1
+evddp  pvddp 0 xdut.vddp       0 1
+xm2r   pd2x  pd2  0     0     sky130_fd_pr__nfet_01v8_lvt w=5 l=0.18
++ ad=0.725 as=0.74 pd=5.29 ps=5.396
+xmcr2  pd2   pvc  pd2x  0     sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
++ ad=0.725 as=0.74 pd=5.29 ps=5.396
+xm2pr  pd2px pd2p pvddp pvddp sky130_fd_pr__pfet_01v8 w=5 l=0.15
++ ad=0.725 as=0.74 pd=5.29 ps=5.396
+xmpcr2 pd2p  pvcp pd2px pvddp sky130_fd_pr__pfet_01v8 w=5 l=0.15
++ ad=0.725 as=0.74 pd=5.29 ps=5.396
+
 .control
 set num_threads=1
 
@@ -24,15 +44,14 @@ echo "out_dc_v = $&v(outp)"
 
 * CS stack at both ends of the trim
 * Vdsat is read from each device's replica in misbal_bias, which runs at the
-* device's own current density, because the drawn core's devices are
-* renumbered by extraction.
+* device's own current density, through the probes above.
 alterparam code=0
 reset
 op
-let m2n_margin_code0 = v(xdut.xcore.dn) - @m.xdut.xbias.xm2r.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let m2nc_margin_code0 = v(xdut.b) - v(xdut.xcore.dn) - @m.xdut.xbias.xmcr2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let m2p_margin_code0 = v(xdut.vddp) - v(xdut.xcore.dp) - abs(@m.xdut.xbias.xm2pr.msky130_fd_pr__pfet_01v8[vdsat])
-let m2pc_margin_code0 = v(xdut.xcore.dp) - v(xdut.b) - abs(@m.xdut.xbias.xmpcr2.msky130_fd_pr__pfet_01v8[vdsat])
+let m2n_margin_code0 = v(xdut.xcore.dn) - @m.xm2r.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m2nc_margin_code0 = v(xdut.b) - v(xdut.xcore.dn) - @m.xmcr2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m2p_margin_code0 = v(xdut.vddp) - v(xdut.xcore.dp) - abs(@m.xm2pr.msky130_fd_pr__pfet_01v8[vdsat])
+let m2pc_margin_code0 = v(xdut.xcore.dp) - v(xdut.b) - abs(@m.xmpcr2.msky130_fd_pr__pfet_01v8[vdsat])
 let m_offset_code0 = abs(v(xdut.m) - v(xdut.vnm))
 echo "m2n_margin_code0_v = $&m2n_margin_code0"
 echo "m2nc_margin_code0_v = $&m2nc_margin_code0"
@@ -43,10 +62,10 @@ echo "m_offset_code0_v = $&m_offset_code0"
 alterparam code=31
 reset
 op
-let m2n_margin_code31 = v(xdut.xcore.dn) - @m.xdut.xbias.xm2r.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let m2nc_margin_code31 = v(xdut.b) - v(xdut.xcore.dn) - @m.xdut.xbias.xmcr2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let m2p_margin_code31 = v(xdut.vddp) - v(xdut.xcore.dp) - abs(@m.xdut.xbias.xm2pr.msky130_fd_pr__pfet_01v8[vdsat])
-let m2pc_margin_code31 = v(xdut.xcore.dp) - v(xdut.b) - abs(@m.xdut.xbias.xmpcr2.msky130_fd_pr__pfet_01v8[vdsat])
+let m2n_margin_code31 = v(xdut.xcore.dn) - @m.xm2r.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m2nc_margin_code31 = v(xdut.b) - v(xdut.xcore.dn) - @m.xmcr2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m2p_margin_code31 = v(xdut.vddp) - v(xdut.xcore.dp) - abs(@m.xm2pr.msky130_fd_pr__pfet_01v8[vdsat])
+let m2pc_margin_code31 = v(xdut.xcore.dp) - v(xdut.b) - abs(@m.xmpcr2.msky130_fd_pr__pfet_01v8[vdsat])
 let m_offset_code31 = abs(v(xdut.m) - v(xdut.vnm))
 let power_code31 = -v(vsup)*i(vsup)*1000
 echo "m2n_margin_code31_v = $&m2n_margin_code31"
