@@ -396,15 +396,7 @@ def transistor_block(canvas, x0, y0, rows, well, width):
         drawn.append(draw_row(canvas, inner_x + nm(RING_CLEAR), y, islands, width, length,
                               "p" if well == "n" else "n", sides, buses, lvt))
         y += nm(width) + ROW_PITCH
-    right = max(row.box[2] for row in drawn) + nm(RING_EXIT) - 400
-    for row in drawn:
-        for net in row.strips:
-            block.exits.append((net, "met2", right - 400, *gate_exit(canvas, row, net, right)))
-        for net, bus in row.buses.items():
-            block.exits.append((net, "met2", bus[2] - 100, bus[1], bus[3]))
-    top = drawn[-1].box[3] + nm(BAR_GAP + BAR_HEIGHT) + nm(RING_CLEAR)
-    block.box = draw_ring(canvas, inner_x, inner_y, right + 400, top, well)
-    return block
+    return close_block(canvas, block, drawn, inner_x, inner_y, well)
 
 
 # ----------------------------------------------------------------------------
@@ -480,3 +472,208 @@ def write(draw):
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
     print(f"wrote {path.relative_to(ROOT)}")
+
+
+# ----------------------------------------------------------------------------
+# Block exits
+# ----------------------------------------------------------------------------
+def close_block(canvas, block, drawn, inner_x, inner_y, well):
+    """Carry the rows' gate strips and buses out on the right as met2 exits, and ring the rows."""
+    right = max(row.box[2] for row in drawn) + nm(RING_EXIT) - 400
+    for row in drawn:
+        for net in row.strips:
+            block.exits.append((net, "met2", right - 400, *gate_exit(canvas, row, net, right)))
+        for net, bus in row.buses.items():
+            block.exits.append((net, "met2", bus[2] - 100, bus[1], bus[3]))
+    top = drawn[-1].box[3] + nm(BAR_GAP + BAR_HEIGHT) + nm(RING_CLEAR)
+    block.box = draw_ring(canvas, inner_x, inner_y, right + 400, top, well)
+    return block
+
+
+# ----------------------------------------------------------------------------
+# Followers and their sinks
+# ----------------------------------------------------------------------------
+class Device:
+    """Finger size (um) and nets of one device of a follower row, outer being the net at an island's ends."""
+
+    def __init__(self, width, length, outer, gate, inner, lvt=False):
+        self.width, self.length, self.lvt = width, length, lvt
+        self.outer, self.gate, self.inner = outer, gate, inner
+
+
+def follower_block(canvas, x0, y0, rows, follower, sink):
+    """Rows of islands of a follower and its sink, each row a list of (device, fingers) from the left, in one p+
+    ring. Diffusion tops line up, the follower's gate bar lies above and the sink's below, so the sink must be
+    the wider. An even island has its outer net at both ends; a row ends in a dummy on each side."""
+    assert sink.width >= follower.width, "the sink's gate bar runs under the follower"
+    block, band = Block(), nm(RING_WIDTH)
+    inner_x, inner_y = x0 + band, y0 + band
+    # The buses keep 0.2 um from the follower's edges, so that their vias stay inside both devices' stripes.
+    levels = bus_levels([follower.outer, follower.inner, sink.outer], follower.width, margin=0.2)
+    top = inner_y + nm(RING_CLEAR) + nm(BAR_GAP + BAR_HEIGHT) + nm(sink.width)
+    drawn = []
+    for row in rows:
+        x, strips, stop = inner_x + nm(RING_CLEAR), {}, None
+        for number, (device, fingers) in enumerate(row):
+            start = device.outer if fingers % 2 == 0 or number == 0 else device.inner
+            other = device.inner if start == device.outer else device.outer
+            island = [start]
+            for n in range(fingers):
+                island += [device.gate, other if n % 2 == 0 else start]
+            if number == 0:
+                island = [start, Tie(start)] + island
+            if number == len(row) - 1:
+                island += [Tie(island[-1]), island[-1]]
+            lift = device.width - follower.width
+            buses = [(net, low + lift, high + lift) for net, low, high in levels]
+            side = "top" if device is follower else "bottom"
+            drawn_island = draw_row(canvas, x, top - nm(device.width), [island], device.width, device.length, "n",
+                                    {device.gate: side}, buses, device.lvt)
+            for net, strip in drawn_island.strips.items():
+                old = strips.get(net, strip)
+                strips[net] = [min(old[0], strip[0]), strip[1], max(old[2], strip[2]), strip[3]]
+            x, stop = drawn_island.box[2] + nm(ISLAND_GAP), drawn_island.box[2]
+        row = Row()
+        row.strips, row.box = strips, [inner_x + nm(RING_CLEAR), top - nm(sink.width), stop, top]
+        canvas.box("nsdm", row.box[0] - 125, row.box[1] - 125, stop + 125, top + 125)
+        for net, low, high in levels:
+            row.buses[net] = [row.box[0], top - nm(follower.width) + nm(low), stop, top - nm(follower.width) + nm(high)]
+            canvas.box("met2", *row.buses[net])
+        drawn.append(row)
+        top += nm(sink.width) + ROW_PITCH
+
+    return close_block(canvas, block, drawn, inner_x, inner_y, "p")
+
+
+# ----------------------------------------------------------------------------
+# Narrow resistor unit
+# ----------------------------------------------------------------------------
+def draw_narrow_resistor(canvas, x, y, width, length):
+    """One res_high_po unit too narrow for two head slots (0.69 or 1.41 um), poly corner at (x, y), with one
+    slot a head. Returns the met1 of its lower and upper heads."""
+    width, length, head = nm(width), nm(length), nm(RES_HEAD)
+    canvas.box("poly", x, y, x + width, y + 2 * head + length)
+    canvas.box("polyres", x, y + head, x + width, y + head + length)
+    slot = x + snap((width - 190) / 2)
+    heads = []
+    for low in (y + head - nm(RES_CONTACT), y + head + length):
+        high = low + nm(RES_CONTACT)
+        canvas.box("licon", slot, low, slot + 190, high)
+        canvas.box("li", x, low - 80, x + width, high + 80)
+        metal = [x + 20, low, x + width - 20, high]
+        canvas.box("met1", *metal)
+        canvas.cuts("mcon", metal[0] + 60, low + 60, metal[2] - 60, high - 60)
+        heads.append(metal)
+    return heads
+
+
+# ----------------------------------------------------------------------------
+# MOS capacitor arrays
+# ----------------------------------------------------------------------------
+TAP_GAP          = 0.30
+STACK_WIDTH      = 1.20
+STACK_PITCH      = 6.00
+PLANE_CLEAR      = 0.50
+
+
+def pillar(canvas, lower, upper, x, y, width=STACK_WIDTH):
+    """Cuts from lower to upper metal centred on (x, y), as many as a pad of the given width (um) holds at each
+    level. Returns the largest pad of each metal drawn."""
+    half, drawn = nm(width) // 2, {}
+    for level in range(METALS.index(lower), METALS.index(upper)):
+        cut = CUT_ABOVE[METALS[level]]
+        size, _, below, above = CUTS[cut]
+        pads = [(metal, max(2 * half, size + 2 * margin), max(PAD[metal], size + 2 * margin), margin)
+                for metal, margin in zip(METALS[level:level + 2], (below, above))]
+        across = min(wide - 2 * margin for _, wide, _, margin in pads) // 2
+        along = min(high - 2 * margin for _, _, high, margin in pads) // 2
+        canvas.cuts(cut, x - across, y - along, x + across, y + along)
+        for metal, wide, high, _ in pads:
+            box = [x - wide // 2, y - high // 2, x + wide // 2, y + high // 2]
+            if metal != "li":
+                canvas.box(metal, *box)
+                old = drawn.get(metal, box)
+                drawn[metal] = [min(old[0], box[0]), min(old[1], box[1]), max(old[2], box[2]), max(old[3], box[3])]
+    return drawn
+
+
+def plane(canvas, layer, boxes, holes, clear=PLANE_CLEAR, band=20.0):
+    """One sheet of metal over the boxes, less each hole grown by clear. The sheet is written in abutting bands,
+    because a GDS boundary holds at most 8,191 points."""
+    sheet, cleared = db.Region(), db.Region()
+    for box in boxes:
+        sheet.insert(db.Box(*box))
+    for hole in holes:
+        cleared.insert(db.Box(*hole))
+    sheet -= cleared.sized(nm(clear))
+    outline = sheet.bbox()
+    for y in range(outline.bottom, outline.top, nm(band)):
+        strip = db.Region(db.Box(outline.left, y, outline.right, min(y + nm(band), outline.top)))
+        canvas.cell.shapes(canvas.index[layer]).insert(sheet & strip)
+
+
+class Array:
+    def __init__(self):
+        self.box = None
+        self.holes = []  # met4 pads of the gate stacks, to be cleared in the VSS plane
+        self.pairs = []  # diffusion box of each pair of rows
+
+
+def stack_centres(left, right):
+    return [x + nm(STACK_WIDTH) // 2 for x in column(left, right, nm(STACK_WIDTH), nm(STACK_PITCH - STACK_WIDTH))]
+
+
+def tap_strip(canvas, left, right, y):
+    """p+ strip on VSS from y up, with stacks to met4 along it."""
+    band = nm(RING_WIDTH)
+    for layer in ("tap", "li", "met1"):
+        canvas.box(layer, left, y, right, y + band)
+    canvas.box("psdm", left - 125, y - 125, right + 125, y + band + 125)
+    for x in column(left + 200, right - 200, 170, 170):
+        canvas.box("licon", x, y + band // 2 - 85, x + 170, y + band // 2 + 85)
+    for x in column(left + 200, right - 200, 170, 190):
+        canvas.box("mcon", x, y + band // 2 - 85, x + 170, y + band // 2 + 85)
+    for x in stack_centres(left, right):
+        pillar(canvas, "met1", "met4", x, y + band // 2)
+
+
+def moscap_array(canvas, x0, y0, pairs, width, length, gate, lvt=False):
+    """MOS capacitance of the gate net on diffusion and taps tied to VSS, corner at (x0, y0). Each entry of pairs
+    is the finger count of two rows that share one gate bar; a short pair lines up on the right. p+ strips lie
+    below, between and above the pairs. Stacks go up to met5 from the bars and to met4 from the strips; the
+    caller draws the planes."""
+    array, W, L = Array(), nm(width), nm(length)
+
+    def span(fingers):
+        return 2 * nm(END_DIFF) + fingers * L + (fingers - 1) * nm(INNER_DIFF)
+
+    right = x0 + max(span(fingers) for fingers in pairs)
+    band, gap = nm(RING_WIDTH), nm(TAP_GAP)
+    y = y0
+    for number, fingers in enumerate(pairs):
+        reach = max(span(count) for count in pairs[max(number - 1, 0):number + 1])
+        tap_strip(canvas, right - reach, right, y)
+        left = right - span(fingers)
+        island = ["VSS"]
+        for _ in range(fingers):
+            island += [gate, "VSS"]
+        lower = draw_row(canvas, left, y + band + gap, [island], width, length, "n", {gate: "top"}, lvt=lvt,
+                         reach={"VSS": y + band // 2})
+        upper_y = lower.box[3] + nm(2 * BAR_GAP + BAR_HEIGHT)
+        upper = draw_row(canvas, left, upper_y, [island], width, length, "n", {gate: "bottom"}, lvt=lvt,
+                         reach={"VSS": upper_y + W + gap + band // 2})
+        array.pairs.append(lower.box[:3] + upper.box[3:])
+
+        # The rows draw one poly contact a finger on their shared bar. More go between, because each poly
+        # contact is about 145 ohm.
+        strip = lower.strips[gate]
+        centres = [left + nm(END_DIFF) + n * (L + nm(INNER_DIFF)) + L // 2 for n in range(fingers)]
+        for first, second in zip(centres, centres[1:]):
+            for x in column(first + 255, second - 255, 170, 170):
+                canvas.box("licon", x, strip[1] + 60, x + 170, strip[1] + 230)
+        for x in stack_centres(strip[0], strip[2]):
+            array.holes.append(pillar(canvas, "met1", "met5", x, (strip[1] + strip[3]) // 2)["met4"])
+        y = upper_y + W + gap
+    tap_strip(canvas, right - span(pairs[-1]), right, y)
+    array.box = [x0, y0, right, y + band]
+    return array

@@ -16,9 +16,6 @@ xcn B GN sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * 20 kohm from VGF (4 MHz high-pass)
 xrgp VGF GP VSS sky130_fd_pr__res_high_po w=0.69 l=42
 xrgn VGF GN VSS sky130_fd_pr__res_high_po w=0.69 l=42
-* gate wire loads, estimates
-cwgp GP VSS 10f
-cwgn GN VSS 10f
 
 * ----------------------------------------------------------------------------
 * Followers
