@@ -57,8 +57,19 @@ space := $(empty) $(empty)
 # one klayout.db script a cell; shapes.py holds their shared steps
 CELL_SCRIPTS := $(filter-out layout/shapes.py layout/plot.py,$(wildcard layout/*.py))
 
+# Magic writes every finger as its own instance, thousands of them in the
+# hold cell's MOS capacitors, so the chain's benches take each drawn cell's
+# netlist with its parallel fingers merged.
+REDUCED := $(patsubst layout/%.py,%,$(CELL_SCRIPTS))
+
 layout: layout-python
 	@for script in $(CELL_SCRIPTS); do $(LAYOUT_PYTHON) $$script || exit 1; done
+	@mkdir -p build/reduced
+	@for cell in $(REDUCED); do \
+	    signoff extract signoff/$$cell.toml $$cell > build/reduced/$$cell.log 2>&1 \
+	        || { cat build/reduced/$$cell.log; exit 1; }; \
+	    python3 -m misbal.reduce build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; \
+	done
 
 layout-python:
 	@$(LAYOUT_PYTHON) -c 'import klayout.db' 2>/dev/null || { \

@@ -1,15 +1,17 @@
 # ---------------------------------------------------------------------------
-# reduce.py : merge the fingers of MOS capacitors in an extraction
+# reduce.py : merge parallel MOS fingers in an extraction
 # ---------------------------------------------------------------------------
 """``python3 -m misbal.reduce MAGIC.spice OUT.spice``
 
-Magic writes every finger of a drawn MOS capacitor as its own instance, and
-the hold cell's two capacitors come to thousands of them, which every bench
-would then simulate. A MOS capacitor here is a transistor whose drain, source
-and body share one net. Its fingers of one size on the same two nets are
-exactly parallel, so they are written as one instance with m (and mult, which
-scales the kit's mismatch as m does). Every other line is kept as it is, the
-wiring capacitors too.
+Magic writes every finger of a drawn transistor as its own instance. The hold
+cell's two MOS capacitors come to thousands of them, and the other cells to
+hundreds, which every bench would then simulate. Fingers of one size on the
+same four nets (drain and source in either order, with their junctions
+swapped to match) are exactly parallel, so they are written as one instance
+with m, and with mult, through which the kit scales each instance's mismatch
+by 1/sqrt(mult). One merged instance of N fingers so draws the same spread of
+its whole current as N separate fingers. Every other line is kept as it is,
+the wiring capacitors too.
 """
 
 import sys
@@ -49,45 +51,54 @@ def split_instance(line):
     return tokens[0], tokens[1:at], tokens[at], tuple(parameters)
 
 
-def is_capacitor(nets, model):
-    """A MOS device with drain, source and body on one net."""
-    return (any(kind in model[len(MODEL_PREFIX):] for kind in MOS_KINDS) and len(nets) == 4
-            and nets[0] == nets[2] == nets[3])
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+
+
+def is_transistor(nets, model):
+    return any(kind in model[len(MODEL_PREFIX):] for kind in MOS_KINDS) and len(nets) == 4
+
+
+def oriented(nets, parameters):
+    """Nets and parameters with drain and source in sorted order, the junctions swapped with them."""
+    if nets[0] <= nets[2]:
+        return nets, parameters
+    swapped = []
+    for token in parameters:
+        key, value = token.split("=", 1)
+        swapped.append(f"{SWAPPED.get(key.lower(), key)}={value}")
+    return [nets[2], nets[1], nets[0], nets[3]], tuple(swapped)
 
 
 def reduce(text):
-    """The netlist with each MOS capacitor's parallel fingers merged, and the count of instances removed."""
+    """The netlist with each set of parallel MOS fingers merged, and the count of instances removed."""
     lines = logical_lines(text)
     opened = [line for line in lines if line.lower().startswith(".subckt")]
     closed = [line for line in lines if line.lower().startswith(".ends")]
     if len(opened) != 1 or len(closed) != 1:
         raise ReduceError(f"expected one .subckt and one .ends, found {len(opened)} and {len(closed)}")
 
-    groups, order = {}, []
+    groups, first = {}, {}
     for index, line in enumerate(lines):
-        if not line[:1].lower() == "x":
+        if line[:1].lower() != "x":
             continue
         name, nets, model, parameters = split_instance(line)
-        if not is_capacitor(nets, model):
+        if not is_transistor(nets, model):
             continue
         if any(token.split("=")[0].lower() in ("m", "mult") for token in parameters):
-            raise ReduceError(f"a MOS capacitor already has a multiplier: {line}")
-        key = (model, nets[1], nets[0], tuple(sorted(parameters)))
+            raise ReduceError(f"a transistor already has a multiplier: {line}")
+        nets, parameters = oriented(nets, parameters)
+        key = (model, tuple(nets), tuple(sorted(parameters)))
         if key not in groups:
-            groups[key] = [index, name, nets, model, parameters, 0]
-            order.append(key)
-        groups[key][5] += 1
-
-    merged = {}
-    for key in order:
-        index, name, nets, model, parameters, count = groups[key]
-        merged[index] = " ".join([name, *nets, model, *parameters, f"m={count}", f"mult={count}"])
+            groups[key] = [name, nets, model, parameters, 0]
+            first[index] = key
+        groups[key][4] += 1
 
     out, removed = [], 0
     for index, line in enumerate(lines):
-        if index in merged:
-            out.append(merged[index])
-        elif line[:1].lower() == "x" and is_capacitor(*split_instance(line)[1:3]):
+        if index in first:
+            name, nets, model, parameters, count = groups[first[index]]
+            out.append(" ".join([name, *nets, model, *parameters, f"m={count}", f"mult={count}"]))
+        elif line[:1].lower() == "x" and is_transistor(*split_instance(line)[1:3]):
             removed += 1
         else:
             out.append(line)
@@ -106,7 +117,7 @@ def main(argv=None):
         print(f"reduce: {error}", file=sys.stderr)
         return 1
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(f"* {source.name} with MOS capacitor fingers merged by misbal/reduce.py\n" + text)
+    target.write_text(f"* {source.name} with parallel MOS fingers merged by misbal/reduce.py\n" + text)
     print(f"reduce: {source} -> {target}, {removed} parallel fingers merged")
     return 0
 

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_reduce.py : merging of MOS capacitor fingers
+# test_reduce.py : merging of parallel MOS fingers
 # ---------------------------------------------------------------------------
 
 from pathlib import Path
@@ -25,20 +25,34 @@ def total_width(text, gate):
     return total
 
 
-def test_fingers_merge_by_gate_and_size():
+def test_fingers_merge_by_nets_and_size():
     text, removed = reducer.reduce(HOLD.read_text())
     lines = instances(text)
-    assert removed == 3
+    assert removed == 4
     assert lines["X0"].endswith("w=10 l=4 m=3 mult=3")
     assert lines["X3"].endswith("w=10 l=2 m=2 mult=2")
     assert lines["X5"].endswith("w=5 l=4 m=1 mult=1")
-    assert not {"X2", "X4", "X6"} & set(lines)
+    assert not {"X2", "X4", "X6", "X8"} & set(lines)
+
+
+def parameters(line):
+    return dict(token.split("=") for token in line.split() if "=" in token)
+
+
+def test_drain_and_source_in_either_order():
+    text, _ = reducer.reduce(HOLD.read_text())
+    lines = instances(text)
+    assert lines["X1"].split()[1:6] == ["OUT", "M", "VDD", "VSS", "sky130_fd_pr__nfet_01v8_lvt"]
+    assert parameters(lines["X1"]) == {"ad": "0.8", "pd": "5.6", "as": "0.75", "ps": "5.3", "w": "5", "l": "0.15",
+                                       "m": "2", "mult": "2"}
+    assert lines["X9"].split()[1:5] == ["OUT", "M", "VDD", "VSS"]
+    assert parameters(lines["X9"]) == {"ad": "0.75", "pd": "5.3", "as": "0.8", "ps": "5.6", "w": "5", "l": "0.15",
+                                       "m": "1", "mult": "1"}
 
 
 def test_other_lines_stay():
     text, _ = reducer.reduce(HOLD.read_text())
     lines = instances(text)
-    assert lines["X1"] == "X1 VDD M OUT VSS sky130_fd_pr__nfet_01v8_lvt ad=0.75 pd=5.3 as=0.75 ps=5.3 w=5 l=0.15"
     assert lines["X7"] == "X7 VDD VDDP VSS sky130_fd_pr__res_generic_po w=16 l=1"
     assert "Cw0 M VSS 1.5e-15" in text.splitlines()
     assert text.splitlines()[-1] == ".ends cell"
@@ -47,22 +61,17 @@ def test_other_lines_stay():
 def test_gate_width_kept():
     before = "\n".join(reducer.logical_lines(HOLD.read_text()))
     text, _ = reducer.reduce(before)
-    assert total_width(before, "M") == pytest.approx(3 * 10 + 5 + 5)
-    assert total_width(text, "M") == pytest.approx(3 * 10 + 5 + 5)
+    assert total_width(before, "M") == pytest.approx(3 * 10 + 5 + 3 * 5)
+    assert total_width(text, "M") == pytest.approx(3 * 10 + 5 + 3 * 5)
     assert total_width(text, "VDDP") == pytest.approx(2 * 10)
-
-
-def test_device_with_body_apart_is_kept():
-    text, _ = reducer.reduce(HOLD.read_text())
-    assert instances(text)["X8"] == "X8 OUT OUT OUT VSS sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.58 as=1.45 ps=10.58 w=10 l=2"
 
 
 def test_order_of_fingers_does_not_matter():
     lines = HOLD.read_text().splitlines()
     swapped = lines[:2] + [lines[5], lines[3], lines[4], lines[2]] + lines[6:]
     text, removed = reducer.reduce("\n".join(swapped))
-    assert removed == 3
-    assert total_width(text, "M") == pytest.approx(40)
+    assert removed == 4
+    assert total_width(text, "M") == pytest.approx(50)
 
 
 @pytest.mark.parametrize("broken", [
