@@ -480,3 +480,18 @@ def write(draw):
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
     print(f"wrote {path.relative_to(ROOT)}")
+
+
+# ----------------------------------------------------------------------------
+# Narrow resistor units
+# ----------------------------------------------------------------------------
+NARROW_WIDTH     = 0.69
+
+
+def draw_narrow_resistor(canvas, x, y, length):
+    """res_high_po unit 0.69 um wide, with one slotted contact a head. Returns the met1 of its lower and upper heads."""
+    heads = draw_resistor(canvas, x, y, NARROW_WIDTH, length)
+    centre = x + nm(NARROW_WIDTH) // 2
+    for head in heads:
+        canvas.box("licon", centre - 95, head[1], centre + 95, head[3])
+    return heads

@@ -27,7 +27,11 @@ xrsf NSE VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.48
 
 * sink gate filter, 20 kohm and 2 pF (4 MHz)
 * The reference leg's noise would otherwise reach RFIN 18 times over.
-xrbf VBS VBF VSS sky130_fd_pr__res_high_po w=0.69 l=42
+* The 42 um resistor is drawn as two series units of the gate bias
+* resistors' 21 um, so that it fits one row of the MIM array. The second
+* unit's head and contact length add about 0.5 kohm (3%) to the filter.
+xrbfa VBS  VBFA VSS sky130_fd_pr__res_high_po w=0.69 l=21
+xrbfb VBFA VBF  VSS sky130_fd_pr__res_high_po w=0.69 l=21
 xcbf VBF VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * ----------------------------------------------------------------------------
