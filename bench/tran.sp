@@ -9,9 +9,13 @@ misbal tran: a -40 dBm tone at 915 MHz through the whole chain
 vs src 0 dc 0 sin(0 6.325m 915meg)
 
 * Vdsat probes
-* Copies of the replicas in misbal_bias, each terminal held at its replica's
-* node by an ideal source, so that they load nothing. Extraction renumbers
-* the drawn bias cell's devices, so the replicas cannot be read by name.
+* Copies of the CG sink's unit and of the replicas in misbal_bias, each
+* terminal held at its device's node by an ideal source, so that they load
+* nothing. Extraction renumbers the drawn cells' devices, so the devices
+* themselves cannot be read by name.
+es1    ps1   0 xdut.s1i        0 1
+evbf   pvbf  0 xdut.xinput.vbf 0 1
+ens    pns   0 xdut.xinput.ns  0 1
 ed2    pd2   0 xdut.d2         0 1
 ed2x   pd2x  0 xdut.xbias.d2x  0 1
 evc    pvc   0 xdut.vc         0 1
@@ -19,6 +23,8 @@ ed2p   pd2p  0 xdut.d2p        0 1
 ed2px  pd2px 0 xdut.xbias.d2px 0 1
 evcp   pvcp  0 xdut.vcp        0 1
 evddp  pvddp 0 xdut.vddp       0 1
+xsink  ps1   pvbf pns   0     sky130_fd_pr__nfet_01v8 w=14.4 l=0.5 nf=2
++ ad=2.088 as=2.204 pd=14.98 ps=15.68
 xm2r   pd2x  pd2  0     0     sky130_fd_pr__nfet_01v8_lvt w=5 l=0.18
 + ad=0.725 as=0.74 pd=5.29 ps=5.396
 xmcr2  pd2   pvc  pd2x  0     sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
@@ -33,8 +39,8 @@ set num_threads=1
 
 * headroom at the operating point
 op
-let sink_vds = v(xdut.s1) - v(xdut.xinput.ns)
-let sink_margin = sink_vds - @m.xdut.xinput.xsink.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_vds = v(xdut.s1i) - v(xdut.xinput.ns)
+let sink_margin = sink_vds - @m.xsink.msky130_fd_pr__nfet_01v8[vdsat]
 let g1_headroom = v(vdd) - v(xdut.g1)
 echo "sink_vds_v = $&sink_vds"
 echo "sink_margin_v = $&sink_margin"
