@@ -76,10 +76,10 @@ def degeneration_block(canvas, x0, y0):
 # ----------------------------------------------------------------------------
 # One side
 # ----------------------------------------------------------------------------
-def draw_side(canvas):
-    """The P side with the axis on its right. Returns the axis and where each port is labelled."""
+def draw_side(canvas, rows):
+    """One side, as the P side with the axis on its right. Returns the axis and where each port is labelled."""
     degeneration = degeneration_block(canvas, 0, 0)
-    followers = follower_block(canvas, 0, degeneration.box[3] + nm(BLOCK_SPACE), ROWS, FOLLOWER, SINK)
+    followers = follower_block(canvas, 0, degeneration.box[3] + nm(BLOCK_SPACE), rows, FOLLOWER, SINK)
     ring_tie(canvas, followers, "VSS")
     exits = degeneration.exits + followers.exits
     spine = max(degeneration.box[2], followers.box[2]) + nm(RING_EXIT)
@@ -126,10 +126,11 @@ def draw_side(canvas):
 def draw_buf(layout):
     """The two sides, mirror images about a vertical axis, P on the left."""
     cell = layout.create_cell("misbal_buf")
-    side = layout.create_cell("misbal_buf_side")
-    axis, labels = draw_side(Canvas(layout, side))
-    cell.insert(db.CellInstArray(side.cell_index(), db.Trans()))
-    cell.insert(db.CellInstArray(side.cell_index(), db.Trans(db.Trans.M90, 2 * axis, 0)))
+    positive, negative = layout.create_cell("misbal_buf_p"), layout.create_cell("misbal_buf_n")
+    axis, labels = draw_side(Canvas(layout, positive), ROWS)
+    draw_side(Canvas(layout, negative), ROWS)
+    cell.insert(db.CellInstArray(positive.cell_index(), db.Trans()))
+    cell.insert(db.CellInstArray(negative.cell_index(), db.Trans(db.Trans.M90, 2 * axis, 0)))
     cell.flatten(True)
 
     canvas = Canvas(layout, cell)
