@@ -26,7 +26,7 @@ $(VENV)/.done: requirements.txt
 # ----------------------------------------------------------------------------
 # Whole chain at tt
 # ----------------------------------------------------------------------------
-run: setup layout
+run: setup reduced
 	$(SIM) tran  --corner tt
 	$(SIM) ac    --corner tt
 	$(SIM) noise --corner tt
@@ -39,7 +39,7 @@ test: pytest signoff
 pytest: setup
 	python3 -m pytest -q
 
-signoff: setup layout
+signoff: setup reduced
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \
@@ -49,7 +49,7 @@ signoff: setup layout
 # ----------------------------------------------------------------------------
 # Drawn cells
 # ----------------------------------------------------------------------------
-.PHONY: layout layout-plot layout-python
+.PHONY: layout reduced layout-plot layout-python
 
 comma := ,
 space := $(empty) $(empty)
@@ -57,13 +57,15 @@ space := $(empty) $(empty)
 # one klayout.db script a cell; shapes.py holds their shared steps
 CELL_SCRIPTS := $(filter-out layout/shapes.py layout/plot.py,$(wildcard layout/*.py))
 
+layout: layout-python
+	@for script in $(CELL_SCRIPTS); do $(LAYOUT_PYTHON) $$script || exit 1; done
+
 # Magic writes every finger as its own instance, thousands of them in the
 # hold cell's MOS capacitors, so the chain's benches take each drawn cell's
 # netlist with its parallel fingers merged.
 REDUCED := $(patsubst layout/%.py,%,$(CELL_SCRIPTS))
 
-layout: layout-python
-	@for script in $(CELL_SCRIPTS); do $(LAYOUT_PYTHON) $$script || exit 1; done
+reduced: layout
 	@mkdir -p build/reduced
 	@for cell in $(REDUCED); do \
 	    signoff extract signoff/$$cell.toml $$cell > build/reduced/$$cell.log 2>&1 \
@@ -87,7 +89,7 @@ layout-plot: layout
 noise-breakdown: setup
 	python3 -m misbal.noise_report
 
-repeat-check: setup layout
+repeat-check: setup reduced
 	$(SIM) trim --corner tt --samples 2
 	python3 -m misbal.trim_bench --repeat build/signoff/misbal.sim.trim/spec/trim/tt_sample_1
 
@@ -128,7 +130,7 @@ crossed: setup
 	done; cat build/crossed/times.txt
 	python3 -m misbal.crossed_report --samples $(CROSSED_SAMPLES)
 
-mismatch: setup layout
+mismatch: setup reduced
 	@mkdir -p build/mismatch
 	@start=$$(date +%s); \
 	$(SIM) trim --corner $(CORNER) --samples $(MISMATCH_SAMPLES) -j $(SHARED_CORES) \
@@ -145,7 +147,7 @@ mismatch: setup layout
 
 SLOW_RAMP := 100u
 
-startup-ramp: setup layout
+startup-ramp: setup reduced
 	@mkdir -p build/startup
 	@start=$$(date +%s); \
 	$(SIM) startup --corner tt,ss_hot,ss_cold,ff_cold --at supply_ramp=$(SLOW_RAMP) -j $(SHARED_CORES) \
@@ -158,7 +160,7 @@ startup-ramp: setup layout
 # ----------------------------------------------------------------------------
 .PHONY: model-report
 
-model-report: setup layout
+model-report: setup reduced
 	@rm -rf build/model_report
 	@$(SIM) model -j $(SHARED_CORES) --out build/model_report > build/model_report.txt 2>&1; \
 	status=$$?; cat build/model_report.txt; echo "signoff sim: exit $$status"
@@ -188,19 +190,19 @@ endef
 
 # The runs go one after another, so that no more than SWEEP_CORES
 # simulations share the machine even under make -j.
-sweeps: setup layout
+sweeps: setup reduced
 	$(MAKE) --no-print-directory sweep-frequency
 	$(MAKE) --no-print-directory sweep-code
 	$(MAKE) --no-print-directory sweep-iip3
 	$(MAKE) --no-print-directory sweeps-report
 
-sweep-frequency: setup layout
+sweep-frequency: setup reduced
 	$(call sweep_run,sweep_frequency,frequency,--corner $(SWEEP_CORNERS))
 
-sweep-code: setup layout
+sweep-code: setup reduced
 	$(call sweep_run,sweep_code,code,--corner $(SWEEP_CORNERS))
 
-sweep-iip3: setup layout
+sweep-iip3: setup reduced
 	$(call sweep_run,sweep_iip3,iip3,--corner tt --at tone_dbm=$(SWEEP_POWERS))
 
 sweeps-report: setup
@@ -217,7 +219,7 @@ IIP2_SAMPLES := 5
 
 # No row reads the iip2check bench, so signoff sim exits 1 only when a run
 # fails. The report, which needs every sample's figures, decides either way.
-iip2-check: setup layout
+iip2-check: setup reduced
 	@mkdir -p build/iip2check
 	@start=$$(date +%s); \
 	signoff sim $(IIP2CHECK) iip2check --corner $(IIP2_CORNER) --samples $(IIP2_SAMPLES) -j 2 \
