@@ -272,10 +272,13 @@ def feeds():
 # ---------------------------------------------------------------------------
 # Source network
 # ---------------------------------------------------------------------------
-# Everything between the fixture's ideal source and the devices' node S1 is
-# copied into the chain deck on its own, driven by the same source and ended
-# at S1 in a 0 V source, so that the model takes the source as S1 sees it.
+# Everything between the fixture's ideal source and the input network's end
+# of the S1 strap is copied into the chain deck on its own, driven by the
+# same source and ended in a 0 V source, so that the model takes the source
+# as S1 sees it. The strap to the core's S1 (0.2 ohm, 15 pH) is left to the
+# admittance measured at S1, because the input network hangs on its far end.
 FIXTURE      = ROOT / "bench" / "fixture.sp"
+SOURCE_NODE  = "xdut.s1i"
 SOURCE_NET   = "src"
 SOURCE_END   = "s1_source"
 SOURCE_PROBE = "i(vnorton)"
@@ -442,7 +445,7 @@ def chain_deck(header, netlist, vdd):
         "points": AC_POINTS, "start": f"{AC_START:g}", "stop": f"{AC_STOP:g}",
         "noise_points": NOISE_POINTS, "noise_start": f"{NOISE_START:g}",
         "noise_stop": f"{NOISE_STOP:g}",
-        "source_block": source_block(NODES["rfin"][2:-1]),
+        "source_block": source_block(SOURCE_NODE),
         "source_end": SOURCE_END, "source_probe": SOURCE_PROBE,
         "b_start": f"{B_TEST[0]:g}", "b_stop": f"{B_TEST[1]:g}", "b_step": f"{B_TEST[2]:g}",
         "side_sources": "\n".join(f"iprs_{name} 0 {net} dc 0 ac 0" for name, net in SIDE_NODES.items()),
