@@ -307,7 +307,7 @@ crossing at 85 C and 1.62 V with resistors low, and the drawing of the
 input, bias, hold and follower cells. A reviewer with no part in these
 sections read them with the specification and the landed netlists. The
 findings are below, with the run that shows each. R22 and R23 concern
-cells that are not drawn yet.
+the drawing of the four cells, and L1 was found while they were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -376,19 +376,48 @@ cells that are not drawn yet.
      - Magic extracts a drawn spiral as plain metal, which merges RFIN and
        S1 and removes the input inductor from the extracted chain.
      - high
-     - Not built yet. The inductor is to leave ``misbal_input`` for a leaf
-       cell of its own that never gets a layout key in a simulated
-       configuration, and the macro's extraction is to call the kit's
-       subcircuit as a black box with RFIN and S1 labelled on both sides.
-     - Not built yet. Listed in ``signoff/pending``.
+     - The inductor left ``misbal_input`` for a cell of its own,
+       ``misbal_ind``, which ``signoff/misbal.toml`` lists with no layout
+       key, so every bench simulates the kit's subcircuit. The input
+       network is drawn and extracted without it. The black box that the
+       macro's extraction is to call, with RFIN and S1 labelled on both
+       sides, belongs to the macro's assembly and is not built yet.
+     - ``signoff run signoff/misbal.toml`` (note "misbal_ind: simulated
+       from the SPICE netlist"), ``signoff run
+       signoff/misbal_input.toml``. The macro part is listed in
+       ``signoff/pending`` (``misbal_macro``).
    * - R23
      - VDDP's 0.5 ohm at 1 GHz is shown only on the schematic.
        Capacitance-only extraction leaves out the strap between the hold
        cell's capacitance and M2P's sources, whose resistance and
        inductance can raise the pair's product at f1 + f2 by up to 3 dB.
      - high
-     - Not built yet. VDDP's capacitance is to be drawn against M2P's
-       source bus, and the top schematic is to carry lumped estimates of
-       the straps between cells (VDDP, M, S1) until the macro is
-       assembled.
-     - Not built yet. Listed in ``signoff/pending``.
+     - The hold cell brings VDDP out along its whole west edge, on met5
+       over VSS on met4, so that the edge can sit against the core's top
+       edge over the M2P block. The top schematic carries lumped
+       estimates for that floorplan: VDDP 0.07 ohm and 5 pH, its VSS
+       return 0.07 ohm, M 1.5 ohm and 60 pH, S1 0.2 ohm and 15 pH, with
+       the reasoning beside each. With every cell drawn and these straps
+       in place the model's IIP2 row holds +20.1 dBm at ff_cold (190 of
+       200 draws) and the transistor IIP2 at code 16 reads +20.9 dBm there
+       (sign-off run). The resistance inside the core is a larger effect,
+       given under L1.
+     - Rows ``iip2`` and ``iip2_code16`` with every cell extracted and the
+       straps in the top schematic. The straps themselves are checked when
+       the macro is assembled (``misbal_macro`` in ``signoff/pending``).
+   * - L1
+     - Capacitance-only extraction also leaves out the resistance inside
+       the core (the VDDP and VSS buses, B, DN, DP and the sources' rows),
+       and the pair's cancellation and M1's at f1 + f2 both hang on it.
+     - high
+     - Shown by simulating the ``iip3`` bench on a copy of the
+       configuration with the core extracted with resistance
+       (``parasitics = "rc"``, about 13,000 resistors, other cells from
+       their schematics). The transistor IIP2 at code 16 moves from +28.6
+       to +26.4 dBm at tt (f2 - f1 from +34.5 to +26.4), from +21.5 to
+       +34.2 dBm at ff_cold, and from +23.0 to +13.2 dBm at ss_hot, where
+       the product at f1 + f2 falls from +34.0 to +13.2 dBm. No fix yet:
+       the core's buses are to be widened where the run shows the
+       resistance that matters, and the sign-off is to simulate the core
+       with resistance, which takes about ten times as long a run.
+     - Not built yet. Listed in ``signoff/pending`` (``core_resistance``).

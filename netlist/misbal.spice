@@ -45,8 +45,9 @@ xcdec9 VSS VDC VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=2 nf=60
 * Straps between cells
 * ----------------------------------------------------------------------------
 * Estimates for the floorplan that the drawn cells allow: the input network
-* below the core with S1 facing the core's S1 trunk, and the hold cell above
-* it with its VDDP edge against the core's top edge over the M2P block.
+* below the core with its S1 edge facing the core's S1 trunk, and the hold
+* cell above the core, turned so that its VDDP edge lies against the core's
+* top edge over the M2P block.
 * Sheet resistances are 0.047 ohm/sq for met3 and met4 and 0.029 for met5,
 * and a via2 or via3 cut is about 3.4 ohm.
 
