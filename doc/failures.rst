@@ -734,8 +734,10 @@ of the deck agree within 0.0001 dB at tt).
 3. Layout
 =========
 
-Each entry below was met while the core's script was first brought to a
-clean DRC and LVS in ``signoff run signoff/misbal_core.toml``.
+Entries 3.1 to 3.7 were met while the core's script was first brought to a
+clean DRC and LVS in ``signoff run signoff/misbal_core.toml``, and the
+later ones while the input network, bias, hold and followers were drawn
+and put into the chain.
 
 3.1 VDD shorted to VSS at first extraction
 ------------------------------------------
@@ -782,3 +784,96 @@ dummy is tied to VSS.
 The first point-symmetric assignment put bit 4 in two diagonal quadrants.
 Slots are now taken in point-symmetric pairs, each farthest from the bit's
 own units, with bit 0 and the dummy at the centre.
+
+3.8 Latch-up rule LU.3 in the bias cell's base-current row
+----------------------------------------------------------
+
+Magic flagged 27 places in the middle of the row of W = 8 um base-current
+units, more than 15 um from any n-tap. A tap line joined to the ring now
+runs on each side of that row.
+
+3.9 Margins unread once the bias and input cells were extracted
+---------------------------------------------------------------
+
+The ``tran`` bench read the Vdsat of the replicas and of the CG sink by
+instance name, and extraction renumbers the devices of a drawn cell, so
+every margin row gave no value. The bench now holds a copy of each device
+at its device's nodes through ideal sources, which load nothing, and reads
+the copy. On the schematic every figure agrees with the earlier reading to
+five digits.
+
+3.10 Implant gaps and via ends in the followers
+-----------------------------------------------
+
+Each follower island took its own nsdm box, which left 0.1 um gaps at 16
+places (nsdm.1), and buses over the full 5 um follower height put via1
+cuts past the ends of the wider sink's stripes (via.4a and via.5a at 64
+places, 356 in Magic). One nsdm box now covers each row, and the buses keep
+0.2 um from the row's edges.
+
+3.11 Oversized polygon in the hold cell's plane
+-----------------------------------------------
+
+The met4 plane over the capacitor array was one polygon with about 1,300
+holes, more than a GDS record holds. It is written in abutting 20 um bands,
+with the same metal.
+
+3.12 Slivers, long resistors and MIM spacing in the input network
+-----------------------------------------------------------------
+
+Straps 5.7 um wide from the degeneration units left 0.08 um slivers
+(met1.3a and met2.3a in Magic) and are now 1.5 um wide. The 42 um sink
+gate filter did not fit a row of the MIM array and is drawn as two series
+units of 21 um, which adds about 0.5 kohm (3 %) to the filter. A 0.69 um
+unit has no room for the two head slots of ``draw_resistor``, so
+``draw_narrow_resistor`` gives it one, and a lone narrow unit needs 0.3 um
+of rpm on each side (rpm.1a). Bottom plates of different nets keep 1.2 um
+of met3 between them (capm.2b and Magic's 1.34 um rule).
+
+3.13 Benches slowed by the extracted fingers
+--------------------------------------------
+
+Magic writes every finger as its own instance, and the hold cell's two MOS
+capacitors came to 4,800 of them. The ``tran`` bench with them ran more
+than eight times slower, and ``ac`` went from 8 to 122 s. Fingers of one
+size on the same four nets are exactly parallel, so ``make reduced`` writes
+each drawn cell's extraction with them merged into one instance with m and
+mult (``misbal/reduce.py``), and ``signoff/misbal.toml`` simulates those
+netlists. The kit scales each instance's mismatch by 1/sqrt(mult), so a
+merged instance draws the same spread of its whole current.
+
+3.14 Planted faults no longer reaching the chain
+------------------------------------------------
+
+The G1 bypass and follower-sink faults patched schematics of cells that
+the chain now simulates from their extraction, so the chain was unchanged
+and neither row could fail. Each fault now patches both views of its cell
+alike, so that LVS still matches and the extraction carries the slip. A
+fault in the drawing alone is caught by LVS instead (``make layout`` with
+the DAC gate fault in ``signoff/misbal_core.toml``).
+
+3.15 Model's source copy ran into the input network
+---------------------------------------------------
+
+With the S1 strap in the top schematic the input network hangs on the
+strap's far end, and the model's copy of the source network grew from the
+fixture's source into the CG sink, which it cannot bias. The copy now ends
+at the input network's end of the strap, and the strap's 0.2 ohm and 15 pH
+are left to the admittance measured at S1.
+
+3.16 Balance and IIP2 margin lost to the drawn followers and input network
+-------------------------------------------------------------------------
+
+The followers' gate nodes carry 48 fF against the 10 fF that the schematic
+estimated, most of it the coupling MIM's bottom plate to the substrate. A
+sees it through the MIM, which upsets the balance of A and B that the core's
+padding sets. With the followers extracted the phase error after trim at tt
+went from 0.19 to 1.96 degrees and the IIP2 at code 16 fell by 0.95 dB
+(``trim`` and ``iip3`` benches at tt). The input network's plate
+capacitance on G2N and G2P and S1's wiring took 1.3 dB more at tt, and
+little at the corners where the row binds. Every row is still met, with
+the model's IIP2 row at +20.1 dBm at ff_cold against +20 dBm (190 of 200
+draws, sign-off run). The shield under the plate tied to OUTP and the
+plate turned over were tried on a copy of the deck and gave -36.5 and
+-36.2 dB of common mode against -36.8 dB. Resizing the core's padding at A
+for the drawn load is the fix left.
