@@ -49,8 +49,12 @@ BUDGETS = {
     "bias network":             0.02,
     "hold and VDDP":            None,
     "M1 residue":               0.07,
+    "straps between cells":     None,
     "other on-chip":            None,
 }
+
+# lumped strap estimates, resistors of the top cell itself
+STRAPS = ("rsvddp", "rsvssh", "rsm", "rss1")
 
 # BSIM4 parts of M2N and M2P other than channel and flicker noise
 M2_PARASITICS = {"rd", "rs", "rg", "igs", "igd", "igb",
@@ -93,6 +97,8 @@ def instance_path(name):
 
 def group_of(fields):
     """Group of an on-chip noise source, or None when no group claims it."""
+    if len(fields) == 2 and fields[0] == "xdut" and fields[1].rsplit("_", 1)[0] in STRAPS:
+        return "straps between cells"
     if len(fields) < 3 or fields[0] != "xdut":
         return None
     block, device, part = fields[1], fields[2], fields[-1]

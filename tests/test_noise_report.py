@@ -30,6 +30,7 @@ R2A = "onoise_r.xdut.xcore.xr2a.rbody"
 RS = "onoise_r.xdut.xinput.xrsa.rbody"
 RB = "onoise_r.xdut.xinput.xrb.rbody"
 INDUCTOR = "onoise_r.xdut.xind.xlin.r9"
+STRAP = "onoise_r.xdut.rsvddp"
 
 # excess noise factor of each part at 300, 600 and 915 MHz
 PARTS = {
@@ -51,6 +52,7 @@ PARTS = {
     RB + "_thermal":     (0.01, 0.01, 0.01),
     DECOUPLING + ".id":  (0.0004, 0.0004, 0.0004),
     HOLD + ".id":        (0.003, 0.0025, 0.002),
+    STRAP + "_thermal":  (0.001, 0.001, 0.001),
     "onoise_rbond_thermal": (1e-8, 1e-8, 1e-8),
 }
 
@@ -67,6 +69,7 @@ EXPECTED = {
     "bias network":             (0.02, 0.012),
     "hold and VDDP":            (0.003, 0.002),
     "M1 residue":               (0.05, 0.06),
+    "straps between cells":     (0.001, 0.001),
     "other on-chip":            (0.0029, 0.0029),
 }
 
@@ -145,6 +148,9 @@ def test_noise_sources_leave_device_totals_out():
     ("onoise.m.xdut.xcore.xip0.msky130_fd_pr__pfet_01v8.id", "other on-chip"),
     ("onoise.m.xdut.xcdec9.msky130_fd_pr__nfet_01v8.1overf", "other on-chip"),
     ("onoise_r.xdut.xrdamp.rsky130_fd_pr__res_generic_po_thermal", "other on-chip"),
+    ("onoise_r.xdut.rsvddp_thermal", "straps between cells"),
+    ("onoise_r.xdut.rsm_1overf", "straps between cells"),
+    ("onoise_r.xdut.rss1_thermal", "straps between cells"),
 ])
 def test_group_of_netlist_names(name, group):
     assert group_of(instance_path(name)) == group
@@ -197,7 +203,7 @@ def test_breakdown_known_answer():
     high = 1.0 + sum(value[1] for value in EXPECTED.values()) + 1e-8
     assert factor[0] == pytest.approx(low, rel=1e-6)
     assert factor[2] == pytest.approx(high, rel=1e-6)
-    assert factor[0] == pytest.approx(2.3059, rel=1e-6)
+    assert factor[0] == pytest.approx(2.3069, rel=1e-6)
 
 
 def test_breakdown_counts_no_device_total_twice():
