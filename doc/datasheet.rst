@@ -47,22 +47,23 @@ The signal path and the bias are drawn below.
                                          both fed with 8 x 8 uA + DAC (TRIM[4:0]) x 8 uA;
                                          VC and VCP from strings of cascode fingers
 
-The macro is built from five leaf cells, each one hand-written SPICE file.
+The macro is built from six leaf cells, each one hand-written SPICE file.
 
 ============  ==========================================================================
 Cell          Contents
 ============  ==========================================================================
 misbal_core   M1 (18 fingers), M2N and M2NC (26 each), M2P and M2PC (104 each), R1 (4
               units) and R2 (13 units) of res_high_po, 45 fF padding at A, trim DAC
-misbal_input  input inductor (half of ind_05_125), CG sink over 130 ohm with a filtered
-              gate, G1 bypass, CcN and CcP, gate resistors
+misbal_ind    input inductor, half of ind_05_125 (the kit's subcircuit)
+misbal_input  CG sink over 130 ohm with a filtered gate, G1 bypass, CcN and CcP, gate
+              resistors
 misbal_bias   IREF mirror, M1 replica for G1, M2N and M2P replicas from one base-plus-DAC
               sum, VC and VCP from strings of cascode fingers at the replica sum,
               references for M and the followers, EN buffer and power-down
               switches, start-up follower of VC
 misbal_hold   follower and sink holding M, M's capacitance, VDDP's feed and decoupling
 misbal_buf    coupling capacitors, source followers and their sinks over 68 ohm
-misbal        the five cells, supply decoupling and wire-load estimates between cells
+misbal        the six cells, supply decoupling, strap and wire-load estimates between cells
 ============  ==========================================================================
 
 2. Ports
@@ -274,7 +275,7 @@ netlists.
   frequency at every corner with the core extracted, imbalance and phase
   against code, IIP3 against input power with the slopes
   (``make sweeps``).
-- ``doc/plots/misbal_core_layout.png``: the drawn core (``make layout-plot``).
+- ``doc/plots/drawn_cells.png``: the five drawn cells side by side (``make layout-plot``).
 
 7. Trim and production test
 ===========================
@@ -386,20 +387,91 @@ copy), so the fault is aimed at the common mode.
 9. Layout
 =========
 
-The core (``misbal_core``) is drawn by ``layout/misbal_core.py`` with
-klayout.db: M1 among M2N's fingers in a common-centroid row with dummies,
-M2P in its own row with its replica's fingers, the cascodes beside their
-devices, R1 and R2 units common-centroid, and the 31 DAC units with one
-dummy in a common-centroid array, with guard rings and labelled ports.
-``signoff run signoff/misbal_core.toml`` passes (DRC in KLayout and Magic,
-LVS in netgen, the gain row on the chain with the core extracted, 17.6 dB
-at tt and 16.7 dB at ff_cold). The core's area is 7230.5 um2
-(``misbal_core.area_um2``), with R2 at 13 units and a dummy in the
-resistor array. The other four cells are not drawn, so the macro's area is
-not given. Their MOS and MIM capacitance (M's 0.6 nF, VDDP's 0.5 nF, the
-100 pF supply decoupling and about 40 pF of MIM) and the input inductor
-(half of ind_05_125, whose whole outline the kit draws) would take most of
-it.
+Every leaf cell but the input inductor is drawn, each by its own
+klayout.db script under ``layout/`` (``make layout``), from the steps that
+``layout/shapes.py`` shares: rows of fingers with gate bars and dummy ties,
+tap rings, via stacks, resistor units and MIM units. Each script draws the
+matching that its cell needs, as the table below gives.
+
+============  =============================================================================
+Cell          Drawn as
+============  =============================================================================
+misbal_core   M1 among M2N's fingers in a common-centroid row with dummies, M2P with its
+              replica's fingers, the cascodes beside their devices, R1 and R2 units
+              common-centroid, the 31 DAC units and a dummy in a common-centroid array
+misbal_input  the CG sink in one row over its degeneration, 13 MIM units in three rows,
+              with S1's port, the sink and every CcN and CcP unit along the top edge that
+              faces M1's source in the core
+misbal_bias   every PMOS mirror unit from PB in one common-centroid array with dummies,
+              the M2N replica interdigitated with its copy, the M2P replica
+              common-centroid, the cascode strings beside their replicas, six MIM
+              bypass units over the blocks
+misbal_hold   M's and VDDP's MOS capacitance as arrays of 10 um fingers with taps, VDDP
+              along the whole west edge on met5 over VSS on met4, the hold follower
+              interdigitated with its sink, VDDP's feed as a wide poly resistor
+misbal_buf    the two sides mirror images about one axis, each follower interdigitated
+              with its sink, the coupling capacitors and gate resistors matched across it
+============  =============================================================================
+
+Each cell passes ``signoff run signoff/CELL.toml``: DRC in KLayout's deck
+and in Magic, LVS in netgen, extraction with capacitance only, and the
+locked row of its limits file (S11 for the input network, the chain's gain
+for the others) at the four corners on the chain with that cell extracted.
+The areas and wiring capacitances below come from those runs
+(``CELL.area_um2`` and ``CELL.wiring_fF``) in ``make test``.
+
+============  =================  ===========  ===========
+Cell          Size (um)          Area (um2)   Wiring (fF)
+============  =================  ===========  ===========
+misbal_core   94.0 x 76.9        7,230        1,110
+misbal_input  173.8 x 98.2       17,072       1,420
+misbal_bias   80.1 x 203.8       16,323       2,453
+misbal_hold   502.2 x 333.0      167,224      24,450
+misbal_buf    104.3 x 63.3       6,602        655
+Sum                              214,451
+============  =================  ===========  ===========
+
+The drawn cells come to 0.214 mm2 against the plan's 0.25 mm2 for the whole
+macro. The hold cell's MOS gates alone take 0.132 mm2. The input inductor
+is not drawn, and the kit gives only its subcircuit. Its footprint is
+estimated at about 0.05 mm2: a square spiral of five turns of 5 um trace at
+5 um spacing around a 125 um opening measures about 215 um a side and
+gives about 7 nH by the modified Wheeler formula ("Simple Accurate
+Expressions for Planar Spiral Inductances", section II), near the model's
+5.8 nH. With the 100 pF of supply decoupling (about 0.012 mm2 of MOS gate,
+not drawn yet) and the straps between cells, the macro is estimated at
+about 0.28 mm2, over the plan's budget. The figure is an estimate until
+the macro is assembled.
+
+The chain's benches simulate each drawn cell from Magic's netlist with its
+parallel fingers merged into one instance with m and mult (``make
+reduced``, ``misbal/reduce.py``). The hold cell's two capacitors alone come
+to 4,800 fingers, which made every bench eight or more times slower. The
+kit scales each instance's mismatch by 1/sqrt(mult), so a merged instance
+draws the same spread of its whole current as its fingers apart.
+
+Until the macro is assembled, the top schematic carries lumped estimates of
+the straps between cells, for a floorplan with the input network below the
+core (S1 facing the core's S1 trunk) and the hold cell above it, turned so
+that its VDDP edge lies against the core's top edge over the M2P block.
+
+=========================  ===========  ==========  ==============================================
+Strap                      Resistance   Inductance  Geometry
+=========================  ===========  ==========  ==============================================
+VDDP, hold to core         0.07 ohm     5 pH        15 um of met4 and met5, 10 um wide, over VSS
+VSS return of the hold     0.07 ohm     in VDDP's   the same, on met4
+M, hold to core            1.5 ohm      60 pH       60 um of met3, 2 um wide
+S1, input network to core  0.2 ohm      15 pH       15 um of met3 and met4, 4 um wide
+=========================  ===========  ==========  ==============================================
+
+Capacitance-only extraction also leaves out the resistance inside the
+cells. Simulated with the core's resistance extracted (about 13,000
+resistors), the transistor IIP2 at code 16 moves by several dB either way
+at the corners (design review, section 5, finding L1), which stands as an
+open item.
+
+``doc/plots/drawn_cells.png`` shows the five drawn cells side by side
+(``make layout-plot``).
 
 10. Open items
 ==============

@@ -40,19 +40,21 @@ mismatch. AC-coupled source followers drive the mixer.
                                        VC and VCP from diode strings at the replica sum
 ```
 
-The cells are hand-written SPICE, one a file under `netlist/`. The core is
-also drawn, by `layout/misbal_core.py`. The datasheet, `doc/datasheet.rst`,
-gives the full characteristics, the trim procedure, the error model and the
+The cells are hand-written SPICE, one a file under `netlist/`. Every cell
+but the input inductor is also drawn, each by its own klayout.db script
+under `layout/` (`make layout`). The datasheet, `doc/datasheet.rst`, gives
+the full characteristics, the trim procedure, the error model and the
 layout.
 
 | Cell | Contents |
 |---|---|
 | misbal_core | M1 (18 fingers), M2N and M2NC (26 each), M2P and M2PC (104 each), R1 (4 units) and R2 (13 units) of res_high_po, 45 fF padding at A, trim DAC with pin inverters |
-| misbal_input | input inductor (half of ind_05_125), CG sink over 130 ohm with a filtered gate, G1 bypass, CcN and CcP, the two gate resistors |
+| misbal_ind | input inductor, half of ind_05_125 (the kit's subcircuit) |
+| misbal_input | CG sink over 130 ohm with a filtered gate, G1 bypass, CcN and CcP, the two gate resistors |
 | misbal_bias | IREF mirror, M1 replica for G1, M2N replica D2 and M2P replica D2P from one base-plus-DAC sum, VC and VCP from strings of cascode fingers at the replica sum, the references for M and the followers, the EN buffer and power-down switches, the start-up follower of VC |
 | misbal_hold | follower and sink that hold M, M's capacitance, VDDP's feed and decoupling |
 | misbal_buf | coupling capacitors, source followers and their sinks over 68 ohm |
-| misbal | the five cells, supply decoupling and wire-load estimates between cells |
+| misbal | the six cells, supply decoupling, strap and wire-load estimates between cells |
 
 ## 2. Ports
 
@@ -164,7 +166,7 @@ mismatch draw. Two starts of one sample give the same balance at code 16
 
 The response at tt is shown in `doc/plots/response_tt.png`, made by
 `make plots` from the schematic, and the drawn core in
-`doc/plots/misbal_core_layout.png`, made by `make layout-plot`.
+`doc/plots/drawn_cells.png`, made by `make layout-plot`.
 
 ## 4. Noise breakdown
 
@@ -220,7 +222,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 | `make run` | set-up, then the whole chain at tt: gain and power (tran), gain and S11 (ac), NF (noise) |
 | `make test` | set-up, pytest, then `signoff run` on every configuration in `signoff/` (1205 s on 8 cores in `.ci/run` on a fresh clone at commit ea0e3de, while other recorded runs shared the machine) |
 | `make layout` | `build/gds/misbal_core.gds`, which `make test` builds first |
-| `make layout-plot` | `doc/plots/misbal_core_layout.png` |
+| `make layout-plot` | `doc/plots/drawn_cells.png` |
 | `make noise-breakdown` | the device table of section 4 |
 | `make plots` | `doc/plots/response_tt.png` |
 | `make crossed`, `make mismatch`, `make repeat-check` | the recorded runs of section 6 |
