@@ -412,12 +412,15 @@ the drawing of the four cells, and L1 was found while they were drawn.
      - high
      - Shown by simulating the ``iip3`` bench on a copy of the
        configuration with the core extracted with resistance
-       (``parasitics = "rc"``, about 13,000 resistors, other cells from
-       their schematics). The transistor IIP2 at code 16 moves from +28.6
-       to +26.4 dBm at tt (f2 - f1 from +34.5 to +26.4), from +21.5 to
-       +34.2 dBm at ff_cold, and from +23.0 to +13.2 dBm at ss_hot, where
-       the product at f1 + f2 falls from +34.0 to +13.2 dBm. No fix yet:
-       the core's buses are to be widened where the run shows the
-       resistance that matters, and the sign-off is to simulate the core
-       with resistance, which takes about ten times as long a run.
+       (``parasitics = "rc"``, about 13,000 resistors) and the other cells
+       from their schematics, against the same netlists extracted with
+       capacitance only. The transistor IIP2 at code 16 moves from +28.6 to
+       +26.4 dBm at tt (the product at f2 - f1 from +34.5 to +26.4 dBm) and
+       from +21.5 to +34.2 dBm at ff_cold. At ss_hot, with the straps in
+       the top schematic, it falls from +23.0 to +13.2 dBm, because the
+       product at f1 + f2 falls from +34.6 to +13.2 dBm, and IIP3 falls
+       from +0.4 to -1.4 dBm. No fix yet: the core's buses are to be
+       widened where such runs show the resistance that matters, and the
+       sign-off is to simulate the core with resistance, which takes about
+       ten times as long a run.
      - Not built yet. Listed in ``signoff/pending`` (``core_resistance``).

@@ -207,10 +207,10 @@ The tools below must be on PATH. `.ci/run` installs the Python packages (in
 
 | Tool | Use |
 |---|---|
-| signoff | the project's sign-off: runs every bench at every corner and judges each row, and checks the drawn core |
+| signoff | the project's sign-off: runs every bench at every corner and judges each row, and checks the drawn cells |
 | ngspice 45 | every simulation, with the PDK's combined models under `$PDK_ROOT/sky130A` |
-| Magic, netgen, KLayout | DRC, extraction and LVS of the drawn core, through signoff |
-| `$PYTHON_EXE` with the klayout module | the layout script |
+| Magic, netgen, KLayout | DRC, extraction and LVS of the drawn cells, through signoff |
+| `$PYTHON_EXE` with the klayout module | the layout scripts |
 | python3, make | benches' figures, trim search, tests |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
@@ -221,7 +221,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 |---|---|
 | `make run` | set-up, then the whole chain at tt: gain and power (tran), gain and S11 (ac), NF (noise) |
 | `make test` | set-up, pytest, then `signoff run` on every configuration in `signoff/` (1205 s on 8 cores in `.ci/run` on a fresh clone at commit ea0e3de, while other recorded runs shared the machine) |
-| `make layout` | `build/gds/misbal_core.gds`, which `make test` builds first |
+| `make layout` | `build/gds/CELL.gds` of every drawn cell |
+| `make reduced` | each drawn cell's extraction with its parallel fingers merged (`build/reduced/`), which the chain's benches simulate and `make test` builds first |
 | `make layout-plot` | `doc/plots/drawn_cells.png` |
 | `make noise-breakdown` | the device table of section 4 |
 | `make plots` | `doc/plots/response_tt.png` |
