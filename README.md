@@ -72,57 +72,61 @@ The top cell `misbal` has these ports, in this order.
 ## 3. Results
 
 The table below holds every row of the specification. All figures come from
-one `signoff run signoff/misbal.toml` (`make test` in `.ci/run` on a fresh
-clone at commit ea0e3de) with the drawn core extracted (Magic, capacitance
-only) and the other cells from their schematics, at the four locked
-corners tt, ss_hot, ss_cold and ff_cold, with 20 mismatch samples a corner
-on the balance rows. The benches feed the 20 uA reference from a supply of
-its own, so the power rows count the VDD pin alone and lost the
-reference's 36 uW that earlier runs included.
+one `signoff run signoff/misbal.toml` at commit 20fe6d6 (SIGNOFF OPEN, the
+two planted faults caught) with the five drawn cells extracted (Magic,
+capacitance only, parallel fingers merged by `make reduced`) and the input
+inductor from the kit's subcircuit, at the four locked corners tt, ss_hot,
+ss_cold and ff_cold, with 20 mismatch samples a corner on the balance rows.
+signoff words every row "on the schematic" because `misbal_ind` has no
+layout. The top schematic carries lumped estimates of the straps between
+cells (datasheet, section 9). The benches feed the 20 uA reference from a
+supply of its own, so the power rows count the VDD pin alone. The column
+"Before" gives the worst corner with only the core drawn (commit ea0e3de).
 
-| Row | Limit | tt | Worst corner | Source | Status |
-|---|---|---|---|---|---|
-| function_typical, tran gain at 915 MHz | >= 10 dB | 17.8 dB | (tt only) | extracted core | met |
-| function, tran gain at 915 MHz | >= 10 dB | 17.8 dB | 16.8 dB (ff_cold) | extracted core | met |
-| startup, gain after a 1 us supply ramp less gain from the operating point | <= 0.2 dB | 0.00003 dB | 0.00007 dB (ss_hot) | extracted core | met |
-| gain, 0.3 to 1.0 GHz | >= 10 dB | 17.7 dB | 16.7 dB (ff_cold) | extracted core | met |
-| noise_figure, 0.3 to 1.0 GHz | <= 5 dB | 4.00 dB | 4.52 dB (ss_hot) | extracted core | met |
-| s11, 0.3 to 1.0 GHz | <= -10 dB | -20.6 dB | -18.5 dB (ff_cold) | extracted core | met |
-| amplitude_imbalance after trim | <= 0.5 dB | 0.07 dB | 0.26 dB (ss_cold) | extracted core | met |
-| phase_error after trim | <= 5 deg | 0.54 deg | 1.09 deg (ss_hot) | extracted core | met |
-| iip3, 900 and 1000 MHz | >= -12 dBm | +4.6 dBm | +0.6 dBm (ss_hot) | extracted core | met |
-| iip2 after trim, 190 of 200 draws | >= +20 dBm | +25.4 dBm | +20.7 dBm (ff_cold) | model | met |
-| power at code 16 | <= 35 mW | 22.8 mW | (tt only) | extracted core | met |
-| model_gain_400 | <= 0.5 dB | 0.07 dB | 0.07 dB (ff_cold) | model | met |
-| model_gain_915 | <= 0.5 dB | 0.06 dB | 0.07 dB (ff_cold) | model | met |
-| noise_figure_915 (stretch) | <= 3.0 dB | 3.95 dB | (tt only) | extracted core | missed, gates nothing |
-| iip2_stretch (stretch) | >= +30 dBm | +25.4 dBm | +20.7 dBm (ff_cold) | model | missed, gates nothing |
+| Row | Limit | tt | Worst corner | Before | Source | Status |
+|---|---|---|---|---|---|---|
+| function_typical, tran gain at 915 MHz | >= 10 dB | 17.6 dB | (tt only) | 17.8 dB | extracted | met |
+| function, tran gain at 915 MHz | >= 10 dB | 17.6 dB | 16.6 dB (ff_cold) | 16.8 dB | extracted | met |
+| startup, gain after a 1 us supply ramp less gain from the operating point | <= 0.2 dB | 0.00003 dB | 0.0001 dB (ss_hot) | 0.00007 dB | extracted | met |
+| gain, 0.3 to 1.0 GHz | >= 10 dB | 17.5 dB | 16.5 dB (ff_cold) | 16.7 dB | extracted | met |
+| noise_figure, 0.3 to 1.0 GHz | <= 5 dB | 4.09 dB | 4.63 dB (ss_hot) | 4.52 dB | extracted | met |
+| s11, 0.3 to 1.0 GHz | <= -10 dB | -18.3 dB | -16.9 dB (ss_cold) | -18.5 dB | extracted | met |
+| amplitude_imbalance after trim | <= 0.5 dB | 0.08 dB | 0.24 dB (ss_cold) | 0.26 dB | extracted | met |
+| phase_error after trim | <= 5 deg | 1.73 deg | 2.09 deg (ss_cold) | 1.09 deg | extracted | met |
+| iip3, 900 and 1000 MHz | >= -12 dBm | +4.3 dBm | +0.2 dBm (ss_hot) | +0.6 dBm | extracted | met |
+| iip2 after trim, 190 of 200 draws | >= +20 dBm | +24.2 dBm | +20.1 dBm (ff_cold) | +20.7 dBm | model | met |
+| power at code 16 | <= 35 mW | 22.8 mW | (tt only) | 22.8 mW | extracted | met |
+| model_gain_400 | <= 0.5 dB | 0.08 dB | 0.08 dB (ff_cold) | 0.07 dB | model | met |
+| model_gain_915 | <= 0.5 dB | 0.06 dB | 0.08 dB (ff_cold) | 0.07 dB | model | met |
+| noise_figure_915 (stretch) | <= 3.0 dB | 4.03 dB | (tt only) | 3.95 dB | extracted | missed, gates nothing |
+| iip2_stretch (stretch) | >= +30 dBm | +24.2 dBm | +20.1 dBm (ff_cold) | +20.7 dBm | model | missed, gates nothing |
 
-The drawn core passes `signoff run signoff/misbal_core.toml` (DRC in
-KLayout's deck and Magic, LVS in netgen, the gain row on the chain with the
-core extracted) at 7230 um2 (`misbal_core.area_um2`) in the same `make test`.
+Each drawn cell passes `signoff run signoff/CELL.toml` (DRC in KLayout's
+deck and Magic, LVS in netgen, the locked row on the chain with that cell
+extracted) in the same `make test`. The datasheet, section 9, gives each
+cell's area and wiring capacitance.
 
 The configuration adds rows of its own for headroom, the CS stack, common
 mode, power-down and second-order linearity, listed below from the same run.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| sink_headroom, CG sink Vds less Vdsat | >= 0.05 V | 0.124 V | 0.094 V (ss_hot) | met |
+| sink_headroom, CG sink Vds less Vdsat | >= 0.05 V | 0.124 V | 0.093 V (ss_hot) | met |
 | g1_headroom, VDD less G1 | >= 0.2 V | 0.462 V | 0.205 V (ss_hot) | met |
 | m2n_margin, code 0 and code 31 | >= 0.05 V | 0.214, 0.247 V | 0.162 V (ss_cold, code 0) | met |
 | m2nc_margin, code 0 and code 31 | >= 0.05 V | 0.346, 0.162 V | 0.080 V (ss_hot, code 31) | met |
 | m2p_margin, code 0 and code 31 | >= 0.05 V | 0.184, 0.241 V | 0.092 V (ss_cold, code 31) | met |
 | m2pc_margin, code 0 and code 31 | >= 0.05 V | 0.562, 0.267 V | 0.179 V (ss_hot, code 31) | met |
 | m_offset, M less VNM, code 0 and code 31 | <= 0.05 V | 0.020, 0.017 V | 0.039 V (ff_cold, code 0) | met |
-| power_code31 | <= 35 mW | 28.7 mW | (tt only) | met |
+| power_code31 | <= 35 mW | 28.6 mW | (tt only) | met |
 | output_level, OUTP and OUTN DC | 0.5 to 0.9 V | 0.817 V | 0.761 to 0.838 V (ss_hot, ff_cold) | met |
-| output_common_mode at 1 GHz, code 16 | <= -25 dB | -40.5 dB | -30.9 dB (ff_cold) | met |
-| pd_current, VDD pin with EN low | <= 1 uA | 0.004 uA | 0.009 uA (ss_hot) | met |
-| wake_time, EN's edge to within 0.5 dB of the settled amplitude | <= 2 us | 0.66 us | 0.88 us (ss_hot) | met |
-| enable_gain_error, gain after wake less gain with EN high | <= 0.1 dB | 0.002 dB | 0.002 dB (tt) | met |
-| iip2_code16, transistor IIP2 at code 16 | >= +26 dBm | +28.6 dBm | +21.5 dBm (ff_cold) | missed, in `signoff/pending` |
-| iip2_difference, model IIP2 at f2 - f1 after trim, 190 of 200 draws | >= +20 dBm | +29.3 dBm | +22.6 dBm (ss_hot) | met |
-| model_iip2_code16, model less transistor IIP2 at code 16 | <= 1 dB | 0.84 dB | 0.84 dB (tt) | met |
+| output_common_mode at 1 GHz, code 16 | <= -25 dB | -36.4 dB | -28.4 dB (ss_hot) | met |
+| pd_current, VDD pin with EN low | <= 1 uA | 0.004 uA | 0.010 uA (ss_hot) | met |
+| wake_time, EN's edge to within 0.5 dB of the settled amplitude | <= 2 us | 0.71 us | 0.93 us (ss_hot) | met |
+| enable_gain_error, gain after wake less gain with EN high | <= 0.1 dB | 0.0001 dB | 0.0004 dB (ss_hot) | met |
+| iip2_code16, transistor IIP2 at code 16 | >= +26 dBm | +26.6 dBm | +20.9 dBm (ff_cold) | missed, in `signoff/pending` |
+| iip2_difference, model IIP2 at f2 - f1 after trim, 190 of 200 draws | >= +20 dBm | +30.3 dBm | +22.7 dBm (ss_hot) | met |
+| model_iip2_code16, model less transistor IIP2 at code 16 | <= 1 dB | 0.46 dB | 0.46 dB (tt) | met |
 
 The IREF pin sits at 11 to 25 mV while EN is low (`iref_off_v`, printed by
 the `enable` bench beside `pd_current_ua`). The datasheet gives the
@@ -130,8 +134,10 @@ power-down sequence and the figures at each corner.
 
 The stack margins are the Vds of each device, read at its drain in the
 extracted core, less the Vdsat of its replica in `misbal_bias`, which runs
-at the device's current density. The drawn core's devices are renumbered by
-extraction and cannot be probed by name.
+at the device's current density, and the sink's margin is read the same way
+from a copy of one sink unit. Extraction renumbers a drawn cell's devices,
+so the bench holds copies of the replicas and of the sink unit at their
+devices' nodes through ideal sources and reads the copies.
 
 The trim searches the code at 1.8 V and 27 C on each corner's process and
 mismatch draw, by successive approximation on the sign of the imbalance and
@@ -139,8 +145,8 @@ a look at the result's neighbours, and keeps the code of least imbalance
 among all that it measured. It then holds that code at the corner's own
 supply and temperature, as a trimmed part is used. The balance rows are
 taken at the held code. In the same run the imbalance at code 16 before
-trim spans -0.76 to +0.98 dB over the 80 samples, and the codes found span
-11 to 24 (tt 14 to 20, ss_hot and ss_cold 11 to 17, ff_cold 19 to 24).
+trim spans -0.92 to +0.49 dB over the 80 samples, and the codes found span
+11 to 21 (tt 13 to 17, ss_hot and ss_cold 11 to 14, ff_cold 17 to 21).
 
 The `iip3` bench prints the transistor IIP2 at code 16 without trim or
 mismatch for each product apart, and the lower of the two is held by the
@@ -148,16 +154,22 @@ project's row `iip2_code16`. In the same run they read as follows.
 
 | Corner | f2 - f1 | f1 + f2 |
 |---|---|---|
-| tt | +34.5 dBm | +28.6 dBm |
-| ss_hot | +23.0 dBm | +34.0 dBm |
-| ss_cold | +41.4 dBm | +22.9 dBm |
-| ff_cold | +26.9 dBm | +21.5 dBm |
+| tt | +34.1 dBm | +26.6 dBm |
+| ss_hot | +22.1 dBm | +32.3 dBm |
+| ss_cold | +38.4 dBm | +21.3 dBm |
+| ff_cold | +26.8 dBm | +20.9 dBm |
 
 The input inductor cancels M1's product at f1 + f2 at tt and ss_hot. At
 the cold corners M1's conductance stands above the source admittance that
 S1 sees at 1.9 GHz, so part of M1's product remains, and at ss_hot the
 pair's own product at f2 - f1 is the lower (Design failures, sections 1.18
-and 1.19).
+and 1.19). With every cell drawn the lower product fell by 0.6 to 2.0 dB
+against the run with only the core drawn (+28.6, +23.0, +22.9 and
++21.5 dBm), mostly through the followers' gate nodes and the input
+network's plate capacitance (Design failures, section 3.16). The core's
+own wiring resistance, which capacitance-only extraction leaves out, moves
+these figures by several dB either way (design review, finding L1, in
+`signoff/pending`).
 
 A trim search runs each supply and temperature in one ngspice start, setting
 the code through the pin sources, so every code of a sample sees one
@@ -165,7 +177,7 @@ mismatch draw. Two starts of one sample give the same balance at code 16
 (`make repeat-check`, tt sample 1, figures in section 6).
 
 The response at tt is shown in `doc/plots/response_tt.png`, made by
-`make plots` from the schematic, and the drawn core in
+`make plots` from the schematic, and the drawn cells in
 `doc/plots/drawn_cells.png`, made by `make layout-plot`.
 
 ## 4. Noise breakdown
