@@ -71,7 +71,7 @@ misbal        the six cells, supply decoupling, strap and wire-load estimates be
 
 The top cell ``misbal`` has the ports below, in this order. DC levels are
 from the ``tran`` bench of ``signoff run signoff/misbal.toml`` at tt with
-the core extracted.
+every drawn cell extracted (commit 20fe6d6).
 
 ==============  =========  =================================================================
 Port            Direction  Function
@@ -110,35 +110,37 @@ Trim                     code 0 to 31 on the TRIM pins, searched at test
 
 The table holds every row of the specification at tt and at the worst of
 the four locked corners. Transistor figures come from one
-``signoff run signoff/misbal.toml`` (``make test`` in ``.ci/run`` on a fresh
-clone at commit ea0e3de), with the drawn core extracted (Magic,
-capacitance only) and the other cells from their schematics. Model figures
-come from that run's ``model`` bench. The balance rows take 20 mismatch
-samples at each corner, the IIP2 row 200 draws of the model. Supply power
-is the VDD pin's alone, because the benches feed the 20 uA reference from
-a supply of its own (36 uW at 1.8 V, which earlier runs counted).
+``signoff run signoff/misbal.toml`` at commit 20fe6d6, with the five drawn
+cells extracted (Magic, capacitance only, parallel fingers merged) and the
+input inductor from the kit's subcircuit, and the straps between cells as
+estimated in section 9. Model figures come from that run's ``model`` bench.
+The balance rows take 20 mismatch samples at each corner, the IIP2 row 200
+draws of the model. Supply power is the VDD pin's alone, because the
+benches feed the 20 uA reference from a supply of its own.
 
 ====================================  ==========  ==========  ====================  =========  ===========
 Row                                   Limit       tt          Worst corner          Source     Status
 ====================================  ==========  ==========  ====================  =========  ===========
-Gain, tran at 915 MHz, code 16        >= 10 dB    17.8 dB     16.8 dB (ff_cold)     extracted  met
-Gain, 0.3 to 1.0 GHz                  >= 10 dB    17.7 dB     16.7 dB (ff_cold)     extracted  met
-Noise figure, 0.3 to 1.0 GHz          <= 5 dB     4.00 dB     4.52 dB (ss_hot)      extracted  met
-S11 with 200 fF pad, 0.3 to 1.0 GHz   <= -10 dB   -20.6 dB    -18.5 dB (ff_cold)    extracted  met
-Amplitude imbalance after trim        <= 0.5 dB   0.07 dB     0.26 dB (ss_cold)     extracted  met
-Phase error after trim                <= 5 deg    0.54 deg    1.09 deg (ss_hot)     extracted  met
-IIP3, 900 and 1000 MHz                >= -12 dBm  +4.6 dBm    +0.6 dBm (ss_hot)     extracted  met
-IIP2 after trim, 190 of 200 draws     >= +20 dBm  +25.4 dBm   +20.7 dBm (ff_cold)   model      met
+Gain, tran at 915 MHz, code 16        >= 10 dB    17.6 dB     16.6 dB (ff_cold)     extracted  met
+Gain, 0.3 to 1.0 GHz                  >= 10 dB    17.5 dB     16.5 dB (ff_cold)     extracted  met
+Noise figure, 0.3 to 1.0 GHz          <= 5 dB     4.09 dB     4.63 dB (ss_hot)      extracted  met
+S11 with 200 fF pad, 0.3 to 1.0 GHz   <= -10 dB   -18.3 dB    -16.9 dB (ss_cold)    extracted  met
+Amplitude imbalance after trim        <= 0.5 dB   0.08 dB     0.24 dB (ss_cold)     extracted  met
+Phase error after trim                <= 5 deg    1.73 deg    2.09 deg (ss_cold)    extracted  met
+IIP3, 900 and 1000 MHz                >= -12 dBm  +4.3 dBm    +0.2 dBm (ss_hot)     extracted  met
+IIP2 after trim, 190 of 200 draws     >= +20 dBm  +24.2 dBm   +20.1 dBm (ff_cold)   model      met
 Power at code 16                      <= 35 mW    22.8 mW     (tt only)             extracted  met
-Start-up gain change, 1 us ramp       <= 0.2 dB   0.00003 dB  0.00007 dB (ss_hot)   extracted  met
-Model gain error at 400 MHz           <= 0.5 dB   0.07 dB     0.07 dB (ff_cold)     model      met
-Model gain error at 915 MHz           <= 0.5 dB   0.06 dB     0.07 dB (ff_cold)     model      met
-Noise figure at 915 MHz (stretch)     <= 3.0 dB   3.95 dB     (tt only)             extracted  missed
-IIP2 after trim (stretch)             >= +30 dBm  +25.4 dBm   +20.7 dBm (ff_cold)   model      missed
+Start-up gain change, 1 us ramp       <= 0.2 dB   0.00003 dB  0.0001 dB (ss_hot)    extracted  met
+Model gain error at 400 MHz           <= 0.5 dB   0.08 dB     0.08 dB (ff_cold)     model      met
+Model gain error at 915 MHz           <= 0.5 dB   0.06 dB     0.08 dB (ff_cold)     model      met
+Noise figure at 915 MHz (stretch)     <= 3.0 dB   4.03 dB     (tt only)             extracted  missed
+IIP2 after trim (stretch)             >= +30 dBm  +24.2 dBm   +20.1 dBm (ff_cold)   model      missed
 ====================================  ==========  ==========  ====================  =========  ===========
 
-The IIP2 row is met at every corner, with 0.7 dB to spare at ff_cold,
-where the product at f1 + f2 is the lower. The noise figure at 915 MHz and
+The IIP2 row is met at every corner, with 0.1 dB to spare at ff_cold,
+where the product at f1 + f2 is the lower. It had 0.7 dB with only the core
+drawn. The followers' gate nodes and the input network's plate capacitance
+took the difference (Design failures, section 3.16). The noise figure at 915 MHz and
 the IIP2 stretch goal are missed and gate nothing.
 
 The project holds the design to further rows of its own in the same run,
@@ -147,22 +149,22 @@ listed below.
 =======================================  ==========  ==============  ==========================  ======
 Row                                      Limit       tt              Worst corner                Status
 =======================================  ==========  ==============  ==========================  ======
-CG sink Vds less Vdsat                   >= 0.05 V   0.124 V         0.094 V (ss_hot)            met
+CG sink Vds less Vdsat                   >= 0.05 V   0.124 V         0.093 V (ss_hot)            met
 VDD less G1                              >= 0.2 V    0.462 V         0.205 V (ss_hot)            met
 M2N margin, codes 0 and 31               >= 0.05 V   0.214, 0.247 V  0.162 V (ss_cold, code 0)   met
 M2NC margin, codes 0 and 31              >= 0.05 V   0.346, 0.162 V  0.080 V (ss_hot, code 31)   met
 M2P margin, codes 0 and 31               >= 0.05 V   0.184, 0.241 V  0.092 V (ss_cold, code 31)  met
 M2PC margin, codes 0 and 31              >= 0.05 V   0.562, 0.267 V  0.179 V (ss_hot, code 31)   met
 M less VNM, codes 0 and 31               <= 0.05 V   0.020, 0.017 V  0.039 V (ff_cold, code 0)   met
-Power at code 31                         <= 35 mW    28.7 mW         (tt only)                   met
+Power at code 31                         <= 35 mW    28.6 mW         (tt only)                   met
 Output DC level                          0.5-0.9 V   0.817 V         0.761 to 0.838 V            met
-Output common mode at 1 GHz              <= -25 dB   -40.5 dB        -30.9 dB (ff_cold)          met
-Idle current with EN low                 <= 1 uA     0.004 uA        0.009 uA (ss_hot)           met
-Wake time                                <= 2 us     0.66 us         0.88 us (ss_hot)            met
-Gain after wake less gain with EN high   <= 0.1 dB   0.002 dB        0.002 dB (tt)               met
-Transistor IIP2 at code 16               >= +26 dBm  +28.6 dBm       +21.5 dBm (ff_cold)         missed
-Model IIP2 at f2 - f1, 190 of 200 draws  >= +20 dBm  +29.3 dBm       +22.6 dBm (ss_hot)          met
-Model less transistor IIP2 at code 16    <= 1 dB     0.84 dB         0.84 dB (tt)                met
+Output common mode at 1 GHz              <= -25 dB   -36.4 dB        -28.4 dB (ss_hot)           met
+Idle current with EN low                 <= 1 uA     0.004 uA        0.010 uA (ss_hot)           met
+Wake time                                <= 2 us     0.71 us         0.93 us (ss_hot)            met
+Gain after wake less gain with EN high   <= 0.1 dB   0.0001 dB       0.0004 dB (ss_hot)          met
+Transistor IIP2 at code 16               >= +26 dBm  +26.6 dBm       +20.9 dBm (ff_cold)         missed
+Model IIP2 at f2 - f1, 190 of 200 draws  >= +20 dBm  +30.3 dBm       +22.7 dBm (ss_hot)          met
+Model less transistor IIP2 at code 16    <= 1 dB     0.46 dB         0.46 dB (tt)                met
 =======================================  ==========  ==============  ==========================  ======
 
 The replicas carry 192 uA at code 16 and the DAC adds 8 uA a code. The
@@ -173,10 +175,10 @@ for each product apart, as below.
 =======  ============  ============
 Corner   f2 - f1       f1 + f2
 =======  ============  ============
-tt       +34.5 dBm     +28.6 dBm
-ss_hot   +23.0 dBm     +34.0 dBm
-ss_cold  +41.4 dBm     +22.9 dBm
-ff_cold  +26.9 dBm     +21.5 dBm
+tt       +34.1 dBm     +26.6 dBm
+ss_hot   +22.1 dBm     +32.3 dBm
+ss_cold  +38.4 dBm     +21.3 dBm
+ff_cold  +26.8 dBm     +20.9 dBm
 =======  ============  ============
 
 The crossed corners of ``make crossed`` (report "misbal at crossed
@@ -189,19 +191,21 @@ nearest their limits.
 Corner      NF max   Sink margin  Idle, EN low  Wake time  IIP2 at code 16
 ==========  =======  ===========  ============  =========  ==================
 sf_room     3.94 dB  0.126 V      0.002 uA      0.67 us    +31.0 dBm
-sf_cold     3.22 dB  0.135 V      0.002 uA      0.66 us    +21.6 dBm (missed)
-fs_room     3.97 dB  0.121 V      0.013 uA      0.63 us    +26.1 dBm
-fs_cold     3.31 dB  0.128 V      0.002 uA      0.67 us    +23.7 dBm (missed)
-ff_hot_low  4.95 dB  0.069 V      0.374 uA      0.50 us    +24.5 dBm (missed)
-ss_rc_low   4.99 dB  0.054 V      0.009 uA      0.56 us    +26.6 dBm
-ff_rc_high  3.03 dB  0.194 V      0.002 uA      0.77 us    +20.4 dBm (missed)
+sf_cold     3.22 dB  0.135 V      0.001 uA      0.66 us    +21.4 dBm (missed)
+fs_room     3.97 dB  0.121 V      0.012 uA      0.63 us    +26.0 dBm
+fs_cold     3.31 dB  0.128 V      0.001 uA      0.68 us    +23.7 dBm (missed)
+ff_hot_low  4.95 dB  0.069 V      0.373 uA      0.50 us    +24.3 dBm (missed)
+ss_rc_low   4.98 dB  0.054 V      0.009 uA      0.56 us    +26.9 dBm
+ff_rc_high  3.03 dB  0.194 V      0.002 uA      0.77 us    +20.3 dBm (missed)
 ==========  =======  ===========  ============  =========  ==================
 
 At 85 C and 1.62 V with resistors low (ss_rc_low and ff_hot_low) the noise
 figure meets the specification's 5 dB on the schematic but not the 4.8 dB
-that the plan budgets there, and with the core extracted the noise bench
-reads 5.07 and 5.02 dB (Design failures, section 1.21). The hot fast
-crossing holds the largest leakage with EN low, 0.37 uA.
+that the plan budgets there, and with every drawn cell extracted the noise
+bench reads 5.16 and 5.10 dB there (``signoff sim`` of the noise bench at
+those two corners), over the specification's 5 dB (Design failures,
+section 1.21). The hot fast crossing holds the largest leakage with EN low,
+0.37 uA.
 
 5. Power-down and start-up
 ==========================
@@ -231,7 +235,7 @@ through its 10 kohm gate resistor against CcP (node voltages of the
 ``enable`` deck at ss_hot on the schematic, a run outside the project's
 commands). The table below gives the figures of the
 ``enable`` and ``startup`` benches in the sign-off run of section 4 (commit
-ea0e3de), with the core extracted. The
+20fe6d6), with every drawn cell extracted. The
 idle current is the VDD pin's current, read from a transient with EN low
 after the bias has settled, with the reference fed from its own source.
 The wake time runs from EN's rising edge (100 ps) until the output
@@ -244,37 +248,40 @@ every node at 0 V less the gain from the operating point.
 =======  ============  ============  =========  ==========  ===============
 Corner   Idle current  IREF, EN low  Wake time  Gain error  Start-up change
 =======  ============  ============  =========  ==========  ===============
-tt       0.004 uA      16 mV         0.66 us    0.002 dB    0.00003 dB
-ss_hot   0.009 uA      25 mV         0.88 us    0.0002 dB   0.00007 dB
-ss_cold  0.002 uA      17 mV         0.84 us    0.00004 dB  0.00006 dB
-ff_cold  0.003 uA      11 mV         0.52 us    0.001 dB    0.00002 dB
+tt       0.004 uA      16 mV         0.71 us    0.0001 dB   0.00003 dB
+ss_hot   0.010 uA      25 mV         0.93 us    0.0004 dB   0.0001 dB
+ss_cold  0.002 uA      17 mV         0.90 us    0.0002 dB   0.00008 dB
+ff_cold  0.003 uA      11 mV         0.57 us    0.0001 dB   0.00003 dB
 =======  ============  ============  =========  ==========  ===============
 
 With a 100 us supply ramp the start-up gain change is 0.00003 dB or less
-at every corner (``make startup-ramp``, core extracted).
+at every corner (``make startup-ramp`` on the netlists of commit e510075,
+with only the core drawn).
 
 With EN high the power-down and start-up devices move no node of the
 operating point by more than 0.011 mV and add at most 0.014 fF to any RF node
 (RFIN, S1, A, B, G2N, G2P, OUTP, OUTN), against 1 mV and 5 fF. These
 figures come from ``make enable-load``, which runs the schematics with and
 without these devices at the four locked corners (report "misbal
-power-down devices at the bias and RF nodes", ``doc/enable_load.rst``).
+power-down devices at the bias and RF nodes", ``doc/enable_load.rst``), on
+the schematics of commit e510075, before the straps between cells.
 
 6. Typical curves
 =================
 
-The curves below come from the runs named with each, all on the final
-netlists.
+The curves below come from the runs named with each, on the netlists of
+commit 20fe6d6 except where the entry says otherwise.
 
 - ``doc/plots/model_agreement.png``: gain and noise figure against frequency
-  at the four corners, model lines over extracted-core transistor points
-  (``make model-report``).
+  at the four corners, model lines over transistor points with every drawn
+  cell extracted (``make model-report``).
 - ``doc/plots/response_tt.png``: gain, S11 and noise figure at tt from 0.1
   to 3 GHz on the schematic (``make plots``).
 - ``doc/sweeps.rst`` and its plots: gain, noise figure and S11 against
   frequency at every corner with the core extracted, imbalance and phase
   against code, IIP3 against input power with the slopes
-  (``make sweeps``).
+  (``make sweeps`` on the netlists of commit e510075, with only the core
+  drawn, not run again).
 - ``doc/plots/drawn_cells.png``: the five drawn cells side by side (``make layout-plot``).
 
 7. Trim and production test
@@ -291,10 +298,10 @@ path's gain.
 The ``trim`` bench runs this search on the transistors at 1.8 V and 27 C on
 each corner's process and mismatch draw, then holds the code at the
 corner's own supply and temperature. In the sign-off run the imbalance at
-code 16 before trim spans -0.76 to +0.98 dB over 80 samples and the codes
-found span 11 to 24. On 100 samples at ss_cold (``make mismatch``), the
-worst corner of that run, the imbalance after trim is 0.257 dB at worst and
-0.227 dB at the 95th percentile.
+code 16 before trim spans -0.92 to +0.49 dB over 80 samples and the codes
+found span 11 to 21. On 100 samples at ss_cold (``make mismatch``), the
+worst corner of that run, the imbalance after trim is 0.274 dB at worst and
+0.232 dB at the 95th percentile, and the phase error 2.30 degrees at worst.
 
 8. Error model
 ==============
@@ -313,15 +320,16 @@ wire, VDDP and M in place, gives its operating points at codes 0, 16 and
 31, the admittances and swings of S1, A, B, DN, DP, VDDP, the outputs and
 the gate and rail nets, each driven by a test current, and B's DC level
 against a test current into B. The source network between the fixture's
-source and S1 (the board capacitor, the pad and the input inductor with its
-substrate network) is copied into the chain deck and gives the drive and
-admittance that S1 sees. Each gain device is simulated as one finger at the
+source and the input network's end of the S1 strap (the board capacitor,
+the pad and the input inductor with its substrate network) is copied into
+the chain deck and gives the drive that S1 sees, and the strap's 0.2 ohm
+and 15 pH are left to the admittance measured at S1. Each gain device is simulated as one finger at the
 chain's node voltages: DC sweeps of its drain current fitted to fourth
 order over 20 mV (the cascodes on a grid of gate, source and drain), its
 terminal capacitances at the operating point and 10 mV either side, whose
 slopes give the nonlinear charge, and a .noise of its drain current. Finger
 counts are read from the schematic netlists, which LVS holds to the drawn
-core. Mismatch sigmas come from the kit's matching constants in its global
+cells. Mismatch sigmas come from the kit's matching constants in its global
 model file.
 
 The model draws 200 mismatch samples of M2N, M2P, their replicas and the
@@ -342,10 +350,10 @@ figures).
 =======  ==============  ==============  ==============  ==============  =============  ============  ============
 Corner   Gain error 400  Gain error 915  NF error (max)  IIP2 code 16    Error code 16  IIP2 f2 - f1  IIP2 f1 + f2
 =======  ==============  ==============  ==============  ==============  =============  ============  ============
-tt       0.07 dB         0.06 dB         0.17 dB         +27.7 dBm       0.84 dB        +29.3 dBm     +25.4 dBm
-ss_hot   0.07 dB         0.05 dB         0.19 dB         +23.0 dBm       0.03 dB        +22.6 dBm     +26.8 dBm
-ss_cold  0.07 dB         0.05 dB         0.15 dB         +22.8 dBm       0.11 dB        +33.7 dBm     +21.2 dBm
-ff_cold  0.07 dB         0.07 dB         0.15 dB         +21.2 dBm       0.25 dB        +27.8 dBm     +20.7 dBm
+tt       0.08 dB         0.06 dB         0.18 dB         +26.1 dBm       0.46 dB        +30.3 dBm     +24.2 dBm
+ss_hot   0.07 dB         0.05 dB         0.22 dB         +22.5 dBm       0.36 dB        +22.7 dBm     +25.9 dBm
+ss_cold  0.08 dB         0.06 dB         0.16 dB         +21.6 dBm       0.32 dB        +33.2 dBm     +20.7 dBm
+ff_cold  0.08 dB         0.08 dB         0.15 dB         +20.7 dBm       0.20 dB        +27.1 dBm     +20.1 dBm
 =======  ==============  ==============  ==============  ==============  =============  ============  ============
 
 The error at code 16 is the model less the chain's own two-tone, on the
@@ -357,32 +365,27 @@ pairs of the target bands (403 and 433 MHz, 433 and 868 MHz, 868 and
 
 The transistors' two-tone at the trimmed code on five mismatch samples
 (``make iip2-check``, report "misbal transistor IIP2 at the trimmed code")
-reads +21.9 to +23.5 dBm at ff_cold, the worst corner of the IIP2 row, with
+reads +20.5 to +21.2 dBm at ff_cold, the worst corner of the IIP2 row, with
 the product at f1 + f2 the lower in every sample, against the model's
-+20.7 dBm met by 190 of 200 draws and +20.0 dBm at its least. At ss_hot the
-same check reads +21.9 to +27.0 dBm, mostly at f2 - f1, against the
-model's +22.6 dBm (190 of 200) and +20.6 dBm (least). Two of those five
-samples (+21.9 and +22.3 dBm) lie below the model's figure for 190 of 200
-draws, so at ss_hot the model's spread reads somewhat narrower than the
-transistors', while every sample stays above the row's +20 dBm. The spread of the
-transistor samples comes mostly from B's DC level, which the replicas'
-current split moves and which the model now carries (Design failures,
++20.1 dBm met by 190 of 200 draws and +19.4 dBm at its least. At ss_hot the
+same check reads +23.7 to +27.0 dBm against the model's +22.7 dBm (190 of
+200) and +21.2 dBm (least), every sample above the model's figure. The
+spread of the transistor samples comes mostly from B's DC level, which the
+replicas' current split moves and which the model carries (Design failures,
 section 2.6).
 
-The planted fault ``tests/faults/follower_sink_half.patch`` enters the OUTN
-follower's sink at half its fingers. The two followers then carry unequal
-second-order products, and the model's IIP2 after trim (190 of 200 draws)
-falls to +24.2, +20.8, +19.6 and +20.2 dBm at tt, ss_hot, ss_cold and
-ff_cold (the fault's ``model`` run in the same ``signoff run``) against
-the +20 dBm of the binding row ``iip2``. Sign-off expects that row to fail
-under the fault, and it does at ss_cold. The follower sinks' degeneration
-keeps the two followers' products closer than before, so the fault no
-longer takes the product at f2 - f1 alone below +20 dBm. The fault
-``tests/faults/g1_bypass_scale.patch`` leaves G1 without its bypass, and
-the output common mode at 1 GHz rises to -12.3 to -10.8 dB against
--25 dB (row ``output_common_mode``). The input inductor keeps S11 inside
-its limit under that fault (-10.1 dB at ss_hot, ``ac`` bench on a patched
-copy), so the fault is aimed at the common mode.
+The planted fault ``tests/faults/follower_sink_half.patch`` turns off 20 of
+the OUTN follower's 50 sink fingers, alike in its schematic and its drawn
+side, so that LVS still matches and the extraction carries the slip. The
+two followers then carry unequal second-order products, and the model's
+IIP2 after trim (190 of 200 draws) falls to +22.0, +19.3, +17.6 and
++19.1 dBm at tt, ss_hot, ss_cold and ff_cold (the fault's ``model`` run in
+the sign-off run of section 4) against the +20 dBm of the binding row
+``iip2``, which fails at three corners. The fault
+``tests/faults/g1_bypass_scale.patch`` enters the G1 bypass at a tenth of
+its side in both views of the input network, and the output common mode
+at 1 GHz rises to -21.7 to -18.4 dB against -25 dB (row
+``output_common_mode``).
 
 9. Layout
 =========
@@ -476,13 +479,14 @@ open item.
 10. Open items
 ==============
 
-``signoff/pending`` lists every row not met, with its reason and best
-figure. These are the project's row for the transistor IIP2 at code 16
-(+21.5 dBm at ff_cold against +26 dBm) and the crossing at 85 C and
-1.62 V with resistors low, where the noise figure reads 4.99 and 4.95 dB
-on the schematic against the 4.8 dB that the plan budgets there (5.07 and
-5.02 dB with the core extracted). The attempts made on each are recorded
-in Design failures. The rest of the macro (input network, hold, bias and
-followers) is not drawn yet, so the macro's area is not given, and the
-two hazards of that drawing found by the design review (the input
-inductor's extraction and VDDP's strap) stand in the list as not built.
+``signoff/pending`` lists every row not met and every part not built, with
+its reason and best figure. These are the project's row for the transistor
+IIP2 at code 16 (+20.9 dBm at ff_cold against +26 dBm), the crossing at
+85 C and 1.62 V with resistors low, where the noise figure reads 5.16 and
+5.10 dB with every drawn cell extracted against the specification's 5 dB
+(4.98 and 4.95 dB on the schematic, against the 4.8 dB that the plan
+budgets there), the core's wiring resistance, which the capacitance-only
+sign-off leaves out and which moves the transistor IIP2 at code 16 by
+several dB either way, and the macro's assembly with the inductor, the
+straps, its LEF and its area. The attempts made on each row are recorded
+in Design failures.

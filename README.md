@@ -63,8 +63,8 @@ The top cell `misbal` has these ports, in this order.
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, ground |
-| RFIN | input | 50 ohm RF input, 0.54 V DC at tt (`tran` bench in `signoff run`, core extracted), AC coupled on the board |
-| OUTP, OUTN | output | buffered CG and CS outputs, each into 300 fF, 0.817 V DC at tt (`tran` bench in `signoff run`, core extracted) |
+| RFIN | input | 50 ohm RF input, 0.54 V DC at tt (`tran` bench in `signoff run`, every drawn cell extracted), AC coupled on the board |
+| OUTP, OUTN | output | buffered CG and CS outputs, each into 300 fF, 0.817 V DC at tt (`tran` bench in `signoff run`, every drawn cell extracted) |
 | IREF | input | 20 uA sunk from the pin into an NMOS diode |
 | TRIM0 .. TRIM4 | input | CMOS levels, TRIM4 the MSB, code 16 nominal |
 | EN | input | CMOS level, high to amplify; low stops every branch current of the macro |
@@ -245,38 +245,44 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 ## 6. Recorded runs outside CI
 
 These runs are make targets whose results are kept here and in `doc/`.
+Unless the row says otherwise, each ran on the netlists of commit 20fe6d6,
+with every drawn cell extracted where the target simulates extracted
+netlists.
 
 | Command | Result |
 |---|---|
 | `make crossed` | each bench at seven crossed corners, on the schematic, written to the report "misbal at crossed corners" (`doc/crossed.rst`) |
-| `make mismatch` | the trim on 100 mismatch samples at ss_cold, the worst corner of the 20-sample run, with the core extracted: imbalance after trim 0.257 dB worst and 0.227 dB at the 95th percentile, phase error 0.95 and 0.85 degrees, imbalance at code 16 before trim -0.58 to +0.43 dB, codes found 11 to 17 |
+| `make mismatch` | the trim on 100 mismatch samples at ss_cold, the worst corner of the 20-sample run: imbalance after trim 0.274 dB worst and 0.232 dB at the 95th percentile, phase error 2.30 and 2.11 degrees, imbalance at code 16 before trim -0.78 to +0.11 dB, codes found 10 to 15, 235 s with four runs at once |
 | `make repeat-check` | two ngspice starts of tt sample 1 give the same balance at code 16, 0 dB and 0 degrees apart |
-| `make model-report` | the model bench at the four corners on the final netlists, written to `doc/model.rst` and `doc/plots/model_agreement.png`: gain error 0.07 dB and NF error 0.19 dB at worst, IIP2 after trim +20.7 to +25.4 dBm (190 of 200 draws), at f2 - f1 alone +22.6 to +33.7 dBm, the same figures as the sign-off run |
-| `make iip2-check` | the transistor two-tone at the trimmed code on five mismatch samples at ff_cold, the worst corner of the model's IIP2 row, core extracted, written to `doc/iip2_check.rst`: +21.9 to +23.5 dBm, the product at f1 + f2 the lower in every sample, beside the model's +20.7 dBm for 190 of 200 draws (+20.0 dBm least). The same target at ss_hot (`IIP2_CORNER=ss_hot`) reads +21.9 to +27.0 dBm, mostly at f2 - f1, against the model's +22.6 dBm (+20.6 dBm least), with two of the five samples below the model's +22.6 dBm |
-| `make sweeps` | gain, NF and S11 against frequency, imbalance and phase against code, IIP3 against input power, written to `doc/sweeps.rst`: slopes 1.00, 2.99 and 2.99, 1.82 and 1.97 |
-| `make enable-load` | the bias levels and the RF nodes' admittance at 915 MHz with EN high, on the schematics with and without the power-down and start-up devices at the four locked corners, written to the report "misbal power-down devices at the bias and RF nodes" (`doc/enable_load.rst`): no node moves by more than 0.011 mV and no RF node gains more than 0.014 fF, against 1 mV and 5 fF |
-| `make startup-ramp` | the startup bench with a 100 us supply ramp at the four locked corners, core extracted: the gain after the ramp agrees with the gain from the operating point within 0.00003 dB at every corner (17.79, 18.35, 18.90 and 16.80 dB at tt, ss_hot, ss_cold and ff_cold), 832 s with four runs at once |
+| `make model-report` | the model bench at the four corners, written to `doc/model.rst` and `doc/plots/model_agreement.png`: gain error 0.08 dB and NF error 0.22 dB at worst, IIP2 after trim +20.1 to +24.2 dBm (190 of 200 draws), at f2 - f1 alone +22.7 to +33.2 dBm, the same figures as the sign-off run |
+| `make iip2-check` | the transistor two-tone at the trimmed code on five mismatch samples at ff_cold, the worst corner of the model's IIP2 row, written to `doc/iip2_check.rst`: +20.5 to +21.2 dBm, the product at f1 + f2 the lower in every sample, beside the model's +20.1 dBm for 190 of 200 draws (+19.4 dBm least). The same target at ss_hot (`IIP2_CORNER=ss_hot`) reads +23.7 to +27.0 dBm against the model's +22.7 dBm (+21.2 dBm least), every sample above the model's figure |
+| `make sweeps` | gain, NF and S11 against frequency, imbalance and phase against code, IIP3 against input power, written to `doc/sweeps.rst`: slopes 1.00, 2.99 and 2.99, 1.82 and 1.97. Run on the netlists of commit e510075, with only the core drawn, and not run again |
+| `make enable-load` | the bias levels and the RF nodes' admittance at 915 MHz with EN high, on the schematics with and without the power-down and start-up devices at the four locked corners, written to the report "misbal power-down devices at the bias and RF nodes" (`doc/enable_load.rst`): no node moves by more than 0.011 mV and no RF node gains more than 0.014 fF, against 1 mV and 5 fF. Run on the schematics of commit e510075, before the straps were added, and not run again |
+| `make startup-ramp` | the startup bench with a 100 us supply ramp at the four locked corners: the gain after the ramp agrees with the gain from the operating point within 0.00003 dB at every corner. Run on the netlists of commit e510075, with only the core drawn, and not run again |
 
 The crossed corners cross process, supply and temperature, and the
 resistors and capacitors against the transistors, in ways that the locked
 corners do not. Every bench, the enable and startup benches included, ran
-at every crossed corner on the final netlists. Every binding row and every
-power-down row holds at all seven. At ss and ff, 85 C, 1.62 V with
-resistors low, NF reads 4.99 and 4.95 dB, which meets the specification's
-5 dB but not the 4.8 dB that the plan budgets there, and the sink keeps
-0.054 and 0.069 V of margin. With the core extracted the noise bench reads
-5.07 and 5.02 dB there (Design failures, section 1.21). The hot fast
-crossing holds the largest idle current with EN low, 0.37 uA, and every
-crossing wakes within 0.77 us. `iip2_code16` misses at four of the seven
-crossed corners (+20.4 to +24.5 dBm), as at the locked ones.
+at every crossed corner on the schematic. Every power-down row holds at all
+seven. At ss and ff, 85 C, 1.62 V with resistors low, NF reads 4.98 and
+4.95 dB on the schematic, against the 4.8 dB that the plan budgets there,
+and the sink keeps 0.054 and 0.069 V of margin. With every drawn cell
+extracted the noise bench reads 5.16 and 5.10 dB there (`signoff sim` of
+the noise bench at those two corners), over the specification's 5 dB
+(Design failures, section 1.21). The hot fast crossing holds the largest
+idle current with EN low, 0.37 uA, and every crossing wakes within
+0.77 us. `iip2_code16` misses at four of the seven crossed corners (+20.3
+to +24.3 dBm), as at the locked ones.
 
 ## 7. Open items
 
-`signoff/pending` lists every row not met, each with its reason and best
-figure: the project's row `iip2_code16` (+21.5 dBm at ff_cold against
-+26 dBm) and the crossing at 85 C and 1.62 V with resistors low (NF 4.99 dB
-against the plan's 4.8 dB). The attempts made on each are in the design
-failures document (`doc/failures.rst`). The input network, hold, bias and
-follower cells are not drawn yet, so the macro's area is not given, and
-the list holds them, the two hazards of their drawing that the design
-review found, and the macro's assembly.
+`signoff/pending` lists every row not met and every part not built, each
+with its reason and best figure: the project's row `iip2_code16` (+20.9 dBm
+at ff_cold against +26 dBm), the crossing at 85 C and 1.62 V with resistors
+low (NF 5.16 dB with the cells extracted, against the specification's 5 dB
+and the plan's 4.8 dB), the core's wiring resistance, which moves the
+transistor IIP2 at code 16 by several dB either way and which the
+capacitance-only sign-off does not see, and the macro's assembly with the
+inductor as a black box, the straps drawn, its LEF and its area. The
+attempts made on each row are in the design failures document
+(`doc/failures.rst`).
