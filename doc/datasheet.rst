@@ -71,7 +71,7 @@ misbal        the six cells, supply decoupling, strap and wire-load estimates be
 
 The top cell ``misbal`` has the ports below, in this order. DC levels are
 from the ``tran`` bench of ``signoff run signoff/misbal.toml`` at tt with
-every drawn cell extracted (commit 20fe6d6).
+every drawn cell extracted (``make test`` in ``.ci/run`` at commit 7b299cf).
 
 ==============  =========  =================================================================
 Port            Direction  Function
@@ -110,7 +110,8 @@ Trim                     code 0 to 31 on the TRIM pins, searched at test
 
 The table holds every row of the specification at tt and at the worst of
 the four locked corners. Transistor figures come from one
-``signoff run signoff/misbal.toml`` at commit 20fe6d6, with the five drawn
+``signoff run signoff/misbal.toml`` (``make test`` in ``.ci/run`` on a fresh
+clone at commit 7b299cf), with the five drawn
 cells extracted (Magic, capacitance only, parallel fingers merged) and the
 input inductor from the kit's subcircuit, and the straps between cells as
 estimated in section 9. Model figures come from that run's ``model`` bench.
@@ -235,7 +236,7 @@ through its 10 kohm gate resistor against CcP (node voltages of the
 ``enable`` deck at ss_hot on the schematic, a run outside the project's
 commands). The table below gives the figures of the
 ``enable`` and ``startup`` benches in the sign-off run of section 4 (commit
-20fe6d6), with every drawn cell extracted. The
+7b299cf), with every drawn cell extracted. The
 idle current is the VDD pin's current, read from a transient with EN low
 after the bias has settled, with the reference fed from its own source.
 The wake time runs from EN's rising edge (100 ps) until the output

@@ -72,8 +72,8 @@ The top cell `misbal` has these ports, in this order.
 ## 3. Results
 
 The table below holds every row of the specification. All figures come from
-one `signoff run signoff/misbal.toml` at commit 20fe6d6 (SIGNOFF OPEN, the
-two planted faults caught) with the five drawn cells extracted (Magic,
+one `signoff run signoff/misbal.toml` (`make test` in `.ci/run` on a fresh
+clone at commit 7b299cf, SIGNOFF OPEN, the two planted faults caught) with the five drawn cells extracted (Magic,
 capacitance only, parallel fingers merged by `make reduced`) and the input
 inductor from the kit's subcircuit, at the four locked corners tt, ss_hot,
 ss_cold and ff_cold, with 20 mismatch samples a corner on the balance rows.
@@ -232,7 +232,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 | Command | Does |
 |---|---|
 | `make run` | set-up, then the whole chain at tt: gain and power (tran), gain and S11 (ac), NF (noise) |
-| `make test` | set-up, pytest, then `signoff run` on every configuration in `signoff/` (1205 s on 8 cores in `.ci/run` on a fresh clone at commit ea0e3de, while other recorded runs shared the machine) |
+| `make test` | set-up, pytest, then `signoff run` on every configuration in `signoff/` (1105 s on 8 cores in `.ci/run` on a fresh clone at commit 7b299cf) |
 | `make layout` | `build/gds/CELL.gds` of every drawn cell |
 | `make reduced` | each drawn cell's extraction with its parallel fingers merged (`build/reduced/`), which the chain's benches simulate and `make test` builds first |
 | `make layout-plot` | `doc/plots/drawn_cells.png` |
