@@ -32,7 +32,7 @@ R2_UNITS         = 13
 RES_ROWS         = 2
 RES_WIDTH        = 2.85
 RES_LENGTH       = 8.39
-PAD_CAP_SIDE     = 4.5
+PAD_CAP_SIDE     = 2.5
 
 DAC_BITS         = 5
 DAC_ROWS         = 4
