@@ -40,7 +40,7 @@ The signal path and the bias are drawn below.
            |                   M2PC (VCP)                2 pF --> SF --> OUTP  300 fF
    RFIN -L- S1 -- M1 (CG) -- A B -- R2 -- M (0.6 nF, follower to VNM)
      | 2.9 nH |   G1 bypassed |M2NC (VC)                 2 pF --> SF --> OUTN  300 fF
-    pad       |          45 fF M2N <- CcN 6 pF
+    pad       |          14 fF M2N <- CcN 6 pF
    200 fF     +-- CcN, CcP     |
               |               VSS
               sink (I1)  misbal_bias <-- IREF 20 uA: replicas D2 (M2N) and D2P (M2P),
@@ -53,7 +53,7 @@ The macro is built from six leaf cells, each one hand-written SPICE file.
 Cell          Contents
 ============  ==========================================================================
 misbal_core   M1 (18 fingers), M2N and M2NC (26 each), M2P and M2PC (104 each), R1 (4
-              units) and R2 (13 units) of res_high_po, 45 fF padding at A, trim DAC
+              units) and R2 (13 units) of res_high_po, 14 fF padding at A, trim DAC
 misbal_ind    input inductor, half of ind_05_125 (the kit's subcircuit)
 misbal_input  CG sink over 130 ohm with a filtered gate, G1 bypass, CcN and CcP, gate
               resistors

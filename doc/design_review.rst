@@ -210,6 +210,9 @@ drawn core extracted, unless a row names another run.
      - high
      - The padding moved to A (45 fF), sized on the phase at 1 GHz at tt
        with the drawn core extracted, whose B carries 210 fF of wiring.
+       With the followers drawn, their coupling MIM's bottom plate loads A
+       through the MIM, and the padding is now 14 fF (Design failures,
+       section 3.16).
      - Row ``phase_error`` at every corner and sample.
    * - R13
      - The DAC is linear in current while the gain rises more slowly, so

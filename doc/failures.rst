@@ -887,5 +887,11 @@ little at the corners where the row binds. Every row is still met, with
 the model's IIP2 row at +20.1 dBm at ff_cold against +20 dBm (190 of 200
 draws, sign-off run). The shield under the plate tied to OUTP and the
 plate turned over were tried on a copy of the deck and gave -36.5 and
--36.2 dB of common mode against -36.8 dB. Resizing the core's padding at A
-for the drawn load is the fix left.
+-36.2 dB of common mode against -36.8 dB. The fix is at the core's
+padding at A, cut from 45 to 14 fF (2.5 um MIM) for the drawn load. Trials
+at 3.5, 2.5 and 2.0 um on the chain with every cell extracted gave the
+model's IIP2 after trim at ff_cold +20.3, +20.5 and +20.5 dBm against
++20.1 dBm, and at ss_hot +22.6, +22.4 and +22.2 dBm against +22.7 dBm
+(``model`` bench at the four corners). At 2.5 um the phase error after trim
+reads 0.57 degrees at worst at tt and ss_cold (``trim`` bench, 20 samples
+each) and the common mode -45.9 dB at tt.
