@@ -893,5 +893,8 @@ at 3.5, 2.5 and 2.0 um on the chain with every cell extracted gave the
 model's IIP2 after trim at ff_cold +20.3, +20.5 and +20.5 dBm against
 +20.1 dBm, and at ss_hot +22.6, +22.4 and +22.2 dBm against +22.7 dBm
 (``model`` bench at the four corners). At 2.5 um the phase error after trim
-reads 0.57 degrees at worst at tt and ss_cold (``trim`` bench, 20 samples
-each) and the common mode -45.9 dB at tt.
+reads 0.41, 0.57 and 0.56 degrees at worst at tt, ss_cold and ff_cold but
+2.17 degrees at ss_hot, against 1.73, 2.09, 1.95 and 0.63 degrees at
+4.5 um, the common mode -45.9 dB at tt and -30.9 dB at worst, and the
+transistor IIP2 at code 16 rises at every corner (sign-off run). The
+padding is 2.5 um, because the IIP2 row has the least margin.

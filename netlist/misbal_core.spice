@@ -60,10 +60,11 @@ xr2m B M VSS sky130_fd_pr__res_high_po w=2.85 l=8.39
 * padding at A, about 14 fF against the drawn B's 210 fF of wiring
 * It was 45 fF before the followers were drawn. Their coupling MIM's bottom
 * plate adds about 40 fF at the gate, which A sees through the MIM, and
-* the phase error after trim rose from 1.1 to 2.1 degrees at worst. At
-* 14 fF it reads 0.6 degrees at worst at tt and ss_cold, and the model's
-* IIP2 after trim rises at ff_cold and ss_cold and falls 0.35 dB at ss_hot,
-* which has the margin.
+* the phase error after trim rose to 2.1 degrees at the cold corners. At
+* 14 fF it reads about 0.6 degrees there and 2.2 degrees at ss_hot, the
+* model's IIP2 after trim rises at ff_cold and ss_cold and falls 0.35 dB
+* at ss_hot, which has the margin, and the transistor IIP2 at code 16
+* rises at every corner.
 xcpa  A   VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * ----------------------------------------------------------------------------
