@@ -71,7 +71,7 @@ misbal        the six cells, supply decoupling, strap and wire-load estimates be
 
 The top cell ``misbal`` has the ports below, in this order. DC levels are
 from the ``tran`` bench of ``signoff run signoff/misbal.toml`` at tt with
-every drawn cell extracted (``make test`` in ``.ci/run`` at commit 7b299cf).
+every drawn cell extracted (commit 49332ab).
 
 ==============  =========  =================================================================
 Port            Direction  Function
@@ -110,8 +110,7 @@ Trim                     code 0 to 31 on the TRIM pins, searched at test
 
 The table holds every row of the specification at tt and at the worst of
 the four locked corners. Transistor figures come from one
-``signoff run signoff/misbal.toml`` (``make test`` in ``.ci/run`` on a fresh
-clone at commit 7b299cf), with the five drawn
+``signoff run signoff/misbal.toml`` at commit 49332ab, with the five drawn
 cells extracted (Magic, capacitance only, parallel fingers merged) and the
 input inductor from the kit's subcircuit, and the straps between cells as
 estimated in section 9. Model figures come from that run's ``model`` bench.
@@ -122,26 +121,26 @@ benches feed the 20 uA reference from a supply of its own.
 ====================================  ==========  ==========  ====================  =========  ===========
 Row                                   Limit       tt          Worst corner          Source     Status
 ====================================  ==========  ==========  ====================  =========  ===========
-Gain, tran at 915 MHz, code 16        >= 10 dB    17.6 dB     16.6 dB (ff_cold)     extracted  met
-Gain, 0.3 to 1.0 GHz                  >= 10 dB    17.5 dB     16.5 dB (ff_cold)     extracted  met
-Noise figure, 0.3 to 1.0 GHz          <= 5 dB     4.09 dB     4.63 dB (ss_hot)      extracted  met
-S11 with 200 fF pad, 0.3 to 1.0 GHz   <= -10 dB   -18.3 dB    -16.9 dB (ss_cold)    extracted  met
-Amplitude imbalance after trim        <= 0.5 dB   0.08 dB     0.24 dB (ss_cold)     extracted  met
-Phase error after trim                <= 5 deg    1.73 deg    2.09 deg (ss_cold)    extracted  met
-IIP3, 900 and 1000 MHz                >= -12 dBm  +4.3 dBm    +0.2 dBm (ss_hot)     extracted  met
-IIP2 after trim, 190 of 200 draws     >= +20 dBm  +24.2 dBm   +20.1 dBm (ff_cold)   model      met
+Gain, tran at 915 MHz, code 16        >= 10 dB    17.7 dB     16.7 dB (ff_cold)     extracted  met
+Gain, 0.3 to 1.0 GHz                  >= 10 dB    17.6 dB     16.6 dB (ff_cold)     extracted  met
+Noise figure, 0.3 to 1.0 GHz          <= 5 dB     4.07 dB     4.60 dB (ss_hot)      extracted  met
+S11 with 200 fF pad, 0.3 to 1.0 GHz   <= -10 dB   -18.6 dB    -17.2 dB (ss_cold)    extracted  met
+Amplitude imbalance after trim        <= 0.5 dB   0.07 dB     0.24 dB (ss_cold)     extracted  met
+Phase error after trim                <= 5 deg    0.41 deg    2.17 deg (ss_hot)     extracted  met
+IIP3, 900 and 1000 MHz                >= -12 dBm  +4.2 dBm    +0.1 dBm (ss_hot)     extracted  met
+IIP2 after trim, 190 of 200 draws     >= +20 dBm  +24.9 dBm   +20.5 dBm (ff_cold)   model      met
 Power at code 16                      <= 35 mW    22.8 mW     (tt only)             extracted  met
 Start-up gain change, 1 us ramp       <= 0.2 dB   0.00003 dB  0.0001 dB (ss_hot)    extracted  met
 Model gain error at 400 MHz           <= 0.5 dB   0.08 dB     0.08 dB (ff_cold)     model      met
 Model gain error at 915 MHz           <= 0.5 dB   0.06 dB     0.08 dB (ff_cold)     model      met
-Noise figure at 915 MHz (stretch)     <= 3.0 dB   4.03 dB     (tt only)             extracted  missed
-IIP2 after trim (stretch)             >= +30 dBm  +24.2 dBm   +20.1 dBm (ff_cold)   model      missed
+Noise figure at 915 MHz (stretch)     <= 3.0 dB   4.01 dB     (tt only)             extracted  missed
+IIP2 after trim (stretch)             >= +30 dBm  +24.9 dBm   +20.5 dBm (ff_cold)   model      missed
 ====================================  ==========  ==========  ====================  =========  ===========
 
-The IIP2 row is met at every corner, with 0.1 dB to spare at ff_cold,
+The IIP2 row is met at every corner, with 0.5 dB to spare at ff_cold,
 where the product at f1 + f2 is the lower. It had 0.7 dB with only the core
-drawn. The followers' gate nodes and the input network's plate capacitance
-took the difference (Design failures, section 3.16). The noise figure at 915 MHz and
+drawn and 0.1 dB once the other cells were drawn, until the padding at A
+was cut to 14 fF for the followers' load (Design failures, section 3.16). The noise figure at 915 MHz and
 the IIP2 stretch goal are missed and gate nothing.
 
 The project holds the design to further rows of its own in the same run,
@@ -159,13 +158,13 @@ M2PC margin, codes 0 and 31              >= 0.05 V   0.562, 0.267 V  0.179 V (ss
 M less VNM, codes 0 and 31               <= 0.05 V   0.020, 0.017 V  0.039 V (ff_cold, code 0)   met
 Power at code 31                         <= 35 mW    28.6 mW         (tt only)                   met
 Output DC level                          0.5-0.9 V   0.817 V         0.761 to 0.838 V            met
-Output common mode at 1 GHz              <= -25 dB   -36.4 dB        -28.4 dB (ss_hot)           met
+Output common mode at 1 GHz              <= -25 dB   -45.9 dB        -30.9 dB (ss_hot)           met
 Idle current with EN low                 <= 1 uA     0.004 uA        0.010 uA (ss_hot)           met
 Wake time                                <= 2 us     0.71 us         0.93 us (ss_hot)            met
 Gain after wake less gain with EN high   <= 0.1 dB   0.0001 dB       0.0004 dB (ss_hot)          met
-Transistor IIP2 at code 16               >= +26 dBm  +26.6 dBm       +20.9 dBm (ff_cold)         missed
-Model IIP2 at f2 - f1, 190 of 200 draws  >= +20 dBm  +30.3 dBm       +22.7 dBm (ss_hot)          met
-Model less transistor IIP2 at code 16    <= 1 dB     0.46 dB         0.46 dB (tt)                met
+Transistor IIP2 at code 16               >= +26 dBm  +27.2 dBm       +21.3 dBm (ff_cold)         missed
+Model IIP2 at f2 - f1, 190 of 200 draws  >= +20 dBm  +29.7 dBm       +22.4 dBm (ss_hot)          met
+Model less transistor IIP2 at code 16    <= 1 dB     0.17 dB         0.42 dB (ss_cold)           met
 =======================================  ==========  ==============  ==========================  ======
 
 The replicas carry 192 uA at code 16 and the DAC adds 8 uA a code. The
@@ -176,10 +175,10 @@ for each product apart, as below.
 =======  ============  ============
 Corner   f2 - f1       f1 + f2
 =======  ============  ============
-tt       +34.1 dBm     +26.6 dBm
-ss_hot   +22.1 dBm     +32.3 dBm
-ss_cold  +38.4 dBm     +21.3 dBm
-ff_cold  +26.8 dBm     +20.9 dBm
+tt       +34.7 dBm     +27.2 dBm
+ss_hot   +22.8 dBm     +38.6 dBm
+ss_cold  +41.2 dBm     +23.6 dBm
+ff_cold  +26.6 dBm     +21.3 dBm
 =======  ============  ============
 
 The crossed corners of ``make crossed`` (report "misbal at crossed
@@ -191,19 +190,19 @@ nearest their limits.
 ==========  =======  ===========  ============  =========  ==================
 Corner      NF max   Sink margin  Idle, EN low  Wake time  IIP2 at code 16
 ==========  =======  ===========  ============  =========  ==================
-sf_room     3.94 dB  0.126 V      0.002 uA      0.67 us    +31.0 dBm
-sf_cold     3.22 dB  0.135 V      0.001 uA      0.66 us    +21.4 dBm (missed)
-fs_room     3.97 dB  0.121 V      0.012 uA      0.63 us    +26.0 dBm
-fs_cold     3.31 dB  0.128 V      0.001 uA      0.68 us    +23.7 dBm (missed)
-ff_hot_low  4.95 dB  0.069 V      0.373 uA      0.50 us    +24.3 dBm (missed)
-ss_rc_low   4.98 dB  0.054 V      0.009 uA      0.56 us    +26.9 dBm
-ff_rc_high  3.03 dB  0.194 V      0.002 uA      0.77 us    +20.3 dBm (missed)
+sf_room     3.93 dB  0.126 V      0.002 uA      0.67 us    +34.0 dBm
+sf_cold     3.21 dB  0.135 V      0.001 uA      0.66 us    +22.4 dBm (missed)
+fs_room     3.95 dB  0.121 V      0.012 uA      0.63 us    +28.4 dBm
+fs_cold     3.30 dB  0.128 V      0.001 uA      0.68 us    +26.4 dBm
+ff_hot_low  4.94 dB  0.069 V      0.373 uA      0.50 us    +25.8 dBm (missed)
+ss_rc_low   4.97 dB  0.054 V      0.009 uA      0.56 us    +27.1 dBm
+ff_rc_high  3.00 dB  0.194 V      0.002 uA      0.77 us    +21.3 dBm (missed)
 ==========  =======  ===========  ============  =========  ==================
 
 At 85 C and 1.62 V with resistors low (ss_rc_low and ff_hot_low) the noise
 figure meets the specification's 5 dB on the schematic but not the 4.8 dB
 that the plan budgets there, and with every drawn cell extracted the noise
-bench reads 5.16 and 5.10 dB there (``signoff sim`` of the noise bench at
+bench reads 5.15 and 5.09 dB there (``signoff sim`` of the noise bench at
 those two corners), over the specification's 5 dB (Design failures,
 section 1.21). The hot fast crossing holds the largest leakage with EN low,
 0.37 uA.
@@ -236,7 +235,7 @@ through its 10 kohm gate resistor against CcP (node voltages of the
 ``enable`` deck at ss_hot on the schematic, a run outside the project's
 commands). The table below gives the figures of the
 ``enable`` and ``startup`` benches in the sign-off run of section 4 (commit
-7b299cf), with every drawn cell extracted. The
+49332ab), with every drawn cell extracted. The
 idle current is the VDD pin's current, read from a transient with EN low
 after the bias has settled, with the reference fed from its own source.
 The wake time runs from EN's rising edge (100 ps) until the output
@@ -271,7 +270,7 @@ the schematics of commit e510075, before the straps between cells.
 =================
 
 The curves below come from the runs named with each, on the netlists of
-commit 20fe6d6 except where the entry says otherwise.
+commit 49332ab except where the entry says otherwise.
 
 - ``doc/plots/model_agreement.png``: gain and noise figure against frequency
   at the four corners, model lines over transistor points with every drawn
@@ -299,10 +298,11 @@ path's gain.
 The ``trim`` bench runs this search on the transistors at 1.8 V and 27 C on
 each corner's process and mismatch draw, then holds the code at the
 corner's own supply and temperature. In the sign-off run the imbalance at
-code 16 before trim spans -0.92 to +0.49 dB over 80 samples and the codes
-found span 11 to 21. On 100 samples at ss_cold (``make mismatch``), the
-worst corner of that run, the imbalance after trim is 0.274 dB at worst and
-0.232 dB at the 95th percentile, and the phase error 2.30 degrees at worst.
+code 16 before trim spans -0.73 to +0.53 dB over 80 samples and the codes
+found span 12 to 21. On 100 samples at ss_cold (``make mismatch``), the
+worst corner of that run for imbalance, the imbalance after trim is
+0.261 dB at worst and 0.235 dB at the 95th percentile, and the phase error
+0.61 degrees at worst.
 
 8. Error model
 ==============
@@ -351,10 +351,10 @@ figures).
 =======  ==============  ==============  ==============  ==============  =============  ============  ============
 Corner   Gain error 400  Gain error 915  NF error (max)  IIP2 code 16    Error code 16  IIP2 f2 - f1  IIP2 f1 + f2
 =======  ==============  ==============  ==============  ==============  =============  ============  ============
-tt       0.08 dB         0.06 dB         0.18 dB         +26.1 dBm       0.46 dB        +30.3 dBm     +24.2 dBm
-ss_hot   0.07 dB         0.05 dB         0.22 dB         +22.5 dBm       0.36 dB        +22.7 dBm     +25.9 dBm
-ss_cold  0.08 dB         0.06 dB         0.16 dB         +21.6 dBm       0.32 dB        +33.2 dBm     +20.7 dBm
-ff_cold  0.08 dB         0.08 dB         0.15 dB         +20.7 dBm       0.20 dB        +27.1 dBm     +20.1 dBm
+tt       0.08 dB         0.06 dB         0.19 dB         +27.0 dBm       0.17 dB        +29.7 dBm     +24.9 dBm
+ss_hot   0.07 dB         0.05 dB         0.22 dB         +23.1 dBm       0.29 dB        +22.4 dBm     +28.6 dBm
+ss_cold  0.08 dB         0.06 dB         0.17 dB         +24.0 dBm       0.42 dB        +33.1 dBm     +22.3 dBm
+ff_cold  0.08 dB         0.08 dB         0.15 dB         +21.1 dBm       0.11 dB        +27.3 dBm     +20.5 dBm
 =======  ==============  ==============  ==============  ==============  =============  ============  ============
 
 The error at code 16 is the model less the chain's own two-tone, on the
@@ -366,11 +366,11 @@ pairs of the target bands (403 and 433 MHz, 433 and 868 MHz, 868 and
 
 The transistors' two-tone at the trimmed code on five mismatch samples
 (``make iip2-check``, report "misbal transistor IIP2 at the trimmed code")
-reads +20.5 to +21.2 dBm at ff_cold, the worst corner of the IIP2 row, with
+reads +20.9 to +21.6 dBm at ff_cold, the worst corner of the IIP2 row, with
 the product at f1 + f2 the lower in every sample, against the model's
-+20.1 dBm met by 190 of 200 draws and +19.4 dBm at its least. At ss_hot the
-same check reads +23.7 to +27.0 dBm against the model's +22.7 dBm (190 of
-200) and +21.2 dBm (least), every sample above the model's figure. The
++20.5 dBm met by 190 of 200 draws and +19.8 dBm at its least. At ss_hot the
+same check reads +24.4 to +26.9 dBm against the model's +22.4 dBm (190 of
+200) and +20.8 dBm (least), every sample above the model's figure. The
 spread of the transistor samples comes mostly from B's DC level, which the
 replicas' current split moves and which the model carries (Design failures,
 section 2.6).
@@ -379,13 +379,13 @@ The planted fault ``tests/faults/follower_sink_half.patch`` turns off 20 of
 the OUTN follower's 50 sink fingers, alike in its schematic and its drawn
 side, so that LVS still matches and the extraction carries the slip. The
 two followers then carry unequal second-order products, and the model's
-IIP2 after trim (190 of 200 draws) falls to +22.0, +19.3, +17.6 and
-+19.1 dBm at tt, ss_hot, ss_cold and ff_cold (the fault's ``model`` run in
+IIP2 after trim (190 of 200 draws) falls to +22.5, +18.9, +18.2 and
++19.4 dBm at tt, ss_hot, ss_cold and ff_cold (the fault's ``model`` run in
 the sign-off run of section 4) against the +20 dBm of the binding row
 ``iip2``, which fails at three corners. The fault
 ``tests/faults/g1_bypass_scale.patch`` enters the G1 bypass at a tenth of
 its side in both views of the input network, and the output common mode
-at 1 GHz rises to -21.7 to -18.4 dB against -25 dB (row
+at 1 GHz rises to -22.0 to -18.9 dB against -25 dB (row
 ``output_common_mode``).
 
 9. Layout
@@ -427,7 +427,7 @@ The areas and wiring capacitances below come from those runs
 ============  =================  ===========  ===========
 Cell          Size (um)          Area (um2)   Wiring (fF)
 ============  =================  ===========  ===========
-misbal_core   94.0 x 76.9        7,230        1,110
+misbal_core   94.0 x 76.9        7,230        1,108
 misbal_input  173.8 x 98.2       17,072       1,420
 misbal_bias   80.1 x 203.8       16,323       2,453
 misbal_hold   502.2 x 333.0      167,224      24,450
@@ -482,10 +482,10 @@ open item.
 
 ``signoff/pending`` lists every row not met and every part not built, with
 its reason and best figure. These are the project's row for the transistor
-IIP2 at code 16 (+20.9 dBm at ff_cold against +26 dBm), the crossing at
-85 C and 1.62 V with resistors low, where the noise figure reads 5.16 and
-5.10 dB with every drawn cell extracted against the specification's 5 dB
-(4.98 and 4.95 dB on the schematic, against the 4.8 dB that the plan
+IIP2 at code 16 (+21.3 dBm at ff_cold against +26 dBm), the crossing at
+85 C and 1.62 V with resistors low, where the noise figure reads 5.15 and
+5.09 dB with every drawn cell extracted against the specification's 5 dB
+(4.97 and 4.94 dB on the schematic, against the 4.8 dB that the plan
 budgets there), the core's wiring resistance, which the capacitance-only
 sign-off leaves out and which moves the transistor IIP2 at code 16 by
 several dB either way, and the macro's assembly with the inductor, the

@@ -364,10 +364,12 @@ the drawing of the four cells, and L1 was found while they were drawn.
      - The CG sink and its reference were widened from 12 to 14.4 um for
        a lower Vdsat, and the follower sinks stand on 68 ohm with the VNF
        replica degenerated the same way and xpgf raised to 11 units so it
-       keeps its headroom at 1.62 V. The crossing now reads 4.99 and
+       keeps its headroom at 1.62 V. The crossing then read 4.99 and
        4.95 dB (schematic) with 0.054 V of sink margin at ss, which meets
        the specification's 5 dB and the sink's margin but not the plan's
-       4.8 dB. A finer R1 unit (+10 and +15 %) reached 4.84 and 4.79 dB but
+       4.8 dB. With every cell drawn it reads 4.97 and 4.94 dB on the
+       schematic and 5.15 and 5.09 dB extracted, over the specification's
+       5 dB (Design failures, section 1.23). A finer R1 unit (+10 and +15 %) reached 4.84 and 4.79 dB but
        costs the IIP2 row at ss_cold, more follower current costs it at
        ff_cold, and a sink shorter than the plan's 0.5 um reached 4.81 dB.
        The case stays in ``signoff/pending`` with its attempts (Design
@@ -401,8 +403,8 @@ the drawing of the four cells, and L1 was found while they were drawn.
        estimates for that floorplan: VDDP 0.07 ohm and 5 pH, its VSS
        return 0.07 ohm, M 1.5 ohm and 60 pH, S1 0.2 ohm and 15 pH, with
        the reasoning beside each. With every cell drawn and these straps
-       in place the model's IIP2 row holds +20.1 dBm at ff_cold (190 of
-       200 draws) and the transistor IIP2 at code 16 reads +20.9 dBm there
+       in place the model's IIP2 row holds +20.5 dBm at ff_cold (190 of
+       200 draws) and the transistor IIP2 at code 16 reads +21.3 dBm there
        (sign-off run). The resistance inside the core is a larger effect,
        given under L1.
      - Rows ``iip2`` and ``iip2_code16`` with every cell extracted and the

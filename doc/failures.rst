@@ -581,13 +581,13 @@ extracted).
 1.23 Noise at the low-resistor hot crossing over 5 dB once drawn
 ----------------------------------------------------------------
 
-With every drawn cell extracted the noise bench reads 5.16 dB at ss and
-5.10 dB at ff, 85 C and 1.62 V with resistors low (``signoff sim`` of the
-noise bench at those corners, commit 20fe6d6), against 5.07 and 5.02 dB
+With every drawn cell extracted the noise bench reads 5.15 dB at ss and
+5.09 dB at ff, 85 C and 1.62 V with resistors low (``signoff sim`` of the
+noise bench at those corners, commit 49332ab), against 5.07 and 5.02 dB
 with only the core drawn, and over the specification's 5 dB. At the
-locked corners the noise figure rose by 0.06 to 0.11 dB with the cells
-drawn (4.52 to 4.63 dB at ss_hot). The schematic crossing itself reads 4.98
-and 4.95 dB (``make crossed``). The attempts of section 1.21 stand, and
+locked corners the noise figure rose by 0.05 to 0.08 dB with the cells
+drawn (4.52 to 4.60 dB at ss_hot). The schematic crossing itself reads 4.97
+and 4.94 dB (``make crossed``). The attempts of section 1.21 stand, and
 the case stays in ``signoff/pending``.
 
 2. Benches

@@ -72,8 +72,8 @@ The top cell `misbal` has these ports, in this order.
 ## 3. Results
 
 The table below holds every row of the specification. All figures come from
-one `signoff run signoff/misbal.toml` (`make test` in `.ci/run` on a fresh
-clone at commit 7b299cf, SIGNOFF OPEN, the two planted faults caught) with the five drawn cells extracted (Magic,
+one `signoff run signoff/misbal.toml` at commit 49332ab (SIGNOFF OPEN, the
+two planted faults caught) with the five drawn cells extracted (Magic,
 capacitance only, parallel fingers merged by `make reduced`) and the input
 inductor from the kit's subcircuit, at the four locked corners tt, ss_hot,
 ss_cold and ff_cold, with 20 mismatch samples a corner on the balance rows.
@@ -85,21 +85,21 @@ supply of its own, so the power rows count the VDD pin alone. The column
 
 | Row | Limit | tt | Worst corner | Before | Source | Status |
 |---|---|---|---|---|---|---|
-| function_typical, tran gain at 915 MHz | >= 10 dB | 17.6 dB | (tt only) | 17.8 dB | extracted | met |
-| function, tran gain at 915 MHz | >= 10 dB | 17.6 dB | 16.6 dB (ff_cold) | 16.8 dB | extracted | met |
+| function_typical, tran gain at 915 MHz | >= 10 dB | 17.7 dB | (tt only) | 17.8 dB | extracted | met |
+| function, tran gain at 915 MHz | >= 10 dB | 17.7 dB | 16.7 dB (ff_cold) | 16.8 dB | extracted | met |
 | startup, gain after a 1 us supply ramp less gain from the operating point | <= 0.2 dB | 0.00003 dB | 0.0001 dB (ss_hot) | 0.00007 dB | extracted | met |
-| gain, 0.3 to 1.0 GHz | >= 10 dB | 17.5 dB | 16.5 dB (ff_cold) | 16.7 dB | extracted | met |
-| noise_figure, 0.3 to 1.0 GHz | <= 5 dB | 4.09 dB | 4.63 dB (ss_hot) | 4.52 dB | extracted | met |
-| s11, 0.3 to 1.0 GHz | <= -10 dB | -18.3 dB | -16.9 dB (ss_cold) | -18.5 dB | extracted | met |
-| amplitude_imbalance after trim | <= 0.5 dB | 0.08 dB | 0.24 dB (ss_cold) | 0.26 dB | extracted | met |
-| phase_error after trim | <= 5 deg | 1.73 deg | 2.09 deg (ss_cold) | 1.09 deg | extracted | met |
-| iip3, 900 and 1000 MHz | >= -12 dBm | +4.3 dBm | +0.2 dBm (ss_hot) | +0.6 dBm | extracted | met |
-| iip2 after trim, 190 of 200 draws | >= +20 dBm | +24.2 dBm | +20.1 dBm (ff_cold) | +20.7 dBm | model | met |
+| gain, 0.3 to 1.0 GHz | >= 10 dB | 17.6 dB | 16.6 dB (ff_cold) | 16.7 dB | extracted | met |
+| noise_figure, 0.3 to 1.0 GHz | <= 5 dB | 4.07 dB | 4.60 dB (ss_hot) | 4.52 dB | extracted | met |
+| s11, 0.3 to 1.0 GHz | <= -10 dB | -18.6 dB | -17.2 dB (ss_cold) | -18.5 dB | extracted | met |
+| amplitude_imbalance after trim | <= 0.5 dB | 0.07 dB | 0.24 dB (ss_cold) | 0.26 dB | extracted | met |
+| phase_error after trim | <= 5 deg | 0.41 deg | 2.17 deg (ss_hot) | 1.09 deg | extracted | met |
+| iip3, 900 and 1000 MHz | >= -12 dBm | +4.2 dBm | +0.1 dBm (ss_hot) | +0.6 dBm | extracted | met |
+| iip2 after trim, 190 of 200 draws | >= +20 dBm | +24.9 dBm | +20.5 dBm (ff_cold) | +20.7 dBm | model | met |
 | power at code 16 | <= 35 mW | 22.8 mW | (tt only) | 22.8 mW | extracted | met |
 | model_gain_400 | <= 0.5 dB | 0.08 dB | 0.08 dB (ff_cold) | 0.07 dB | model | met |
 | model_gain_915 | <= 0.5 dB | 0.06 dB | 0.08 dB (ff_cold) | 0.07 dB | model | met |
-| noise_figure_915 (stretch) | <= 3.0 dB | 4.03 dB | (tt only) | 3.95 dB | extracted | missed, gates nothing |
-| iip2_stretch (stretch) | >= +30 dBm | +24.2 dBm | +20.1 dBm (ff_cold) | +20.7 dBm | model | missed, gates nothing |
+| noise_figure_915 (stretch) | <= 3.0 dB | 4.01 dB | (tt only) | 3.95 dB | extracted | missed, gates nothing |
+| iip2_stretch (stretch) | >= +30 dBm | +24.9 dBm | +20.5 dBm (ff_cold) | +20.7 dBm | model | missed, gates nothing |
 
 Each drawn cell passes `signoff run signoff/CELL.toml` (DRC in KLayout's
 deck and Magic, LVS in netgen, the locked row on the chain with that cell
@@ -120,13 +120,13 @@ mode, power-down and second-order linearity, listed below from the same run.
 | m_offset, M less VNM, code 0 and code 31 | <= 0.05 V | 0.020, 0.017 V | 0.039 V (ff_cold, code 0) | met |
 | power_code31 | <= 35 mW | 28.6 mW | (tt only) | met |
 | output_level, OUTP and OUTN DC | 0.5 to 0.9 V | 0.817 V | 0.761 to 0.838 V (ss_hot, ff_cold) | met |
-| output_common_mode at 1 GHz, code 16 | <= -25 dB | -36.4 dB | -28.4 dB (ss_hot) | met |
+| output_common_mode at 1 GHz, code 16 | <= -25 dB | -45.9 dB | -30.9 dB (ss_hot) | met |
 | pd_current, VDD pin with EN low | <= 1 uA | 0.004 uA | 0.010 uA (ss_hot) | met |
 | wake_time, EN's edge to within 0.5 dB of the settled amplitude | <= 2 us | 0.71 us | 0.93 us (ss_hot) | met |
 | enable_gain_error, gain after wake less gain with EN high | <= 0.1 dB | 0.0001 dB | 0.0004 dB (ss_hot) | met |
-| iip2_code16, transistor IIP2 at code 16 | >= +26 dBm | +26.6 dBm | +20.9 dBm (ff_cold) | missed, in `signoff/pending` |
-| iip2_difference, model IIP2 at f2 - f1 after trim, 190 of 200 draws | >= +20 dBm | +30.3 dBm | +22.7 dBm (ss_hot) | met |
-| model_iip2_code16, model less transistor IIP2 at code 16 | <= 1 dB | 0.46 dB | 0.46 dB (tt) | met |
+| iip2_code16, transistor IIP2 at code 16 | >= +26 dBm | +27.2 dBm | +21.3 dBm (ff_cold) | missed, in `signoff/pending` |
+| iip2_difference, model IIP2 at f2 - f1 after trim, 190 of 200 draws | >= +20 dBm | +29.7 dBm | +22.4 dBm (ss_hot) | met |
+| model_iip2_code16, model less transistor IIP2 at code 16 | <= 1 dB | 0.17 dB | 0.42 dB (ss_cold) | met |
 
 The IREF pin sits at 11 to 25 mV while EN is low (`iref_off_v`, printed by
 the `enable` bench beside `pd_current_ua`). The datasheet gives the
@@ -145,8 +145,8 @@ a look at the result's neighbours, and keeps the code of least imbalance
 among all that it measured. It then holds that code at the corner's own
 supply and temperature, as a trimmed part is used. The balance rows are
 taken at the held code. In the same run the imbalance at code 16 before
-trim spans -0.92 to +0.49 dB over the 80 samples, and the codes found span
-11 to 21 (tt 13 to 17, ss_hot and ss_cold 11 to 14, ff_cold 17 to 21).
+trim spans -0.73 to +0.53 dB over the 80 samples, and the codes found span
+12 to 21 (tt 14 to 17, ss_hot and ss_cold 12 to 15, ff_cold 18 to 21).
 
 The `iip3` bench prints the transistor IIP2 at code 16 without trim or
 mismatch for each product apart, and the lower of the two is held by the
@@ -154,19 +154,21 @@ project's row `iip2_code16`. In the same run they read as follows.
 
 | Corner | f2 - f1 | f1 + f2 |
 |---|---|---|
-| tt | +34.1 dBm | +26.6 dBm |
-| ss_hot | +22.1 dBm | +32.3 dBm |
-| ss_cold | +38.4 dBm | +21.3 dBm |
-| ff_cold | +26.8 dBm | +20.9 dBm |
+| tt | +34.7 dBm | +27.2 dBm |
+| ss_hot | +22.8 dBm | +38.6 dBm |
+| ss_cold | +41.2 dBm | +23.6 dBm |
+| ff_cold | +26.6 dBm | +21.3 dBm |
 
 The input inductor cancels M1's product at f1 + f2 at tt and ss_hot. At
 the cold corners M1's conductance stands above the source admittance that
 S1 sees at 1.9 GHz, so part of M1's product remains, and at ss_hot the
 pair's own product at f2 - f1 is the lower (Design failures, sections 1.18
-and 1.19). With every cell drawn the lower product fell by 0.6 to 2.0 dB
-against the run with only the core drawn (+28.6, +23.0, +22.9 and
-+21.5 dBm), mostly through the followers' gate nodes and the input
-network's plate capacitance (Design failures, section 3.16). The core's
+and 1.19). With every cell drawn and the padding at A cut to 14 fF for
+the followers' load, the lower product reads 1.4, 0.2 and 0.2 dB below the
+run with only the core drawn at tt, ss_hot and ff_cold (+28.6, +23.0 and
++21.5 dBm) and 0.7 dB above it at ss_cold (+22.9 dBm), mostly through the
+followers' gate nodes and the input network's plate capacitance (Design
+failures, section 3.16). The core's
 own wiring resistance, which capacitance-only extraction leaves out, moves
 these figures by several dB either way (design review, finding L1, in
 `signoff/pending`).
@@ -245,17 +247,17 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 ## 6. Recorded runs outside CI
 
 These runs are make targets whose results are kept here and in `doc/`.
-Unless the row says otherwise, each ran on the netlists of commit 20fe6d6,
+Unless the row says otherwise, each ran on the netlists of commit 49332ab,
 with every drawn cell extracted where the target simulates extracted
 netlists.
 
 | Command | Result |
 |---|---|
 | `make crossed` | each bench at seven crossed corners, on the schematic, written to the report "misbal at crossed corners" (`doc/crossed.rst`) |
-| `make mismatch` | the trim on 100 mismatch samples at ss_cold, the worst corner of the 20-sample run: imbalance after trim 0.274 dB worst and 0.232 dB at the 95th percentile, phase error 2.30 and 2.11 degrees, imbalance at code 16 before trim -0.78 to +0.11 dB, codes found 10 to 15, 235 s with four runs at once |
+| `make mismatch` | the trim on 100 mismatch samples at ss_cold, the worst corner of the 20-sample run for imbalance: imbalance after trim 0.261 dB worst and 0.235 dB at the 95th percentile, phase error 0.61 and 0.51 degrees, imbalance at code 16 before trim -0.61 to +0.26 dB, codes found 11 to 16, 287 s with four runs at once |
 | `make repeat-check` | two ngspice starts of tt sample 1 give the same balance at code 16, 0 dB and 0 degrees apart |
-| `make model-report` | the model bench at the four corners, written to `doc/model.rst` and `doc/plots/model_agreement.png`: gain error 0.08 dB and NF error 0.22 dB at worst, IIP2 after trim +20.1 to +24.2 dBm (190 of 200 draws), at f2 - f1 alone +22.7 to +33.2 dBm, the same figures as the sign-off run |
-| `make iip2-check` | the transistor two-tone at the trimmed code on five mismatch samples at ff_cold, the worst corner of the model's IIP2 row, written to `doc/iip2_check.rst`: +20.5 to +21.2 dBm, the product at f1 + f2 the lower in every sample, beside the model's +20.1 dBm for 190 of 200 draws (+19.4 dBm least). The same target at ss_hot (`IIP2_CORNER=ss_hot`) reads +23.7 to +27.0 dBm against the model's +22.7 dBm (+21.2 dBm least), every sample above the model's figure |
+| `make model-report` | the model bench at the four corners, written to `doc/model.rst` and `doc/plots/model_agreement.png`: gain error 0.08 dB and NF error 0.22 dB at worst, IIP2 after trim +20.5 to +24.9 dBm (190 of 200 draws), at f2 - f1 alone +22.4 to +33.1 dBm, the same figures as the sign-off run |
+| `make iip2-check` | the transistor two-tone at the trimmed code on five mismatch samples at ff_cold, the worst corner of the model's IIP2 row, written to `doc/iip2_check.rst`: +20.9 to +21.6 dBm, the product at f1 + f2 the lower in every sample, beside the model's +20.5 dBm for 190 of 200 draws (+19.8 dBm least). The same target at ss_hot (`IIP2_CORNER=ss_hot`) reads +24.4 to +26.9 dBm against the model's +22.4 dBm (+20.8 dBm least), every sample above the model's figure |
 | `make sweeps` | gain, NF and S11 against frequency, imbalance and phase against code, IIP3 against input power, written to `doc/sweeps.rst`: slopes 1.00, 2.99 and 2.99, 1.82 and 1.97. Run on the netlists of commit e510075, with only the core drawn, and not run again |
 | `make enable-load` | the bias levels and the RF nodes' admittance at 915 MHz with EN high, on the schematics with and without the power-down and start-up devices at the four locked corners, written to the report "misbal power-down devices at the bias and RF nodes" (`doc/enable_load.rst`): no node moves by more than 0.011 mV and no RF node gains more than 0.014 fF, against 1 mV and 5 fF. Run on the schematics of commit e510075, before the straps were added, and not run again |
 | `make startup-ramp` | the startup bench with a 100 us supply ramp at the four locked corners: the gain after the ramp agrees with the gain from the operating point within 0.00003 dB at every corner. Run on the netlists of commit e510075, with only the core drawn, and not run again |
@@ -264,22 +266,22 @@ The crossed corners cross process, supply and temperature, and the
 resistors and capacitors against the transistors, in ways that the locked
 corners do not. Every bench, the enable and startup benches included, ran
 at every crossed corner on the schematic. Every power-down row holds at all
-seven. At ss and ff, 85 C, 1.62 V with resistors low, NF reads 4.98 and
-4.95 dB on the schematic, against the 4.8 dB that the plan budgets there,
+seven. At ss and ff, 85 C, 1.62 V with resistors low, NF reads 4.97 and
+4.94 dB on the schematic, against the 4.8 dB that the plan budgets there,
 and the sink keeps 0.054 and 0.069 V of margin. With every drawn cell
-extracted the noise bench reads 5.16 and 5.10 dB there (`signoff sim` of
+extracted the noise bench reads 5.15 and 5.09 dB there (`signoff sim` of
 the noise bench at those two corners), over the specification's 5 dB
 (Design failures, section 1.21). The hot fast crossing holds the largest
 idle current with EN low, 0.37 uA, and every crossing wakes within
-0.77 us. `iip2_code16` misses at four of the seven crossed corners (+20.3
-to +24.3 dBm), as at the locked ones.
+0.77 us. `iip2_code16` misses at three of the seven crossed corners (+21.3
+to +25.8 dBm), as at the locked ones.
 
 ## 7. Open items
 
 `signoff/pending` lists every row not met and every part not built, each
-with its reason and best figure: the project's row `iip2_code16` (+20.9 dBm
+with its reason and best figure: the project's row `iip2_code16` (+21.3 dBm
 at ff_cold against +26 dBm), the crossing at 85 C and 1.62 V with resistors
-low (NF 5.16 dB with the cells extracted, against the specification's 5 dB
+low (NF 5.15 dB with the cells extracted, against the specification's 5 dB
 and the plan's 4.8 dB), the core's wiring resistance, which moves the
 transistor IIP2 at code 16 by several dB either way and which the
 capacitance-only sign-off does not see, and the macro's assembly with the
