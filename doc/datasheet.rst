@@ -255,16 +255,14 @@ ff_cold  0.003 uA      11 mV         0.57 us    0.0001 dB   0.00003 dB
 =======  ============  ============  =========  ==========  ===============
 
 With a 100 us supply ramp the start-up gain change is 0.00003 dB or less
-at every corner (``make startup-ramp`` on the netlists of commit e510075,
-with only the core drawn).
+at every corner (``make startup-ramp``, every drawn cell extracted).
 
 With EN high the power-down and start-up devices move no node of the
-operating point by more than 0.011 mV and add at most 0.014 fF to any RF node
+operating point by more than 0.011 mV and add at most 0.015 fF to any RF node
 (RFIN, S1, A, B, G2N, G2P, OUTP, OUTN), against 1 mV and 5 fF. These
 figures come from ``make enable-load``, which runs the schematics with and
 without these devices at the four locked corners (report "misbal
-power-down devices at the bias and RF nodes", ``doc/enable_load.rst``), on
-the schematics of commit e510075, before the straps between cells.
+power-down devices at the bias and RF nodes", ``doc/enable_load.rst``).
 
 6. Typical curves
 =================
@@ -278,10 +276,9 @@ commit 49332ab except where the entry says otherwise.
 - ``doc/plots/response_tt.png``: gain, S11 and noise figure at tt from 0.1
   to 3 GHz on the schematic (``make plots``).
 - ``doc/sweeps.rst`` and its plots: gain, noise figure and S11 against
-  frequency at every corner with the core extracted, imbalance and phase
+  frequency at every corner with every drawn cell extracted, imbalance and phase
   against code, IIP3 against input power with the slopes
-  (``make sweeps`` on the netlists of commit e510075, with only the core
-  drawn, not run again).
+  (``make sweeps``).
 - ``doc/plots/drawn_cells.png``: the five drawn cells side by side (``make layout-plot``).
 
 7. Trim and production test

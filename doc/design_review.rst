@@ -334,11 +334,11 @@ the drawing of the four cells, and L1 was found while they were drawn.
        the same loop. An NMOS follower from VDD, gated by D2, now drives VC
        while D2 sits near VDD, and is off in operation. The power-down
        pulls VC to VSS, so every wake passes through the start-up path.
-       The gain after wake now agrees with EN held high within 0.003 dB,
-       the wake takes 0.52 to 0.88 us, and the gain after a 1 us supply
+       The gain after wake now agrees with EN held high within 0.0004 dB,
+       the wake takes 0.57 to 0.93 us, and the gain after a 1 us supply
        ramp agrees with the operating point within 0.0001 dB at every
-       locked corner (sign-off run, core extracted), and within 0.00003 dB
-       after a 100 us ramp.
+       locked corner (sign-off run, every drawn cell extracted), and within
+       0.00003 dB after a 100 us ramp.
      - Locked row ``startup`` (bench ``startup``, 1 us ramp, every corner),
        ``make startup-ramp`` (100 us ramp), rows ``wake_time`` and
        ``enable_gain_error`` (bench ``enable``, every corner).
@@ -350,7 +350,7 @@ the drawing of the four cells, and L1 was found while they were drawn.
      - The fixture feeds the reference from a supply of its own, so the
        supply's current is the macro's alone. An NMOS switch clamps IREF
        to VSS while EN is low. The VDD pin then carries 0.002 to
-       0.009 uA and IREF sits at 11 to 25 mV at the locked corners
+       0.010 uA and IREF sits at 11 to 25 mV at the locked corners
        (sign-off run), and 0.37 uA at the hot fast crossing
        (``make crossed``).
      - Row ``pd_current`` and the printed ``iref_off_v`` (bench

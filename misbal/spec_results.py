@@ -172,8 +172,8 @@ def tabled_rows(values, table, origin="table.md"):
 # Netlists as simulated
 # ---------------------------------------------------------------------------
 
-def netlist_sources(folder):
-    """Which cells an out folder simulated extracted and which from schematics."""
+def netlist_cells(folder):
+    """Cells that an out folder simulated extracted, and those from schematics."""
     files = sorted(path for path in (Path(folder) / "netlists").glob("*.spice") if path.is_file())
     if not files:
         raise MeasureError(f"{folder}: no netlists")
@@ -186,6 +186,12 @@ def netlist_sources(folder):
         if not head or "extracted" not in head[0]:
             raise MeasureError(f"{path}: neither a schematic copy nor an extracted netlist")
         drawn.append(path.name[:-len(".spice")])
+    return drawn, schematic
+
+
+def netlist_sources(folder):
+    """Which cells an out folder simulated extracted and which from schematics."""
+    drawn, schematic = netlist_cells(folder)
     parts = []
     if drawn:
         parts.append(f"{', '.join(drawn)} extracted")

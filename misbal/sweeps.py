@@ -21,7 +21,7 @@ from misbal.measure import (MeasureError, dbm_peak, iip2_worst, iip3_worst, phas
                             read_wrdata, windowed_phasor)
 from misbal import crossed_report
 from misbal.post import TONE_HIGH, TONE_LOW, TONE_WINDOW
-from misbal.spec_results import netlist_digest, netlist_sources, read_time
+from misbal.spec_results import netlist_cells, netlist_digest, netlist_sources, read_time
 from misbal.trim import CODE_MAX, CODE_MIN, TrimError, search
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -322,10 +322,10 @@ def slopes(tones):
 
 def extracted(run):
     """Netlist wording of a run, which must hold the drawn core extracted."""
-    sources = netlist_sources(run)
-    if "misbal_core extracted" not in sources:
-        raise MeasureError(f"{run}: misbal_core was not extracted ({sources})")
-    return sources
+    drawn, _ = netlist_cells(run)
+    if "misbal_core" not in drawn:
+        raise MeasureError(f"{run}: misbal_core was not extracted ({netlist_sources(run)})")
+    return netlist_sources(run)
 
 
 # ---------------------------------------------------------------------------
@@ -490,7 +490,7 @@ def document(results):
         out += table(["Frequency (GHz)"] + names, lines)
     out += image("sweep_frequency.png",
                  f"Gain, NF and S11 at {corners}, from ``make sweep-frequency`` with "
-                 "misbal_core extracted. The band of 0.3 to 1.0 GHz is shaded and "
+                 "every drawn cell extracted. The band of 0.3 to 1.0 GHz is shaded and "
                  "the limits are dashed.")
 
     # Trim code
@@ -533,8 +533,8 @@ def document(results):
     out += table(heads, lines)
     out += image("sweep_code.png",
                  "Imbalance and phase error against code at each corner (solid) and "
-                 "at the tester (dashed), from ``make sweep-code`` with misbal_core "
-                 "extracted. A dot marks the held code.")
+                 "at the tester (dashed), from ``make sweep-code`` with every drawn "
+                 "cell extracted. A dot marks the held code.")
 
     # Intermodulation
     out += title("3. Intermodulation against input power", "=")
@@ -580,7 +580,7 @@ def document(results):
     out += table(["Input (dBm)", "2f1-f2 (dB)", "2f2-f1 (dB)"], lines)
     out += image("sweep_iip3.png",
                  f"Output levels against input power at {IIP3_CORNER}, from "
-                 "``make sweep-iip3`` with misbal_core extracted.")
+                 "``make sweep-iip3`` with every drawn cell extracted.")
 
     # Misses
     out += title("4. Points outside the specification", "=")
@@ -655,7 +655,7 @@ def plot_frequency(results, path):
     panels[0].legend(loc="lower left", fontsize="small", ncol=4, frameon=False)
     panels[-1].set_xlabel("frequency (GHz)")
     panels[-1].set_xlim(0.1, 3.0)
-    figure.suptitle("misbal, code 16, misbal_core extracted")
+    figure.suptitle("misbal, code 16, drawn cells extracted")
     figure.tight_layout()
     save(figure, path)
 
@@ -684,7 +684,7 @@ def plot_code(results, path):
     for axes in (top, bottom):
         axes.grid(True, color="0.85", linewidth=0.5)
     top.legend(loc="upper right", fontsize="small", frameon=False)
-    figure.suptitle("misbal at 1 GHz, -40 dBm, no mismatch, misbal_core extracted")
+    figure.suptitle("misbal at 1 GHz, -40 dBm, no mismatch, drawn cells extracted")
     figure.tight_layout()
     save(figure, path)
 
@@ -705,7 +705,7 @@ def plot_iip3(results, path):
     axes.set_ylabel("differential output into 50 ohm (dBm)")
     axes.grid(True, color="0.85", linewidth=0.5)
     axes.legend(loc="lower right", fontsize="small", frameon=False)
-    axes.set_title(f"misbal two tones at {IIP3_CORNER}, code 16, misbal_core extracted")
+    axes.set_title(f"misbal two tones at {IIP3_CORNER}, code 16, drawn cells extracted")
     figure.tight_layout()
     save(figure, path)
 

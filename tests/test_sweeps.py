@@ -382,6 +382,8 @@ def test_run_time_needs_exit_zero():
 
 def test_runs_must_hold_the_extracted_core():
     assert "misbal_core extracted" in extracted(CASES / "sweep_netlists_extracted")
+    assert extracted(CASES / "sweep_netlists_drawn") == (
+        "misbal_bias, misbal_core extracted, misbal_ind from schematics")
     with pytest.raises(MeasureError):
         extracted(CASES / "sweep_netlists_schematic")
     with pytest.raises(MeasureError):

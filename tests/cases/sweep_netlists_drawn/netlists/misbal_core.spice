@@ -1,0 +1,3 @@
+* misbal_core, extracted by Magic
+.subckt misbal_core A B
+.ends

@@ -1,0 +1,3 @@
+* misbal_ind schematic copy
+.subckt misbal_ind A B
+.ends

@@ -258,9 +258,9 @@ netlists.
 | `make repeat-check` | two ngspice starts of tt sample 1 give the same balance at code 16, 0 dB and 0 degrees apart |
 | `make model-report` | the model bench at the four corners, written to `doc/model.rst` and `doc/plots/model_agreement.png`: gain error 0.08 dB and NF error 0.22 dB at worst, IIP2 after trim +20.5 to +24.9 dBm (190 of 200 draws), at f2 - f1 alone +22.4 to +33.1 dBm, the same figures as the sign-off run |
 | `make iip2-check` | the transistor two-tone at the trimmed code on five mismatch samples at ff_cold, the worst corner of the model's IIP2 row, written to `doc/iip2_check.rst`: +20.9 to +21.6 dBm, the product at f1 + f2 the lower in every sample, beside the model's +20.5 dBm for 190 of 200 draws (+19.8 dBm least). The same target at ss_hot (`IIP2_CORNER=ss_hot`) reads +24.4 to +26.9 dBm against the model's +22.4 dBm (+20.8 dBm least), every sample above the model's figure |
-| `make sweeps` | gain, NF and S11 against frequency, imbalance and phase against code, IIP3 against input power, written to `doc/sweeps.rst`: slopes 1.00, 2.99 and 2.99, 1.82 and 1.97. Run on the netlists of commit e510075, with only the core drawn, and not run again |
-| `make enable-load` | the bias levels and the RF nodes' admittance at 915 MHz with EN high, on the schematics with and without the power-down and start-up devices at the four locked corners, written to the report "misbal power-down devices at the bias and RF nodes" (`doc/enable_load.rst`): no node moves by more than 0.011 mV and no RF node gains more than 0.014 fF, against 1 mV and 5 fF. Run on the schematics of commit e510075, before the straps were added, and not run again |
-| `make startup-ramp` | the startup bench with a 100 us supply ramp at the four locked corners: the gain after the ramp agrees with the gain from the operating point within 0.00003 dB at every corner. Run on the netlists of commit e510075, with only the core drawn, and not run again |
+| `make sweeps` | gain, NF and S11 against frequency, imbalance and phase against code, IIP3 against input power, written to `doc/sweeps.rst`: slopes 1.00, 3.01 and 3.00, 1.83 and 1.98, no point outside a limit |
+| `make enable-load` | the bias levels and the RF nodes' admittance at 915 MHz with EN high, on the schematics with and without the power-down and start-up devices at the four locked corners, written to the report "misbal power-down devices at the bias and RF nodes" (`doc/enable_load.rst`): no node moves by more than 0.011 mV and no RF node gains more than 0.015 fF, against 1 mV and 5 fF |
+| `make startup-ramp` | the startup bench with a 100 us supply ramp at the four locked corners: the gain after the ramp agrees with the gain from the operating point within 0.00003 dB at every corner (17.68, 18.23, 18.80 and 16.70 dB at tt, ss_hot, ss_cold and ff_cold), 191 s with four runs at once |
 
 The crossed corners cross process, supply and temperature, and the
 resistors and capacitors against the transistors, in ways that the locked
