@@ -115,8 +115,8 @@ SHARED_CORES     := 4
 # signoff sim exits 1 on a missed row as well as on a failed run, so every
 # bench is run and the report, which needs each figure, decides. Each crossed
 # corner runs alone, so that signoff's table gives its verdict at that corner.
-# The crossed corners take the schematic, and the mismatch run the drawn core
-# as the balance rows do.
+# The crossed corners take the schematic, and the mismatch run the drawn
+# cells as the balance rows do.
 crossed: setup
 	@rm -rf build/crossed; mkdir -p build/crossed
 	@for bench in $(CROSSED_BENCHES); do \

@@ -846,8 +846,10 @@ of met3 between them (capm.2b and Magic's 1.34 um rule).
 --------------------------------------------
 
 Magic writes every finger as its own instance, and the hold cell's two MOS
-capacitors came to 4,800 of them. The ``tran`` bench with them ran more
-than eight times slower, and ``ac`` went from 8 to 122 s. Fingers of one
+capacitors came to 4,800 of them. A trial of the ``tran`` bench at tt with
+them as separate instances had not finished after five minutes of ngspice
+time, against 37 s without them, and ``signoff sim`` of the ``ac`` bench at
+tt went from 8 to 122 s. Fingers of one
 size on the same four nets are exactly parallel, so ``make reduced`` writes
 each drawn cell's extraction with them merged into one instance with m and
 mult (``misbal/reduce.py``), and ``signoff/misbal.toml`` simulates those

@@ -6,7 +6,7 @@ import sys
 
 from shapes import (BAR_GAP, BAR_HEIGHT, END_DIFF, INNER_DIFF, ISLAND_GAP, RES_HEAD, RING_CLEAR, RING_EXIT,
                     RING_WIDTH, ROW_SPACE, Block, Canvas, Tie, bus_levels, column, draw_mim, draw_resistor,
-                    draw_ring, draw_row, draw_trunks, mirrored_row, nm, plain_row, ring_tie, row_exits,
+                    close_block, draw_ring, draw_row, draw_trunks, mirrored_row, nm, plain_row, ring_tie,
                     symmetric_pairs, write)
 
 # ----------------------------------------------------------------------------
@@ -115,12 +115,9 @@ def line_block(canvas, x0, y0, well, lines):
         drawn.append(row)
         y = row.box[3] + bar + nm(ROW_SPACE)
 
-    right = max(row.box[2] for row in drawn) + nm(RING_EXIT) - 400
-    row_exits(canvas, block, drawn, right)
-    top = drawn[-1].box[3] + bar + nm(RING_CLEAR)
-    block.box = draw_ring(canvas, inner_x, inner_y, right + 400, top, well)
+    close_block(canvas, block, drawn, inner_x, inner_y, well)
     for low in taps:
-        tap_line(canvas, inner_x, low, right + 400, well)
+        tap_line(canvas, inner_x, low, block.box[2] - band, well)
     return block
 
 

@@ -475,21 +475,16 @@ def write(draw):
 
 
 # ----------------------------------------------------------------------------
-# Exits of transistor rows
+# Block exits
 # ----------------------------------------------------------------------------
-def row_exits(canvas, block, rows, right):
-    """Each row's gate strips, carried on to met2 stubs ending at right, and its buses, as exits of the block."""
-    for row in rows:
+def close_block(canvas, block, drawn, inner_x, inner_y, well):
+    """Carry the rows' gate strips and buses out on the right as met2 exits, and ring the rows."""
+    right = max(row.box[2] for row in drawn) + nm(RING_EXIT) - 400
+    for row in drawn:
         for net in row.strips:
             block.exits.append((net, "met2", right - 400, *gate_exit(canvas, row, net, right)))
         for net, bus in row.buses.items():
             block.exits.append((net, "met2", bus[2] - 100, bus[1], bus[3]))
-
-
-def close_block(canvas, block, drawn, inner_x, inner_y, well):
-    """Carry the rows' gate strips and buses out on the right as met2 exits, and ring the rows."""
-    right = max(row.box[2] for row in drawn) + nm(RING_EXIT) - 400
-    row_exits(canvas, block, drawn, right)
     top = drawn[-1].box[3] + nm(BAR_GAP + BAR_HEIGHT) + nm(RING_CLEAR)
     block.box = draw_ring(canvas, inner_x, inner_y, right + 400, top, well)
     return block

@@ -77,7 +77,7 @@ def reduce(text):
     if len(opened) != 1 or len(closed) != 1:
         raise ReduceError(f"expected one .subckt and one .ends, found {len(opened)} and {len(closed)}")
 
-    groups, first = {}, {}
+    groups, first, merged = {}, {}, set()
     for index, line in enumerate(lines):
         if line[:1].lower() != "x":
             continue
@@ -88,20 +88,21 @@ def reduce(text):
             raise ReduceError(f"a transistor already has a multiplier: {line}")
         nets, parameters = oriented(nets, parameters)
         key = (model, tuple(nets), tuple(sorted(parameters)))
-        if key not in groups:
+        if key in groups:
+            merged.add(index)
+        else:
             groups[key] = [name, nets, model, parameters, 0]
             first[index] = key
         groups[key][4] += 1
 
-    out, removed = [], 0
+    out = []
     for index, line in enumerate(lines):
         if index in first:
             name, nets, model, parameters, count = groups[first[index]]
             out.append(" ".join([name, *nets, model, *parameters, f"m={count}", f"mult={count}"]))
-        elif line[:1].lower() == "x" and is_transistor(*split_instance(line)[1:3]):
-            removed += 1
-        else:
+        elif index not in merged:
             out.append(line)
+    removed = len(merged)
     return "\n".join(out) + "\n", removed
 
 

@@ -234,7 +234,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 | Command | Does |
 |---|---|
 | `make run` | set-up, then the whole chain at tt: gain and power (tran), gain and S11 (ac), NF (noise) |
-| `make test` | set-up, pytest, then `signoff run` on every configuration in `signoff/` (1105 s on 8 cores in `.ci/run` on a fresh clone at commit 7b299cf) |
+| `make test` | set-up, pytest, then `signoff run` on every configuration in `signoff/` (1174 s on 8 cores in `.ci/run` on a fresh clone at commit b226116) |
 | `make layout` | `build/gds/CELL.gds` of every drawn cell |
 | `make reduced` | each drawn cell's extraction with its parallel fingers merged (`build/reduced/`), which the chain's benches simulate and `make test` builds first |
 | `make layout-plot` | `doc/plots/drawn_cells.png` |
