@@ -94,6 +94,8 @@ those of the benches.
 Condition                Value
 =======================  ==========================================================
 Supply                   1.62 to 1.98 V through a 1 nH, 0.2 ohm bond wire
+Ground                   VSS on the ground of the source and the load, with no
+                         series impedance
 Temperature              -40 to 85 C
 Process corners          tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C, R and C high),
                          ss_cold (1.62 V, -40 C, R and C high), ff_cold (1.98 V,
@@ -102,7 +104,10 @@ Reference                20 uA into IREF, from a supply of its own
 Enable                   EN high, except on the enable bench
 Source                   50 ohm through 1 nF, with a 200 fF pad at RFIN
 Load                     300 fF on each output (passive mixer)
-Trim                     code 0 to 31 on the TRIM pins, searched at test
+Trim                     code 16 for gain, noise figure and S11, which also hold
+                         at the codes that the search of section 7 finds. At
+                         ss_hot the noise figure fails the 5 dB limit at codes
+                         5 and below.
 =======================  ==========================================================
 
 4. Electrical characteristics
@@ -118,9 +123,9 @@ The balance rows take 20 mismatch samples at each corner, the IIP2 row 200
 draws of the model. Supply power is the VDD pin's alone, because the
 benches feed the 20 uA reference from a supply of its own.
 
-====================================  ==========  ==========  ====================  =========  ===========
+====================================  ==========  ==========  ====================  =========  ========================
 Row                                   Limit       tt          Worst corner          Source     Status
-====================================  ==========  ==========  ====================  =========  ===========
+====================================  ==========  ==========  ====================  =========  ========================
 Gain, tran at 915 MHz, code 16        >= 10 dB    17.7 dB     16.7 dB (ff_cold)     extracted  met
 Gain, 0.3 to 1.0 GHz                  >= 10 dB    17.6 dB     16.6 dB (ff_cold)     extracted  met
 Noise figure, 0.3 to 1.0 GHz          <= 5 dB     4.07 dB     4.60 dB (ss_hot)      extracted  met
@@ -128,20 +133,28 @@ S11 with 200 fF pad, 0.3 to 1.0 GHz   <= -10 dB   -18.6 dB    -17.2 dB (ss_cold)
 Amplitude imbalance after trim        <= 0.5 dB   0.07 dB     0.24 dB (ss_cold)     extracted  met
 Phase error after trim                <= 5 deg    0.41 deg    2.17 deg (ss_hot)     extracted  met
 IIP3, 900 and 1000 MHz                >= -12 dBm  +4.2 dBm    +0.1 dBm (ss_hot)     extracted  met
-IIP2 after trim, 190 of 200 draws     >= +20 dBm  +24.9 dBm   +20.5 dBm (ff_cold)   model      met
+IIP2 after trim, 190 of 200 draws     >= +20 dBm  +24.9 dBm   +20.5 dBm (ff_cold)   model      met on C-only extraction
 Power at code 16                      <= 35 mW    22.8 mW     (tt only)             extracted  met
 Start-up gain change, 1 us ramp       <= 0.2 dB   0.00003 dB  0.0001 dB (ss_hot)    extracted  met
 Model gain error at 400 MHz           <= 0.5 dB   0.08 dB     0.08 dB (ff_cold)     model      met
 Model gain error at 915 MHz           <= 0.5 dB   0.06 dB     0.08 dB (ff_cold)     model      met
 Noise figure at 915 MHz (stretch)     <= 3.0 dB   4.01 dB     (tt only)             extracted  missed
 IIP2 after trim (stretch)             >= +30 dBm  +24.9 dBm   +20.5 dBm (ff_cold)   model      missed
-====================================  ==========  ==========  ====================  =========  ===========
+====================================  ==========  ==========  ====================  =========  ========================
 
-The IIP2 row is met at every corner, with 0.5 dB to spare at ff_cold,
-where the product at f1 + f2 is the lower. It had 0.7 dB with only the core
-drawn and 0.1 dB once the other cells were drawn, until the padding at A
-was cut to 14 fF for the followers' load (Design failures, section 3.16). The noise figure at 915 MHz and
-the IIP2 stretch goal are missed and gate nothing.
+On capacitance-only extraction the IIP2 row is met at every corner, with
+0.5 dB to spare at ff_cold, where the product at f1 + f2 is the lower. It
+had 0.7 dB with only the core drawn and 0.1 dB once the other cells were
+drawn, until the padding at A was cut to 14 fF for the followers' load
+(Design failures, section 3.16). With the core's wiring resistance the
+transistor IIP2 at code 16 falls below +20 dBm at ss_hot (section 9).
+Inductance in the VSS return lowers the IIP2 at f1 + f2, and a 1 nH,
+0.2 ohm ground bond wire like the supply's fails the IIP2 limit at
+ff_cold, where it takes the transistor IIP2 at code 16 from +21.3 to
++19.5 dBm, a fall of 1.8 dB against the row's 0.5 dB of margin (``iip3``
+bench on a copy of the fixture with VSS bonded, schematic, a run outside
+the project's commands). The noise figure at 915 MHz and the IIP2 stretch
+goal are missed and gate nothing.
 
 The project holds the design to further rows of its own in the same run,
 listed below.
@@ -202,10 +215,16 @@ ff_rc_high  3.00 dB  0.194 V      0.002 uA      0.77 us    +21.3 dBm (missed)
 At 85 C and 1.62 V with resistors low (ss_rc_low and ff_hot_low) the noise
 figure meets the specification's 5 dB on the schematic but not the 4.8 dB
 that the plan budgets there, and with every drawn cell extracted the noise
-bench reads 5.15 and 5.09 dB there (``signoff sim`` of the noise bench at
-those two corners), over the specification's 5 dB (Design failures,
-section 1.21). The hot fast crossing holds the largest leakage with EN low,
-0.37 uA.
+bench reads 5.15 and 5.09 dB there, over the specification's 5 dB. At ss
+and ff, 85 C with resistors low, the noise figure at code 16 is over 5 dB
+at every supply from 1.62 to 1.98 V, not at 1.62 V alone, and reads
+5.01 dB at 1.98 V at both (``signoff sim`` of the noise bench at ss_rc_low
+and ff_hot_low with ``--at vdd=1.62,1.80,1.98``, every drawn cell
+extracted, Design failures, sections 1.21 and 1.24). The hot fast crossing
+holds the largest leakage with EN low, 0.37 uA at 1.62 V. At ff and 85 C
+the idle current rises with supply, to 0.76 uA at 1.98 V (``signoff sim``
+of the enable bench at ff_hot_low with ``--at vdd=1.62,1.80,1.98``,
+schematic).
 
 5. Power-down and start-up
 ==========================
@@ -296,10 +315,15 @@ The ``trim`` bench runs this search on the transistors at 1.8 V and 27 C on
 each corner's process and mismatch draw, then holds the code at the
 corner's own supply and temperature. In the sign-off run the imbalance at
 code 16 before trim spans -0.73 to +0.53 dB over 80 samples and the codes
-found span 12 to 21. On 100 samples at ss_cold (``make mismatch``), the
-worst corner of that run for imbalance, the imbalance after trim is
-0.261 dB at worst and 0.235 dB at the 95th percentile, and the phase error
-0.61 degrees at worst.
+found span 12 to 21. At the first and last code found at each corner
+(with 11 at ss_cold, from ``make mismatch``) the gain reads 16.7 to
+18.6 dB, the noise figure 4.72 dB at worst (ss_hot, code 12) and S11
+-17.2 dB at worst. At ss_hot the noise figure reads 5.05 dB at code 5 and
+5.50 dB at code 0 (``signoff sim`` of the ``ac`` and ``noise`` benches
+with ``--at code=...``, every drawn cell extracted). On 100 samples at
+ss_cold (``make mismatch``), the worst corner of that run for imbalance,
+the imbalance after trim is 0.261 dB at worst and 0.235 dB at the 95th
+percentile, and the phase error 0.61 degrees at worst.
 
 8. Error model
 ==============
@@ -466,9 +490,10 @@ S1, input network to core  0.2 ohm      15 pH       15 um of met3 and met4, 4 um
 =========================  ===========  ==========  ==============================================
 
 Capacitance-only extraction also leaves out the resistance inside the
-cells. Simulated with the core's resistance extracted (about 13,000
-resistors), the transistor IIP2 at code 16 moves by several dB either way
-at the corners (design review, section 5, finding L1), which stands as an
+cells. With the core's wiring resistance extracted (about 13,000
+resistors) the transistor IIP2 at code 16 falls below the specification's
++20 dBm at ss_hot (+13.2 dBm), so the IIP2 row is met on capacitance-only
+extraction alone (design review, section 5, finding L1). It stands as an
 open item.
 
 ``doc/plots/drawn_cells.png`` shows the five drawn cells side by side
@@ -480,11 +505,12 @@ open item.
 ``signoff/pending`` lists every row not met and every part not built, with
 its reason and best figure. These are the project's row for the transistor
 IIP2 at code 16 (+21.3 dBm at ff_cold against +26 dBm), the crossing at
-85 C and 1.62 V with resistors low, where the noise figure reads 5.15 and
-5.09 dB with every drawn cell extracted against the specification's 5 dB
-(4.97 and 4.94 dB on the schematic, against the 4.8 dB that the plan
-budgets there), the core's wiring resistance, which the capacitance-only
-sign-off leaves out and which moves the transistor IIP2 at code 16 by
-several dB either way, and the macro's assembly with the inductor, the
-straps, its LEF and its area. The attempts made on each row are recorded
-in Design failures.
+ss and ff, 85 C with resistors low, where the noise figure at code 16 is
+over the specification's 5 dB at every supply from 1.62 to 1.98 V with
+every drawn cell extracted (5.15 and 5.09 dB at 1.62 V, and 4.97 and
+4.94 dB there on the schematic, against the 4.8 dB that the plan budgets),
+the core's wiring resistance, which the capacitance-only sign-off leaves
+out and with which the transistor IIP2 at code 16 falls to +13.2 dBm at
+ss_hot, below the specification's +20 dBm, and the macro's assembly with
+the inductor, the straps, its LEF and its area. The attempts made on each
+row are recorded in Design failures.

@@ -310,7 +310,8 @@ crossing at 85 C and 1.62 V with resistors low, and the drawing of the
 input, bias, hold and follower cells. A reviewer with no part in these
 sections read them with the specification and the landed netlists. The
 findings are below, with the run that shows each. R22 and R23 concern
-the drawing of the four cells, and L1 was found while they were drawn.
+the drawing of the four cells, L1 was found while they were drawn, and
+L2 afterwards.
 
 .. list-table::
    :header-rows: 1
@@ -351,7 +352,7 @@ the drawing of the four cells, and L1 was found while they were drawn.
        supply's current is the macro's alone. An NMOS switch clamps IREF
        to VSS while EN is low. The VDD pin then carries 0.002 to
        0.010 uA and IREF sits at 11 to 25 mV at the locked corners
-       (sign-off run), and 0.37 uA at the hot fast crossing
+       (sign-off run), and 0.37 uA at the hot fast crossing at 1.62 V
        (``make crossed``).
      - Row ``pd_current`` and the printed ``iref_off_v`` (bench
        ``enable``, every corner).
@@ -429,3 +430,10 @@ the drawing of the four cells, and L1 was found while they were drawn.
        sign-off is to simulate the core with resistance, which takes about
        ten times as long a run.
      - Not built yet. Listed in ``signoff/pending`` (``core_resistance``).
+   * - L2
+     - A 1 nH VSS bond drops the transistor IIP2 at code 16 at
+       ff_cold from +21.3 to +19.5 dBm.
+     - high
+     - None. The datasheet requires VSS with no series impedance.
+     - Design failures, section 1.25 (a run outside the project's
+       commands).

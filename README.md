@@ -94,7 +94,7 @@ supply of its own, so the power rows count the VDD pin alone. The column
 | amplitude_imbalance after trim | <= 0.5 dB | 0.07 dB | 0.24 dB (ss_cold) | 0.26 dB | extracted | met |
 | phase_error after trim | <= 5 deg | 0.41 deg | 2.17 deg (ss_hot) | 1.09 deg | extracted | met |
 | iip3, 900 and 1000 MHz | >= -12 dBm | +4.2 dBm | +0.1 dBm (ss_hot) | +0.6 dBm | extracted | met |
-| iip2 after trim, 190 of 200 draws | >= +20 dBm | +24.9 dBm | +20.5 dBm (ff_cold) | +20.7 dBm | model | met |
+| iip2 after trim, 190 of 200 draws | >= +20 dBm | +24.9 dBm | +20.5 dBm (ff_cold) | +20.7 dBm | model | met on capacitance-only extraction |
 | power at code 16 | <= 35 mW | 22.8 mW | (tt only) | 22.8 mW | extracted | met |
 | model_gain_400 | <= 0.5 dB | 0.08 dB | 0.08 dB (ff_cold) | 0.07 dB | model | met |
 | model_gain_915 | <= 0.5 dB | 0.06 dB | 0.08 dB (ff_cold) | 0.07 dB | model | met |
@@ -168,10 +168,11 @@ the followers' load, the lower product reads 1.4, 0.2 and 0.2 dB below the
 run with only the core drawn at tt, ss_hot and ff_cold (+28.6, +23.0 and
 +21.5 dBm) and 0.7 dB above it at ss_cold (+22.9 dBm), mostly through the
 followers' gate nodes and the input network's plate capacitance (Design
-failures, section 3.16). The core's
-own wiring resistance, which capacitance-only extraction leaves out, moves
-these figures by several dB either way (design review, finding L1, in
-`signoff/pending`).
+failures, section 3.16). With the core's
+wiring resistance, which capacitance-only extraction leaves out, the
+transistor IIP2 at code 16 falls below the specification's +20 dBm at
+ss_hot (+13.2 dBm, design review, finding L1, in `signoff/pending`), so the
+IIP2 row is met on capacitance-only extraction alone.
 
 A trim search runs each supply and temperature in one ngspice start, setting
 the code through the pin sources, so every code of a sample sees one
@@ -269,22 +270,28 @@ at every crossed corner on the schematic. Every power-down row holds at all
 seven. At ss and ff, 85 C, 1.62 V with resistors low, NF reads 4.97 and
 4.94 dB on the schematic, against the 4.8 dB that the plan budgets there,
 and the sink keeps 0.054 and 0.069 V of margin. With every drawn cell
-extracted the noise bench reads 5.15 and 5.09 dB there (`signoff sim` of
-the noise bench at those two corners), over the specification's 5 dB
-(Design failures, section 1.21). The hot fast crossing holds the largest
-idle current with EN low, 0.37 uA, and every crossing wakes within
-0.77 us. `iip2_code16` misses at three of the seven crossed corners (+21.3
-to +25.8 dBm), as at the locked ones.
+extracted the noise bench at code 16 reads 5.15 and 5.09 dB there, over
+the specification's 5 dB. It stays over 5 dB at every supply up to
+1.98 V, where it reads 5.01 dB at ss and at ff (`signoff sim` of the noise
+bench at ss_rc_low and ff_hot_low with `--at vdd=1.62,1.80,1.98`, commit
+ca5af00, Design failures, sections 1.21 and 1.24). The hot fast crossing
+holds the largest idle current with EN low, 0.37 uA at 1.62 V. At ff and
+85 C the idle current rises with supply, to 0.76 uA at 1.98 V (`signoff
+sim` of the enable bench at ff_hot_low with `--at vdd=1.62,1.80,1.98`,
+schematic). Every crossing wakes within 0.77 us. `iip2_code16` misses at
+three of the seven crossed corners (+21.3 to +25.8 dBm), as at the locked
+ones.
 
 ## 7. Open items
 
 `signoff/pending` lists every row not met and every part not built, each
 with its reason and best figure: the project's row `iip2_code16` (+21.3 dBm
-at ff_cold against +26 dBm), the crossing at 85 C and 1.62 V with resistors
-low (NF 5.15 dB with the cells extracted, against the specification's 5 dB
-and the plan's 4.8 dB), the core's wiring resistance, which moves the
-transistor IIP2 at code 16 by several dB either way and which the
-capacitance-only sign-off does not see, and the macro's assembly with the
-inductor as a black box, the straps drawn, its LEF and its area. The
-attempts made on each row are in the design failures document
-(`doc/failures.rst`).
+at ff_cold against +26 dBm), the crossing at ss and ff, 85 C with resistors
+low, where the noise figure at code 16 fails the specification's 5 dB at
+every supply from 1.62 to 1.98 V (5.15 dB at worst with the cells
+extracted), the core's wiring resistance, which the capacitance-only
+sign-off does not see and with which the transistor IIP2 at code 16 falls
+to +13.2 dBm at ss_hot, below the specification's +20 dBm, and the macro's
+assembly with the inductor as a black box, the straps drawn, its LEF and
+its area. The attempts made on each row are in the design failures
+document (`doc/failures.rst`).
