@@ -152,9 +152,9 @@ Inductance in the VSS return lowers the IIP2 at f1 + f2, and a 1 nH,
 0.2 ohm ground bond wire like the supply's fails the IIP2 limit at
 ff_cold, where it takes the transistor IIP2 at code 16 from +21.3 to
 +19.5 dBm, a fall of 1.8 dB against the row's 0.5 dB of margin (``iip3``
-bench on a copy of the fixture with VSS bonded, schematic, a run outside
-the project's commands). The noise figure at 915 MHz and the IIP2 stretch
-goal are missed and gate nothing.
+bench on a copy of the fixture with VSS bonded, schematic, commit ca5af00,
+a run outside the project's commands). The noise figure at 915 MHz and
+the IIP2 stretch goal are missed and gate nothing.
 
 The project holds the design to further rows of its own in the same run,
 listed below.
@@ -220,11 +220,11 @@ and ff, 85 C with resistors low, the noise figure at code 16 is over 5 dB
 at every supply from 1.62 to 1.98 V, not at 1.62 V alone, and reads
 5.01 dB at 1.98 V at both (``signoff sim`` of the noise bench at ss_rc_low
 and ff_hot_low with ``--at vdd=1.62,1.80,1.98``, every drawn cell
-extracted, Design failures, sections 1.21 and 1.24). The hot fast crossing
-holds the largest leakage with EN low, 0.37 uA at 1.62 V. At ff and 85 C
-the idle current rises with supply, to 0.76 uA at 1.98 V (``signoff sim``
-of the enable bench at ff_hot_low with ``--at vdd=1.62,1.80,1.98``,
-schematic).
+extracted, commit ca5af00, Design failures, sections 1.21 and 1.24). The
+hot fast crossing holds the largest leakage with EN low, 0.37 uA at
+1.62 V. At ff and 85 C the idle current rises with supply, to 0.76 uA at
+1.98 V (``signoff sim`` of the enable bench at ff_hot_low with
+``--at vdd=1.62,1.80,1.98``, schematic, commit ca5af00).
 
 5. Power-down and start-up
 ==========================
@@ -320,7 +320,8 @@ found span 12 to 21. At the first and last code found at each corner
 18.6 dB, the noise figure 4.72 dB at worst (ss_hot, code 12) and S11
 -17.2 dB at worst. At ss_hot the noise figure reads 5.05 dB at code 5 and
 5.50 dB at code 0 (``signoff sim`` of the ``ac`` and ``noise`` benches
-with ``--at code=...``, every drawn cell extracted). On 100 samples at
+with ``--at code=...``, every drawn cell extracted, commit ca5af00). On
+100 samples at
 ss_cold (``make mismatch``), the worst corner of that run for imbalance,
 the imbalance after trim is 0.261 dB at worst and 0.235 dB at the 95th
 percentile, and the phase error 0.61 degrees at worst.
@@ -491,7 +492,8 @@ S1, input network to core  0.2 ohm      15 pH       15 um of met3 and met4, 4 um
 
 Capacitance-only extraction also leaves out the resistance inside the
 cells. With the core's wiring resistance extracted (about 13,000
-resistors) the transistor IIP2 at code 16 falls below the specification's
+resistors, ``iip3`` bench, the other cells from their schematics) the
+transistor IIP2 at code 16 falls below the specification's
 +20 dBm at ss_hot (+13.2 dBm), so the IIP2 row is met on capacitance-only
 extraction alone (design review, section 5, finding L1). It stands as an
 open item.

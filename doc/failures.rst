@@ -614,12 +614,16 @@ taken to the board's ground through 1 nH and 0.2 ohm like the supply,
 and the pad and the mixer load on the die's VSS, the transistor IIP2 at
 code 16 at ff_cold falls from +21.3 to +19.5 dBm at f1 + f2, and to
 +20.5 dBm with 0.25 nH and 0.05 ohm (``iip3`` bench on a copy of the
-fixture, schematic, a run outside the project's commands). That is more
-than the 0.5 dB by which the IIP2 row clears its limit there. Gain falls
-by 0.04 dB, the noise figure rises by 0.10 dB, S11 rises by 1.0 dB to
--18.9 dB and IIP3 rises by 0.3 dB. The ground return is the user's, so the
-datasheet now lists VSS with no series impedance among the operating
-conditions.
+fixture, schematic, commit ca5af00, a run outside the project's
+commands). That is more than the 0.5 dB by which the IIP2 row clears its
+limit there. The cause is the bond's impedance, which the macro's return
+current crosses, so the die's VSS, under the pad, the loads and the
+core, moves against the board's ground that the source stands on. Which
+second-order path it adds to was not traced. Gain falls by 0.04 dB, the
+noise figure rises by 0.10 dB, S11 rises by 1.0 dB to -18.9 dB and IIP3
+rises by 0.3 dB. No circuit fix was made, because the ground return is
+the user's. The datasheet lists VSS with no series impedance among the
+operating conditions.
 
 2. Benches
 ==========

@@ -171,8 +171,9 @@ followers' gate nodes and the input network's plate capacitance (Design
 failures, section 3.16). With the core's
 wiring resistance, which capacitance-only extraction leaves out, the
 transistor IIP2 at code 16 falls below the specification's +20 dBm at
-ss_hot (+13.2 dBm, design review, finding L1, in `signoff/pending`), so the
-IIP2 row is met on capacitance-only extraction alone.
+ss_hot (+13.2 dBm, `iip3` bench with the core extracted with resistance,
+design review, finding L1, in `signoff/pending`), so the IIP2 row is met
+on capacitance-only extraction alone.
 
 A trim search runs each supply and temperature in one ngspice start, setting
 the code through the pin sources, so every code of a sample sees one
